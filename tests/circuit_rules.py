@@ -117,6 +117,9 @@ def check_text(text, block):
             errors.append(f"{name}: ports do not end in vdd vss")
         wire_caps = {}
         nets = set()
+        names = [tokens[0].lower() for _, tokens in body["elements"]]
+        for duplicate in sorted({n for n in names if names.count(n) > 1}):
+            errors.append(f"{name}: instance name {duplicate} is used twice")
         for line, tokens in body["elements"]:
             kind = tokens[0][0].upper()
             if tokens[0].startswith("."):

@@ -20,6 +20,7 @@ BROKEN = {
     "xspice_gate": "not a kit device",
     "supplies_last": "do not end in vdd vss",
     "includes_leaf": "outside a subcircuit",
+    "duplicate_name": "used twice",
 }
 
 

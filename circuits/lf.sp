@@ -1,0 +1,20 @@
+* Second-order passive loop filter with the band-search hold
+.subckt lf vctrl hold_mid vmid vdd vss
+
+* filter
+R1 vctrl zero {8k*rscale}
+C1 zero vss {27p*cscale}
+C2 vctrl vss {2.7p*cscale}
+
+* hold switch to vmid
+* With both ends near mid-rail the off devices see about -0.35 V on the gate, so slvt
+* leaks little and keeps the on resistance well under the vmid source resistance.
+Niholdn hold_b hold_mid vss vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Niholdp hold_b hold_mid vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nhold_n vctrl hold_mid vmid vss nmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nhold_p vctrl hold_b vmid vdd pmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+
+* wire loads
+Cw_zero zero vss {cwire}
+Cw_hold_b hold_b vss {cwire}
+.ends lf

@@ -1,0 +1,152 @@
+Design notes
+============
+
+Each failure met while building the first lane, with its cause and the fix. Figures are from
+the schematic at tt unless a corner is named, and each names the bench that showed it.
+
+Lane and benches
+----------------
+
+Behavioural scaffold first
+   The lane was first closed on behavioural blocks (``benches/scaffold``, run as
+   ``benches/lane.py --corner tt --scaffold bias,term,...``). It carried PRBS7 with 0 errors
+   over 128 counted bits, which checked the deck writer, the band pick, the phase placement and
+   the error counter before any transistor block existed. The blocks were then swapped in.
+
+Whole-lane operating point failed
+   With all blocks as transistors, gmin and source stepping failed and the first clock run
+   stopped ("Transient op failed"). The sampler's tail and trim rails float while ``ck`` is low
+   and its output latch sits at its metastable point in a DC solution. The lane decks now set
+   ``.options rshunt=1e9``.
+
+Lane too slow on the default solver
+   The lane holds about 2,000 BSIM-CMG devices. One nanosecond of it took more than 150 CPU s
+   with the default sparse solver at a 1 ps step, 95 s with KLU and 62 s with KLU at a 2 ps
+   maximum step (a 1 ns run of the idle lane, each option on its own). The lane decks use KLU
+   and a 2 ps maximum step.
+
+Oscillator table against the whole lane
+   The band table comes from the VCO and clock buffers alone with lumped clock loads. The whole
+   idle lane ran 0.55 % slower at the same band and control voltage, which would slide the
+   sampling phase by a third of a UI over the run. The bench now runs the idle lane, takes one
+   Newton step on ``vctrl`` with the table's Kvco, and runs it again for the clock edges that
+   place the data.
+
+Loop filter node name
+   The first ``.ic`` named ``xlf.mid``, which does not exist, and ngspice only warned. The node
+   is ``xlf.zero``.
+
+Duplicate instance name
+   A wire load named ``Cfoot`` collided with the rail capacitor ``Cfoot`` in the VCO. ngspice
+   stopped with "device already exists" and exit code 0. The house-rule test now rejects a
+   name used twice in one subcircuit.
+
+Channel
+-------
+
+Scaled L and C
+   Scaling the line's own L and C down, with the rest of the delay in the T line, gave 0.6 to
+   10 dB of error at 16 GHz with 16 to 32 sections. Fitting the delay-free line instead stays
+   within 0.12 dB with 16 sections (``tests/test_channel.py``).
+
+Skin sections only inside the band
+   Corners only inside 10 MHz to 20 GHz missed the square-root law by 20 to 50 % at the band
+   edges. The corners now come from a least-squares search, rounded to fixed log-spaced
+   constants so the generated netlist is reproducible.
+
+Termination and CTLE
+--------------------
+
+Calibration switch loss
+   Series switches of 8 fins a gate cost 0.51 dB at 8 GHz at tt and 1.1 dB at slow, because
+   with the gates at 0.49 V the NMOS half has only 0.21 V of drive. 32 fins a gate cost 0.075
+   and 0.19 dB (``benches/ctle_ac.sp``, ``switch_loss_db``).
+
+Boost short at slow
+   The first sizes gave 10.2 dB of boost at slow. The stage-2 tails sat at 0.11 V and the switch
+   loss took the high-frequency gain. A wider stage-2 pair (256 fins), a 4-fin reference diode
+   and the larger switches gave 12.98 dB. More stage current did not help, since the switch
+   pole was the limit.
+
+Sampler operating point in the AC deck
+   The AC deck's operating point failed with real samplers, since q and qb have no defined
+   state in precharge. 1 Mohm from q to ground and from qb to vdd in the bench picks one.
+
+Stage-1 offset
+   Stage 1 has about 10 mV sigma of input offset (30 seeds at tt), against 2 mV in the plan.
+   The split tails dominate: a tail mismatch dI appears as dI times Rs/2 at the input, and the
+   tails sit near weak inversion. Doubling every tail only moved 12.6 to 11.7 mV at the output.
+   Not fixed yet.
+
+Sampler and bang-bang detector
+------------------------------
+
+NAND latch too slow
+   A NAND set-reset latch took 70 ps from clock to a falling q at 5 mV. It was replaced by a
+   latch that drives q and qb from both StrongARM outputs at once, with weak keepers
+   (48 to 50 ps, ``benches/sampler_ckq.sp``).
+
+Trim cells on the main tail
+   Trim cells sourced from the main tail gave only 0.25 mV a code, because the input pair's
+   current lifts the tail and starves the cells. The DAC now has its own clocked switch between
+   each integrating node and its cell rail, and both rails are cleared during precharge (an
+   unselected floating rail first moved code +-1 the wrong way by 3 mV).
+
+Raw offset
+   The raw offset is 38.8 mV sigma over 30 seeds against 15 mV, and three seeds lie outside the
+   +-72 mV trim range (``benches/sampler_trim.py --seeds 30``). The 3-fin latch NMOS dominates.
+   Not fixed yet; a latch of 12 fins or more is the first step.
+
+Vote window
+   With the bare phase as the window, a 5 mV decision on d(i+1) was valid only 12 ps before the
+   window opened. The window clock is delayed by two inverters.
+
+VCO and clock buffers
+---------------------
+
+Varactor bands spanned too little
+   A FinFET varactor keeps about 40 % of its capacitance when off, so bands switched between
+   vctrl and vdd spanned only 1.12 times. Band capacitors are now switched between the rails.
+
+Kvco too low on the low bands
+   With varactor-only tuning Kvco goes as f squared over the bands, leaving the low bands far
+   below 1.9 GHz/V. vctrl now also starves the ring through shared head and foot rails, which
+   gives every band about the same fractional Kvco (4.3 to 6.9 GHz/V).
+
+Duty with footer-only starving
+   Starving the footer alone lifted the ring's low level and the buffers' duty fell to 44.7 % at
+   0.20 V. A PMOS header mirrored from a vctrl sense device keeps the swing centred (49.8 %).
+
+Phase skew from unequal loads
+   One inverter per phase skewed the phases by 1.3 to 2.6 ps under unequal loads. Two-stage
+   buffers and dummy capacitors that match each output to ck0 bring it to 0.07 ps.
+
+Divider and demultiplexer
+-------------------------
+
+Lane 0 a cycle behind
+   The first demux retimed div2 with ck delayed by 6 gates. div2 then changed 11 ps after lane
+   0's delayed clock, lane 0 took the divide state one cycle after lanes 1 to 3, and every word
+   failed. 12 gates put the div2 change between lane 3's and lane 0's delayed edges
+   (``benches/startup.py``).
+
+Bias, PFD, charge pump and loop filter
+--------------------------------------
+
+Leg enables without replicas
+   PFD-code currents were 5 to 10 % low with 7.7 % mismatch, because the enable switch in each
+   leg had no copy in the mirror inputs. Always-on copies brought tt mismatch to 3.0 %.
+
+PMOS switch drop at slow
+   At 0.665 V with vctrl at 0.44 V a 6-fin PMOS switch dropped too much at 40 uA (9.2 %
+   mismatch). Switches of 12 fins (P) and 8 fins (N) gave 4.3 %.
+
+Stalled edges on bare nets
+   The first PFD or BB edge stopped with "timestep too small" where the nets between blocks had
+   no capacitance. Every net between blocks carries its wire load in the parent.
+
+Mismatch of the pump
+   With random threshold offsets the pump misses the 5 % row (3 seeds at slow: 10 to 14 % in PFD
+   mode, 12 to 24 % in BB mode). The sources run near weak inversion, where no practical size
+   matches to 5 %. A self-calibrating pump, whose replica loop forces the up and down currents
+   equal at the present vctrl, is the proposed fix. Not built yet.
