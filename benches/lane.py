@@ -29,6 +29,9 @@ COUNTED_BITS = 128
 SETTLE_CYCLES = 4       # VCO cycles ignored before a frequency is read
 MEASURE_CYCLES = 8
 MARGIN_BITS = 24        # demux and capture latency behind the last counted bit
+APERTURE_STEP = 10e-3   # differential input step of the aperture bench
+APERTURE_CLOCK = 200e-12
+APERTURE_STEPS = 8
 VCO_KICK = "ph0"
 CLOCK_LOAD = (6e-15, 4e-15)     # even phases: sampler, demux and detector; odd: sampler, detector
 DIVIDER_LOAD = 1e-15
@@ -79,6 +82,7 @@ class Setup:
         self.f_target = F_VCO * (1 + self.tx_ppm * 1e-6)
         self.cpu = 0.0
         self.vcm = None
+        self.sampler_cm = None
 
 
 def leaf_cells(scaffold):
@@ -277,9 +281,9 @@ def pick_band(setup):
         log(f"band {band}: {table[band] / 1e9:.4f} GHz at 0.35 V")
     below = [b for b in table if table[b] <= setup.f_target]
     above = [b for b in table if table[b] > setup.f_target]
-    if not below or not above:
-        raise LaneError("the bands do not reach the target frequency")
-    candidates = sorted({max(below, key=lambda b: table[b]), min(above, key=lambda b: table[b])})
+    # at a range end the nearest band may still reach the target away from mid control
+    candidates = sorted({max(below, key=lambda b: table[b]) if below else 0,
+                         min(above, key=lambda b: table[b]) if above else 15})
     best = None
     for band in candidates:
         points = [(v, clock_run(setup, f"band{band:02d}_{int(v * 1000)}", band, v)[0])
@@ -291,11 +295,16 @@ def pick_band(setup):
         vctrl = float(np.interp(setup.f_target, freqs, volts, left=np.nan, right=np.nan))
         if np.isnan(vctrl):
             vctrl = float(np.polyval(np.polyfit(freqs, volts, 1), setup.f_target))
+        if not 0.20 <= vctrl <= 0.50:
+            log(f"band {band}: 4 GHz would need {vctrl:.3f} V, outside the control range")
+            continue
         position = (vctrl - 0.20) / 0.30 * 100
         kvco = float(np.polyfit(volts, freqs, 1)[0])
         log(f"band {band}: 4 GHz at {vctrl:.4f} V ({position:.1f} %), Kvco {kvco / 1e9:.2f} GHz/V")
         if best is None or abs(position - 50) < abs(best[2] - 50):
             best = (band, vctrl, position, kvco)
+    if best is None:
+        raise LaneError("no band reaches the target frequency inside 0.20 to 0.50 V")
     return table, best
 
 
@@ -338,6 +347,7 @@ def pulse_response(setup):
     peak = int(np.argmax(response))
     if response[peak] <= 0:
         raise LaneError("the pulse response has no positive peak")
+    setup.sampler_cm = float((results[0]["op"][-1] + results[0]["on"][-1]) / 2)
     return grid - 8 * setup.unit, response, float(base[-1])
 
 
@@ -359,6 +369,62 @@ def front_end_deck(setup, name, bits, stop, waves):
         ".options method=gear rshunt=1e9 klu",
         control(stop, waves, name),
     ])
+
+
+def aperture_deck(setup, name, step_at, stop):
+    """One data sampler, its clock through two inverters, a small input step at step_at."""
+    step = APERTURE_STEP
+    cm = setup.sampler_cm
+    return "\n".join([
+        f"* grebe-retime sampler aperture, {name}, corner {setup.corner}",
+        includes(setup, lane=False),
+        "vsupply vdd 0 {vdd}",
+        f"vclk clksrc 0 pwl(0 0 {APERTURE_CLOCK:.4g} 0 {APERTURE_CLOCK + 15e-12:.4g} {{vdd}})",
+        "xinv1 clksrc ckb vdd 0 bench_inverter",
+        "xinv2 ckb ck vdd 0 bench_inverter",
+        f"vinp inps 0 pwl(0 {cm - step / 2:.6g} {step_at:.6g} {cm - step / 2:.6g} "
+        f"{step_at + 20e-12:.6g} {cm + step / 2:.6g})",
+        f"vinn inns 0 pwl(0 {cm + step / 2:.6g} {step_at:.6g} {cm + step / 2:.6g} "
+        f"{step_at + 20e-12:.6g} {cm - step / 2:.6g})",
+        "rinp inps inp 200",
+        "rinn inns inn 200",
+        "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias",
+        "xsampler inp inn ck ib_trim0 0 0 0 0 0 0 q qb vdd 0 sampler",
+        "cq q 0 2f",
+        "cqb qb 0 2f",
+        ".subckt bench_inverter a y vdd vss",
+        "Nn y a vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
+        "Np y a vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
+        ".ends bench_inverter",
+        ".options method=gear rshunt=1e9 klu",
+        control(stop, {"ck": "v(ck)", "q": "v(q)"}, name, step=0.5e-12),
+    ])
+
+
+def sampler_aperture(setup):
+    """Effective sampling instant of a data sampler after the 50 % point of its rising clock.
+
+    A step of the input from -5 mV to +5 mV is moved against the clock edge by bisection: the
+    step time at which the decision flips is the instant the sampler looks at its input. Edge
+    and data samplers are the same cell, so a bang-bang loop sets these instants, not the clock
+    edges, on the data."""
+    stop = APERTURE_CLOCK + 150e-12
+    waves = {"ck": "v(ck)", "q": "v(q)"}
+    early, late = APERTURE_CLOCK - 40e-12, APERTURE_CLOCK + 60e-12
+    clock_edge = None
+    for step in range(APERTURE_STEPS):
+        middle = (early + late) / 2
+        data = ngspice(setup, "aperture", aperture_deck(setup, "aperture", middle - 10e-12, stop),
+                       waves, stop)
+        edges = measure.rising_edges(data["time"], data["ck"], setup.vdd / 2)
+        if len(edges) != 1:
+            raise LaneError("the aperture bench's clock did not rise once")
+        clock_edge = edges[0]
+        if data["q"][-1] > setup.vdd / 2:
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2 - clock_edge
 
 
 def best_phase(time, response, unit):
@@ -384,16 +450,23 @@ def run(setup, start_point=None):
     else:
         _, (band, vctrl, position, kvco) = pick_band(setup)
     vctrl, _, edges = trim_vctrl(setup, band, vctrl, kvco)
-    time, response, _ = pulse_response(setup)
-    sample_at, pda_height = best_phase(time, response, setup.unit)
-    log(f"sampling {sample_at * 1e12:.1f} ps after a bit leaves, peak-distortion eye {pda_height * 1e3:.1f} mV")
-
-    # place the bits so that their best phase meets the data samplers' rising edges
-    clock_edge = edges[-1]
-    start = setup.unit + (clock_edge - sample_at) % setup.unit
-    arrival = start + sample_at
+    time, response, base = pulse_response(setup)
+    best_at, pda_height = best_phase(time, response, setup.unit)
     total = WARMUP_BITS + COUNTED_BITS + MARGIN_BITS
     bits = measure.prbs7(total, PRBS_SEED)
+    crossing = measure.crossing_phase(time, response, bits, setup.unit, base)
+    sample_at = crossing + setup.unit / 2
+    sample_at += setup.unit * np.round((best_at - sample_at) / setup.unit)
+    log(f"crossings {crossing * 1e12:.1f} ps into a bit, sampling {sample_at * 1e12:.1f} ps after "
+        f"a bit leaves (peak distortion: {best_at * 1e12:.1f} ps, {pda_height * 1e3:.1f} mV)")
+
+    aperture = sampler_aperture(setup)
+    log(f"sampler looks at its input {aperture * 1e12:.1f} ps after its clock crosses mid supply")
+
+    # place the bits so that their best phase meets the data samplers' sampling instants
+    clock_edge = edges[-1] + aperture
+    start = setup.unit + (clock_edge - sample_at) % setup.unit
+    arrival = start + sample_at
     stop = arrival + total * setup.unit + 0.2e-9
     waves = {"op": "v(xlane.op)", "on": "v(xlane.on)", "clk2g": "v(clk2g)",
              "current": "i(vsupply)", "ck0": "v(xlane.ck0)", "vctrl": "v(xlane.vctrl)"}
@@ -438,9 +511,11 @@ def run(setup, start_point=None):
         "vctrl_v": vctrl,
         "band_pos_pct": position,
         "kvco_ghz_per_v": kvco / 1e9,
-        "vco_ghz": 1 / period / 1e9,
+        "lane_ghz": 1 / period / 1e9,
         "clock_slip_ps": clock_slip * 1e12,
         "pda_eye_mv": pda_height * 1e3,
+        "phase_from_pda_ps": (sample_at - best_at) * 1e12,
+        "aperture_ps": aperture * 1e12,
         "vctrl_drift_mv": (data["vctrl"][-1] - data["vctrl"][0]) * 1e3,
         "cpu_s": setup.cpu,
     }

@@ -164,6 +164,38 @@ def eye_width(ones_low, zeros_high):
     return min(longest, bins) / bins
 
 
+# the minimal model: pattern from a pulse response
+
+def superpose(time, response, bits, unit, base, grid):
+    """The waveform of `bits` rebuilt from a one-bit pulse response over the idle level.
+
+    `response` is the output for a lone one less the idle output, against time from the bit's
+    start; bit n starts at n * unit."""
+    wave = np.full_like(grid, base, dtype=float)
+    for index, bit in enumerate(bits):
+        if bit:
+            wave += np.interp(grid - index * unit, time, response, left=0.0, right=0.0)
+    return wave
+
+
+def crossing_phase(time, response, bits, unit, base, step=0.25e-12):
+    """Mean zero crossing of the rebuilt pattern, as a time after a bit's start (0 to unit).
+
+    A bang-bang loop settles with its edge samples on these crossings, so the data samples sit
+    half a UI away from them."""
+    grid = np.arange(0, len(bits) * unit + time[-1], step)
+    wave = superpose(time, response, bits, unit, base, grid)
+    sign = wave > 0
+    index = np.nonzero(sign[:-1] != sign[1:])[0]
+    if len(index) < 4:
+        raise MeasureError("the rebuilt pattern barely crosses zero")
+    t0, t1 = grid[index], grid[index + 1]
+    crossings = t0 - wave[index] * (t1 - t0) / (wave[index + 1] - wave[index])
+    angle = 2 * np.pi * (crossings % unit) / unit
+    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
+    return float((mean % (2 * np.pi)) / (2 * np.pi) * unit)
+
+
 # energy
 
 def energy_per_bit(time, supply_current, vdd, unit, start, stop):

@@ -17,7 +17,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import corner  # noqa: E402
+from benches import measure  # noqa: E402
 
 PERIOD = 250e-12
 START = 200e-12
@@ -32,12 +34,18 @@ CK6_SKEW = float(os.environ.get("STARTUP_CK6_SKEW", "0"))
 
 
 def prbs7(count):
-    state, bits = 0x7F, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+    return [int(bit) for bit in measure.prbs7(count)]
+
+
+def margins(clock_edges, changes):
+    """Worst setup and hold of data changes around clock edges that have changes on both sides."""
+    setup, hold = [], []
+    for edge in clock_edges:
+        before, after = changes[changes < edge], changes[changes > edge]
+        if before.size and after.size:
+            setup.append(edge - before[-1])
+            hold.append(after[0] - edge)
+    return min(setup), min(hold)
 
 
 def pwl(points):
@@ -196,14 +204,9 @@ def analyse(state, probes, vdd, bits):
     # re-latch of the pairs on div2
     pairs = np.sort(np.concatenate([crossings(t, wave[f"xmux{lane}.pair_{kind}"], half)
                                     for lane in range(4) for kind in ("even", "odd")]))
-    setup, hold = [], []
-    for edge in div2_up[div2_up > settled]:
-        before, after = pairs[pairs < edge], pairs[pairs > edge]
-        if before.size and after.size:
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    figures["relatch_setup_ps"] = min(setup) * 1e12
-    figures["relatch_hold_ps"] = min(hold) * 1e12
+    setup, hold = margins(div2_up[div2_up > settled], pairs)
+    figures["relatch_setup_ps"] = setup * 1e12
+    figures["relatch_hold_ps"] = hold * 1e12
 
     # valid window: time with every d output outside 10..90 % of vdd
     busy = np.zeros_like(t, dtype=bool)
@@ -222,14 +225,9 @@ def analyse(state, probes, vdd, bits):
     updates = [g for g in gaps if g > 100e-12]
     figures["valid_ps"] = min(updates) * 1e12
 
-    setup, hold = [], []
-    for edge in clk_up[clk_up > settled]:
-        before, after = d_cross[d_cross < edge], d_cross[d_cross > edge]
-        if before.size and after.size:
-            setup.append(edge - before[-1])
-            hold.append(after[0] - edge)
-    figures["setup_ps"] = min(setup) * 1e12
-    figures["hold_ps"] = min(hold) * 1e12
+    setup, hold = margins(clk_up[clk_up > settled], d_cross)
+    figures["setup_ps"] = setup * 1e12
+    figures["hold_ps"] = hold * 1e12
 
     # captured words against the sent stream
     words = []

@@ -27,7 +27,9 @@ First review
      - One divide state: the first stage of ``div32``, reset by ``div_rst`` and released on an
        edge retimed to ``ck0``, clocks the demultiplexers, and ``clk2g`` is launched 250 ps
        after their common update.
-     - STARTUP_RUN
+     - ``benches/startup.py`` (div32, four demuxes and a capture on ``clk2g``, run by hand from
+       both initial states): words in order with 0 errors at tt, slow and fast, outputs valid for
+       at least 445 ps of 500.
    * - 2
      - The ``model_eye`` row compared a peak-distortion eye with a 127-bit PRBS7 eye. On this
        channel the two differ by 25 to 38 %, so the row would fail with a perfect model.
@@ -41,7 +43,9 @@ First review
        counted 256.
      - serious
      - The PFD is held in reset and the pump is off while ``hold_mid`` is asserted.
-     - HOLD_RUN
+     - ``benches/pfd_tran.sp`` (PFD outputs stay below 2.2 uV under ``hold_mid``) and
+       ``benches/cp_hold.sp`` (``vctrl`` within 0.8 mV of ``vmid`` with the reference running),
+       both at tt, run by hand.
    * - 4
      - The binary band search can stop one band away, leaving 4.0 GHz at 0.447 V, outside the
        middle 60 % of the control range.
@@ -55,7 +59,9 @@ First review
      - serious
      - In calibration both CTLE stages stay biased, series switches isolate the stage-1 gates
        from the pads and shunt switches hold them at ``vcm``.
-     - CAL_RUN
+     - ``benches/ctle_cal.sp``, run by hand: at most 0.30 mV of the far end's signal reaches the
+       CTLE output at tt, slow and fast. The trim of CTLE and sampler offsets together is not
+       covered yet (the offset trim logic and the sampler bench are not built).
    * - 6
      - After lock, loss of data froze the samplers on their offsets and a one-sided vote walked
        ``vctrl`` away, with no way out of the locked or error state.
@@ -67,7 +73,9 @@ First review
        on the next.
      - serious
      - Band step at most 4 % and Kvco at least 1.9 GHz/V over 0.26 to 0.44 V.
-     - VCO_RUN
+     - ``benches/vco_bands.py`` at tt, run by hand: band step at most 3.68 %, Kvco at least
+       4.34 GHz/V, the middle 60 % spans 6.2 band steps. The other corners are not covered yet
+       (the ``vco_band`` row is pending).
    * - 8
      - CI could not finish in 30 minutes: full band tables in two benches, a lane too short to
        count 127 bits, and faults rerunning the lane at every corner.
@@ -79,4 +87,44 @@ First review
      - At 2 µA the bang-bang loop dithers 5 to 13 ps peak to peak against 1 ps budgeted.
      - minor
      - Bang-bang current about 0.5 µA.
-     - BB_RUN
+     - The lane bench runs the pump at code 000, 0.51 uA (``benches/cp_iv.sp``). The dither
+       budget from the loop model is not covered yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Lock and loss of lock were decided by the PRBS7 checker, so live traffic would drop a
+       locked link into retries and a link that starts with traffic would never lock.
+     - serious
+     - Lock and loss of lock are to be decided from signs that do not depend on the data
+       pattern (``fb`` against ``ref``, transition density, edge-vote balance). The PRBS7
+       checker stays a test function that steers nothing.
+     - Not covered yet (the sequencer is not written). The rule and a non-PRBS7 case stand in
+       ``signoff/pending`` as ``lock_detect``.
+   * - 2
+     - The band is fixed at start-up with no budget for drift. The case holds: a band found at
+       0 C and 0.735 V no longer reaches 4.0 GHz at 100 C and 0.665 V, and one found hot needs
+       0.21 V when cold (``benches/vco_bands.py drift``).
+     - serious
+     - Open. Either the band is searched again when ``vctrl`` nears a range end, or the ring's
+       speed is made less sensitive to temperature and supply.
+     - ``vco_drift`` in ``signoff/pending``.
+   * - 3
+     - The trim code's encoding and polarity were open, and nothing joined the logic to the real
+       DAC, so a two's complement search against a sign and magnitude DAC could pass every row.
+     - serious
+     - The encoding is sign and magnitude with ``trim5`` the sign, and a positive code makes a
+       one more likely (``doc/datasheet.rst``). The threshold was measured at raw codes of both
+       signs (``benches/sampler_trim.py``).
+     - The measured transfer is in the datasheet. The model that runs the trim search against it
+       is not built yet (``trim_transfer`` in ``signoff/pending``).

@@ -163,3 +163,40 @@ def test_wrdata_columns(tmp_path):
     good.write_text(" 0 0.1 0 0.2\n 1e-12 0.3 1e-12 0.4\n")
     data = measure.read_wrdata(good, ["a", "b"])
     assert list(data["b"]) == [0.2, 0.4]
+
+
+def triangle_pulse(delay, unit=UNIT, height=0.2):
+    """A lone one: a triangle two UI wide whose peak is half a UI after `delay`."""
+    time = np.arange(0, 40 * unit, 0.25e-12)
+    response = np.clip(height * (1 - np.abs(time - delay - unit / 2) / unit), 0, None)
+    return time, response
+
+
+def test_superpose_rebuilds_a_known_pattern():
+    time, response = triangle_pulse(delay=100e-12)
+    bits = [0, 1, 1, 0, 1]
+    grid = np.array([100e-12 + 1.5 * UNIT, 100e-12 + 3.5 * UNIT, 100e-12 + 4.5 * UNIT])
+    wave = measure.superpose(time, response, bits, UNIT, -0.1, grid)
+    assert wave == pytest.approx([0.1, -0.1, 0.1], abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [100e-12, 130e-12])
+def test_crossings_sit_at_bit_boundaries(delay):
+    time, response = triangle_pulse(delay)
+    bits = measure.prbs7(127)
+    phase = measure.crossing_phase(time, response, bits, UNIT, base=-0.1)
+    expected = delay % UNIT
+    assert min(abs(phase - expected), UNIT - abs(phase - expected)) < 0.5e-12
+
+
+def test_crossing_phase_follows_a_late_pulse():
+    bits = measure.prbs7(127)
+    early = measure.crossing_phase(*triangle_pulse(100e-12), bits, UNIT, base=-0.1)
+    late = measure.crossing_phase(*triangle_pulse(110e-12), bits, UNIT, base=-0.1)
+    assert (late - early) % UNIT == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_flat_pattern_has_no_crossing():
+    time, response = triangle_pulse(100e-12)
+    with pytest.raises(MeasureError):
+        measure.crossing_phase(time, response, [0] * 40, UNIT, base=-0.1)

@@ -1,0 +1,67 @@
+# grebe-retime
+
+A 16 Gb/s NRZ receiver with clock and data recovery for the ports of a network-switch retimer, on
+the ASAP7 predictive FinFET PDK at 0.7 V. It takes a differential signal from the pad and delivers
+a 32-bit word at 500 MHz. This is a pre-layout design: the analog blocks are hand-written SPICE
+subcircuits simulated in ngspice with the PDK's BSIM-CMG models, the logic is SystemVerilog and the
+behavioural model is Python.
+
+The receiver samples at quarter rate. A four-stage differential ring VCO gives eight phases at
+4.0 GHz, four data and four edge StrongARM samplers follow a two-stage CTLE, and one charge pump
+serves both loops: the PFD locks the VCO to the 125 MHz reference, then a window-gated Alexander
+detector takes over the same pump at a lower current and tracks the data. The control voltage that
+the frequency loop settled is where the CDR starts, with no phase interpolator and no second
+oscillator.
+
+```
+ bench TX ─ pad ─ channel (14 dB @ 8 GHz) ─ pad ─┬─ term ── ctle ──┬── 4 × sampler D (trim) ── 4 × demux ── d0..d7 @ 2 GHz
+                                                 │ 50 Ω/side        └── 4 × sampler E ──┐
+                                                 vcm                                  bbpd ── bup/bdn ─┐
+ ref 125 MHz ─ pfd ── up/dn ────────────────────────────────────────────────── cp (sel_bb) ── lf ── vctrl
+        fb 125 MHz └──── div32 ◄── vco (16 bands) ── clkbuf ── ck0..ck7 @ 4 GHz ──► samplers, bbpd, demux
+```
+
+## Results
+
+Figures from the transistor lane come from the schematic (no layout exists yet). Each names the
+run that made it.
+
+RESULTS_TABLE
+
+What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
+
+## Getting started
+
+The project needs the machine's ngspice (45, with OSDI), the ASAP7 PDK under `$PDK_ROOT`, Python
+3.11 and the sign-off command `signoff`. On a fresh machine:
+
+```
+make lane      # the transistor lane at tt: band, control voltage, phase, then PRBS7; prints its figures
+make test      # pytest, then `signoff run signoff/rx.toml`, then prints signoff/pending
+```
+
+`make lane CORNER=slow` runs another corner, and `make channel` regenerates the channel netlist
+and its plot from `model/channel.py`.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, installed on the machine and not part of this
+repository. `signoff run signoff/rx.toml` runs every bench of `signoff/rx.toml` at the locked
+corners and holds each figure to the locked table in `signoff/rx.limits.toml`. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
+
+CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`.
+CI_TIME
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one block a file, hand-written SPICE; `rx_lane.sp` is the top and includes no leaf |
+| benches/ | ngspice decks and bench scripts; `lane.py` is the sign-off lane bench, `scaffold/` the behavioural blocks the lane was first closed on |
+| model/ | Python model; `channel.py` writes `benches/channel.sp` |
+| logic/ | SystemVerilog logic (not written yet) |
+| signoff/ | `rx.toml`, the locked `rx.limits.toml` and `pending` |
+| tests/ | pytest; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted patches |
+| doc/ | `datasheet.rst`, `design_review.rst`, `notes.rst` and plots |
