@@ -2,13 +2,17 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all lane test pytest signoff pending channel wires clean
+.PHONY: all lane eye test pytest signoff pending channel wires clean
 
 all: test
 
 # the transistor lane at one corner, by hand
 lane:
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+# eye plot of the last lane run at CORNER, into doc/
+eye:
+	$(PYTHON) benches/plot_eye.py build/lane/$(CORNER)
 
 # the channel netlist and its plot, from the model
 channel:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane at one corner: PRBS7 through pads and channel with the loop closed."""
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -520,6 +521,9 @@ def run(setup, start_point=None):
         "cpu_s": setup.cpu,
     }
     figures["cpu_s_per_bit"] = setup.cpu / total
+    (setup.folder / "lane.json").write_text(json.dumps({
+        "corner": setup.corner, "figures": figures, "centre": centre, "unit": setup.unit,
+        "window": window, "bits": [int(b) for b in bits], "waves": list(waves)}, indent=1))
     return figures
 
 

@@ -171,7 +171,61 @@ Blocks at tt
 Lane at tt
 ----------
 
-LANE_TABLE
+The lane bench (``benches/lane.py``) measures the band table on the VCO and clock buffers,
+closes the frequency on the whole idle lane, takes the sampling phase from the pulse response of
+the transmitter, channel, pads, termination and CTLE, and then runs the whole transistor lane
+with the bang-bang loop closed for 168 PRBS7 bits, counting the last 128. The figures below come
+from ``signoff run signoff/rx.toml`` (bench ``lane``) on the schematic. The data are placed so that
+the pattern's zero crossings fall on the edge samplers' sampling instants, which is where a
+bang-bang loop settles, and the loop then moves the clock by a few picoseconds during the run.
+The error count covers 128 bits at each corner and says nothing of a low error rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - errors in 128 counted bits
+     - 0
+     - 0
+     - 0
+   * - eye height at the sampler input (mV)
+     - 345
+     - 376
+     - 316
+   * - eye width at 0 V (UI)
+     - 0.81
+     - 0.83
+     - 0.80
+   * - energy (pJ/bit), whole lane with bias
+     - 0.189
+     - 0.166
+     - 0.233
+   * - band, vctrl position in 0.20 to 0.50 V
+     - 6, 48 %
+     - 15, 47 %
+     - 0, 45 %
+   * - clock movement during the run (ps)
+     - 8.3
+     - 1.9
+     - 4.5
+   * - sampler aperture after mid-supply clock (ps)
+     - 9.0
+     - 13.4
+     - 5.8
+
+.. image:: eye_tt.png
+
+The eye plot comes from ``make lane`` and ``make eye`` at tt.
+
+At the typical corner 0.189 pJ/bit is 3.0 mW, of which the CTLE takes 1.9 mW. The VCO and clock
+buffers take 0.6 mW, far below the plan's 7 mW, because the ring is a small current-starved
+CMOS ring whose phases are buffered only once.
+
+Doubled wire loads (``make wires``) have not been run yet, so how each margin moves with them is
+not reported yet.
 
 Not met yet
 -----------
@@ -181,5 +235,5 @@ Each of these is in ``signoff/pending``. With random threshold offsets the charg
 against 15 mV, with three of 30 seeds beyond the trim range. The CTLE's stage-1 offset is about
 10 mV sigma. A band found at 0 C and 0.735 V no longer reaches 4.0 GHz at 100 C and 0.665 V
 (``benches/vco_bands.py drift``), so the band must be searched again when ``vctrl`` nears a range
-end, or the ring made less sensitive to temperature. The slow and fast lanes have not been run
-clean.
+end, or the ring made less sensitive to temperature. At slow and fast 4.0 GHz lies on the end bands (15 and 0), so
+the bands must be recentred before the ``vco_band`` row can hold.

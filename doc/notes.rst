@@ -32,6 +32,20 @@ Oscillator table against the whole lane
    Newton step on ``vctrl`` with the table's Kvco, and runs it again for the clock edges that
    place the data.
 
+Data placed on the peak-distortion phase
+   The first closed lane at tt placed the data on the phase of the largest peak-distortion
+   opening, and the bang-bang loop then pulled the clock 24 ps earlier during the run (0 errors,
+   but the clock was still moving at the end). The loop settles with the edge samplers'
+   sampling instants on the data crossings, and a StrongARM looks at its input 6 to 13 ps after
+   its clock crosses mid supply. The bench now places the pattern's mean crossing, rebuilt from
+   the pulse response, half a UI from the data samplers' measured sampling instants. The clock
+   moves 2 to 8 ps during the run.
+
+Operating point of the data run
+   The first full lane run failed its operating point where the idle clock runs had converged,
+   since the transmitter's first bit set another input state. The transmitter now rests at a
+   zero until its first bit, so every lane deck starts from the same operating point.
+
 Loop filter node name
    The first ``.ic`` named ``xlf.mid``, which does not exist, and ngspice only warned. The node
    is ``xlf.zero``.

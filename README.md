@@ -26,7 +26,34 @@ oscillator.
 Figures from the transistor lane come from the schematic (no layout exists yet). Each names the
 run that made it.
 
-RESULTS_TABLE
+The lane rows come from `signoff run signoff/rx.toml` (bench `lane`, `benches/lane.py`) on the
+schematic, at each locked corner, with the codes that the bench found there. The lane carries 168
+PRBS7 bits (seed 0x5B) through the transmitter, pads and channel and counts the last 128 of them,
+so the error count proves no low error rate. ngspice's devices add no noise in transient.
+
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| prbs_errors, prbs_errors_tt | 0 bits | 0 | 0 | 0 | transistor lane, schematic |
+| prbs_bits | at least 127 | 128 | 128 | 128 | transistor lane, schematic |
+| eye_height at the sampler input | at least 40 mV (slow) | 345 mV | 376 mV | 316 mV | transistor lane, schematic |
+| eye_width at 0 V | at least 0.35 UI (slow) | 0.81 UI | 0.83 UI | 0.80 UI | transistor lane, schematic |
+| energy | at most 1.5 pJ/bit (tt) | 0.189 | 0.166 | 0.233 | transistor lane, schematic |
+| energy_stretch | at most 0.9 pJ/bit (tt) | 0.189 | | | transistor lane, schematic |
+| model_eye, ctle_boost, vco_band, cp_mismatch, sampler_offset, lock_time, track_errors, track_bits, logic and flow rows | | not met yet | | | `signoff/pending` |
+
+Other figures that the same runs printed:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, and where vctrl sits in 0.20 to 0.50 V | 6, 48 % | 15, 47 % | 0, 45 % |
+| ck0 during the counted bits | 4.0043 GHz | 4.0010 GHz | 4.0022 GHz |
+| clock movement against the placed edges (bang-bang loop) | 8.3 ps | 1.9 ps | 4.5 ps |
+| sampler aperture after the clock's mid-supply crossing | 9.0 ps | 13.4 ps | 5.8 ps |
+| CPU time of the lane bench | 1,009 s | 943 s | 1,039 s |
+| CPU seconds per simulated bit | 6.0 | 5.6 | 6.2 |
+
+A run by hand (`make lane CORNER=...`) gives the same lane figures. The aim of 1.5 CPU seconds a bit is missed by four times: the lane holds about
+2,000 BSIM-CMG devices, and the demultiplexers' static flip-flops are a third of them.
 
 What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
