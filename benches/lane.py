@@ -38,7 +38,7 @@ CLOCK_LOAD = (6e-15, 4e-15)     # even phases: sampler, demux and detector; odd:
 DIVIDER_LOAD = 1e-15
 
 # lane codes
-BB_CODE = (1, 0, 0)     # icp0, icp1, icp2 for the bang-bang current
+BB_CODE = (0, 0, 0)     # icp0, icp1, icp2: 0.5 uA, the bang-bang current
 BOOST_CODE = (1, 1)
 TRIM_ZERO = (0, 0, 0, 0, 0, 0)
 
