@@ -175,7 +175,8 @@ The lane bench (``benches/lane.py``) measures the band table on the VCO and cloc
 closes the frequency on the whole idle lane, takes the sampling phase from the pulse response of
 the transmitter, channel, pads, termination and CTLE, and then runs the whole transistor lane
 with the bang-bang loop closed for 168 PRBS7 bits, counting the last 128. The figures below come
-from ``signoff run signoff/rx.toml`` (bench ``lane``) on the schematic. The data are placed so that
+from ``signoff run signoff/rx.toml`` (bench ``lane``) on the schematic, in the CI run of commit
+8a38c36. The data are placed so that
 the pattern's zero crossings fall on the edge samplers' sampling instants, which is where a
 bang-bang loop settles, and the loop then moves the clock by a few picoseconds during the run.
 The error count covers 128 bits at each corner and says nothing of a low error rate.
@@ -208,9 +209,9 @@ The error count covers 128 bits at each corner and says nothing of a low error r
      - 15, 47 %
      - 0, 45 %
    * - clock movement during the run (ps)
-     - 8.3
-     - 1.9
-     - 4.5
+     - 9.9
+     - 2.8
+     - 6.0
    * - sampler aperture after mid-supply clock (ps)
      - 9.0
      - 13.4

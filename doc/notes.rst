@@ -46,6 +46,11 @@ Operating point of the data run
    since the transmitter's first bit set another input state. The transmitter now rests at a
    zero until its first bit, so every lane deck starts from the same operating point.
 
+Pump code read the wrong way round
+   The lane bench first drove ``icp0`` high for the bang-bang code, taking the pump's table as
+   ``icp0 icp1 icp2``. The table reads ``icp2 icp1 icp0``, so the lane ran at code 001, 1.0 uA,
+   twice the bang-bang current of design-review finding 9. It now drives code 000 (0.5 uA).
+
 Loop filter node name
    The first ``.ic`` named ``xlf.mid``, which does not exist, and ngspice only warned. The node
    is ``xlf.zero``.

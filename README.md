@@ -27,7 +27,8 @@ Figures from the transistor lane come from the schematic (no layout exists yet).
 run that made it.
 
 The lane rows come from `signoff run signoff/rx.toml` (bench `lane`, `benches/lane.py`) on the
-schematic, at each locked corner, with the codes that the bench found there. The lane carries 168
+schematic, at each locked corner, with the codes that the bench found there, in the CI run of
+commit 8a38c36 on a clean clone. The lane carries 168
 PRBS7 bits (seed 0x5B) through the transmitter, pads and channel and counts the last 128 of them,
 so the error count proves no low error rate. ngspice's devices add no noise in transient.
 
@@ -46,13 +47,13 @@ Other figures that the same runs printed:
 | figure | tt | slow | fast |
 |---|---|---|---|
 | band, and where vctrl sits in 0.20 to 0.50 V | 6, 48 % | 15, 47 % | 0, 45 % |
-| ck0 during the counted bits | 4.0043 GHz | 4.0010 GHz | 4.0022 GHz |
-| clock movement against the placed edges (bang-bang loop) | 8.3 ps | 1.9 ps | 4.5 ps |
+| ck0 during the counted bits | 4.0054 GHz | 4.0019 GHz | 4.0034 GHz |
+| clock movement against the placed edges (bang-bang loop) | 9.9 ps | 2.8 ps | 6.0 ps |
 | sampler aperture after the clock's mid-supply crossing | 9.0 ps | 13.4 ps | 5.8 ps |
-| CPU time of the lane bench | 1,009 s | 943 s | 1,039 s |
-| CPU seconds per simulated bit | 6.0 | 5.6 | 6.2 |
+| CPU time of the lane bench | 907 s | 880 s | 949 s |
+| CPU seconds per simulated bit | 5.4 | 5.2 | 5.6 |
 
-A run by hand (`make lane CORNER=...`) gives the same lane figures. The aim of 1.5 CPU seconds a bit is missed by four times: the lane holds about
+A run by hand (`make lane CORNER=...`) gives the same lane figures. The aim of 1.5 CPU seconds a bit is missed by three and a half times: the lane holds about
 2,000 BSIM-CMG devices, and the demultiplexers' static flip-flops are a third of them.
 
 What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
@@ -79,7 +80,10 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everyt
 listed in `signoff/pending`.
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`.
-CI_TIME
+In that run on 8 cores, `make test` took 954 s of wall time: pytest 3 s, the three corners of
+the lane in parallel, each about 15 minutes. The lane is sized as the channel delay, 16 UI of
+warm-up, 128 counted bits and 24 bits of demultiplexer and capture latency (168 bits, about
+12.6 ns of simulated time), plus two 3 ns runs of the idle lane that close the frequency.
 
 ## Layout of the repository
 
