@@ -298,18 +298,17 @@ def _terminated(netlist, sources):
                       "rln bn 0 50"])
 
 
+def _deck(title, netlist, sources, analysis, save):
+    """A terminated deck that writes the far-end differential voltage `out`."""
+    return "\n".join([title, _terminated(netlist, sources), ".control", "set wr_singlescale",
+                      "set wr_vecnames", analysis, "let out = v(bp) - v(bn)", save, ".endc",
+                      ".end", ""])
+
+
 def run_ac(folder, netlist=NETLIST, points=50):
     """Differential S21 of the netlist between 50 ohm ends, from ngspice .ac."""
-    deck = "\n".join(["channel ac",
-                      _terminated(netlist, ["vp sp 0 dc 0 ac 1", "vn sn 0 dc 0 ac 1 180"]),
-                      ".control",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      f"ac dec {points} {FIT_LOW:g} {FIT_HIGH:g}",
-                      "let out = v(bp) - v(bn)",
-                      "wrdata ac.txt real(out) imag(out)",
-                      ".endc",
-                      ".end", ""])
+    deck = _deck("channel ac", netlist, ["vp sp 0 dc 0 ac 1", "vn sn 0 dc 0 ac 1 180"],
+                 f"ac dec {points} {FIT_LOW:g} {FIT_HIGH:g}", "wrdata ac.txt real(out) imag(out)")
     data = read_table(_run(deck, folder, "ac", "ac.txt"), 3)
     if data[-1, 0] < 0.999 * FIT_HIGH:
         raise ValueError(f"ngspice .ac stopped at {data[-1, 0]:g} Hz")
@@ -320,17 +319,10 @@ def run_pulse(folder, netlist=NETLIST, ui=62.5e-12, rise=15e-12, amplitude=1.0, 
     """Differential far-end voltage of one bit through the netlist, from ngspice .tran."""
     ramp = ramp_time(rise)
     width = ui - ramp
-    deck = "\n".join(["channel pulse",
-                      _terminated(netlist, [f"vp sp 0 pulse(0 {amplitude:g} 0 {ramp:g} {ramp:g} {width:g} 1)",
-                                            f"vn sn 0 pulse(0 {-amplitude:g} 0 {ramp:g} {ramp:g} {width:g} 1)"]),
-                      ".control",
-                      "set wr_singlescale",
-                      "set wr_vecnames",
-                      f"tran {step / 4:g} {stop:g} 0 {step:g}",
-                      "let out = v(bp) - v(bn)",
-                      "wrdata pulse.txt out",
-                      ".endc",
-                      ".end", ""])
+    deck = _deck("channel pulse", netlist,
+                 [f"vp sp 0 pulse(0 {amplitude:g} 0 {ramp:g} {ramp:g} {width:g} 1)",
+                  f"vn sn 0 pulse(0 {-amplitude:g} 0 {ramp:g} {ramp:g} {width:g} 1)"],
+                 f"tran {step / 4:g} {stop:g} 0 {step:g}", "wrdata pulse.txt out")
     data = read_table(_run(deck, folder, "pulse", "pulse.txt"), 2)
     if data[-1, 0] < 0.999 * stop:
         raise ValueError(f"ngspice .tran stopped at {data[-1, 0]:g} s")
