@@ -28,9 +28,11 @@ run that made it.
 
 The lane rows come from `signoff run signoff/rx.toml` (bench `lane`, `benches/lane.py`) on the
 schematic, at each locked corner, with the codes that the bench found there, in the CI run of
-commit 8a38c36 on a clean clone. The lane carries 168
-PRBS7 bits (seed 0x5B) through the transmitter, pads and channel and counts the last 128 of them,
-so the error count proves no low error rate. ngspice's devices add no noise in transient.
+commit 8a38c36 on a clean clone. The lane carries 168 PRBS7 bits (seed 0x5B) through the
+transmitter, pads and channel and counts the last 128 of them, so the error count proves no low
+error rate, and ngspice's devices add no noise in transient. The frequency loop and the hand-over
+are not simulated yet: the bench picks the band and vctrl from its own band table and the idle
+lane, places the data by the pulse response, and runs the lane in bang-bang mode from there.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -53,8 +55,9 @@ Other figures that the same runs printed:
 | CPU time of the lane bench | 907 s | 880 s | 949 s |
 | CPU seconds per simulated bit | 5.4 | 5.2 | 5.6 |
 
-A run by hand (`make lane CORNER=...`) gives the same lane figures. The aim of 1.5 CPU seconds a bit is missed by three and a half times: the lane holds about
-2,000 BSIM-CMG devices, and the demultiplexers' static flip-flops are a third of them.
+At tt a run by hand (`make lane`) gave the same lane figures. The aim of 1.5 CPU seconds a bit is
+missed by three and a half times: the lane holds about 2,000 BSIM-CMG devices, and the
+demultiplexers' static flip-flops are a third of them.
 
 What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -80,7 +83,7 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everyt
 listed in `signoff/pending`.
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`.
-In that run on 8 cores, `make test` took 954 s of wall time: pytest 3 s, the three corners of
+In the CI run of commit 8a38c36 on 8 cores, `make test` took 954 s of wall time: pytest 3 s, the three corners of
 the lane in parallel, each about 15 minutes. The lane is sized as the channel delay, 16 UI of
 warm-up, 128 counted bits and 24 bits of demultiplexer and capture latency (168 bits, about
 12.6 ns of simulated time), plus two 3 ns runs of the idle lane that close the frequency.
