@@ -83,7 +83,6 @@ class Setup:
         self.f_target = F_VCO * (1 + self.tx_ppm * 1e-6)
         self.cpu = 0.0
         self.vcm = None
-        self.sampler_cm = None
 
 
 def leaf_cells(scaffold):
@@ -326,7 +325,7 @@ def trim_vctrl(setup, band, vctrl, kvco):
     slope = (second - first) / (second_vctrl - vctrl)
     final = second_vctrl - (second - setup.f_target) / slope
     log(f"lane Kvco {slope / 1e9:.2f} GHz/V, vctrl {final:.5f} V")
-    return final, setup.f_target, edges * second / setup.f_target
+    return final, edges * second / setup.f_target
 
 
 # pulse response and sampling phase
@@ -348,8 +347,8 @@ def pulse_response(setup):
     peak = int(np.argmax(response))
     if response[peak] <= 0:
         raise LaneError("the pulse response has no positive peak")
-    setup.sampler_cm = float((results[0]["op"][-1] + results[0]["on"][-1]) / 2)
-    return grid - 8 * setup.unit, response, float(base[-1])
+    common_mode = float((results[0]["op"][-1] + results[0]["on"][-1]) / 2)
+    return grid - 8 * setup.unit, response, float(base[-1]), common_mode
 
 
 def front_end_deck(setup, name, bits, stop, waves):
@@ -372,10 +371,9 @@ def front_end_deck(setup, name, bits, stop, waves):
     ])
 
 
-def aperture_deck(setup, name, step_at, stop):
+def aperture_deck(setup, name, cm, step_at, stop):
     """One data sampler, its clock through two inverters, a small input step at step_at."""
     step = APERTURE_STEP
-    cm = setup.sampler_cm
     return "\n".join([
         f"* grebe-retime sampler aperture, {name}, corner {setup.corner}",
         includes(setup, lane=False),
@@ -402,7 +400,7 @@ def aperture_deck(setup, name, step_at, stop):
     ])
 
 
-def sampler_aperture(setup):
+def sampler_aperture(setup, cm):
     """Effective sampling instant of a data sampler after the 50 % point of its rising clock.
 
     A step of the input from -5 mV to +5 mV is moved against the clock edge by bisection: the
@@ -415,7 +413,7 @@ def sampler_aperture(setup):
     clock_edge = None
     for step in range(APERTURE_STEPS):
         middle = (early + late) / 2
-        data = ngspice(setup, "aperture", aperture_deck(setup, "aperture", middle - 10e-12, stop),
+        data = ngspice(setup, "aperture", aperture_deck(setup, "aperture", cm, middle - 10e-12, stop),
                        waves, stop)
         edges = measure.rising_edges(data["time"], data["ck"], setup.vdd / 2)
         if len(edges) != 1:
@@ -450,8 +448,8 @@ def run(setup, start_point=None):
         position = (vctrl - 0.20) / 0.30 * 100
     else:
         _, (band, vctrl, position, kvco) = pick_band(setup)
-    vctrl, _, edges = trim_vctrl(setup, band, vctrl, kvco)
-    time, response, base = pulse_response(setup)
+    vctrl, edges = trim_vctrl(setup, band, vctrl, kvco)
+    time, response, base, sampler_cm = pulse_response(setup)
     best_at, pda_height = best_phase(time, response, setup.unit)
     total = WARMUP_BITS + COUNTED_BITS + MARGIN_BITS
     bits = measure.prbs7(total, PRBS_SEED)
@@ -461,7 +459,7 @@ def run(setup, start_point=None):
     log(f"crossings {crossing * 1e12:.1f} ps into a bit, sampling {sample_at * 1e12:.1f} ps after "
         f"a bit leaves (peak distortion: {best_at * 1e12:.1f} ps, {pda_height * 1e3:.1f} mV)")
 
-    aperture = sampler_aperture(setup)
+    aperture = sampler_aperture(setup, sampler_cm)
     log(f"sampler looks at its input {aperture * 1e12:.1f} ps after its clock crosses mid supply")
 
     # place the bits so that their best phase meets the data samplers' sampling instants
