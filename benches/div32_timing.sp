@@ -1,5 +1,5 @@
 div32 divide chain, reset release and output timing
-* Run from a folder made by corner.py (header.spice, .spiceinit) three levels below the project root (build/dev/NAME).
+* Run from a folder made by `python3 -m model.spice CORNER FOLDER` (header.spice, .spiceinit) three levels below the project root (build/dev/NAME).
 .include header.spice
 .include ../../../circuits/div32.sp
 

@@ -1,6 +1,8 @@
 """Measurements of the lane bench: PRBS7 errors, eye and energy."""
 import numpy as np
 
+from model.spice import rising_edges
+
 # bit order in time within a captured word (lane 0 even first)
 WORD_ORDER = (0, 2, 4, 6, 1, 3, 5, 7)
 
@@ -10,44 +12,6 @@ class MeasureError(RuntimeError):
 
 
 # waveforms
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: {"time": t, name: values} for the names given in order."""
-    try:
-        rows = []
-        with open(path) as handle:
-            for line in handle:
-                if line.strip():
-                    rows.append([float(x) for x in line.split()])
-    except FileNotFoundError:
-        raise MeasureError(f"no waveform file {path}") from None
-    except ValueError as problem:
-        raise MeasureError(f"garbled waveform file {path}: {problem}") from None
-    if not rows:
-        raise MeasureError(f"empty waveform file {path}")
-    widths = {len(r) for r in rows}
-    if widths != {2 * len(names)}:
-        raise MeasureError(f"{path}: rows of {sorted(widths)} columns, expected {2 * len(names)}")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    out = {"time": time}
-    for index, name in enumerate(names):
-        out[name] = data[:, 2 * index + 1]
-    return out
-
-
-def rising_edges(time, value, level):
-    """Times at which value crosses level going up, linearly interpolated."""
-    above = value >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 # PRBS7
 
@@ -162,38 +126,6 @@ def eye_width(ones_low, zeros_high):
         run = run + 1 if flag else 0
         longest = max(longest, run)
     return min(longest, bins) / bins
-
-
-# the minimal model: pattern from a pulse response
-
-def superpose(time, response, bits, unit, base, grid):
-    """The waveform of `bits` rebuilt from a one-bit pulse response over the idle level.
-
-    `response` is the output for a lone one less the idle output, against time from the bit's
-    start; bit n starts at n * unit."""
-    wave = np.full_like(grid, base, dtype=float)
-    for index, bit in enumerate(bits):
-        if bit:
-            wave += np.interp(grid - index * unit, time, response, left=0.0, right=0.0)
-    return wave
-
-
-def crossing_phase(time, response, bits, unit, base, step=0.25e-12):
-    """Mean zero crossing of the rebuilt pattern, as a time after a bit's start (0 to unit).
-
-    A bang-bang loop settles with its edge samples on these crossings, so the data samples sit
-    half a UI away from them."""
-    grid = np.arange(0, len(bits) * unit + time[-1], step)
-    wave = superpose(time, response, bits, unit, base, grid)
-    sign = wave > 0
-    index = np.nonzero(sign[:-1] != sign[1:])[0]
-    if len(index) < 4:
-        raise MeasureError("the rebuilt pattern barely crosses zero")
-    t0, t1 = grid[index], grid[index + 1]
-    crossings = t0 - wave[index] * (t1 - t0) / (wave[index + 1] - wave[index])
-    angle = 2 * np.pi * (crossings % unit) / unit
-    mean = np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))
-    return float((mean % (2 * np.pi)) / (2 * np.pi) * unit)
 
 
 # energy

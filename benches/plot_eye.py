@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from model.spice import read_wrdata  # noqa: E402
 
 
 def main():
@@ -17,7 +17,7 @@ def main():
         sys.exit("usage: plot_eye.py RUN_FOLDER (holding lane.json and lane.txt)")
     folder = Path(sys.argv[1])
     run = json.loads((folder / "lane.json").read_text())
-    data = measure.read_wrdata(folder / "lane.txt", run["waves"])
+    data = read_wrdata(folder / "lane.txt", run["waves"])
     unit, centre = run["unit"], run["centre"]
     start, stop = run["window"]
     keep = (data["time"] >= start) & (data["time"] <= stop)
@@ -40,7 +40,7 @@ def main():
     axes.set_title(f"CTLE output, transistor lane at {run['corner']} (schematic), "
                    f"{figures['bits']:.0f} bits\n"
                    f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
-                   f"{figures['errors']:.0f} errors (make lane, plotted by benches/plot_eye.py)", fontsize=9)
+                   f"{figures['errors']:.0f} errors (benches/rx.py lane, plotted by benches/plot_eye.py)", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / f"eye_{run['corner']}.png"
     figure.savefig(out)

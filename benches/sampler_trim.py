@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 """Sampler threshold against trim code, and raw offset over mismatch seeds."""
 import argparse
-import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.mismatch import with_mismatch  # noqa: E402
+from model.spice import Corner, Runner, SpiceError  # noqa: E402
+
 SAMPLER = ROOT / "circuits" / "sampler.sp"
 CODES = ["-31", "-16", "-1", "-0", "+0", "+1", "+16", "+31"]
 PERIOD = 250e-12
@@ -39,36 +40,9 @@ def code_bits(code):
     return [(magnitude >> k) & 1 for k in range(5)] + [int(negative)]
 
 
-def header_param(folder, name):
-    text = (Path(folder) / "header.spice").read_text()
-    match = re.search(rf"\.param {name}=(\S+)", text)
-    if not match:
-        raise ValueError(f"{name} missing from header.spice")
-    return float(match.group(1))
-
-
-def mismatch_copy(seed, sigma_fin):
-    """The sampler netlist renamed sampler_s<seed>, with delvtrand on every device."""
-    rng = np.random.default_rng(seed)
-    lines = []
-    for line in SAMPLER.read_text().splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == ".subckt":
-            line = line.replace(" sampler ", f" sampler_s{seed} ", 1)
-        elif tokens and tokens[0].lower() == ".ends":
-            line = f".ends sampler_s{seed}"
-        elif tokens and tokens[0][0] in "Nn":
-            params = dict(t.split("=", 1) for t in tokens if "=" in t)
-            fins = int(params["nfin"]) * int(params.get("nf", 1)) * int(params.get("m", 1))
-            line += f" delvtrand={rng.normal(0.0, sigma_fin / math.sqrt(fins)):.6g}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def deck(cases, extra=""):
+def deck(includes, cases, extra=""):
     """One deck with a sampler per case: (subckt, code, differential input)."""
-    out = ["* sampler decisions at static inputs",
-           ".include header.spice", f".include {SAMPLER}", extra,
+    out = ["* sampler decisions at static inputs", includes, extra,
            "Vdd vdd 0 {vdd}", "Vss vss 0 0",
            f"Vclk clk_src vss pulse(0 {{vdd}} 0 15p 15p {PERIOD / 2 - 15e-12:.4g} {PERIOD:.4g})"]
     for i, (subckt, code, vin) in enumerate(cases):
@@ -89,54 +63,65 @@ def deck(cases, extra=""):
     return "\n".join(out) + "\n"
 
 
-def decide(folder, cases, extra=""):
-    path = Path(folder) / "sampler_trim_run.sp"
-    path.write_text(deck(cases, extra))
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    found = dict(re.findall(r"^d(\d+)\s*=\s*(\S+)", run.stdout, re.M))
-    if run.returncode != 0 or len(found) != len(cases) or "failed" in run.stdout:
-        sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
-        raise RuntimeError("ngspice run failed")
-    vdd = header_param(folder, "vdd")
-    levels = [float(found[str(i)]) for i in range(len(cases))]
+def decide(runner, cases, extra=""):
+    found = runner.figures("sampler_trim_run", deck(runner.includes(), cases, extra))
+    missing = [i for i in range(len(cases)) if f"d{i}" not in found]
+    if missing:
+        raise SpiceError(f"no decision of sampler {missing[0]} in sampler_trim_run.log")
+    vdd = runner.corner.vdd
+    levels = [found[f"d{i}"] for i in range(len(cases))]
     for level in levels:
         if 0.2 * vdd < level < 0.8 * vdd:
-            raise RuntimeError(f"undecided output at {level:.3f} V")
+            raise SpiceError(f"undecided output at {level:.3f} V")
     return [level > vdd / 2 for level in levels]
 
 
-def thresholds(folder, targets, steps, extra=""):
+def thresholds(runner, targets, steps, extra=""):
     """Threshold (differential input at the 0 to 1 flip) of each (subckt, code) target.
 
     Every target is bisected at once, one sampler instance each, so a round is one run.
     """
     windows = {t: [-SPAN, SPAN] for t in targets}
-    ends = decide(folder, [(t[0], t[1], v) for t in targets for v in (-SPAN, SPAN)], extra)
+    ends = decide(runner, [(t[0], t[1], v) for t in targets for v in (-SPAN, SPAN)], extra)
     for k, target in enumerate(targets):
         if ends[2 * k] or not ends[2 * k + 1]:
-            raise RuntimeError(f"{target}: threshold outside +-{SPAN} V")
+            raise SpiceError(f"{target}: threshold outside +-{SPAN} V")
     for _ in range(steps):
         middles = [0.5 * sum(windows[t]) for t in targets]
-        ones = decide(folder, [(t[0], t[1], v) for t, v in zip(targets, middles)], extra)
+        ones = decide(runner, [(t[0], t[1], v) for t, v in zip(targets, middles)], extra)
         for target, middle, one in zip(targets, middles, ones):
             windows[target][1 if one else 0] = middle
     return {t: 0.5 * sum(w) for t, w in windows.items()}
 
 
 def main():
+    try:
+        measure(arguments())
+    except SpiceError as problem:
+        sys.exit(f"sampler_trim: {problem}")
+
+
+def arguments():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder holding header.spice and .spiceinit")
+    parser.add_argument("corner", help="corner of the locked table, such as tt")
+    parser.add_argument("folder", help="run folder")
     parser.add_argument("--codes", nargs="*", help="only these codes, printed without the fit")
     parser.add_argument("--steps", type=int, default=15, help="bisection steps")
     parser.add_argument("--seeds", type=int, default=0, help="mismatch seeds 1..N at code +0")
-    args = parser.parse_args()
+    return parser.parse_args()
+
+
+def measure(args):
+    runner = Runner(Corner.by_hand(args.corner, args.folder))
 
     if args.seeds:
-        sigma_fin = header_param(args.folder, "vt_sigma_fin")
-        copies = "".join(mismatch_copy(seed, sigma_fin) for seed in range(1, args.seeds + 1))
-        (Path(args.folder) / "sampler_seeds.sp").write_text(copies)
+        sigma_fin = runner.corner.params["vt_sigma_fin"]
+        netlist = SAMPLER.read_text()
+        copies = "".join(with_mismatch(netlist, sigma_fin, seed, suffix=f"_s{seed}")
+                         for seed in range(1, args.seeds + 1))
+        (runner.corner.folder / "sampler_seeds.sp").write_text(copies)
         targets = [(f"sampler_s{seed}", "+0") for seed in range(1, args.seeds + 1)]
-        found = thresholds(args.folder, targets, args.steps, ".include sampler_seeds.sp")
+        found = thresholds(runner, targets, args.steps, ".include sampler_seeds.sp")
         offsets = np.array([found[t] for t in targets])
         for (name, _), value in zip(targets, offsets):
             print(f"offset_{name.split('_')[1]} = {value * 1e3:.3f}")
@@ -146,13 +131,13 @@ def main():
         return
 
     if args.codes:
-        found = thresholds(args.folder, [("sampler", code) for code in args.codes], args.steps)
+        found = thresholds(runner, [("sampler", code) for code in args.codes], args.steps)
         for (_, code), value in found.items():
             print(f"threshold_{code.replace('-', 'm').replace('+', 'p')} = {value * 1e3:.3f}")
         return
 
     found = {code: value for (_, code), value in
-             thresholds(args.folder, [("sampler", code) for code in CODES], args.steps).items()}
+             thresholds(runner, [("sampler", code) for code in CODES], args.steps).items()}
     for code in CODES:
         print(f"threshold_{code.replace('-', 'm').replace('+', 'p')} = {found[code] * 1e3:.3f}")
     signed = ["-31", "-16", "-1", "+1", "+16", "+31"]

@@ -9,17 +9,15 @@ FOLDER/startup_STATE.sp and run there. State 1 also releases div_rst one ck0 cyc
 state 0, so the two runs bring div2 up in opposite phases against the data.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-import corner  # noqa: E402
 from benches import measure  # noqa: E402
+from model.spice import Corner, Runner, SpiceError  # noqa: E402
 
 PERIOD = 250e-12
 START = 200e-12
@@ -65,20 +63,19 @@ def lane_source(lane, bits):
     return points
 
 
-def capture_flop():
-    text = (ROOT / "circuits" / "demux.sp").read_text()
+def capture_flop(netlist):
+    text = Path(netlist).read_text()
     body = text[text.index(".subckt demux_dff"):]
     body = body[:body.index(".ends demux_dff") + len(".ends demux_dff")]
     return body.replace("demux_dff", "capture_dff")
 
 
-def deck(state, bits, vdd):
+def deck(runner, state, bits):
     release = RELEASE + state * PERIOD
     other = 1 - state
+    vdd = runner.corner.vdd
     lines = [f"div32 and demux start-up, first divide stage from {state}",
-             ".include header.spice",
-             f".include {ROOT / 'circuits' / 'div32.sp'}",
-             f".include {ROOT / 'circuits' / 'demux.sp'}",
+             runner.includes(),
              "",
              "* supplies, one per group for the power figures",
              "Vdiv vdd_div 0 {vdd}", "Vmux vdd_mux 0 {vdd}", "Vbench vdd 0 {vdd}", ""]
@@ -131,18 +128,18 @@ def deck(state, bits, vdd):
               ".subckt bench_inv4 a y vdd vss",
               "Nn y a vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
               "Np y a vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-              ".ends bench_inv4", "", capture_flop(), ""]
+              ".ends bench_inv4", "", capture_flop(runner.corner.netlist), ""]
 
     probes = ["ck0", "ck2", "ck4", "ck6", "div2", "clk2g", "fb", "div_rst", "q0"]
     probes += [f"d{bit}" for bit in range(8)] + [f"cap{bit}" for bit in range(8)]
     probes += [f"xmux{lane}.ck_late" for lane in range(4)]
     probes += [f"xmux{lane}.pair_even" for lane in range(4)] + [f"xmux{lane}.pair_odd" for lane in range(4)]
-    vectors = " ".join(f"v({p})" for p in probes) + " i(Vdiv) i(Vmux)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {STOP * 1e12:.0f}p 0 1p",
-              f"wrdata startup_{state}.dat {vectors}",
+    waves = {probe: f"v({probe})" for probe in probes}
+    waves.update({"idiv": "i(Vdiv)", "imux": "i(Vmux)"})
+    lines += [".control", f"tran 1p {STOP * 1e12:.0f}p 0 1p",
+              f"wrdata startup_{state}.txt {' '.join(waves.values())}",
               ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
+    return "\n".join(lines) + "\n", waves
 
 
 def crossings(t, v, level, rising=None):
@@ -157,11 +154,9 @@ def crossings(t, v, level, rising=None):
     return np.array(out)
 
 
-def analyse(state, probes, vdd, bits):
-    data = np.loadtxt(f"startup_{state}.dat", skiprows=1)
-    t = data[:, 0]
-    wave = {p: data[:, 1 + n] for n, p in enumerate(probes)}
-    idiv, imux = data[:, 1 + len(probes)], data[:, 2 + len(probes)]
+def analyse(state, wave, vdd, bits):
+    t = wave["time"]
+    idiv, imux = wave["idiv"], wave["imux"]
     half = vdd / 2
     figures = {}
 
@@ -254,30 +249,23 @@ def analyse(state, probes, vdd, bits):
 def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
-    name, folder = sys.argv[1], Path(sys.argv[2])
     states = [int(s) for s in sys.argv[3:]] or [0, 1]
-    corner.write(name, folder)
-    vdd = corner.corners()[name]["vdd"]
     bits = prbs7(int(STOP / PERIOD) * 4 + 16)
     failed = False
+    try:
+        runner = Runner(Corner.by_hand(sys.argv[1], sys.argv[2]))
+    except SpiceError as problem:
+        sys.exit(f"startup: {problem}")
     for state in states:
-        text, probes = deck(state, bits, vdd)
-        (folder / f"startup_{state}.sp").write_text(text)
-        data = folder / f"startup_{state}.dat"
-        data.unlink(missing_ok=True)
-        run = subprocess.run(["ngspice", "-b", f"startup_{state}.sp"], cwd=folder,
-                             capture_output=True, text=True)
-        (folder / f"startup_{state}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or not data.exists() or "simulation interrupted" in run.stdout.lower():
+        text, waves = deck(runner, state, bits)
+        try:
+            data = runner.run(f"startup_{state}", text, waves, STOP)
+        except SpiceError as problem:
             print(f"state{state}_simulation_failed = 1")
+            print(f"startup: {problem}", file=sys.stderr)
             failed = True
             continue
-        here = os.getcwd()
-        os.chdir(folder)
-        try:
-            figures = analyse(state, probes, vdd, bits)
-        finally:
-            os.chdir(here)
+        figures = analyse(state, data, runner.corner.vdd, bits)
         for key, value in figures.items():
             print(f"state{state}_{key} = {value:.4g}" if isinstance(value, float) else f"state{state}_{key} = {value}")
     sys.exit(1 if failed else 0)

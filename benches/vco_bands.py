@@ -4,34 +4,31 @@
 usage: vco_bands.py [CORNER] [FOLDER], or vco_bands.py drift [FOLDER [COLD_START HOT_START]]
 """
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.spice import Corner, Runner, SpiceError, header_text, read_wrdata, rising_edges  # noqa: E402
+
 DECK = ROOT / "benches" / "vco_tran.sp"
 TARGET = 4.0e9
 VMIN, VMAX = 0.20, 0.50
 VLOW, VHIGH = 0.26, 0.44
 TSTOP, TSTART = 10e-9, 2.5e-9
-VDD = 0.70
-
-sys.path.insert(0, str(ROOT / "benches"))
-import corner  # noqa: E402
+WAVES = [f"ck{k}" for k in range(8)] + ["ph0", "ph4", "vctrl"]
+MEASURES = ("ivco", "ibuf", "vctrl_mean")
 
 
 def crossings(t, v, level, rising=True):
-    above = v > level
-    index = np.where((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return rising_edges(t, v, level) if rising else rising_edges(t, -v, -level)
 
 
-def waveform_figures(path, vdd):
-    data = np.loadtxt(path)
-    t, clocks = data[:, 0], data[:, 1:17:2]
+def waveform_figures(data, vdd):
+    t = data["time"]
+    clocks = np.column_stack([data[f"ck{k}"] for k in range(8)])
     level = vdd / 2
     rise0 = crossings(t, clocks[:, 0], level)
     rise0 = rise0[rise0 > TSTART]
@@ -65,48 +62,66 @@ def waveform_figures(path, vdd):
             "position_error": positions - ideal, "duty": np.array(duties), "rise": np.array(edges)}
 
 
+def measured(log, name):
+    """Last value of a .meas line in an ngspice log."""
+    found = re.findall(rf"^{name}\s+=\s+([-+0-9.eE]+)", log, flags=re.M)
+    if not found:
+        raise SpiceError(f"no {name} in the log")
+    return float(found[-1])
+
+
 class Bench:
-    def __init__(self, folder, header_lines=None, vdd=VDD):
-        self.folder = Path(folder)
+    def __init__(self, runner, header, vdd):
+        self.runner = runner
+        self.header = Path(header)
         self.vdd = vdd
-        self.cpu = 0.0
         self.simulated = 0.0
         self.runs = 0
-        if header_lines is not None:
-            (self.folder / "header.spice").write_text("\n".join(header_lines) + "\n")
         self.cache = {}
+
+    def deck(self, code, vtune, tstop):
+        text = DECK.read_text()
+        includes = f".include {self.header}\n.include {self.runner.corner.netlist}\n"
+        text = re.sub(r"^\.include .*\n", "", text, flags=re.M)
+        text = text.replace("\n.param vtune=", f"\n{includes}\n.param vtune=", 1)
+        text = re.sub(r"^\.param tstop=.*$", f".param tstop={tstop:.3g}", text, flags=re.M)
+        bits = " ".join(f"bit{i}={(code >> i) & 1}" for i in range(4))
+        text = re.sub(r"^\.param vtune=.*$", f".param vtune={vtune:.4f}", text, flags=re.M)
+        text = re.sub(r"^\.param bit0=.*$", f".param {bits}", text, flags=re.M)
+        text = re.sub(r"^wrdata phases\.txt .*$", "wrdata vco_run.txt " + " ".join(
+            f"v({wave})" for wave in WAVES), text, flags=re.M)
+
+        # the deck's .meas lines make batch mode run the .tran again after the control block,
+        # so the block quits once the waves are written
+        return text.replace("\n.endc", "\nquit\n.endc", 1)
 
     def run(self, code, vtune, tstop=TSTOP):
         key = (code, round(vtune, 4))
         if key in self.cache:
             return self.cache[key]
-        text = DECK.read_text()
-        text = re.sub(r"^\.param tstop=.*$", f".param tstop={tstop:.3g}", text, flags=re.M)
-        text = text.replace("../../../circuits/", f"{ROOT}/circuits/")
-        bits = " ".join(f"bit{i}={(code >> i) & 1}" for i in range(4))
-        text = re.sub(r"^\.param vtune=.*$", f".param vtune={vtune:.4f}", text, flags=re.M)
-        text = re.sub(r"^\.param bit0=.*$", f".param {bits}", text, flags=re.M)
-        deck = self.folder / "vco_run.sp"
-        deck.write_text(text)
-        began = time.process_time()
-        child = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                               capture_output=True, text=True)
-        log = child.stdout + child.stderr
-        (self.folder / "vco_run.log").write_text(log)
-        usage = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-        if usage:
-            self.cpu += float(usage.group(1))
-            self.simulated += tstop
+        deck = self.deck(code, vtune, tstop)
+        where = f"band {code}, vctrl {vtune:.4f} V"
+        if self.header != self.runner.corner.header:
+            where += f", {self.header.name}"
+        out = self.runner.corner.folder / "vco_run.txt"
+        out.unlink(missing_ok=True)
+        try:
+            log = self.runner.execute("vco_run", deck)
+            data = read_wrdata(out, WAVES)
+            if data["time"][-1] < 0.999 * tstop:
+                raise SpiceError(f"waveform ends at {data['time'][-1]:.4g} s")
+            figures = waveform_figures(data, self.vdd)
+            if figures is not None:
+                figures.update({name: measured(log, name) for name in MEASURES})
+        except SpiceError as problem:
+            raise SpiceError(f"{where}: {problem}") from None
+        self.simulated += tstop
         self.runs += 1
-        figures = waveform_figures(self.folder / "phases.txt", self.vdd) if usage else None
-        if figures is None and usage and tstop == TSTOP:
+        if figures is None and tstop == TSTOP:
             # too slow for 20 cycles in the window: run longer
             return self.run(code, vtune, 2 * TSTOP)
         if figures is None:
-            raise SystemExit(f"vco_bands: run failed at band {code}, vctrl {vtune}; see {self.folder}/vco_run.log")
-        for name in ("ivco", "ibuf", "vctrl_mean"):
-            found = re.findall(rf"^{name}\s+=\s+([-+0-9.e]+)", log, flags=re.M)
-            figures[name] = float(found[-1])
+            raise SpiceError(f"{where}: fewer than 20 cycles in {tstop:.3g} s")
         self.cache[key] = figures
         return figures
 
@@ -139,8 +154,9 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  # {unit}" if unit else ""))
 
 
-def characterise(folder, VDD=VDD):
-    bench = Bench(folder, vdd=VDD)
+def characterise(runner):
+    corner = runner.corner
+    bench = Bench(runner, corner.header, corner.vdd)
     table = {code: bench.freq(code, 0.35) for code in range(16)}
     print("band  f(0.35 V) GHz  step %")
     for code in range(16):
@@ -184,29 +200,32 @@ def characterise(folder, VDD=VDD):
     report("clkbuf.spacing_error_ps", np.max(np.abs(figures["position_error"])) * 1e12)
     report("clkbuf.duty_error_pct", np.max(np.abs(figures["duty"] - 0.5)) * 100)
     report("clkbuf.rise_max_ps", np.max(figures["rise"]) * 1e12)
-    report("vco.power_mw", -figures["ivco"] * VDD * 1e3)
-    report("clkbuf.power_mw", -figures["ibuf"] * VDD * 1e3)
+    report("vco.power_mw", -figures["ivco"] * bench.vdd * 1e3)
+    report("clkbuf.power_mw", -figures["ibuf"] * bench.vdd * 1e3)
     report("vco.first_edge_ns", figures["first_edge"] * 1e9, "ck0 after the supply ramp starts")
-    report("sim.cpu_s_per_ns", bench.cpu / (bench.simulated * 1e9))
+    report("sim.cpu_s_per_ns", runner.cpu / (bench.simulated * 1e9))
     report("sim.runs", bench.runs)
 
 
-def drift(folder, starts=(8, 8)):
-    base = corner.header_text("tt").splitlines()
-    def header(temp, vdd):
-        lines = [l for l in base if not l.startswith((".temp", ".param vdd"))]
-        return lines + [f".temp {temp}", f".param vdd={vdd}"]
+def drift(runner, starts=(8, 8)):
+    folder = runner.corner.folder
+
+    def bench(temp, vdd):
+        header = folder / f"header_{temp}C_{vdd}V.spice"
+        header.write_text(header_text("tt", temp=temp, vdd=vdd))
+        return Bench(runner, header, vdd)
+
     cold = (0, 0.735)
     hot = (100, 0.665)
     volts = [VMIN, 0.35, VMAX]
     for (first, second), start in zip(((cold, hot), (hot, cold)), starts):
-        bench = Bench(folder, header(*first), vdd=first[1])
-        code = bench.nearest_band(start)
-        vtune = bench.vctrl_for(code, volts)
+        found = bench(*first)
+        code = found.nearest_band(start)
+        vtune = found.vctrl_for(code, volts)
         label = f"{first[0]}C_{first[1]}V"
         report(f"drift.{label}.band", code)
         report(f"drift.{label}.vctrl", vtune if vtune is not None else float("nan"), "V")
-        other = Bench(folder, header(*second), vdd=second[1])
+        other = bench(*second)
         low, high = other.freq(code, VMIN), other.freq(code, VMAX)
         tag = f"{second[0]}C_{second[1]}V"
         report(f"drift.{tag}.f_at_0v20_ghz", low / 1e9)
@@ -216,15 +235,19 @@ def drift(folder, starts=(8, 8)):
             report(f"drift.{tag}.vctrl", other.vctrl_for(code, volts), "V")
 
 
+def main(args):
+    default = ROOT / "build" / "dev" / "vco"
+    try:
+        if args and args[0] == "drift":
+            runner = Runner(Corner.by_hand("tt", args[1] if len(args) > 1 else default))
+            drift(runner, tuple(int(a) for a in args[2:4]) if len(args) > 3 else (8, 8))
+        else:
+            runner = Runner(Corner.by_hand(args[0] if args else "tt",
+                                           args[1] if len(args) > 1 else default))
+            characterise(runner)
+    except SpiceError as problem:
+        sys.exit(f"vco_bands: {problem}")
+
+
 if __name__ == "__main__":
-    args = sys.argv[1:]
-    if args and args[0] == "drift":
-        folder = Path(args[1] if len(args) > 1 else ROOT / "build" / "dev" / "vco")
-        folder.mkdir(parents=True, exist_ok=True)
-        corner.write("tt", folder)
-        drift(folder, tuple(int(a) for a in args[2:4]) if len(args) > 3 else (8, 8))
-    else:
-        name = args[0] if args else "tt"
-        folder = Path(args[1] if len(args) > 1 else ROOT / "build" / "dev" / "vco")
-        corner.write(name, folder)
-        characterise(folder, corner.corners()[name]["vdd"])
+    main(sys.argv[1:])

@@ -8,14 +8,13 @@ Lane and benches
 ----------------
 
 Behavioural scaffold first
-   The lane was first closed on behavioural blocks (``benches/scaffold``, run as
-   ``benches/lane.py --corner tt --scaffold bias,term,...``). It carried PRBS7 with 0 errors
-   over 128 counted bits, which checked the deck writer, the band pick, the phase placement and
-   the error counter before any transistor block existed. The blocks were then swapped in.
-   The aperture bench added later does not work on the behavioural sampler: its XSPICE
-   flip-flop never fires on the bench's single clock edge, so the bisection runs to its lower
-   end (-56 ps) and today's bench gives 64 errors on the full scaffold. The scaffold has not
-   been mended, since every block is now a transistor circuit.
+   The lane was first closed on behavioural blocks (``benches/scaffold``). It carried PRBS7 with
+   0 errors over 128 counted bits, which checked the deck writer, the band pick, the phase
+   placement and the error counter before any transistor block existed. The aperture bench added
+   later did not work on the behavioural sampler, since its XSPICE flip-flop never fired on the
+   bench's single clock edge, so the bisection ran to its lower end (-56 ps) and the full scaffold
+   gave 64 errors. Every block is a transistor circuit now and the lane starts from the model, so
+   the scaffold was removed rather than mended.
 
 Whole-lane operating point failed
    With all blocks as transistors, gmin and source stepping failed and the first clock run

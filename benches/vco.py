@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""VCO bands on the loaded ring: where the logic's band puts 4.0 GHz in the control range."""
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks  # noqa: E402
+from model.spice import Corner, Runner, SpiceError  # noqa: E402
+
+
+def run(corner, runner):
+    point = blocks.operating_point(runner)
+    loads, _ = blocks.clock_loads(runner, point["trim_ref_a"])
+    ring = blocks.Ring(runner, loads)
+    vco = blocks.vco_figures(ring, blocks.target_frequency(corner.tx_ppm))
+    step_max, span_to_step = blocks.span_figures(vco)
+    return {
+        "band_pos_pct": vco["band_pos_pct"],
+        "band": vco["band"],
+        "vctrl_v": vco["vctrl_v"],
+        "kvco_ghz_per_v": vco["kvco_hz_per_v"][str(vco["band"])] / 1e9,
+        "band_step_max_pct": step_max * 100,
+        "span_to_step": span_to_step,
+        "cpu_s": runner.cpu,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
+    args = parser.parse_args()
+    try:
+        corner = Corner.for_bench("vco", args.corner)
+        figures = run(corner, Runner(corner))
+    except (SpiceError, ValueError) as problem:
+        print(f"vco: failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

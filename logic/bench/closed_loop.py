@@ -1,0 +1,200 @@
+"""The loop model closed around rx_logic in loop_harness, one reference cycle at a time."""
+import json
+import os
+
+from cocotb.triggers import RisingEdge
+
+from model import loop
+
+FAR_END = {"prbs7": 0, "traffic": 1, "idle": 2}
+VCO_PERIOD_FS = 250_000
+
+# registers of rx_logic (word addresses)
+CONTROL = 0x0
+OVERRIDE = 0x1
+TRIM_OVERRIDE = 0x2
+COMMAND = 0x3
+STATUS = 0x4
+PRBS_ERRORS = 0x6
+
+
+def setting(name):
+    """This run's settings, a JSON object in the environment variable of that name."""
+    text = os.environ.get(name)
+    if text is None:
+        raise RuntimeError(f"{name} is not set")
+    return json.loads(text)
+
+
+def applied(handle):
+    value = handle.value
+    return value.to_signed() if value.is_resolvable else 0
+
+
+def eye_of(path):
+    """The eye from a file, or the assumed triangle (0.8 UI wide, 300 mV tall) without one."""
+    return loop.triangle_eye() if path is None else loop.Eye.load(path)
+
+
+class Bench:
+    """Steps the loop model on every rising ref edge under the logic's outputs and drives the lane's signals."""
+
+    def __init__(self, dut, blocks, eye, tx_ppm, seed=1, offsets=(0.0, 0.0, 0.0, 0.0)):
+        self.dut = dut
+        self.model = loop.Loop(blocks, eye, tx_ppm, seed=seed, offsets=offsets)
+        self.cycle = 0
+        self.reset_cycle = 0
+        # The harness keeps its slip and error counts from one test to the next.
+        self.slip_total = applied(dut.slip_applied_q)
+        self.flip_total = applied(dut.flip_applied_q)
+        self.last = None
+        self.controls = loop.Controls()
+        self.locked = False
+        self.handover = None
+        dut.rst_ni.value = 0
+        dut.vco_period_fs_i.value = VCO_PERIOD_FS
+        dut.far_end_i.value = FAR_END["prbs7"]
+        dut.slip_total_i.value = self.slip_total & 0xFFFFFFFF
+        dut.flip_total_i.value = self.flip_total & 0xFFFFFFFF
+        dut.one_probability_i.value = 0
+        for name in ("sig_i", "vlow_i", "vhigh_i", "psel_i", "penable_i", "pwrite_i", "paddr_i", "pwdata_i"):
+            getattr(dut, name).value = 0
+
+    # one reference cycle
+    def read(self):
+        dut = self.dut
+        return loop.Controls(band=dut.band_o.value.to_unsigned(), hold_mid=bool(dut.hold_mid_o.value),
+                             sel_bb=bool(dut.sel_bb_o.value), icp=dut.icp_o.value.to_unsigned(),
+                             cal=bool(dut.cal_o.value), trim=dut.trim_o.value.to_unsigned(),
+                             div_rst=bool(dut.div_rst_o.value))
+
+    def tick(self):
+        dut = self.dut
+        controls = self.read()
+        was_bang_bang = self.controls.sel_bb
+        self.controls = controls
+        self.locked = bool(dut.locked_o.value)
+        if controls.sel_bb and not was_bang_bang and self.handover is None:
+            self.handover = self.frequency_error()
+        result = self.model.step(controls)
+        self.last = result
+        # Far off frequency the bits mean nothing, so the harness need not catch up every slip.
+        self.slip_total += max(-64, min(64, result.slips))
+        self.flip_total += result.errors
+        dut.vco_period_fs_i.value = int(round(result.vco_period * 1e15))
+        dut.far_end_i.value = FAR_END[self.model.far_end]
+        dut.slip_total_i.value = self.slip_total & 0xFFFFFFFF
+        dut.flip_total_i.value = self.flip_total & 0xFFFFFFFF
+        packed = 0
+        for i, probability in enumerate(result.one_probability):
+            packed |= int(round(probability * 65536)) << (17 * i)
+        dut.one_probability_i.value = packed
+        dut.sig_i.value = int(result.sig)
+        dut.vlow_i.value = int(result.vlow)
+        dut.vhigh_i.value = int(result.vhigh)
+        self.cycle += 1
+
+    async def run(self, cycles, until=None):
+        """Run up to a number of reference cycles; True as soon as until(bench) holds."""
+        for _ in range(cycles):
+            await RisingEdge(self.dut.ref_clk_o)
+            self.tick()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def reset(self, cycles=8):
+        self.dut.rst_ni.value = 0
+        await self.run(cycles)
+        self.dut.rst_ni.value = 1
+        self.reset_cycle = self.cycle
+        self.handover = None
+
+    # register port
+    async def write_register(self, address, data):
+        dut = self.dut
+        dut.psel_i.value = 1
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = 1
+        dut.paddr_i.value = address
+        dut.pwdata_i.value = data
+        await self.run(1)
+        dut.penable_i.value = 1
+        await self.run(16, until=lambda bench: bool(bench.dut.pready_o.value))
+        dut.psel_i.value = 0
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = 0
+
+    async def read_register(self, address):
+        dut = self.dut
+        dut.psel_i.value = 1
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = 0
+        dut.paddr_i.value = address
+        await self.run(1)
+        dut.penable_i.value = 1
+        await self.run(1)
+        data = dut.prdata_o.value.to_unsigned()
+        dut.psel_i.value = 0
+        dut.penable_i.value = 0
+        return data
+
+    async def rtl_errors(self):
+        return await self.read_register(PRBS_ERRORS)
+
+    async def clear_rtl_errors(self):
+        # The clear crosses into the word domain and the count crosses back, so wait a little.
+        await self.write_register(COMMAND, 1)
+        await self.run(16)
+
+    # figures
+    @property
+    def microseconds(self):
+        return (self.cycle - self.reset_cycle) * loop.REFERENCE_PERIOD * 1e6
+
+    def frequency_error(self):
+        """VCO against the far end's rate, in ppm."""
+        far_end = 1 / (4 * self.model.unit_tx)
+        return (self.model.frequency(self.controls.band) / far_end - 1) * 1e6
+
+    def band_error(self, band):
+        """Picked band at vmid against 4.0 GHz, in ppm."""
+        blocks = self.model.blocks
+        return (blocks.vco_frequency(band, blocks.vco_vmid) / loop.TARGET_HZ - 1) * 1e6
+
+    def trim_codes(self):
+        codes = []
+        for i in range(4):
+            sign, magnitude = loop.decode_trim((self.controls.trim >> (6 * i)) & 0x3F)
+            codes.append(f"{sign}{magnitude}")
+        return codes
+
+
+async def train(bench, track_bits=100_000, lock_cycles=12_500):
+    """From reset to locked_o, then track at least track_bits bits; the figures of the run."""
+    await bench.reset()
+    locked = await bench.run(lock_cycles, until=lambda b: b.locked)
+    lock_time = bench.microseconds if locked else float("nan")
+    result = {"locked": locked, "lock_time_us": lock_time}
+    if locked:
+        await bench.clear_rtl_errors()
+        bench.model.counting = True
+        track_cycles = 2 * track_bits // 128 + 100
+        await bench.run(track_cycles, until=lambda b: b.model.bits >= track_bits)
+        result["rtl_errors"] = await bench.rtl_errors()
+        result["still_locked"] = bench.locked
+    model = bench.model
+    band = bench.controls.band
+    result.update({
+        "bits": model.bits, "errors": model.errors,
+        "band": band, "band_error_ppm": bench.band_error(band),
+        "start_error_ppm": bench.handover,
+        "vctrl_v": model.vctrl,
+        "trim": bench.trim_codes(),
+        "cal_fail": bench.dut.cal_fail_o.value.to_unsigned(),
+        "sampling_phase_ps": model.sampling_phase() * 1e12,
+        "dither_ps": model.dither() * 1e12,
+        "tx_ppm": model.tx_ppm,
+        "assumed": loop.assumptions(),
+    })
+    return result

@@ -1,0 +1,39 @@
+// Deserialiser from the lane's 8 bits on clk2g to a 32-bit word and its word clock.
+// Each clk2g edge takes d0..d7 in time order (d0 d2 d4 d6 d1 d3 d5 d7) into a shift register,
+// and every fourth edge moves the full word to the output, with word[0] the earliest bit.
+// The word clock is clk2g / 4 from a flop, rising two clk2g cycles after each word update, so
+// the word domain sees 1 ns of setup and hold on word_o.
+module rx_deser (
+  input  logic        clk2g_i,
+  input  logic        rst_ni,
+  input  logic [7:0]  d_i,
+  output logic        word_clk_o,
+  output logic [31:0] word_o
+);
+
+  logic [7:0]  ordered;
+  logic [1:0]  phase_q;
+  logic [23:0] shift_q;
+  logic        word_clk_q;
+
+  assign ordered = {d_i[7], d_i[5], d_i[3], d_i[1], d_i[6], d_i[4], d_i[2], d_i[0]};
+
+  always_ff @(posedge clk2g_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_q    <= 2'd0;
+      shift_q    <= '0;
+      word_o     <= '0;
+      word_clk_q <= 1'b0;
+    end else begin
+      phase_q    <= phase_q + 2'd1;
+      shift_q    <= {ordered, shift_q[23:8]};
+      word_clk_q <= (phase_q == 2'd1) || (phase_q == 2'd2);
+      if (phase_q == 2'd3) begin
+        word_o <= {ordered, shift_q};
+      end
+    end
+  end
+
+  assign word_clk_o = word_clk_q;
+
+endmodule

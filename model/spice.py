@@ -1,0 +1,248 @@
+"""ngspice runs for the benches and the model, under signoff or by hand."""
+import os
+import re
+import resource
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rx.limits.toml"
+CONFIG = ROOT / "signoff" / "rx.toml"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+LOG_FAILURES = ("error", "timestep too small", "aborted", "no convergence")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# corners
+
+def locked_corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def leaf_cells():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def header_text(name, temp=None, vdd=None):
+    corner = locked_corners()[name]
+    lines = [f"* {name}",
+             f".include {pdk_root() / 'asap7/models/ngspice' / MODELS[corner['process']]}",
+             f".temp {corner['temp'] if temp is None else temp}",
+             f".param vdd={corner['vdd'] if vdd is None else vdd}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text():
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                      f"osdi {pdk_root() / 'asap7/models/osdi/bsimcmg.osdi'}"]) + "\n"
+
+
+def cells_text():
+    parts = []
+    for cell in leaf_cells():
+        source = ROOT / "circuits" / f"{cell}.sp"
+        if not source.is_file():
+            raise SpiceError(f"missing {source}")
+        parts.append(f"* {cell}\n{source.read_text()}\n")
+    return "".join(parts)
+
+
+class Corner:
+    """Where decks run and the corner they run at."""
+
+    def __init__(self, folder, header, netlist, env):
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SpiceError(f"missing {path}")
+        try:
+            self.name = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.tx_ppm = float(env["SIGNOFF_TX_PPM"])
+        except KeyError as missing:
+            raise SpiceError(f"{missing.args[0]} is not set") from None
+        except ValueError as problem:
+            raise SpiceError(f"garbled corner setting: {problem}") from None
+        self.params = {}
+        for key in ("rscale", "cscale", "cwire", "vt_sigma_fin", "tx_ppm"):
+            value = env.get(f"SIGNOFF_{key.upper()}")
+            if value is not None:
+                self.params[key] = float(value)
+
+    @classmethod
+    def from_environment(cls, env=None):
+        env = os.environ if env is None else env
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not env.get(k)]
+        if missing:
+            raise SpiceError(f"not run by signoff and no corner given ({', '.join(missing)})")
+        return cls(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env)
+
+    @classmethod
+    def for_bench(cls, bench, name=None):
+        """Under signoff when no corner is named, else by hand in build/BENCH/NAME."""
+        if name is None:
+            return cls.from_environment()
+        return cls.by_hand(name, ROOT / "build" / bench / name)
+
+    @classmethod
+    def by_hand(cls, name, folder):
+        """The corner as signoff would set it up, from the locked table and circuits/."""
+        if name not in locked_corners():
+            raise SpiceError(f"no corner {name} in {LIMITS.name}")
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(header_text(name))
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        (folder / "cells.spice").write_text(cells_text())
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+        return cls(folder, folder / "header.spice", folder / "cells.spice", environment(name))
+
+
+def environment(name):
+    """SIGNOFF_* settings of a locked corner, as signoff gives them to a command bench."""
+    corner = locked_corners()[name]
+    env = {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"],
+           "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
+    env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in corner["params"].items()})
+    return env
+
+
+# decks
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: {"time": t, name: values} for the names given in order."""
+    try:
+        rows = []
+        with open(path) as handle:
+            for line in handle:
+                if line.strip():
+                    rows.append([float(x) for x in line.split()])
+    except FileNotFoundError:
+        raise SpiceError(f"no waveform file {path}") from None
+    except ValueError as problem:
+        raise SpiceError(f"garbled waveform file {path}: {problem}") from None
+    if not rows:
+        raise SpiceError(f"empty waveform file {path}")
+    widths = {len(r) for r in rows}
+    if widths != {2 * len(names)}:
+        raise SpiceError(f"{path}: rows of {sorted(widths)} columns, expected {2 * len(names)}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SpiceError(f"{path}: time runs backwards")
+    out = {"time": time}
+    for index, name in enumerate(names):
+        out[name] = data[:, 2 * index + 1]
+    return out
+
+
+def parse_figures(text):
+    """Lines 'name = number' of an ngspice log (a .meas result may trail from=, at= or targ=),
+    the last value of each name."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SpiceError(f"garbled figure line: {line.strip()}") from None
+    return figures
+
+
+class Runner:
+    """Runs decks in the corner's folder and adds up their CPU time."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.cpu = 0.0
+
+    def includes(self, lane=False):
+        lines = [f".include {self.corner.header}", f".include {self.corner.netlist}"]
+        if lane:
+            lines.append(f".include {ROOT / 'circuits' / 'rx_lane.sp'}")
+        return "\n".join(lines)
+
+    def execute(self, name, deck):
+        """Run a deck and return its log, failing on any sign of trouble in it."""
+        folder = self.corner.folder
+        path = folder / f"{name}.sp"
+        logfile = folder / f"{name}.log"
+        path.write_text(deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(logfile, "w") as handle:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        text = logfile.read_text(errors="replace")
+        lowered = text.lower()
+        for sign in LOG_FAILURES:
+            if sign in lowered:
+                raise SpiceError(f"{name}: ngspice reports '{sign}' (see {logfile})")
+        if result.returncode != 0:
+            raise SpiceError(f"{name}: ngspice exit code {result.returncode} (see {logfile})")
+        return text
+
+    def run(self, name, deck, waves, stop=None):
+        """A whole deck that writes wrdata {name}.txt with the waves in order."""
+        out = self.corner.folder / f"{name}.txt"
+        if out.exists():
+            out.unlink()
+        self.execute(name, deck)
+        data = read_wrdata(out, list(waves))
+        if stop is not None and data["time"][-1] < stop * 0.999:
+            raise SpiceError(f"{name}: waveform ends at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        return data
+
+    def tran(self, name, body, waves, stop, step=2e-12, lane=False,
+             options="method=gear rshunt=1e9 klu"):
+        deck = "\n".join([f"* {name}, corner {self.corner.name}", self.includes(lane), body,
+                          f".options {options}", control(name, waves, stop, step)])
+        return self.run(name, deck, waves, stop)
+
+    def figures(self, name, deck):
+        """A deck that prints 'name = value' lines; returns them by lower-case name."""
+        return parse_figures(self.execute(name, deck))
+
+
+def control(name, waves, stop, step=2e-12):
+    return "\n".join([".control", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
+                      f"wrdata {name}.txt {' '.join(waves.values())}", ".endc", ".end", ""])
+
+
+def rising_edges(time, value, level):
+    """Times at which value crosses level going up, linearly interpolated."""
+    above = value >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m model.spice CORNER FOLDER  (header.spice, cells.spice, .spiceinit)")
+    print(Corner.by_hand(sys.argv[1], sys.argv[2]).header)

@@ -1,0 +1,255 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import blocks
+from model.spice import SpiceError
+
+GHZ = 1e9
+
+
+def geometric(first=3.0 * GHZ, step=0.045):
+    return [first * (1 + step) ** k for k in range(16)]
+
+
+def by_rule(bands, target):
+    """The band the logic keeps, by a plain walk: the fastest band at or below the target among
+    those a binary search can reach on a rising table, then the nearer of it and the next."""
+    below = [b for b in range(16) if bands[b] <= target]
+    code = max(below) if below else 0
+    if code < 15 and abs(bands[code + 1] - target) < abs(bands[code] - target):
+        code += 1
+    return code
+
+
+# band pick
+
+def test_pick_on_a_rising_table_matches_the_rule():
+    bands = geometric()
+    for target in np.linspace(2.9 * GHZ, 6.2 * GHZ, 67):
+        assert blocks.pick_band(bands, target) == by_rule(bands, target)
+
+
+def test_target_just_above_a_boundary_keeps_the_lower_band():
+    bands = geometric()
+    bands[7], bands[8] = 3.999 * GHZ, 4.16 * GHZ
+    assert blocks.pick_band(bands, 4.0 * GHZ) == 7
+
+
+def test_target_just_below_a_boundary_takes_the_upper_band():
+    bands = geometric()
+    bands[7], bands[8] = 3.84 * GHZ, 4.001 * GHZ
+    assert blocks.pick_band(bands, 4.0 * GHZ) == 8
+
+
+def test_nearer_band_wins_in_both_orders():
+    bands = geometric()
+    bands[7], bands[8] = 3.95 * GHZ, 4.10 * GHZ
+    assert blocks.pick_band(bands, 4.0 * GHZ) == 7
+    bands[7], bands[8] = 3.85 * GHZ, 4.05 * GHZ
+    assert blocks.pick_band(bands, 4.0 * GHZ) == 8
+
+
+def test_range_ends():
+    assert blocks.pick_band([4.1 * GHZ * 1.04 ** k for k in range(16)], 4.0 * GHZ) == 0
+    assert blocks.pick_band([2.0 * GHZ * 1.04 ** k for k in range(16)], 4.0 * GHZ) == 15
+    bands = geometric(first=2.0 * GHZ)
+    bands[15] = 3.999 * GHZ
+    assert blocks.pick_band(bands, 4.0 * GHZ) == 15
+
+
+def test_search_follows_the_bits_not_the_nearest_band():
+    # band 8 is slow, so the search keeps bit 3 and never looks below band 8
+    bands = geometric()
+    bands[8] = 3.5 * GHZ
+    nearest = min(range(16), key=lambda b: abs(bands[b] - 4.0 * GHZ))
+    picked = blocks.pick_band(bands, 4.0 * GHZ)
+    assert picked >= 8 and picked != nearest
+
+
+def test_band_table_must_have_16_finite_entries():
+    with pytest.raises(ValueError):
+        blocks.pick_band(geometric()[:15], 4.0 * GHZ)
+    bands = geometric()
+    bands[3] = float("nan")
+    with pytest.raises(ValueError):
+        blocks.pick_band(bands, 4.0 * GHZ)
+
+
+# position on the picked band
+
+VOLTS = [0.26, 0.35, 0.44]
+FREQS = [3.8 * GHZ, 4.0 * GHZ, 4.3 * GHZ]
+
+
+def test_position_by_interpolation():
+    assert blocks.control_for(VOLTS, FREQS, 4.0 * GHZ) == pytest.approx(0.35)
+    assert blocks.control_for(VOLTS, FREQS, 4.15 * GHZ) == pytest.approx(0.395)
+    assert blocks.control_for(VOLTS, FREQS, 3.9 * GHZ) == pytest.approx(0.305)
+    assert blocks.position_pct(0.35) == pytest.approx(50)
+    assert blocks.position_pct(0.20) == pytest.approx(0)
+    assert blocks.position_pct(0.50) == pytest.approx(100)
+
+
+def test_position_beyond_the_measured_points_uses_the_end_segments():
+    assert blocks.control_for(VOLTS, FREQS, 4.45 * GHZ) == pytest.approx(0.485)
+    assert blocks.control_for(VOLTS, FREQS, 3.7 * GHZ) == pytest.approx(0.215)
+
+
+def test_curve_that_falls_or_is_garbled_is_refused():
+    with pytest.raises(ValueError):
+        blocks.control_for(VOLTS, FREQS[::-1], 4.0 * GHZ)
+    with pytest.raises(ValueError):
+        blocks.control_for(VOLTS[::-1], FREQS, 4.0 * GHZ)
+    with pytest.raises(ValueError):
+        blocks.control_for(VOLTS, FREQS[:2], 4.0 * GHZ)
+
+
+# clock figures
+
+def square_waves(period, shifts, duties, cycles=8, dt=0.25e-12, vdd=0.7, edge=10e-12):
+    time = np.arange(0, cycles * period, dt)
+    data = {"time": time}
+    for k in range(8):
+        start = k * period / 8 + shifts[k] + period / 4
+        phase = ((time - start) % period) / period
+        high = phase < duties[k]
+        wave = np.where(high, vdd, 0.0)
+        kernel = np.ones(int(edge / dt)) / int(edge / dt)
+        data[f"ck{k}"] = np.convolve(wave, kernel, mode="same")
+    return data
+
+
+def test_clock_spacing_and_duty_known_answer():
+    period = 250e-12
+    shifts = [0, 1e-12, -2e-12, 0, 0.5e-12, 0, 0, 3e-12]
+    duties = [0.5, 0.5, 0.47, 0.5, 0.53, 0.5, 0.5, 0.5]
+    spacing, duty = blocks.clock_figures(square_waves(period, shifts, duties), 0.7, 0.5e-9)
+    assert np.allclose(spacing, shifts, atol=0.05e-12)
+    assert np.allclose(duty, duties, atol=0.002)
+
+
+# sampler threshold from a staircase
+
+def test_threshold_from_a_flip_and_the_latch_imbalance():
+    levels = np.array([-6e-3, 0.0, 6e-3])
+    times = blocks.PROBE_TIMES
+    growth = np.exp(times / 6e-12)
+    threshold = 1.2e-3
+    imbalance = np.array([-(v - threshold) * 0.1 * growth for v in levels])
+    ones = levels > threshold
+    value, bracketed = blocks.crossing(levels, ones, imbalance)
+    assert bracketed and value == pytest.approx(threshold, abs=1e-6)
+
+
+def test_unbracketed_threshold_points_the_right_way():
+    levels = np.array([-6e-3, 0.0, 6e-3])
+    imbalance = np.zeros((3, len(blocks.PROBE_TIMES)))
+    value, bracketed = blocks.crossing(levels, np.array([True, True, True]), imbalance)
+    assert not bracketed and value < levels[0]
+    value, bracketed = blocks.crossing(levels, np.array([False, False, False]), imbalance)
+    assert not bracketed and value > levels[-1]
+
+
+def test_decisions_that_do_not_rise_fail():
+    levels = np.array([-6e-3, 0.0, 6e-3])
+    imbalance = np.zeros((3, len(blocks.PROBE_TIMES)))
+    with pytest.raises(SpiceError):
+        blocks.crossing(levels, np.array([False, True, False]), imbalance)
+    with pytest.raises(SpiceError):
+        blocks.crossing(levels, np.array([True, False, True]), imbalance)
+
+
+def test_trim_code_bits():
+    assert blocks.code_bits("+5") == [1, 0, 1, 0, 0, 0]
+    assert blocks.code_bits("-5") == [1, 0, 1, 0, 0, 1]
+    assert blocks.code_bits("-0") == [0, 0, 0, 0, 0, 1]
+    assert blocks.code_bits("+0") == [0, 0, 0, 0, 0, 0]
+    assert blocks.code_bits(31) == [1, 1, 1, 1, 1, 0]
+    for bad in ("+32", "x", "", "+", "5.0"):
+        with pytest.raises(ValueError):
+            blocks.code_bits(bad)
+
+
+# parameter file
+
+def valid():
+    return {
+        "generated": blocks.GENERATED,
+        "corner": "tt", "vdd": 0.7, "temp": 25, "tx_ppm": 300,
+        "params": {"rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15},
+        "vmid_v": 0.347,
+        "vco": {"vmid_v": 0.35, "bands_hz": geometric(),
+                "curves": {"6": {"vctrl_v": VOLTS, "freq_hz": FREQS}},
+                "kvco_hz_per_v": {"6": 2.8e9}},
+        "clock": {"spacing_error_s": [0.0] * 8, "duty": [0.5] * 8},
+        "cp": {"pfd": {"code": "111", "vctrl_v": VOLTS, "up_a": [40e-6] * 3, "dn_a": [40e-6] * 3},
+               "bb": {"code": "000", "vctrl_v": VOLTS, "up_a": [0.5e-6] * 3, "dn_a": [0.5e-6] * 3}},
+        "sampler": {"codes": list(blocks.SAMPLER_CODES), "threshold_v": [0.0] * 14,
+                    "aperture_s": 9e-12, "clock_to_q_s": 45e-12},
+        "ctle": {"freq_hz": [1e6, 8e9], "h_re": [1.0, 3.0], "h_im": [0.0, 1.0], "boost_db": 14.0,
+                 "dc_gain_db": -0.3, "output_cm_v": 0.51},
+        "sigdet": dict(blocks.STAND_INS["sigdet"]), "vwin": dict(blocks.STAND_INS["vwin"]),
+        "cpu_s": 120.0,
+    }
+
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "blocks.json"
+    blocks.write(path, valid())
+    assert blocks.read(path) == json.loads(json.dumps(valid()))
+    assert next(iter(json.loads(path.read_text()))) == "generated"
+
+
+@pytest.mark.parametrize("where", [("vco", "bands_hz"), ("cp", "bb"), ("sampler", "aperture_s"),
+                                   ("clock", "duty"), ("vmid_v",), ("ctle", "boost_db"),
+                                   ("vwin", "low_v"), ("generated",)])
+def test_missing_key_is_refused(tmp_path, where):
+    data = valid()
+    table = data
+    for key in where[:-1]:
+        table = table[key]
+    del table[where[-1]]
+    with pytest.raises(ValueError):
+        blocks.check(data)
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        blocks.read(path)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d["vco"]["bands_hz"].pop(),
+    lambda d: d["vco"]["bands_hz"].__setitem__(3, "fast"),
+    lambda d: d["vco"]["bands_hz"].__setitem__(3, math.nan),
+    lambda d: d["clock"].__setitem__("duty", [0.5] * 7),
+    lambda d: d["cp"]["pfd"].__setitem__("code", "000"),
+    lambda d: d["cp"]["bb"]["up_a"].append(1e-6),
+    lambda d: d["sampler"]["codes"].reverse(),
+    lambda d: d["sampler"].__setitem__("aperture_s", True),
+    lambda d: d["vco"]["curves"]["6"]["freq_hz"].pop(),
+    lambda d: d.__setitem__("vdd", "0.7"),
+])
+def test_garbled_value_is_refused(change):
+    data = copy.deepcopy(valid())
+    change(data)
+    with pytest.raises(ValueError):
+        blocks.check(data)
+
+
+def test_garbled_file_is_refused(tmp_path):
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(valid())[:-20])
+    with pytest.raises(ValueError):
+        blocks.read(path)
+
+
+def test_first_flip_only_when_not_strict():
+    levels = np.array([-6e-3, 0.0, 6e-3, 12e-3])
+    imbalance = np.zeros((4, len(blocks.PROBE_TIMES)))
+    ones = np.array([False, True, False, True])
+    value, bracketed = blocks.crossing(levels, ones, imbalance, strict=False)
+    assert bracketed and -6e-3 < value < 0.0
