@@ -184,9 +184,11 @@ def main():
         if args.stage == "lane":
             if found is None:
                 raise LaneError("the logic did not lock on the model, so the lane has no start point")
+            before = runner.cpu
             figures.update(run_lane(runner, found))
+            figures["lane_cpu_s"] = runner.cpu - before
+            figures["lane_cpu_s_per_bit"] = figures["lane_cpu_s"] / figures["bits_simulated"]
             figures["cpu_s"] = runner.cpu + found["other_cpu_s"]
-            figures["cpu_s_per_bit"] = figures["cpu_s"] / figures["bits_simulated"]
     except (LaneError, SpiceError, measure.MeasureError, model_run.ModelError) as problem:
         log(f"failed: {problem}")
         return 1
