@@ -40,7 +40,7 @@ def main():
     axes.set_title(f"CTLE output, transistor lane at {run['corner']} (schematic), "
                    f"{figures['bits']:.0f} bits\n"
                    f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
-                   f"{figures['errors']:.0f} errors (benches/rx.py lane, plotted by benches/plot_eye.py)", fontsize=9)
+                   f"{figures['errors']:.0f} errors (make lane, then make eye)", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / f"eye_{run['corner']}.png"
     figure.savefig(out)

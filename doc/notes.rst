@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each failure met while building the first lane, with its cause and the fix. Figures are from
-the schematic at tt unless a corner is named, and each names the bench that showed it.
+Each failure met while building the lane, its logic and its model, with its cause and the fix.
+Figures are from the schematic at tt unless a corner is named, and each names the bench that
+showed it.
 
 Lane and benches
 ----------------
@@ -29,11 +30,22 @@ Lane too slow on the default solver
    and a 2 ps maximum step.
 
 Oscillator table against the whole lane
-   The band table comes from the VCO and clock buffers alone with lumped clock loads. The whole
-   idle lane ran 0.55 % slower at the same band and control voltage, which would slide the
-   sampling phase by a third of a UI over the run. The bench now runs the idle lane, takes one
-   Newton step on ``vctrl`` with the table's Kvco, and runs it again for the clock edges that
-   place the data.
+   The first band table came from the VCO and clock buffers alone with guessed lumped clock
+   loads, and the whole idle lane was then measured 0.55 % slower at the same band and control
+   voltage. The first lane bench therefore closed the frequency on two idle-lane runs, which cost
+   6.5 of the 24 minutes of its tt run. The model's ring now carries the clock-pin loads measured
+   by a charge run on the real sampler, demux, bbpd and div32 cells (1.51, 0.59, 0.18 and 0.70 fF
+   at tt, about half the old guesses), and its vctrl sits on the loop filter as in the lane. At
+   tt, band 6 and 0.35 V over the same 3 ns the whole idle lane ran at 4.009278 GHz and the loaded
+   ring at 4.009221 GHz, and its first 12 ck0 edges stayed within 0.7 ps of the lane's. The 0.55 %
+   could not be reproduced with today's netlists. The lane bench now starts from the model and
+   runs no idle lane.
+
+Ring period against the time step
+   The ring's period depends on the transient step (249.04, 249.32, 250.31 and 253.30 ps at 1, 2,
+   4 and 8 ps at tt), and the ring needs about 3 ns to settle after its start-up kick, which also
+   lifts vctrl on the loop filter by 0.6 mV. Every ring deck of the model uses the lane's 2 ps
+   step, bands are read at a settled state, and the edge run starts exactly as the lane deck does.
 
 Data placed on the peak-distortion phase
    The first closed lane at tt placed the data on the phase of the largest peak-distortion
@@ -62,6 +74,57 @@ Duplicate instance name
    A wire load named ``Cfoot`` collided with the rail capacitor ``Cfoot`` in the VCO. ngspice
    stopped with "device already exists" and exit code 0. The house-rule test now rejects a
    name used twice in one subcircuit.
+
+Model and logic
+---------------
+
+Linear pulse read high
+   Superposing a linear pulse response over the lane's bits gave an eye 13 % (tt), 26 % (slow)
+   and 9 % (fast) above a front-end transient over the same bits, because the CTLE limits. Each
+   CTLE stage is now its measured small-signal response followed by its measured DC transfer
+   (``model/frontend.py``), and the pattern eye is within 4 % of the lane's at every corner.
+
+Boost at slow with the real bias
+   ``benches/ctle_ac.sp`` feeds the CTLE an ideal 10 uA and gave 12.98 dB at slow. Fed from the
+   bias block, as in the lane and the ``ctle`` bench, the boost is 12.03 dB, since the bias block
+   gives 10.9 uA at slow. The row holds with 1.0 dB to spare, not 2.
+
+Sampler decision memory
+   The StrongARM remembers its last decision. After a one its threshold sits above the one after
+   a zero, by 0.3 mV near code 0 at tt and 3 mV at slow, and by 3.5 mV at +-16 at tt and 18 mV at
+   slow. With code -31 a large positive input read zero after a one, so that threshold could not
+   be bracketed. The block runs give the mean of both thresholds, and where one is missing the
+   other stands in (listed in ``sampler.unresolved``). Not fixed yet.
+
+Signal detect with no filter
+   A review of the sequencer found that one low sample of ``sig`` in tracking cost about 12 us of
+   lost lock, and a ``sig`` that dropped once every 8 us kept the lane from locking, with no
+   time-out ever firing. Lock is now dropped only after 16 low reference cycles in a row.
+
+Time-outs that never ended
+   PFD and trim time-outs went back to step 1 without counting a retry, so a lane whose PFD could
+   not lock looped forever. They now count into the same two retries as the data-lock time-out,
+   and the error state follows.
+
+Dither above its budget
+   The timing budget took 3 ps for the bang-bang dither. The loop model gives 4.1 to 4.9 ps peak
+   to peak at 0.5 uA over the corners and both signs of 300 ppm, so the timing margin now takes
+   the model's figure. The margin stays above 0.5 UI.
+
+Block runs over their time
+   The plan gave the block runs about 2 CPU minutes a corner. They take 267 to 316 CPU s, of
+   which the sampler threshold search at 14 codes takes about 140 s and the ring about 110 s. CI
+   still ends within 26 minutes on 8 cores, because the three lane benches set its pace.
+
+Precision of printed figures
+   Under signoff ngspice prints more digits than in a run by hand, so the block parameters of the
+   two differ in the seventh digit and the loop model's dither moves by up to 0.6 ps between
+   them. The files in ``tests/cases/`` come from runs by hand (``make blocks``), and the
+   datasheet's figures from signoff runs.
+
+Transient run twice
+   A hand deck with ``.meas`` lines and ``run`` in its control block ran the transient twice in
+   ``ngspice -b``. The ported ``benches/vco_bands.py`` ends its control block with ``quit``.
 
 Channel
 -------
@@ -116,7 +179,7 @@ Trim cells on the main tail
 
 Raw offset
    The raw offset is 38.8 mV sigma over 30 seeds against 15 mV, and three seeds lie outside the
-   +-72 mV trim range (``benches/sampler_trim.py --seeds 30``). The 3-fin latch NMOS dominates.
+   +-72 mV trim range (``benches/sampler_trim.py tt FOLDER --seeds 30``). The 3-fin latch NMOS dominates.
    Not fixed yet; a latch of 12 fins or more is the first step.
 
 Vote window
@@ -169,6 +232,7 @@ Stalled edges on bare nets
 
 Mismatch of the pump
    With random threshold offsets the pump misses the 5 % row (3 seeds at slow: 10 to 14 % in PFD
-   mode, 12 to 24 % in BB mode). The sources run near weak inversion, where no practical size
+   mode, 12 to 24 % in BB mode, with the first seed generator; two seeds of the shared generator
+   of ``model/mismatch.py`` gave 6.7 and 2.9 % in PFD mode and 29.8 and 7.3 % in BB mode at tt). The sources run near weak inversion, where no practical size
    matches to 5 %. A self-calibrating pump, whose replica loop forces the up and down currents
    equal at the present vctrl, is the proposed fix. Not built yet.

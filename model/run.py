@@ -96,6 +96,8 @@ def at_corner(runner):
     })
     for lane, code in enumerate(plus["trim"]):
         figures[f"trim{lane}"] = int(code)
+    # the noise and jitter behind the error estimates
+    figures.update({f"assumed_{name}": value for name, value in loop.assumptions().items()})
     if not (plus["locked"] and plus["still_locked"]):
         return figures, None
 
