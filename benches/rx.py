@@ -106,8 +106,11 @@ def run_lane(runner, found):
     bits = found["bits"]
     total = len(bits)
 
+    # ck0 from a start-up run of the loaded ring, started as the lane deck starts it
+    edges = blocks.ring_edges(runner, found["codes"]["band"], found["vctrl_v"], found["loads_f"],
+                              found["vmid_v"])
+
     # place the bits so that the model's sampling phase meets the data samplers' instants
-    edges = found["ck0_edges"]
     clock_edge = edges[-1] + found["aperture_s"]
     sample_at = found["sample_at_s"]
     start = unit + (clock_edge - sample_at) % unit
@@ -122,7 +125,9 @@ def run_lane(runner, found):
     body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
                       transmitter(found["vcm_v"], unit, bits, start),
                       lane_instance(found["codes"], found["vctrl_v"])])
+    before = runner.cpu
     data = runner.tran("lane", body, waves, stop, lane=True)
+    lane_cpu = runner.cpu - before
 
     # the clock as it ran
     lane_edges = rising_edges(data["time"], data["ck0"], corner.vdd / 2)
@@ -165,6 +170,8 @@ def run_lane(runner, found):
         "lane_ghz": 1 / period / 1e9,
         "predicted_edge_error_ps": edge_error * 1e12,
         "vctrl_drift_mv": (data["vctrl"][-1] - data["vctrl"][0]) * 1e3,
+        "lane_cpu_s": lane_cpu,
+        "lane_cpu_s_per_bit": lane_cpu / total,
     }
     (corner.folder / "lane.json").write_text(json.dumps({
         "corner": corner.name, "figures": figures, "centre": arrival, "unit": unit,
@@ -184,12 +191,9 @@ def main():
         if args.stage == "lane":
             if found is None:
                 raise LaneError("the logic did not lock on the model, so the lane has no start point")
-            before = runner.cpu
             figures.update(run_lane(runner, found))
-            figures["lane_cpu_s"] = runner.cpu - before
-            figures["lane_cpu_s_per_bit"] = figures["lane_cpu_s"] / figures["bits_simulated"]
             figures["cpu_s"] = runner.cpu + found["other_cpu_s"]
-    except (LaneError, SpiceError, measure.MeasureError, model_run.ModelError) as problem:
+    except (LaneError, SpiceError, measure.MeasureError, model_run.ModelError, ValueError) as problem:
         log(f"failed: {problem}")
         return 1
     for name, value in figures.items():

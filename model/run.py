@@ -1,10 +1,10 @@
 """The model at one corner: block runs, eye and margins, and the logic trained on the loop."""
 import json
+import sys
 
 import numpy as np
 
 from model import blocks, frontend, loop, pattern, pda, train
-from model.spice import SpiceError
 
 WINDOW = {"warmup": pattern.WARMUP_BITS, "counted": pattern.COUNTED_BITS,
           "margin": pattern.MARGIN_BITS}
@@ -19,7 +19,6 @@ class ModelError(RuntimeError):
 
 
 def log(text):
-    import sys
     print(f"model: {text}", file=sys.stderr, flush=True)
 
 
@@ -118,13 +117,9 @@ def at_corner(runner):
         "bits": pattern.lane_bits(),
         "window": WINDOW,
         "other_cpu_s": figures["train_cpu_s"],
+        "loads_f": parameters["clock"]["loads_f"],
+        "vmid_v": parameters["vmid_v"],
     }
-    try:
-        found["ck0_edges"] = [float(t) for t in blocks.ring_edges(
-            runner, codes["band"], found["vctrl_v"], parameters["clock"]["loads_f"],
-            parameters["vmid_v"])]
-    except SpiceError as problem:
-        raise ModelError(f"clock edges at the start point: {problem}") from None
     (folder / "start.json").write_text(json.dumps(
         {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in found.items()}, indent=1))
     return figures, found

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from front_ends import LinearFrontEnd
 from model import frontend, pda
 
 UNIT = 62.5e-12
@@ -85,22 +86,6 @@ def test_the_loop_dither_replaces_the_budgeted_one():
     assert wide["timing_margin_ui"] == pytest.approx(26 / 62.5)
     assert narrow["timing_margin_ui"] == pytest.approx(22 / 62.5)
     assert wide["voltage_margin_mv"] == narrow["voltage_margin_mv"]
-
-
-class LinearFrontEnd:
-    """A known front end: gain g and a first-order lag of time constant tau."""
-
-    def __init__(self, gain=0.25, tau=20e-12):
-        self.gain, self.tau = gain, tau
-
-    def output(self, source, step):
-        decay = np.exp(-step / self.tau)
-        out = np.empty_like(source)
-        state = source[0]
-        for index, value in enumerate(source):
-            state = decay * state + (1 - decay) * value
-            out[index] = state
-        return self.gain * out
 
 
 def test_pulse_of_a_known_front_end():
