@@ -529,7 +529,8 @@ the same CI run.
 
 The start frequency is read over ck0's cycles 4 to 12, while the ring still settles from its
 start-up kick, which the proportional path of the bang-bang loop (about 0.5 % at 0.5 uA through
-8 kohm) takes up within the warm-up bits.
+8 kohm) takes up within the warm-up bits. A second clean-clone run, on commit 90a96e1, gave the same
+figures, with the lane transient at 4.0 to 4.3 CPU seconds a bit on a busier machine.
 
 .. image:: eye_tt.png
 

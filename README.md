@@ -79,7 +79,7 @@ Other figures that the same runs printed:
 The lane's start frequency is read over ck0's cycles 4 to 12, while the ring is still settling
 from its start-up kick, and the bang-bang loop's proportional path pulls the clock in within the
 warm-up bits. The lane transient holds about 2,000 BSIM-CMG devices and costs 3.2 to 3.5 CPU
-seconds a bit, against an aim of 1.5.
+seconds a bit in that run (4.0 to 4.3 in a second one), against an aim of 1.5.
 
 What is not met or not built yet is listed in `signoff/pending`, which `make test` prints.
 
@@ -112,7 +112,10 @@ doubled wire-load study.
 
 CI (`.ci/run`) installs the Python packages of `requirements.txt` and runs `make test`. In the CI
 run of commit 8a688c6 on 8 cores, `make test` took 1513 s of wall time: pytest 18 s, the benches in parallel in
-896 s (the three lane benches set the pace), then the four planted faults in 597 s.
+896 s (the three lane benches set the pace), then the four planted faults in 597 s. A second
+clean-clone run, on commit 90a96e1, gave the same figures in 1655 s (benches 1063 s, faults 569 s),
+with the lane transient at 4.0 to 4.3 CPU seconds a bit, since CPU time grows with the machine's
+load.
 
 ## Layout of the repository
 
@@ -123,5 +126,5 @@ run of commit 8a688c6 on 8 cores, `make test` took 1513 s of wall time: pytest 1
 | model/ | Python model: `spice.py` runs ngspice, `blocks.py` the block runs, `frontend.py`, `pda.py` and `pattern.py` the eye, `loop.py` and `train.py` the loop with the RTL on it; `channel.py` writes `benches/channel.sp` |
 | logic/ | SystemVerilog logic, one module a file; `bench/` holds the cocotb closed-loop bench and the reset test |
 | signoff/ | `rx.toml`, the locked `rx.limits.toml` and `pending` |
-| tests/ | pytest; `cases/` written here (the block parameters among them), `fixtures/` taken from elsewhere, `faults/` planted patches |
+| tests/ | pytest; `cases/` written here (the block parameters among them) and `faults/` the planted patches; nothing is taken from elsewhere yet |
 | doc/ | `datasheet.rst`, `design_review.rst`, `notes.rst` and plots |
