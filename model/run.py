@@ -10,7 +10,6 @@ WINDOW = {"warmup": pattern.WARMUP_BITS, "counted": pattern.COUNTED_BITS,
           "margin": pattern.MARGIN_BITS}
 BOOST_CODE = (1, 1)
 SIGNS = (("plus", 1), ("minus", -1))
-LOCK_RUN_US = 100.0      # the training run's length without lock (12,500 ref cycles)
 REF_PERIOD_US = 0.008
 
 
@@ -66,8 +65,8 @@ def at_corner(runner):
         if run["locked"]:
             lock_times.append(run["lock_time_us"])
         else:
-            log(f"{name}: not locked within {LOCK_RUN_US:.0f} us of simulated time")
-            lock_times.append(LOCK_RUN_US + REF_PERIOD_US)
+            log(f"{name}: not locked within {run['lock_run_us']:.0f} us of simulated time")
+            lock_times.append(run["lock_run_us"] + REF_PERIOD_US)
         if run["locked"] and not run["still_locked"]:
             log(f"{name}: lost lock while tracking")
 

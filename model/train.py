@@ -118,8 +118,7 @@ def main():
         result = train(arguments.parameters, arguments.tx_ppm, arguments.folder, eye=arguments.eye,
                        track_bits=arguments.bits)
     except TrainError as problem:
-        # a printed "Error" voids a signoff run
-        print(f"train failed: {problem}".replace("Error", "error"), file=sys.stderr)
+        print(f"train failed: {problem}", file=sys.stderr)
         return 1
     figures = dict(result)
     figures.update({f"assumed_{name}": value for name, value in result["assumed"].items()})

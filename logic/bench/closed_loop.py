@@ -175,7 +175,7 @@ async def train(bench, track_bits=100_000, lock_cycles=12_500):
     await bench.reset()
     locked = await bench.run(lock_cycles, until=lambda b: b.locked)
     lock_time = bench.microseconds if locked else float("nan")
-    result = {"locked": locked, "lock_time_us": lock_time}
+    result = {"locked": locked, "lock_time_us": lock_time, "lock_run_us": bench.microseconds}
     if locked:
         await bench.clear_rtl_errors()
         bench.model.counting = True
