@@ -115,7 +115,9 @@ run of commit 8a688c6 on 8 cores, `make test` took 1513 s of wall time: pytest 1
 896 s (the three lane benches set the pace), then the four planted faults in 597 s. A second
 clean-clone run, on commit 90a96e1, gave the same figures in 1655 s (benches 1063 s, faults 569 s),
 with the lane transient at 4.0 to 4.3 CPU seconds a bit, since CPU time grows with the machine's
-load.
+load. A third, on commit d8b2aac, gave the same figures in 1786 s (benches 1146 s, faults 618 s),
+at the edge of the 30 minutes that CI aims at. The block runs (267 to 316 CPU s a corner, run
+twice a corner by the model and lane benches) are the first place to cut.
 
 ## Layout of the repository
 
