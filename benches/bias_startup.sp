@@ -36,7 +36,9 @@ meas tran ib_trim2 find i(Vsense4) at=3.9u
 meas tran ib_trim3 find i(Vsense5) at=3.9u
 meas tran vmid find v(vmid) at=3.9u
 meas tran supply_current avg i(Vsupply) from=3.5u to=3.9u
-meas tran startup_time when i(Vsense1)=9u rise=1
+* start-up read at 90 % of the settled current, which is PTAT and falls to 7.8 uA when cold
+let ib_cp_90 = 0.9 * ib_cp
+meas tran startup_time when i(Vsense1)=$&ib_cp_90 rise=1
 meas tran vdd_level find v(vdd) at=3.9u
 let supply_power_uw = -supply_current * vdd_level * 1e6
 print supply_power_uw

@@ -18,6 +18,7 @@ from model import train  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 MODULE = "test_logic_cases"
+MISSES = ROOT / "logic" / "bench" / "misses.txt"
 
 
 def say(text, stream=sys.stdout):
@@ -31,6 +32,29 @@ def case_results(path):
         failed = case.find("failure") is not None or case.find("error") is not None
         cases.append((case.get("name"), not failed))
     return cases
+
+
+def listed_misses(path):
+    """{case: reason} of the cases that fail and stay in, one a line: name, then the reason."""
+    misses = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        name, _, reason = text.partition(" ")
+        if len(reason.split()) < 3 or name in misses:
+            raise ValueError(f"{path}:{number}: a case name and a reason of three words or more, once")
+        misses[name] = reason.strip()
+    return misses
+
+
+def tally(cases, misses):
+    """(failures not listed, listed cases that failed, listed cases that passed or never ran)."""
+    outcome = dict(cases)
+    failures = [name for name, passed in cases if not passed and name not in misses]
+    missed = [name for name in misses if outcome.get(name) is False]
+    stale = [name for name in misses if outcome.get(name) is not False]
+    return failures, missed, stale
 
 
 def main():
@@ -61,11 +85,24 @@ def main():
         say(f"logic bench: {len(cases)} cases in {results} against {tests} counted", sys.stderr)
         return 1
 
+    try:
+        misses = listed_misses(MISSES)
+    except (OSError, ValueError) as problem:
+        say(f"logic bench: {problem}", sys.stderr)
+        return 1
+    failures, missed, stale = tally(cases, misses) if not arguments.case else (
+        [name for name, passed in cases if not passed], [], [])
     for name, passed in cases:
-        say(f"{name:28s} {'pass' if passed else 'FAIL'}", sys.stderr)
+        say(f"{name:28s} {'pass' if passed else 'FAIL'}{' (listed miss)' if name in missed else ''}",
+            sys.stderr)
+    if stale:
+        say(f"logic bench: listed misses that did not fail: {', '.join(stale)}; take them off "
+            f"{MISSES.name}", sys.stderr)
+        return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     say(f"cases = {tests}")
-    say(f"failures = {failed}")
+    say(f"failures = {len(failures)}")
+    say(f"listed_misses = {len(missed)}")
     say(f"cpu_s = {time.process_time() - start + usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 

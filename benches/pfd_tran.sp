@@ -45,6 +45,9 @@ Xcp up dn vss vss vss hold_mid vdd vdd vdd ib1 vctrl vdd vss cp
 Vout vc 0 0.35
 Vmeter vc vctrl 0
 
+* Without a shunt on every node the operating point fails at SS, 0.665 V and 0 C (gmin and
+* source stepping both give up), so the deck sets one as the lane decks do.
+.options rshunt=1e9
 .tran 2p 124000p
 .control
 run

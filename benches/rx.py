@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
-from model import blocks, run as model_run  # noqa: E402
+from model import blocks, detect, run as model_run  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, rising_edges  # noqa: E402
 
 UI = 62.5e-12
@@ -25,6 +25,7 @@ CHANNEL = ROOT / "benches" / "channel.sp"
 VCO_KICK = "ph0"
 BB_CODE = (0, 0, 0)     # icp0, icp1, icp2: 0.5 uA, the bang-bang current
 START_CYCLES = (4, 12)  # ck0 cycles over which the start frequency is read
+DETECT_OUTPUTS = ("sig", "vlow", "vhigh")
 
 
 class LaneError(RuntimeError):
@@ -47,9 +48,10 @@ def lane_instance(codes, vctrl):
     order = (["inp", "inn", "ref"] + [f"band{k}" for k in range(4)]
              + [f"trim{lane}_{k}" for lane in range(4) for k in range(6)]
              + ["cal", "sel_bb", "hold_mid", "icp0", "icp1", "icp2", "div_rst", "boost0", "boost1"]
-             + [f"d{k}" for k in range(8)] + ["clk2g", "fb", "vdd", "vss"])
+             + [f"d{k}" for k in range(8)] + ["clk2g", "fb"] + list(DETECT_OUTPUTS) + ["vdd", "vss"])
     nets = {"inp": "rxp", "inn": "rxn", "ref": "ref", "div_rst": "div_rst", "clk2g": "clk2g",
             "fb": "fb", "vdd": "vdd", "vss": "0"}
+    nets.update({name: name for name in DETECT_OUTPUTS})
     nets.update({f"d{k}": f"d{k}" for k in range(8)})
     nets.update({name: ("vdd" if bit else "0") for name, bit in pins.items()})
     return "\n".join([
@@ -57,6 +59,7 @@ def lane_instance(codes, vctrl):
         *[f"cd{k} d{k} 0 2f" for k in range(8)],
         "cclk2g clk2g 0 2f",
         "cfb fb 0 1f",
+        *[f"c{name} {name} 0 1f" for name in DETECT_OUTPUTS],
         "* reference clock and divider reset",
         f"vrefsrc refsrc 0 pulse(0 {{vdd}} 1n 20p 20p {4e-9 - 20e-12:.6g} 8n)",
         "rref refsrc ref 50",
@@ -122,6 +125,7 @@ def run_lane(runner, found):
     waves = {"op": "v(xlane.op)", "on": "v(xlane.on)", "clk2g": "v(clk2g)",
              "current": "i(vsupply)", "ck0": "v(xlane.ck0)", "vctrl": "v(xlane.vctrl)"}
     waves.update({f"d{k}": f"v(d{k})" for k in range(8)})
+    waves.update({name: f"v({name})" for name in DETECT_OUTPUTS})
     body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
                       transmitter(found["vcm_v"], unit, bits, start),
                       lane_instance(found["codes"], found["vctrl_v"])])
@@ -170,6 +174,8 @@ def run_lane(runner, found):
         "lane_ghz": 1 / period / 1e9,
         "predicted_edge_error_ps": edge_error * 1e12,
         "vctrl_drift_mv": (data["vctrl"][-1] - data["vctrl"][0]) * 1e3,
+        **{f"{name}_high_pct": detect.high_fraction(data["time"], data[name], corner.vdd, *span) * 100
+           for name in DETECT_OUTPUTS},
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / total,
     }

@@ -11,6 +11,13 @@ from model import blocks  # noqa: E402
 from model.spice import Corner, Runner, SpiceError  # noqa: E402
 
 
+def end_steps(band):
+    """Band steps from the picked band to the nearer end of the table."""
+    if band != int(band) or not 0 <= band < blocks.BANDS:
+        raise ValueError(f"no band {band} in a table of {blocks.BANDS}")
+    return min(int(band), blocks.BANDS - 1 - int(band))
+
+
 def run(corner, runner):
     point = blocks.operating_point(runner)
     loads, _ = blocks.clock_loads(runner, point["trim_ref_a"])
@@ -20,10 +27,12 @@ def run(corner, runner):
     return {
         "band_pos_pct": vco["band_pos_pct"],
         "band": vco["band"],
+        "end_steps": end_steps(vco["band"]),
         "vctrl_v": vco["vctrl_v"],
         "kvco_ghz_per_v": vco["kvco_hz_per_v"][str(vco["band"])] / 1e9,
         "band_step_max_pct": step_max * 100,
         "span_to_step": span_to_step,
+        "kvco_min_ghz_per_v": min(vco["kvco_hz_per_v"].values()) / 1e9,
         "cpu_s": runner.cpu,
     }
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Band table and clock figures of vco with clkbuf, from runs of benches/vco_tran.sp.
 
-usage: vco_bands.py [CORNER] [FOLDER], or vco_bands.py drift [FOLDER [COLD_START HOT_START]]
+usage: vco_bands.py [CORNER] [FOLDER]   (band drift over temperature and supply: benches/drift.py)
 """
 import re
 import sys
@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model.spice import Corner, Runner, SpiceError, header_text, read_wrdata, rising_edges  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, read_wrdata, rising_edges  # noqa: E402
 
 DECK = ROOT / "benches" / "vco_tran.sp"
 TARGET = 4.0e9
@@ -128,20 +128,6 @@ class Bench:
     def freq(self, code, vtune):
         return self.run(code, vtune)["freq"]
 
-    def nearest_band(self, start=8):
-        """Band whose frequency at mid control is nearest the target, walking from start."""
-        code = start
-        here = self.freq(code, 0.35)
-        step = 1 if here < TARGET else -1
-        while 0 <= code + step <= 15:
-            there = self.freq(code + step, 0.35)
-            if (there - TARGET) * step >= 0:
-                if abs(there - TARGET) < abs(here - TARGET):
-                    code += step
-                break
-            code, here = code + step, there
-        return code
-
     def vctrl_for(self, code, points):
         volts = sorted(points)
         freqs = [self.freq(code, v) for v in volts]
@@ -207,44 +193,11 @@ def characterise(runner):
     report("sim.runs", bench.runs)
 
 
-def drift(runner, starts=(8, 8)):
-    folder = runner.corner.folder
-
-    def bench(temp, vdd):
-        header = folder / f"header_{temp}C_{vdd}V.spice"
-        header.write_text(header_text("tt", temp=temp, vdd=vdd))
-        return Bench(runner, header, vdd)
-
-    cold = (0, 0.735)
-    hot = (100, 0.665)
-    volts = [VMIN, 0.35, VMAX]
-    for (first, second), start in zip(((cold, hot), (hot, cold)), starts):
-        found = bench(*first)
-        code = found.nearest_band(start)
-        vtune = found.vctrl_for(code, volts)
-        label = f"{first[0]}C_{first[1]}V"
-        report(f"drift.{label}.band", code)
-        report(f"drift.{label}.vctrl", vtune if vtune is not None else float("nan"), "V")
-        other = bench(*second)
-        low, high = other.freq(code, VMIN), other.freq(code, VMAX)
-        tag = f"{second[0]}C_{second[1]}V"
-        report(f"drift.{tag}.f_at_0v20_ghz", low / 1e9)
-        report(f"drift.{tag}.f_at_0v50_ghz", high / 1e9)
-        report(f"drift.{tag}.reachable", int(low <= TARGET <= high))
-        if low <= TARGET <= high:
-            report(f"drift.{tag}.vctrl", other.vctrl_for(code, volts), "V")
-
-
 def main(args):
     default = ROOT / "build" / "dev" / "vco"
     try:
-        if args and args[0] == "drift":
-            runner = Runner(Corner.by_hand("tt", args[1] if len(args) > 1 else default))
-            drift(runner, tuple(int(a) for a in args[2:4]) if len(args) > 3 else (8, 8))
-        else:
-            runner = Runner(Corner.by_hand(args[0] if args else "tt",
-                                           args[1] if len(args) > 1 else default))
-            characterise(runner)
+        runner = Runner(Corner.by_hand(args[0] if args else "tt", args[1] if len(args) > 1 else default))
+        characterise(runner)
     except SpiceError as problem:
         sys.exit(f"vco_bands: {problem}")
 

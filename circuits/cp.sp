@@ -72,12 +72,12 @@ Ngupxn1 upx upx_a xupx vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 p
 Ngupxn2 xupx upx_b vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngupxp1 upx upx_a vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngupxp2 upx upx_b vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Ngupx_pfdn1 upxb_pfd upx xupxpfd vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Ngupx_pfdn2 xupxpfd on_pfd vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Ngupx_pfdn1 upxb_pfd upx xupxpfd vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Ngupx_pfdn2 xupxpfd on_pfd vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 Ngupx_pfdp1 upxb_pfd upx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngupx_pfdp2 upxb_pfd on_pfd vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Niupx_pfdn upx_pfd upxb_pfd vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Niupx_pfdp upx_pfd upxb_pfd vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Niupx_pfdn upx_pfd upxb_pfd vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Niupx_pfdp upx_pfd upxb_pfd vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
 Ngupx_bbn1 upxb_bb upx xupxbb vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngupx_bbn2 xupxbb on_bb vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngupx_bbp1 upxb_bb upx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
@@ -96,12 +96,12 @@ Ngdnxn1 dnx dnx_a xdnx vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 p
 Ngdnxn2 xdnx dnx_b vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngdnxp1 dnx dnx_a vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngdnxp2 dnx dnx_b vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Ngdnx_pfdn1 dnxb_pfd dnx xdnxpfd vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Ngdnx_pfdn2 xdnxpfd on_pfd vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Ngdnx_pfdn1 dnxb_pfd dnx xdnxpfd vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Ngdnx_pfdn2 xdnxpfd on_pfd vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 Ngdnx_pfdp1 dnxb_pfd dnx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngdnx_pfdp2 dnxb_pfd on_pfd vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Nidnx_pfdn dnx_pfd dnxb_pfd vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Nidnx_pfdp dnx_pfd dnxb_pfd vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nidnx_pfdn dnx_pfd dnxb_pfd vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Nidnx_pfdp dnx_pfd dnxb_pfd vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
 Ngdnx_bbn1 dnxb_bb dnx xdnxbb vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngdnx_bbn2 xdnxbb on_bb vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Ngdnx_bbp1 dnxb_bb dnx vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
@@ -110,97 +110,101 @@ Nidnx_bbn dnx_bb dnxb_bb vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836
 Nidnx_bbp dnx_bb dnxb_bb vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * bias from ib
-* 4-stacks act as long devices: output resistance for matching over vctrl and a low Vdsat
-* always-on rvt devices under the mirror inputs copy the enable switch of every leg
-Nnbias1 ib ib nbi1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnbias2 nbi1 ib nbi2 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnbias3 nbi2 ib nbi3 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnbias4 nbi3 ib nbf vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnbias_on nbf vdd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnref1 vbp ib nr1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnref2 nr1 ib nr2 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnref3 nr2 ib nr3 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnref4 nr3 ib nrf vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnref_en nrf run vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npbias1 vbp vbp pbi1 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npbias2 pbi1 vbp pbi2 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npbias3 pbi2 vbp pbi3 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npbias4 pbi3 vbp pbf vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npbias_on pbf vss vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+* Every current source is one sram device at about 0.43 nA a fin over a resistor that drops
+* 0.1 V at slow: a fin's threshold offset then moves the current by 1/(1/(gm/I) + 0.1 V) of it
+* instead of gm/I = 30 /V, and the bang-bang legs get 1280 fins (benches/cp.py).
+* Devices are written as nfin=64: at nfin=4 and m=3200 the operating point stopped converging.
+Nnbias ib ib ns_bias vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnbias ns_bias nr_bias {8k*rscale}
+Nnbias_en nr_bias vdd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+
+* replica: the servo sets vbp so that its up and down currents agree at vctrl
+* Replica switches run at the bang-bang legs' density, so both see the same drain voltage.
+Nprep prep vbp ps_rep vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rprep pr_rep ps_rep {8k*rscale}
+Nprep_en pr_rep hold_mid vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Nprep_sw rep vss prep vdd pmos_slvt l=21n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=9.76e-06 pdej=9.76e-06
+Nnrep_sw rep vdd nrep vss nmos_slvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
+Nnrep nrep ib ns_rep vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnrep ns_rep nr_rep {8k*rscale}
+Nnrep_en nr_rep run vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+* servo amplifier, vbp rises with rep; 16-fin pair keeps the gate leakage on vctrl small
+Nsv_in sv_m rep sv_t vss nmos_slvt l=21n nfin=8 m=2 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
+Nsv_ref vbp vctrl sv_t vss nmos_slvt l=21n nfin=8 m=2 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
+Nsv_ld1 sv_m sv_m vdd vdd pmos_lvt l=21n nfin=4 m=8 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nsv_ld2 vbp sv_m vdd vdd pmos_lvt l=21n nfin=4 m=8 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nnsv_tail sv_t ib ns_sv_tail vss nmos_sram l=21n nfin=64 m=200 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnsv_tail ns_sv_tail nr_sv_tail {16k*rscale}
+Nnsv_tail_en nr_sv_tail run vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=1.22e-06 pdej=1.22e-06
+Nsv_off vbp run vdd vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* dominant pole of the servo loop
+Cvbp vbp vdd {2p*cscale}
 
 * current legs
-* PFD core: 10 uA units, BB core: 0.5 uA units (1 fin against the 20-fin mirror input)
-* rvt enables keep the idle PFD legs from leaking into the BB current
-Nplegpfd0_1 psum_pfd vbp plpfd0_1 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd0_2 plpfd0_1 vbp plpfd0_2 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd0_3 plpfd0_2 vbp plpfd0_3 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd0_4 plpfd0_3 vbp ptpfd0 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npenpfd0 ptpfd0 off_pfd vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd0_1 nsum_pfd ib nlpfd0_1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd0_2 nlpfd0_1 ib nlpfd0_2 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd0_3 nlpfd0_2 ib nlpfd0_3 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd0_4 nlpfd0_3 ib ntpfd0 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnenpfd0 ntpfd0 on_pfd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd1_1 psum_pfd vbp plpfd1_1 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd1_2 plpfd1_1 vbp plpfd1_2 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd1_3 plpfd1_2 vbp plpfd1_3 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd1_4 plpfd1_3 vbp ptpfd1 vdd pmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npenpfd1 ptpfd1 enb_pfd1 vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd1_1 nsum_pfd ib nlpfd1_1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd1_2 nlpfd1_1 ib nlpfd1_2 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd1_3 nlpfd1_2 ib nlpfd1_3 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd1_4 nlpfd1_3 ib ntpfd1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnenpfd1 ntpfd1 en_pfd1 vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd2_1 psum_pfd vbp plpfd2_1 vdd pmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd2_2 plpfd2_1 vbp plpfd2_2 vdd pmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd2_3 plpfd2_2 vbp plpfd2_3 vdd pmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegpfd2_4 plpfd2_3 vbp ptpfd2 vdd pmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Npenpfd2 ptpfd2 enb_pfd2 vdd vdd pmos_rvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd2_1 nsum_pfd ib nlpfd2_1 vss nmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd2_2 nlpfd2_1 ib nlpfd2_2 vss nmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd2_3 nlpfd2_2 ib nlpfd2_3 vss nmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnlegpfd2_4 nlpfd2_3 ib ntpfd2 vss nmos_lvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nnenpfd2 ntpfd2 en_pfd2 vss vss nmos_rvt l=21n nfin=20 m=2 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Nplegbb0_1 psum_bb vbp plbb0_1 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb0_2 plbb0_1 vbp plbb0_2 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb0_3 plbb0_2 vbp plbb0_3 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb0_4 plbb0_3 vbp ptbb0 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npenbb0 ptbb0 off_bb vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb0_1 nsum_bb ib nlbb0_1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb0_2 nlbb0_1 ib nlbb0_2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb0_3 nlbb0_2 ib nlbb0_3 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb0_4 nlbb0_3 ib ntbb0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnenbb0 ntbb0 on_bb vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb1_1 psum_bb vbp plbb1_1 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb1_2 plbb1_1 vbp plbb1_2 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb1_3 plbb1_2 vbp plbb1_3 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb1_4 plbb1_3 vbp ptbb1 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npenbb1 ptbb1 enb_bb1 vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb1_1 nsum_bb ib nlbb1_1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb1_2 nlbb1_1 ib nlbb1_2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb1_3 nlbb1_2 ib nlbb1_3 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb1_4 nlbb1_3 ib ntbb1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnenbb1 ntbb1 en_bb1 vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb2_1 psum_bb vbp plbb2_1 vdd pmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb2_2 plbb2_1 vbp plbb2_2 vdd pmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb2_3 plbb2_2 vbp plbb2_3 vdd pmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nplegbb2_4 plbb2_3 vbp ptbb2 vdd pmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npenbb2 ptbb2 enb_bb2 vdd vdd pmos_rvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb2_1 nsum_bb ib nlbb2_1 vss nmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb2_2 nlbb2_1 ib nlbb2_2 vss nmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb2_3 nlbb2_2 ib nlbb2_3 vss nmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnlegbb2_4 nlbb2_3 ib ntbb2 vss nmos_lvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnenbb2 ntbb2 en_bb2 vss vss nmos_rvt l=21n nfin=1 m=2 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* PFD core: 10 uA units, BB core: 0.5 uA units, all at the replica's density
+* A disabled leg's source node would float and the operating point failed at 25 C and below,
+* so 100 Mohm holds it. A sink's node goes to vdd, which cuts its device off (tied to vss, a
+* disabled sink drew 5 nA from nsum_bb); a source's goes to vdd too, since tied to vss its
+* device conducted backwards from psum_bb, 5 nA a leg.
+Nppfd0 psum_pfd vbp ps_pfd0 vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rppfd0 pr_pfd0 ps_pfd0 {8k*rscale}
+Nppfd0_en pr_pfd0 off_pfd vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Rppfd0_tie pr_pfd0 vdd {100meg*rscale}
+Nnpfd0 nsum_pfd ib ns_pfd0 vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnpfd0 ns_pfd0 nr_pfd0 {8k*rscale}
+Nnpfd0_en nr_pfd0 on_pfd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Rnpfd0_tie nr_pfd0 vdd {100meg*rscale}
+Nppfd1 psum_pfd vbp ps_pfd1 vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rppfd1 pr_pfd1 ps_pfd1 {8k*rscale}
+Nppfd1_en pr_pfd1 enb_pfd1 vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Rppfd1_tie pr_pfd1 vdd {100meg*rscale}
+Nnpfd1 nsum_pfd ib ns_pfd1 vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnpfd1 ns_pfd1 nr_pfd1 {8k*rscale}
+Nnpfd1_en nr_pfd1 en_pfd1 vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Rnpfd1_tie nr_pfd1 vdd {100meg*rscale}
+Nppfd2 psum_pfd vbp ps_pfd2 vdd pmos_sram l=21n nfin=64 m=800 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rppfd2 pr_pfd2 ps_pfd2 {4k*rscale}
+Nppfd2_en pr_pfd2 enb_pfd2 vdd vdd pmos_rvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
+Rppfd2_tie pr_pfd2 vdd {100meg*rscale}
+Nnpfd2 nsum_pfd ib ns_pfd2 vss nmos_sram l=21n nfin=64 m=800 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnpfd2 ns_pfd2 nr_pfd2 {4k*rscale}
+Nnpfd2_en nr_pfd2 en_pfd2 vss vss nmos_rvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
+Rnpfd2_tie nr_pfd2 vdd {100meg*rscale}
+Npbb0 psum_bb vbp ps_bb0 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rpbb0 pr_bb0 ps_bb0 {160k*rscale}
+Npbb0_en pr_bb0 off_bb vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Rpbb0_tie pr_bb0 vdd {100meg*rscale}
+Nnbb0 nsum_bb ib ns_bb0 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnbb0 ns_bb0 nr_bb0 {160k*rscale}
+Nnbb0_en nr_bb0 on_bb vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Rnbb0_tie nr_bb0 vdd {100meg*rscale}
+Npbb1 psum_bb vbp ps_bb1 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rpbb1 pr_bb1 ps_bb1 {160k*rscale}
+Npbb1_en pr_bb1 enb_bb1 vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Rpbb1_tie pr_bb1 vdd {100meg*rscale}
+Nnbb1 nsum_bb ib ns_bb1 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnbb1 ns_bb1 nr_bb1 {160k*rscale}
+Nnbb1_en nr_bb1 en_bb1 vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Rnbb1_tie nr_bb1 vdd {100meg*rscale}
+Npbb2 psum_bb vbp ps_bb2 vdd pmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rpbb2 pr_bb2 ps_bb2 {80k*rscale}
+Npbb2_en pr_bb2 enb_bb2 vdd vdd pmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Rpbb2_tie pr_bb2 vdd {100meg*rscale}
+Nnbb2 nsum_bb ib ns_bb2 vss nmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnbb2 ns_bb2 nr_bb2 {80k*rscale}
+Nnbb2_en nr_bb2 en_bb2 vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Rnbb2_tie nr_bb2 vdd {100meg*rscale}
 
 * steering switches
-Nsup_out_pfd vctrl upxb_pfd psum_pfd vdd pmos_slvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
-Nsup_dum_pfd dummy upx_pfd psum_pfd vdd pmos_slvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
-Nsdn_out_pfd vctrl dnx_pfd nsum_pfd vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
-Nsdn_dum_pfd dummy dnxb_pfd nsum_pfd vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
-Nsup_out_bb vctrl upxb_bb psum_bb vdd pmos_slvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsup_dum_bb dummy upx_bb psum_bb vdd pmos_slvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsdn_out_bb vctrl dnx_bb nsum_bb vss nmos_slvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nsdn_dum_bb dummy dnxb_bb nsum_bb vss nmos_slvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* PFD switches: 48 and 32 fins keep the drop small at 40 uA; larger ones leaked 2 nA off vctrl in BB mode
+Nsup_out_pfd vctrl upxb_pfd psum_pfd vdd pmos_slvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06
+Nsup_dum_pfd dummy upx_pfd psum_pfd vdd pmos_slvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06
+Nsdn_out_pfd vctrl dnx_pfd nsum_pfd vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
+Nsdn_dum_pfd dummy dnxb_pfd nsum_pfd vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
+Nsup_out_bb vctrl upxb_bb psum_bb vdd pmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nsup_dum_bb dummy upx_bb psum_bb vdd pmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+Nsdn_out_bb vctrl dnx_bb nsum_bb vss nmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nsdn_dum_bb dummy dnxb_bb nsum_bb vss nmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * replica amplifier holding the dummy branch at vctrl
 * slvt input pair so that the follower still works with vctrl down at 0.26 V
@@ -208,11 +212,9 @@ Namp_in amp_m vctrl amp_t vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-
 Namp_fb dummy dummy amp_t vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
 Namp_ld1 amp_m amp_m vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 Namp_ld2 dummy amp_m vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Namp_tail1 amp_t ib at1 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Namp_tail2 at1 ib at2 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Namp_tail3 at2 ib at3 vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Namp_tail4 at3 ib amp_e vss nmos_lvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Namp_en amp_e run vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
+Nnamp_tail amp_t ib ns_amp_tail vss nmos_sram l=21n nfin=64 m=200 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnamp_tail ns_amp_tail nr_amp_tail {16k*rscale}
+Nnamp_tail_en nr_amp_tail run vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=1.22e-06 pdej=1.22e-06
 Cdummy dummy vss {1p*cscale}
 
 * wire loads
@@ -267,76 +269,51 @@ Cw_dnx_pfd dnx_pfd vss {cwire}
 Cw_dnxb_bb dnxb_bb vss {cwire}
 Cw_xdnxbb xdnxbb vss {cwire}
 Cw_dnx_bb dnx_bb vss {cwire}
-Cw_nbi1 nbi1 vss {cwire}
-Cw_nbi2 nbi2 vss {cwire}
-Cw_nbi3 nbi3 vss {cwire}
-Cw_nbf nbf vss {cwire}
-Cw_nr1 nr1 vss {cwire}
-Cw_nr2 nr2 vss {cwire}
-Cw_nr3 nr3 vss {cwire}
-Cw_nrf nrf vss {cwire}
-Cw_pbi1 pbi1 vss {cwire}
-Cw_pbi2 pbi2 vss {cwire}
-Cw_pbi3 pbi3 vss {cwire}
+Cw_ns_bias ns_bias vss {cwire}
+Cw_nr_bias nr_bias vss {cwire}
+Cw_prep prep vss {cwire}
 Cw_vbp vbp vss {cwire}
-Cw_pbf pbf vss {cwire}
-Cw_plpfd0_1 plpfd0_1 vss {cwire}
-Cw_plpfd0_2 plpfd0_2 vss {cwire}
-Cw_plpfd0_3 plpfd0_3 vss {cwire}
-Cw_ptpfd0 ptpfd0 vss {cwire}
-Cw_nlpfd0_1 nlpfd0_1 vss {cwire}
-Cw_nlpfd0_2 nlpfd0_2 vss {cwire}
-Cw_nlpfd0_3 nlpfd0_3 vss {cwire}
-Cw_ntpfd0 ntpfd0 vss {cwire}
-Cw_plpfd1_1 plpfd1_1 vss {cwire}
-Cw_plpfd1_2 plpfd1_2 vss {cwire}
-Cw_plpfd1_3 plpfd1_3 vss {cwire}
-Cw_ptpfd1 ptpfd1 vss {cwire}
-Cw_nlpfd1_1 nlpfd1_1 vss {cwire}
-Cw_nlpfd1_2 nlpfd1_2 vss {cwire}
-Cw_nlpfd1_3 nlpfd1_3 vss {cwire}
-Cw_ntpfd1 ntpfd1 vss {cwire}
-Cw_plpfd2_1 plpfd2_1 vss {cwire}
-Cw_plpfd2_2 plpfd2_2 vss {cwire}
-Cw_plpfd2_3 plpfd2_3 vss {cwire}
-Cw_ptpfd2 ptpfd2 vss {cwire}
-Cw_nlpfd2_1 nlpfd2_1 vss {cwire}
-Cw_nlpfd2_2 nlpfd2_2 vss {cwire}
-Cw_nlpfd2_3 nlpfd2_3 vss {cwire}
-Cw_ntpfd2 ntpfd2 vss {cwire}
+Cw_ps_rep ps_rep vss {cwire}
+Cw_pr_rep pr_rep vss {cwire}
+Cw_rep rep vss {cwire}
+Cw_nrep nrep vss {cwire}
+Cw_ns_rep ns_rep vss {cwire}
+Cw_nr_rep nr_rep vss {cwire}
+Cw_sv_m sv_m vss {cwire}
+Cw_sv_t sv_t vss {cwire}
+Cw_ns_sv_tail ns_sv_tail vss {cwire}
+Cw_nr_sv_tail nr_sv_tail vss {cwire}
 Cw_psum_pfd psum_pfd vss {cwire}
+Cw_ps_pfd0 ps_pfd0 vss {cwire}
+Cw_pr_pfd0 pr_pfd0 vss {cwire}
 Cw_nsum_pfd nsum_pfd vss {cwire}
-Cw_plbb0_1 plbb0_1 vss {cwire}
-Cw_plbb0_2 plbb0_2 vss {cwire}
-Cw_plbb0_3 plbb0_3 vss {cwire}
-Cw_ptbb0 ptbb0 vss {cwire}
-Cw_nlbb0_1 nlbb0_1 vss {cwire}
-Cw_nlbb0_2 nlbb0_2 vss {cwire}
-Cw_nlbb0_3 nlbb0_3 vss {cwire}
-Cw_ntbb0 ntbb0 vss {cwire}
-Cw_plbb1_1 plbb1_1 vss {cwire}
-Cw_plbb1_2 plbb1_2 vss {cwire}
-Cw_plbb1_3 plbb1_3 vss {cwire}
-Cw_ptbb1 ptbb1 vss {cwire}
-Cw_nlbb1_1 nlbb1_1 vss {cwire}
-Cw_nlbb1_2 nlbb1_2 vss {cwire}
-Cw_nlbb1_3 nlbb1_3 vss {cwire}
-Cw_ntbb1 ntbb1 vss {cwire}
-Cw_plbb2_1 plbb2_1 vss {cwire}
-Cw_plbb2_2 plbb2_2 vss {cwire}
-Cw_plbb2_3 plbb2_3 vss {cwire}
-Cw_ptbb2 ptbb2 vss {cwire}
-Cw_nlbb2_1 nlbb2_1 vss {cwire}
-Cw_nlbb2_2 nlbb2_2 vss {cwire}
-Cw_nlbb2_3 nlbb2_3 vss {cwire}
-Cw_ntbb2 ntbb2 vss {cwire}
+Cw_ns_pfd0 ns_pfd0 vss {cwire}
+Cw_nr_pfd0 nr_pfd0 vss {cwire}
+Cw_ps_pfd1 ps_pfd1 vss {cwire}
+Cw_pr_pfd1 pr_pfd1 vss {cwire}
+Cw_ns_pfd1 ns_pfd1 vss {cwire}
+Cw_nr_pfd1 nr_pfd1 vss {cwire}
+Cw_ps_pfd2 ps_pfd2 vss {cwire}
+Cw_pr_pfd2 pr_pfd2 vss {cwire}
+Cw_ns_pfd2 ns_pfd2 vss {cwire}
+Cw_nr_pfd2 nr_pfd2 vss {cwire}
 Cw_psum_bb psum_bb vss {cwire}
+Cw_ps_bb0 ps_bb0 vss {cwire}
+Cw_pr_bb0 pr_bb0 vss {cwire}
 Cw_nsum_bb nsum_bb vss {cwire}
+Cw_ns_bb0 ns_bb0 vss {cwire}
+Cw_nr_bb0 nr_bb0 vss {cwire}
+Cw_ps_bb1 ps_bb1 vss {cwire}
+Cw_pr_bb1 pr_bb1 vss {cwire}
+Cw_ns_bb1 ns_bb1 vss {cwire}
+Cw_nr_bb1 nr_bb1 vss {cwire}
+Cw_ps_bb2 ps_bb2 vss {cwire}
+Cw_pr_bb2 pr_bb2 vss {cwire}
+Cw_ns_bb2 ns_bb2 vss {cwire}
+Cw_nr_bb2 nr_bb2 vss {cwire}
+Cw_dummy dummy vss {cwire}
 Cw_amp_m amp_m vss {cwire}
 Cw_amp_t amp_t vss {cwire}
-Cw_dummy dummy vss {cwire}
-Cw_at1 at1 vss {cwire}
-Cw_at2 at2 vss {cwire}
-Cw_at3 at3 vss {cwire}
-Cw_amp_e amp_e vss {cwire}
+Cw_ns_amp_tail ns_amp_tail vss {cwire}
+Cw_nr_amp_tail nr_amp_tail vss {cwire}
 .ends cp

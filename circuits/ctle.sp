@@ -39,16 +39,18 @@ Rboost1 source1_p branch1 {150*rscale}
 Nboost1 branch1 boost1_b source1_n vss nmos_slvt l=21n nfin=4 nf=4 asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06
 
 * stage 2, 0.9 mA a side
-* The wide input pair keeps its gate-source drop low, so the stage-2 tails keep 0.14 V at the slow corner (ctle_ac.sp).
-Ninput2_p on mid_p source2_p vss nmos_slvt l=21n nfin=4 nf=64 asej=2.35e-13 adej=2.35e-13 psej=3.123e-05 pdej=3.123e-05
-Ninput2_n op mid_n source2_n vss nmos_slvt l=21n nfin=4 nf=64 asej=2.35e-13 adej=2.35e-13 psej=3.123e-05 pdej=3.123e-05
+* The wide input pair keeps the stage-2 tails out of triode, where they would shunt the degeneration
+* (0.15 V at slow and 0.14 V hot with R -15 %, benches/ctle.py).
+Ninput2_p on mid_p source2_p vss nmos_slvt l=21n nfin=4 nf=128 asej=4.7e-13 adej=4.7e-13 psej=6.246e-05 pdej=6.246e-05
+Ninput2_n op mid_n source2_n vss nmos_slvt l=21n nfin=4 nf=128 asej=4.7e-13 adej=4.7e-13 psej=6.246e-05 pdej=6.246e-05
 Ntail2_p source2_p ib vss vss nmos_slvt l=21n nfin=4 nf=90 asej=3.305e-13 adej=3.305e-13 psej=4.392e-05 pdej=4.392e-05
 Ntail2_n source2_n ib vss vss nmos_slvt l=21n nfin=4 nf=90 asej=3.305e-13 adej=3.305e-13 psej=4.392e-05 pdej=4.392e-05
 * 0.19 V drop puts the output common mode near 0.5 V
 Rload2_p vdd op {212*rscale}
 Rload2_n vdd on {212*rscale}
 Rdegen2 source2_p source2_n {420*rscale}
-Cdegen2 source2_p source2_n {180f*cscale}
+* 360 fF holds 11.5 dB of boost hot with R -15 % and C -10 % (benches/ctle.py at slow_low_rc)
+Cdegen2 source2_p source2_n {360f*cscale}
 
 * wire loads
 Cwire_cal_b cal_b vss {cwire}

@@ -2,7 +2,9 @@
 .subckt lf vctrl hold_mid vmid vdd vss
 
 * filter
-R1 vctrl zero {8k*rscale}
+* R1 went from 8k to 3.3k when the ring's Kvco rose from about 5 to 9-13 GHz/V, so the
+* proportional step of a bang-bang vote and the PFD loop's crossover stay where they were
+R1 vctrl zero {3.3k*rscale}
 C1 zero vss {27p*cscale}
 C2 vctrl vss {2.7p*cscale}
 

@@ -2,7 +2,7 @@
 .subckt rx_lane inp inn ref band0 band1 band2 band3 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4
 + trim0_5 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
 + trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 cal sel_bb hold_mid icp0 icp1 icp2
-+ div_rst boost0 boost1 d0 d1 d2 d3 d4 d5 d6 d7 clk2g fb vdd vss
++ div_rst boost0 boost1 d0 d1 d2 d3 d4 d5 d6 d7 clk2g fb sig vlow vhigh vdd vss
 
 * bias and termination
 xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd vss bias
@@ -39,6 +39,10 @@ xpfd ref fb hold_mid up dn vdd vss pfd
 xbbpd q0 q1 q2 q3 e0 e1 e2 e3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 bup bdn vdd vss bbpd
 xcp up dn bup bdn sel_bb hold_mid icp0 icp1 icp2 ib_cp vctrl vdd vss cp
 xlf vctrl hold_mid vmid vdd vss lf
+
+* signal detect and vctrl window, read by the logic on ref
+xsigdet op on sig vdd vss sigdet
+xvwin vctrl vmid vlow vhigh vdd vss vwin
 
 * wire loads
 cw_ib_ctle ib_ctle vss {cwire}

@@ -342,8 +342,9 @@ Blocks at tt
 ------------
 
 The figures come from the block runs of ``make blocks`` (``model/blocks.py``, written to
-``tests/cases/blocks_tt.json``) where the bench column names ``model/blocks.py``, ``benches/ctle.py``
-or ``benches/vco.py``, and from the hand benches of the first lane elsewhere.
+``tests/cases/blocks_tt.json``) and from the named benches run by hand at tt on the netlists of
+commit COMMIT_A, and from the hand benches of the first lane for bias, term, demux, clkbuf,
+div32, pfd and bbpd.
 
 .. list-table::
    :header-rows: 1
@@ -361,24 +362,26 @@ or ``benches/vco.py``, and from the hand benches of the first lane elsewhere.
      - 41 uW
      - ``benches/ctle_ac.sp``
    * - ctle
-     - boost 15.08 dB at 8 GHz (12.03 dB at slow), DC gain -0.21 dB, output CM 0.510 V, fed
-       from the bias block and loaded by the eight samplers
-     - 1.92 mW
+     - boost 15.9 dB at 8 GHz (13.3 dB at slow, 11.4 dB at SS hot with R -15 % and C -10 %),
+       DC gain 0.28 dB, output CM 0.506 V, fed from the bias block and loaded by the eight
+       samplers and the signal detect
+     - 1.94 mW
      - ``benches/ctle.py``
    * - sampler
-     - clock to q 51.4 ps, aperture 10.2 ps after the clock's mid-supply crossing, trim
-       range -92.6 to +79.8 mV
-     - 20 uW each
-     - ``model/blocks.py``
+     - clock to q 40.9 ps at 10 mV, aperture 15.8 ps after the clock's mid-supply crossing, trim
+       -119 to +119 mV at codes +-31, 3.8 mV a code, clock pin 2.4 fF; 19 mV sigma of raw offset
+       with the CTLE, 4.8 mV after trim (worst of 30 seeds)
+     - 50 uW each
+     - ``model/blocks.py``, ``benches/sampler.py``
    * - demux
      - outputs valid 459 ps of 500, both start-up states in order
      - 40 uW each
      - ``benches/startup.py``
    * - vco
-     - 3.44 to 5.35 GHz over the bands at 0.35 V with the lane's clock loads, largest step
-       3.7 %, Kvco 5.0 and 5.1 GHz/V on bands 5 and 6
-     - 0.40 mW
-     - ``benches/vco.py``
+     - 3.09 to 6.01 GHz over the bands at 0.35 V with the lane's clock loads, steps 3.9 to
+       5.5 %, Kvco 11.7 GHz/V on band 6; drift margin 56 mV
+     - 0.71 mW
+     - ``benches/vco.py``, ``benches/drift.py``
    * - clkbuf
      - spacing error 0.40 ps, duty 49.8 %, 9 ps edges
      - 0.19 mW
@@ -396,14 +399,23 @@ or ``benches/vco.py``, and from the hand benches of the first lane elsewhere.
      - 60 uW
      - ``benches/bbpd_votes.sp``
    * - cp
-     - 40.6/40.3 uA (code 111) and 0.50/0.51 uA (code 000) at 0.35 V, without random
-       mismatch
+     - 40.8 uA (code 111) and 0.51 uA (code 000) at 0.35 V; up/down mismatch 5.8 % worst of
+       30 seeds (4.9 % at slow, the row's corner)
      - about 15 uW in BB mode (estimate)
-     - ``model/blocks.py``
+     - ``model/blocks.py``, ``benches/cp.py``
    * - lf
-     - R1 8 kohm, C1 27 pF, C2 2.7 pF
+     - R1 3.3 kohm, C1 27 pF, C2 2.7 pF
      - 0
      - 
+   * - sigdet
+     - threshold 118 mV differential (64 to 161 mV over 30 seeds), asserts with the far end
+       sending, low when idle
+     - 19 uW
+     - ``benches/sigdet.py``
+   * - vwin
+     - vlow below 0.2285 V, vhigh above 0.4655 V (12.7 and 24.8 mV sigma over 30 seeds)
+     - 4.6 uW
+     - ``benches/vwin.py``
 
 Model at each corner
 --------------------
@@ -561,13 +573,34 @@ Testbenches
      - ``make lane CORNER=tt``
      - ``errors``, ``bits``, eye, ``energy_pj``, ``model_error_pct``, ``start_error_ppm``
    * - ``ctle`` (``benches/ctle.py``)
-     - CTLE .ac with the bias block, term and eight samplers
+     - CTLE .ac with the bias block, term, eight samplers and sigdet
      - ``python3 benches/ctle.py --corner slow``
-     - ``boost_db``, ``dc_gain_db``, ``output_cm_v``
+     - ``boost_db``, ``dc_gain_db``, ``output_cm_v``, and at slow and fast the crossed
+       ``boost_low_rc_db`` and ``boost_fast_hot_db``
    * - ``vco`` (``benches/vco.py``)
      - band table on the loaded ring, the logic's band pick
      - ``python3 benches/vco.py --corner fast``
      - ``band_pos_pct``, ``band``, ``kvco_ghz_per_v``, ``span_to_step``
+   * - ``drift`` (``benches/drift.py``)
+     - the band picked at one extreme of temperature and supply, held at the other
+     - ``python3 benches/drift.py --corner tt``
+     - ``margin_mv``, ``vctrl_high_v``, ``vctrl_low_v``, ``band_cold``, ``band_hot``
+   * - ``sampler`` (``benches/sampler.py``)
+     - 30 seeds of CTLE and data sampler, the logic's trim search, residual offset
+     - ``python3 benches/sampler.py --corner tt``
+     - ``offset_mv``, ``raw_sigma_mv``, ``raw_worst_mv``, ``lsb_mv``, ``range_mv``, ``cal_fail``
+   * - ``cp`` (``benches/cp.py``)
+     - 30 seeds of the pump and its bias, up and down currents over 0.26 to 0.44 V
+     - ``python3 benches/cp.py --corner slow``
+     - ``mismatch_pct``, ``mismatch_pfd_pct``, ``mismatch_bb_pct``, ``pfd_ua``, ``bb_ua``
+   * - ``sigdet`` (``benches/sigdet.py``)
+     - the far end sending and idle through the channel and CTLE, 30 seeds of sigdet
+     - ``python3 benches/sigdet.py --corner tt``
+     - ``threshold_mv``, ``asserted``, ``idle_high``, spread
+   * - ``vwin`` (``benches/vwin.py``)
+     - vlow and vhigh thresholds by a DC sweep, 30 seeds as information
+     - ``python3 benches/vwin.py --corner tt``
+     - ``low_error_mv``, ``high_error_mv``, spread
    * - ``logic`` (``benches/logic.py``)
      - 19 closed-loop cases of the RTL on the model, from ``tests/cases/blocks_*.json``
      - ``make logic``
@@ -577,8 +610,8 @@ Testbenches
      - ``make reset``
      - ``unknown_outputs``
    * - hand benches
-     - ``benches/*.sp`` decks and ``vco_bands.py``, ``sampler_trim.py``, ``cp_sweep.py``,
-       ``startup.py``, run from a folder made by ``python3 -m model.spice CORNER FOLDER``
+     - ``benches/*.sp`` decks and ``vco_bands.py`` and ``startup.py``, run from a folder made
+       by ``python3 -m model.spice CORNER FOLDER`` (a locked or a crossed corner)
      - see each file's first lines
      - as each prints
 
@@ -592,12 +625,12 @@ errors at tt (``model``, row ``track_errors``).
 Not met yet
 -----------
 
-Each of these is in ``signoff/pending``. With random threshold offsets the charge pump misses the
-5 % mismatch row (7 and 30 % in BB mode in two seeds at tt, ``benches/cp_sweep.py``) and the
-sampler's raw offset is 38.8 mV sigma against 15 mV, with three of 30 seeds beyond the trim range.
-The CTLE's stage-1 offset is about 10 mV sigma. A band found at 0 C and 0.735 V no longer reaches
-4.0 GHz at 100 C and 0.665 V (``benches/vco_bands.py drift``), and at fast the logic picks band 0,
-the end of the range. The signal detect and the vctrl window are not built as transistors yet, so
-the model stands in for them (100 mV and 0.23 and 0.47 V). The logic has not been through the
-flow. Doubled wire loads (``make wires``) have not been run yet, so how each margin moves with
-them is not reported yet.
+Each of these is in ``signoff/pending``. The logic has not been through the flow, so the route
+and slack rows and the layout fault stand open, and doubled wire loads (``make wires``) have not
+been run. Against the plan's budgets, not the specification's rows: the trim step exceeds 4 mV
+on 6 to 8 of 30 seeds (up to 5.7 mV), the CTLE's stage-1 offset is 11 to 14 mV sigma at the
+samplers against 2 mV, vmid falls to 0.325 V at SS cold against 0.35 V +-10 mV, vwin's thresholds
+follow it there (15.5 and 33.5 mV low) and spread 12 to 26 mV sigma under mismatch with two seeds
+whose vhigh never trips, and the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the
+specification does not hold it. Two pump seeds find no operating point at 0 C in the bench's DC
+sweep.

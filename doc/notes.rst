@@ -112,9 +112,26 @@ Dither above its budget
    the model's figure. The margin stays above 0.5 UI.
 
 Block runs over their time
-   The plan gave the block runs about 2 CPU minutes a corner. They take 267 to 316 CPU s, of
-   which the sampler threshold search at 14 codes takes about 140 s and the ring about 110 s. CI
-   still ends within 26 minutes on 8 cores, because the three lane benches set its pace.
+   The plan gave the block runs about 2 CPU minutes a corner. They took 267 to 316 CPU s, of
+   which the sampler threshold search at 14 codes took about 140 s and the ring about 110 s. The
+   search now measures eight codes in short windows that read the threshold after a 0 and after
+   a 1 in four cycles, and interpolates the other six, in 15 to 20 s. With five points on each
+   VCO curve the block runs take 141 to 154 CPU s (``make blocks``).
+
+Straight segments on a bent VCO curve
+   The reworked ring's curve bends strongly: on band 7 at tt its slope is 15.8 GHz/V from 0.26
+   to 0.35 V and 8.4 GHz/V from 0.35 to 0.44 V. Straight segments between three points then read
+   0.47 % low at 0.345 V, the lane started 3,900 ppm off the far end and lost 32 of 128 bits, and
+   at -300 ppm the model's loop sat on the kink and slipped through every bit at tt. The curves
+   now have five points (0.26 to 0.44 V in 45 mV steps), read through a monotone cubic, and the
+   lane at tt starts 250 ppm off with 0 errors.
+
+Bang-bang step with the higher Kvco
+   With Kvco at 9 to 13 GHz/V a bang-bang vote through R1 = 8 kohm moved the clock about 2.4
+   times as far as planned, the dither at +300 ppm reached 11 ps at tt, and the PFD loop's
+   crossover rose toward a tenth of the reference. R1 is now 3.3 kohm, which puts both back near
+   the plan's figures (dither 3 to 5 ps, PFD zero at 1.8 MHz, phase margin about 55 degrees by
+   analysis).
 
 Precision of printed figures
    Under signoff ngspice prints more digits than in a run by hand, so the block parameters of the
@@ -153,6 +170,18 @@ Boost short at slow
    and the larger switches gave 12.98 dB. More stage current did not help, since the switch
    pole was the limit.
 
+Boost lost hot at low R
+   With the slow process, 0.665 V and 100 C but R -15 % and C -10 % the CTLE gave 8.2 dB at
+   8 GHz, and 10.6 dB with the fast process at the same supply and temperature, against 12.0 dB
+   at slow (``benches/ctle.py`` on the crossed corners). The stage-2 tails sat at 0.10 V, in
+   triode, and their output conductance shunted the degeneration. The bias current rises 1.4
+   times there, and the input pairs are in moderate inversion, so gm times R fell. A stage-2
+   pair of 512 fins a side lifts the tails to 0.14 V, and Cdegen2 of 360 fF moves the zero down.
+   The boost is now 11.4 dB there and 13.4 dB at the fast process hot, and the ``ctle`` bench
+   keeps both as rows. Capacitors alone, degeneration resistors 1.3 times larger, and wider
+   stage-1 pairs or tails each fell short or over-equalised tt. The price is eye width: over the
+   lane's bits the pattern eye is about 0.63 UI wide at slow, against 0.80 before.
+
 Sampler operating point in the AC deck
    The AC deck's operating point failed with real samplers, since q and qb have no defined
    state in precharge. 1 Mohm from q to ground and from qb to vdd in the bench picks one.
@@ -178,9 +207,58 @@ Trim cells on the main tail
    unselected floating rail first moved code +-1 the wrong way by 3 mV).
 
 Raw offset
-   The raw offset is 38.8 mV sigma over 30 seeds against 15 mV, and three seeds lie outside the
-   +-72 mV trim range (``benches/sampler_trim.py tt FOLDER --seeds 30``). The 3-fin latch NMOS dominates.
-   Not fixed yet; a latch of 12 fins or more is the first step.
+   The first sampler's raw offset was 38.8 mV sigma over 30 seeds, and three seeds lay outside
+   its +-72 mV trim range. Mismatch on one group of devices at a time (seeds 1 to 8) gave 50 mV
+   from the 3-fin latch NMOS, 19 mV from the 12-fin input pair and 12 mV from the trim switches.
+   The latch NMOS is now 16 fins, the pair 32 and the tail 12, and the sampler alone is 13.6 to
+   14.6 mV sigma over the corners (``benches/sampler.py``). With the CTLE's own 11 to 14 mV the
+   offset the trim must cover is about 19 mV sigma.
+
+Memory from the precharge
+   A 24-fin latch with the old 1-fin and 2-fin precharge devices remembered 8 to 15 mV at code
+   0, because the larger nodes did not reset within half a cycle. The output precharge is now
+   4 fins. The trim pair's drains later nearly doubled the integrating nodes, and 3-fin
+   precharge devices there left 3.7 mV of memory at code 0 and 19 mV at +-31 at slow; 6 fins
+   bring it under 0.3 mV at the trimmed codes. 400 fF on the trim gates did not help, so the
+   cause was the precharge.
+
+Trim current against the pair
+   The first DAC sank current from one integrating node, so its step was a race between the
+   trim current and the pair and latch currents, and every device's mismatch moved it. Over 30
+   seeds the step ran from 0.2 to 4.6 mV, three to eight seeds ended at code 31, and near the
+   pair's steering limit a seed read one value for any input up to 400 mV. The row missed
+   (19.6 mV at tt, 26.3 at fast). Larger tails compressed the reach to +-21 to 33 mV, stronger
+   trims stuck on up to 5 of 6 seeds. The trim is now a copy of the input pair (32 fins, its own
+   clocked 12-fin tail) on the integrating nodes, whose gates take a differential voltage from a
+   resistor divider, so the step is a voltage ratio and no code can outsteer the pair. No seed
+   ends at code 31 at any corner run, and the worst residual is about 5 mV.
+
+Half-size trim pair compressed the upper codes
+   A 16-fin trim pair with a 6-fin tail needed 220 mV of DAC swing and gave only 1.0 mV a code
+   from 16 to 31, because it left its linear range long before the input pair. A full copy of
+   the input pair with half the swing is linear within the measurement (3.3 and 3.4 mV a code
+   below and above 16 at tt).
+
+Switch resistance at code 0
+   Every magnitude switch is on at code 0, so their sum sits between the two DAC taps and codes
+   +0 and -0 differ. With 4-fin PMOS switches at 0.5 uA the split was 7.2 mV. The divider now
+   runs at 0.25 uA with 8-fin transmission gates, and the split is about 3.5 mV, one step.
+
+Kick onto the DAC nodes
+   With 10 fF on the trim gates the integrating nodes kicked them through the pair's gate-drain
+   capacitance, leaving up to 5 mV of memory at large codes and code 16 above code 15 at the
+   fast process hot. 100 fF a side cured both.
+
+Trim step over the seeds
+   The step runs from 3.1 to 5.7 mV over the 30 seeds at each corner (mean 3.8 to 4.1 mV), so 6
+   to 8 seeds exceed the plan's 4 mV. The nominal transfer is linear, so the spread comes from
+   mismatch, which device was not found. A smaller full scale would take the weakest seed's
+   reach under 4.5 sigma. Not fixed.
+
+Aperture with the trim pair
+   The trim pair's drains load the integrating nodes, and the aperture grew by 3 to 4 ps
+   (15.8, 23.2 and 11.3 ps at tt, slow and fast), while clock to q fell (40.9, 58.3 and 30.5 ps
+   at 10 mV).
 
 Vote window
    With the bare phase as the window, a 5 mV decision on d(i+1) was valid only 12 ps before the
@@ -189,12 +267,47 @@ Vote window
 VCO and clock buffers
 ---------------------
 
+Band drift from rails at the supply
+   The first VCO starved its rails only lightly. A floor with its gate at vdd and a ceiling with
+   its gate at vss carried most of the ring's current, so the ring ran on the supply. At tt, band
+   8 and 0.35 V gave 4.56 GHz at 0 C and 0.735 V against 3.82 GHz at 100 C and 0.665 V (19.5 %),
+   and at the hot extreme that band reached only 4.20 GHz at 0.50 V, so a band found cold could
+   not hold 4.0 GHz hot (``benches/drift.py``). The ring now takes its current from vctrl through
+   128-fin starving devices, with floor and ceiling cut to 16 fins. The same extremes now move the
+   ring by 12.0 %, and the held band needs 0.32 to 0.44 V at every corner.
+
+Ring stuck with a weak latch
+   With the cross-coupled latch at 14 fins against 40 in the main inverters, the ring started in
+   a static state at band 0 at tt, with each stage's two outputs equal. The four stages form a
+   non-inverting loop for the common mode, which the latch must break. 19 fins oscillate at every
+   band tried.
+
+Band range too narrow with capacitors alone
+   The band capacitors switch between about 2.5 and 1 times their off capacitance, and the
+   inverters, latch and buffer inputs add fixed capacitance, so band 15 ran only 1.76 times band 0
+   at tt. The corner spread at a fixed band and vctrl needs about 1.9 to keep bands 2 to 13.
+   Binary weighted current legs beside the starving devices, switched by the band bits, give 1.98
+   and even out the steps (4 to 5.5 % at tt).
+
+Kvco doubled
+   With the ring's current set by vctrl, Kvco rose from about 5 to 8.6 to 12.9 GHz/V over the
+   corners. The row asks for at least 1.9 GHz/V, but the loops scale with it. On the loop model's
+   test table a PFD step undershoots by 0.43 of the step at 12 GHz/V against 0.27 at 5 GHz/V, and
+   the bang-bang dither grows from about 3.5 to 8 ps. Slvt starving devices at half the fins
+   gave 7.8 GHz/V but 15.9 % of drift with only 13.4 % of fine range above 0.35 V, so every lower
+   Kvco tried lost the drift row. The timing margin takes the larger dither.
+
+Settling at low control voltage
+   With the rails' 1 pF and less current, the ring settles more slowly at 0.20 to 0.26 V. Ring
+   runs that log "period still moving" run on from their end, up to three times.
+
 Varactor bands spanned too little
-   A FinFET varactor keeps about 40 % of its capacitance when off, so bands switched between
-   vctrl and vdd spanned only 1.12 times. Band capacitors are now switched between the rails.
+   (first VCO) A FinFET varactor keeps about 40 % of its capacitance when off, so bands switched
+   between vctrl and vdd spanned only 1.12 times. Band capacitors are now switched between the
+   rails.
 
 Kvco too low on the low bands
-   With varactor-only tuning Kvco goes as f squared over the bands, leaving the low bands far
+   (first VCO) With varactor-only tuning Kvco goes as f squared over the bands, leaving the low bands far
    below 1.9 GHz/V. vctrl now also starves the ring through shared head and foot rails, which
    gives every band about the same fractional Kvco (4.3 to 6.9 GHz/V).
 
@@ -231,8 +344,101 @@ Stalled edges on bare nets
    no capacitance. Every net between blocks carries its wire load in the parent.
 
 Mismatch of the pump
-   With random threshold offsets the pump misses the 5 % row (3 seeds at slow: 10 to 14 % in PFD
-   mode, 12 to 24 % in BB mode, with the first seed generator; two seeds of the shared generator
-   of ``model/mismatch.py`` gave 6.7 and 2.9 % in PFD mode and 29.8 and 7.3 % in BB mode at tt). The sources run near weak inversion, where no practical size
-   matches to 5 %. A self-calibrating pump, whose replica loop forces the up and down currents
-   equal at the present vctrl, is the proposed fix. Not built yet.
+   The first pump's sources ran near weak inversion, and with random threshold offsets it gave
+   100.7 % (BB) and 29.6 % (PFD) at slow over 30 seeds (``benches/cp.py``). Every current source
+   is now one large sram device at about 0.43 nA a fin over an ideal resistor (x rscale) that
+   drops 0.1 V at slow. A threshold offset then moves a current by dVt / (1/(gm/I) + V_R) instead
+   of dVt times gm/I, and at slow a millivolt moves a source by 0.75 % instead of 3 %. A bang-bang
+   leg has 1280 fins (0.63 % of its current at one sigma), a 10 uA PFD unit 25,600. A replica
+   source and sink at 10 uA meet at one node, and a five-transistor amplifier (2 pF on vbp) drives
+   the PMOS gate until that node equals vctrl, so the sources follow the sinks. Its offset (about
+   13 mV sigma) moves the balance by 0.034 %/mV. Per point that is about 1.0 % sigma for the
+   bang-bang current on top of the clean die's 2.0 %, of which 0.6 % is the source and sink of
+   the leg, 0.4 % the disabled legs and the rest the off PFD switches. The slow corner gives
+   4.91 % with BB the worst (seed 1017 at 0.44 V), tt 5.82 % and fast 5.15 %; the row holds at
+   slow only, as the specification sets it. Attempts, worst over 0.26 to 0.44 V:
+
+   ====  ==========================================================  =====  ========  ========
+   try   pump                                                        seeds  BB %      PFD %
+   ====  ==========================================================  =====  ========  ========
+   1     degenerated nfin=4 sources, replica servo, 128-fin inputs   3      4.9-5.7   1.1-1.9
+   2     degenerated 2-stacks, diode reference, no servo             4      4.1       8.6-10.3
+   3     try 1 at nfin=32, 16-fin servo inputs                       30     7.36      3.15
+   4     try 3 with the enables on the drain side                    4      13.4      3.1
+   5     try 3 with 100 Mohm on disabled legs, smaller PFD switches  30     5.72      1.55
+   6     try 5 at half the density (the netlist now)                 30     4.91      1.49
+   ====  ==========================================================  =====  ========  ========
+
+Disabled legs must not float
+   The first runs of ``benches/cp.py`` lost the DC sweep near 0.32 V at tt, fast and 0 C
+   ("timestep too small"), because the source nodes of the disabled legs floated behind their off
+   enables. 100 Mohm (x rscale) from each enable's node to vdd holds them and cuts a disabled sink
+   off. Tied to vss instead, a disabled sink drew 5 nA from the bang-bang sum.
+
+Operating point with very large multipliers
+   With nfin=4 and m of 3200 or more, ngspice found no operating point. The same fins written as
+   nfin=32 or 64 with m up to 800 converge in about a second.
+
+Gate leakage on vctrl
+   A servo amplifier with a 128-fin input pair and a 128-fin follower leaked 8.5 nA from vctrl at
+   slow, 1.5 % of the bang-bang current. Both now have 16 and 8 fins.
+
+Displacement current in a ramped vctrl
+   ``benches/cp_iv.sp`` ramps vctrl at 0.1 V/us, so about 15 nA of displacement current adds to
+   the down reading and subtracts from the up reading, 5 % at 0.5 uA. ``benches/cp.py`` holds
+   vctrl in a DC sweep.
+
+No operating point for two seeds when cold
+   At SS and 0 C (seed 1006) and at FF, 0 C with R +15 % (seed 1029) the bang-bang down case of
+   ``benches/cp.py`` finds no operating point, with smaller sweep steps, without gmin stepping or
+   from a transient start. The trouble sits in the bias core, which converges on its own. Not
+   fixed; the locked corners are not affected.
+
+PFD bench operating point when cold
+   ``benches/pfd_tran.sp`` failed its operating point at SS, 0.665 V and 0 C, since gmin and
+   source stepping gave up at the bias block. The deck now sets rshunt=1e9, as the lane decks do.
+
+Bias start-up threshold
+   The bias current is proportional to T/R and falls to 7.8 uA at SS, 0.665 V and 0 C, below the
+   fixed 9 uA at which ``benches/bias_startup.sp`` read the start-up time. It now reads 90 % of
+   the settled current. Over the crossed corners the current spans 7.8 to 15.1 uA, while the
+   locked corners, which pair hot with high R and cold with low R, see only 10.0 to 11.2 uA.
+
+vmid over the supply and temperature box
+   vmid is 0.325 V at SS, 0.665 V and 0 C, 25 mV below 0.35 V (``benches/bias_startup.sp``). A
+   supply divider with a PTAT share can be balanced only along one line of the box, and it spans
+   about 0.325 to 0.384 V over the whole of it. Not fixed, since holding +-10 mV needs a
+   bandgap-style sum. The band search still places 4.0 GHz near vmid, well inside the middle
+   60 %, but vwin's thresholds follow vmid (below).
+
+Signal detect and vctrl window
+------------------------------
+
+Clocked window comparator
+   A four-input StrongARM on ref met both vwin thresholds at tt, but decks of 33 mismatch copies
+   stopped with "timestep too small" near the ref edges. An output flip-flop on ref, static or
+   TSPC, made the operating point fail. vlow and vhigh are now continuous, and the logic's
+   two-flop synchronisers sample them on ref, as they do sig.
+
+Window spread under mismatch
+   With 7-fin mirror loads the low threshold spread 27 mV sigma. Pairs and mirrors of 48 and 64
+   fins give 12 to 15 mV for vlow and 16 to 26 mV for vhigh (``benches/vwin.py``, 30 seeds), and
+   2 to 4 seeds never raise vhigh below 0.66 V, since the mirror and the weak-inversion tails
+   together move the trip beyond what the vctrl pair can steer. A resistor-loaded first stage and
+   a degenerated mirror spread wider. Not fixed; the high side needs its mirror and tails out of
+   weak inversion, or a trim.
+
+Window following vmid
+   The thresholds are 2/3 and 4/3 of vmid, which cancels the supply share, so at SS, 0.665 V and
+   0 C, where vmid is 0.325 V, they fall 15.5 and 33.5 mV low. Not fixed with vmid.
+
+Signal detect spread
+   A 16-fin comparator pair and mirror gave 41 mV sigma of the trip amplitude, and one or two of
+   30 seeds were high with the far end idle. A 128-fin pair, 64-fin mirror and 32-fin rectifier
+   followers give 21 mV sigma and no seed high when idle (``benches/sigdet.py``).
+
+Signal detect too slow near its threshold
+   At SS hot with low R only 5 to 21 of 30 seeds asserted over 3 ns of replayed data, because
+   near its threshold the detector takes several ns. The replica ratio went from 8 to 6 (about
+   10 mV lower threshold), the comparator tail from 2.5 to 10 uA, and the bench replays the data
+   three times and judges sig over the last 2 ns: 30 of 30.

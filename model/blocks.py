@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.loop import Curve
 from model.spice import Corner, Runner, SpiceError, parse_figures, rising_edges
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,7 +17,7 @@ DIVIDE = 32
 F_VCO = DIVIDE * F_REFERENCE
 BANDS = 16
 VMID_NOMINAL = 0.35
-CURVE_VOLTS = (0.26, 0.35, 0.44)
+CURVE_VOLTS = (0.26, 0.305, 0.35, 0.395, 0.44)
 CONTROL_RANGE = (0.20, 0.50)
 
 # Every ring deck runs at the lane decks' 2 ps maximum step. The ring's period moves with the
@@ -41,12 +42,12 @@ SAMPLER_CODES = ["-31", "-16", "-8", "-4", "-2", "-1", "-0", "+0", "+1", "+2", "
 ANCHOR_CODES = ["+0", "+31", "-31"]
 SAMPLER_PERIOD = 250e-12
 SAMPLER_SOURCE = 500.0
-COARSE_LEVELS = np.linspace(-0.12, 0.12, 9)
-FINE_OFFSETS = np.array([-6e-3, 0.0, 6e-3])
+MEASURED_CODES = ["+0", "-0", "+4", "-4", "+16", "-16", "+31", "-31"]
+COARSE_LEVELS = np.linspace(-0.18, 0.18, 13)   # codes +-31 reach about +-0.12 V
 PRESET = 30e-3
 FINE_TRIES = 6
-FINE_REACH = 12e-3
-MEMORY_GUESS = (3e-3, 0.7e-3)   # threshold after a 1 less the one after a 0, at code 0 and per LSB
+WINDOW = 5e-3            # half window around a guess
+WINDOW_PER_CODE = 0.5e-3   # more of it per code step, for the guess's error at large codes
 PROBE_TIMES = np.arange(0, 80e-12, 0.5e-12)   # latch imbalance after the clock's mid-supply crossing
 PROBE_LEVEL = 50e-3
 APERTURE_STEP = 10e-3
@@ -198,9 +199,10 @@ class Ring:
     same vctrl start from the last run's final node voltages, which are within 0.01 % of a
     neighbouring band's steady state, so they need only the cycles they measure."""
 
-    def __init__(self, runner, loads):
+    def __init__(self, runner, loads, tag=""):
         self.runner = runner
         self.loads = loads
+        self.tag = tag
         self.vdd = runner.corner.vdd
         self.snapshots = {}
         self.runs = {}
@@ -218,7 +220,7 @@ class Ring:
             slowest = 0.9 * min(same_volts)
         else:
             slowest = 2.0e9
-        name = f"ring_b{band:02d}_{int(round(vctrl * 1000))}mv"
+        name = f"ring{self.tag}_b{band:02d}_{int(round(vctrl * 1000))}mv"
         waves = {waves_key(node): f"v({node})" for node in SNAPSHOT}
         drift = math.nan
         for attempt in range(3):
@@ -316,21 +318,7 @@ def pick_band(bands_hz, target_hz=F_VCO):
 
 def control_for(volts, freqs, target_hz):
     """vctrl at which a band's curve meets the target, extended linearly beyond its end points."""
-    volts = np.asarray(volts, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
-    if len(volts) < 2 or len(volts) != len(freqs) or np.any(np.diff(volts) <= 0):
-        raise ValueError("a curve needs two or more points at rising vctrl")
-    if np.any(np.diff(freqs) <= 0):
-        raise ValueError("the frequency does not rise with vctrl")
-    if target_hz < freqs[0]:
-        low, high = 0, 1
-    elif target_hz > freqs[-1]:
-        low, high = len(freqs) - 2, len(freqs) - 1
-    else:
-        high = max(1, int(np.searchsorted(freqs, target_hz)))
-        low = high - 1
-    slope = (freqs[high] - freqs[low]) / (volts[high] - volts[low])
-    return float(volts[low] + (target_hz - freqs[low]) / slope)
+    return Curve(volts, freqs).control_for(target_hz)
 
 
 def position_pct(vctrl):
@@ -375,10 +363,11 @@ def span_figures(vco):
 def pump_currents(runner, vmid):
     """Up and dn currents of the cp cell with bias, over vctrl, at the PFD and BB codes.
 
-    Each case has its own pump on its own bias output, held at vctrl by a source through a 0 V
-    meter. up_a is the current into vctrl with up (or bup) asserted and dn_a the current out of
-    vctrl with dn (or bdn) asserted."""
-    cases = {}
+    Each case runs in its own deck, one pump on its own bias block, held at vctrl by a source
+    through a 0 V meter. up_a is the current into vctrl with up (or bup) asserted and dn_a the
+    current out of vctrl with dn (or bdn) asserted."""
+    step = CURVE_VOLTS[1] - CURVE_VOLTS[0]
+    figures = {}
     for mode, setting in PUMP_MODES.items():
         code = setting["code"]
         icp = " ".join("vdd" if bit == "1" else "0" for bit in reversed(code))
@@ -388,36 +377,35 @@ def pump_currents(runner, vmid):
                 pins = "vdd 0 0 0" if direction == "up" else "0 vdd 0 0"
             else:
                 pins = "0 0 vdd 0" if direction == "up" else "0 0 0 vdd"
-            cases[f"{mode}_{direction}"] = f"{pins} {sel} 0 {icp}"
-    outputs = ["ib_ctle", "ib_cp", "ib_trim0", "ib_trim1"]
-    lines = [f"* charge pump currents, corner {runner.corner.name}", runner.includes(),
-             "vsupply vdd 0 {vdd}", f"vctrl vc 0 {vmid:.6g}",
-             "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias"]
-    for (name, pins), bias in zip(cases.items(), outputs):
-        lines += [f"vm_{name} vc out_{name} 0", f"x{name} {pins} {bias} out_{name} vdd 0 cp"]
-    # Gmin stepping fails on the bias start-up and costs seconds before source stepping succeeds.
-    step = CURVE_VOLTS[1] - CURVE_VOLTS[0]
-    lines += [".options rshunt=1e9 gminsteps=0", ".control",
-              f"dc vctrl {CURVE_VOLTS[0]} {CURVE_VOLTS[-1] + step / 10:.4g} {step:.4g}"]
-    for index in range(len(CURVE_VOLTS)):
-        lines += [f"let pfd_up_{index} = -i(vm_pfd_up)[{index}]", f"let pfd_dn_{index} = i(vm_pfd_dn)[{index}]",
-                  f"let bb_up_{index} = -i(vm_bb_up)[{index}]", f"let bb_dn_{index} = i(vm_bb_dn)[{index}]",
-                  f"let vmid_{index} = v(vmid)[{index}]", f"let sweep_{index} = v(vc)[{index}]",
-                  *[f"print {vector}_{index}" for vector in ("pfd_up", "pfd_dn", "bb_up", "bb_dn", "vmid",
-                                                             "sweep")]]
-    lines += [".endc", ".end", ""]
-    figures = runner.figures("pump", "\n".join(lines))
+            name = f"{mode}_{direction}"
+            lines = [f"* charge pump {name}, corner {runner.corner.name}", runner.includes(),
+                     "vsupply vdd 0 {vdd}", f"vctrl vc 0 {vmid:.6g}",
+                     "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias",
+                     "vm vc out 0", f"xcp {pins} {sel} 0 {icp} ib_cp out vdd 0 cp",
+                     # Gmin stepping from scratch loses the bias core below 100 C; a start
+                     # near its operating point and no direct iteration find it.
+                     ".options rshunt=1e9 noopiter", ".nodeset v(xbias.nb)=0.27 v(xbias.pb)=0.38",
+                     ".control", f"dc vctrl {CURVE_VOLTS[0]} {CURVE_VOLTS[-1] + step / 10:.4g} {step:.4g}"]
+            sign = "-" if direction == "up" else ""
+            for index in range(len(CURVE_VOLTS)):
+                lines += [f"let {name}_{index} = {sign}i(vm)[{index}]", f"let vmid_{index} = v(vmid)[{index}]",
+                          f"let sweep_{index} = v(vc)[{index}]",
+                          *[f"print {vector}_{index}" for vector in (name, "vmid", "sweep")]]
+            lines += [".endc", ".end", ""]
+            found = runner.figures(f"pump_{name}", "\n".join(lines))
+            for index in range(len(CURVE_VOLTS)):
+                figures[f"{name}_{index}"] = required(found, f"{name}_{index}", "pump")
+                swept = required(found, f"sweep_{index}", "pump")
+                if abs(swept - CURVE_VOLTS[index]) > 1e-6:
+                    raise SpiceError(f"pump: swept vctrl {swept}, expected {CURVE_VOLTS[index]}")
+                started = required(found, f"vmid_{index}", "pump")
+                if started < 0.25 * runner.corner.vdd:
+                    raise SpiceError(f"pump: the bias did not start (vmid {started:.3f} V)")
     result = {}
     for mode, setting in PUMP_MODES.items():
-        up = [required(figures, f"{mode}_up_{i}", "pump") for i in range(len(CURVE_VOLTS))]
-        dn = [required(figures, f"{mode}_dn_{i}", "pump") for i in range(len(CURVE_VOLTS))]
+        up = [figures[f"{mode}_up_{i}"] for i in range(len(CURVE_VOLTS))]
+        dn = [figures[f"{mode}_dn_{i}"] for i in range(len(CURVE_VOLTS))]
         result[mode] = {"code": setting["code"], "vctrl_v": list(CURVE_VOLTS), "up_a": up, "dn_a": dn}
-    started = [required(figures, f"vmid_{i}", "pump") for i in range(len(CURVE_VOLTS))]
-    swept = [required(figures, f"sweep_{i}", "pump") for i in range(len(CURVE_VOLTS))]
-    if not np.allclose(swept, CURVE_VOLTS, atol=1e-6):
-        raise SpiceError(f"pump: swept vctrl {swept}, expected {list(CURVE_VOLTS)}")
-    if min(started) < 0.25 * runner.corner.vdd:
-        raise SpiceError(f"pump: the bias did not start (vmid {min(started):.3f} V)")
     return result
 
 
@@ -444,7 +432,9 @@ def staircase(levels, cm, first_edge):
 
 
 def threshold_deck(cases, cm, reference):
-    """One sampler per case, each clocked at 4 GHz and fed its own staircase of differential levels."""
+    """One sampler per case, each clocked at 4 GHz and fed its own staircase of differential levels.
+
+    A case is (code, levels) or (code, levels, subckt), the last for a mismatch copy."""
     first_edge = SAMPLER_PERIOD / 2
     delay = first_edge - 20e-12
     lines = ["vsupply vdd 0 {vdd}",
@@ -458,7 +448,8 @@ def threshold_deck(cases, cm, reference):
              "Cm m vss {cwire}",
              ".ends bench_driver"]
     waves = {"ck0": "v(ck0)"}
-    for i, (code, levels) in enumerate(cases):
+    for i, (code, levels, *name) in enumerate(cases):
+        subckt = name[0] if name else "sampler"
         bits = " ".join("vdd" if bit else "0" for bit in code_bits(code))
         points = staircase(list(levels), cm, first_edge)
         positive = " ".join(f"{t:.6g} {cm + v / 2:.7f}" for t, v in points)
@@ -467,22 +458,26 @@ def threshold_deck(cases, cm, reference):
                   f"vp{i} sp{i} 0 pwl({positive})", f"vn{i} sn{i} 0 pwl({negative})",
                   f"rp{i} sp{i} inp{i} {SAMPLER_SOURCE:g}", f"rn{i} sn{i} inn{i} {SAMPLER_SOURCE:g}",
                   f"iref{i} vdd ib{i} {reference:.6g}",
-                  f"xs{i} inp{i} inn{i} ck{i} ib{i} {bits} q{i} qb{i} vdd 0 sampler",
-                  f"cq{i} q{i} 0 2f", f"cqb{i} qb{i} 0 2f"]
+                  f"xs{i} inp{i} inn{i} ck{i} ib{i} {bits} q{i} qb{i} vdd 0 {subckt}",
+                  f"cq{i} q{i} 0 2f", f"cqb{i} qb{i} 0 2f",
+                  # The output latch holds no state in precharge, so the operating point needs a
+                  # start; without one, decks of many samplers fall back to slow source stepping.
+                  f".nodeset v(q{i})=0 v(qb{i})={{vdd}}"]
         waves[f"d{i}"] = f"v(xs{i}.out_p,xs{i}.out_n)"
         waves[f"q{i}"] = f"v(q{i})"
-    stop = len(cases[0][1]) * SAMPLER_PERIOD + first_edge
+    stop = max(len(case[1]) for case in cases) * SAMPLER_PERIOD + first_edge
     return "\n".join(lines), waves, stop
 
 
-def decisions(runner, name, cases, cm, reference):
-    """Per case and level: the decision (1 for q high) and the latch imbalance after the clock edge."""
+def decisions(runner, name, cases, cm, reference, include=""):
+    """Per case and level after the first: the decision (1 for q high) and the latch imbalance
+    after the clock edge. include is a deck line that brings in the cases' subcircuits."""
     deck, waves, stop = threshold_deck(cases, cm, reference)
-    data = runner.tran(name, deck, waves, stop, step=STEP)
+    data = runner.tran(name, f"{include}\n{deck}" if include else deck, waves, stop, step=STEP)
     vdd = runner.corner.vdd
     edges = rising_edges(data["time"], data["ck0"], vdd / 2)
     results = []
-    for i, (_, levels) in enumerate(cases):
+    for i, (_, levels, *_) in enumerate(cases):
         if len(edges) < len(levels):
             raise SpiceError(f"{name}: {len(edges)} clock edges for {len(levels)} levels")
         ones, imbalance = [], []
@@ -493,7 +488,7 @@ def decisions(runner, name, cases, cm, reference):
                 raise SpiceError(f"{name}: sampler {i} undecided ({level:.3f} V) at level {index}")
             ones.append(level > vdd / 2)
             imbalance.append(np.interp(edge + PROBE_TIMES, data["time"], data[f"d{i}"]))
-        results.append((np.array(levels[1:]), np.array(ones), np.array(imbalance)))
+        results.append((np.array(levels[1:], dtype=float), np.array(ones), np.array(imbalance)))
     return results
 
 
@@ -521,22 +516,73 @@ def crossing(levels, ones, imbalance, strict=True):
     return float(low + d_low[t] * (high - low) / (d_low[t] - d_high[t])), True
 
 
-def conditioned(guess, before):
-    """Levels of one case: each fine level follows a preset cycle that leaves the latch at `before`."""
-    preset = guess + (PRESET if before else -PRESET)
-    levels = [preset]
-    for offset in FINE_OFFSETS:
-        levels += [preset, guess + offset]
-    return levels
+def window_levels(guess, half, both=True):
+    """A preset below, then guess -+ half; with both, the same two again after a 1. The first
+    cycle after start-up decides at random, so the preset is applied twice and read once."""
+    low, high = guess - half, guess + half
+    levels = [low - PRESET, low - PRESET, low, high]
+    return levels + [high, low] if both else levels
+
+
+def window_thresholds(levels, ones, imbalance):
+    """(after a 0, after a 1 or None) from the decisions on window_levels, read from the second.
+
+    Where the window misses, the first item says which way the next one must go: 'low' (the
+    threshold lies below it), 'high', or 'wide' (the latch remembers more than the window spans)."""
+    both = len(levels) == 5
+    if len(levels) not in (3, 5) or len(ones) != len(levels) or len(imbalance) != len(levels):
+        raise SpiceError(f"window of {len(levels)} levels and {len(ones)} decisions")
+    if ones[0] or ones[1]:
+        return "low", None
+    if not ones[2]:
+        return "high", None
+    if both and not (ones[3] and not ones[4]):
+        return "wide", None
+    pair = np.array(levels[1:3], dtype=float)
+    rising = np.array([False, True])
+    after_zero, _ = crossing(pair, rising, np.array([imbalance[1], imbalance[2]]))
+    if not both:
+        return after_zero, None
+    after_one, _ = crossing(pair, rising, np.array([imbalance[4], imbalance[3]]))
+    return after_zero, after_one
+
+
+def windowed(runner, name, requests, cm, reference, both=True, include=""):
+    """Thresholds of (code, subckt) keys, each from a window around its guess, retried where missed.
+
+    requests maps a key to (guess, half window); returns key -> (after a 0, after a 1 or None)."""
+    found = {}
+    pending = dict(requests)
+    for attempt in range(FINE_TRIES):
+        keys = list(pending)
+        cases = [(key[0], window_levels(*pending[key], both), key[1]) for key in keys]
+        results = decisions(runner, f"{name}{attempt}", cases, cm, reference, include)
+        retry = {}
+        for key, result in zip(keys, results):
+            first, second = window_thresholds(*result)
+            guess, half = pending[key]
+            if first == "low":
+                retry[key] = (guess - 3 * half - PRESET / 2, 2 * half)
+            elif first == "high":
+                retry[key] = (guess + 3 * half, 2 * half)
+            elif first == "wide":
+                retry[key] = (guess, 2 * half)
+            else:
+                found[key] = (first, second)
+        pending = retry
+        if not pending:
+            return found
+    missed = ", ".join(f"{key[0]} of {key[1]}" for key in pending)
+    raise SpiceError(f"{name}: threshold not bracketed in {FINE_TRIES} runs ({missed})")
 
 
 def sampler_thresholds(runner, cm, reference):
-    """Threshold at each trim code: coarse staircases on three codes, then fine ones on all.
+    """Threshold at each trim code: coarse staircases on three codes, then windows on a few.
 
-    The sampler remembers its last decision, more so at large codes (at +31 it alternates over
-    several millivolts), so each fine level follows a preset cycle, once after a 0 and once after
-    a 1. A constant input between the two thresholds gives a one every other cycle, so the
-    threshold for a one half the time is their mean; their difference is kept as memory_v."""
+    The sampler remembers its last decision, so each window reads the threshold once after a 0
+    and once after a 1. A constant input between the two gives a one every other cycle, so the
+    threshold for a one half the time is their mean; their difference is kept as memory_v. Codes
+    between the measured ones are interpolated in magnitude, as the loop model reads them."""
     dummy = COARSE_LEVELS[0]
     coarse = decisions(runner, "sampler_coarse",
                        [(code, [dummy, *COARSE_LEVELS]) for code in ANCHOR_CODES], cm, reference)
@@ -547,65 +593,29 @@ def sampler_thresholds(runner, cm, reference):
             raise SpiceError(f"sampler code {code}: threshold outside {COARSE_LEVELS[0]:+.3f} to "
                              f"{COARSE_LEVELS[-1]:+.3f} V")
         anchors[code] = value
-    step_positive = (anchors["+0"] - anchors["+31"]) / 31
-    step_negative = (anchors["-31"] - anchors["+0"]) / 31
-    guess = {}
-    for code in SAMPLER_CODES:
+    step = {"+": (anchors["+0"] - anchors["+31"]) / 31, "-": (anchors["+0"] - anchors["-31"]) / 31}
+    requests = {}
+    for code in MEASURED_CODES:
         magnitude = abs(int(code))
-        level = anchors["+0"] + (step_negative if code.startswith("-") else -step_positive) * magnitude
-        guess[(code, 0)] = level
-        guess[(code, 1)] = level + MEMORY_GUESS[0] + MEMORY_GUESS[1] * magnitude
-    found = {}
-    bounds = {key: [-math.inf, math.inf] for key in guess}
-    pending = list(guess)
-    for attempt in range(FINE_TRIES):
-        cases = [(code, conditioned(guess[(code, before)], before)) for code, before in pending]
-        results = decisions(runner, f"sampler_fine{attempt}", cases, cm, reference)
-        retry = []
-        for key, (levels, ones, imbalance) in zip(pending, results):
-            before = key[1]
-            presets, fine = levels[0::2], levels[1::2]
-            low, high = bounds[key]
-            if np.any(ones[0::2] != bool(before)):
-                # the preset missed, so the threshold lies beyond it
-                if before:
-                    low = max(low, presets[0])
-                else:
-                    high = min(high, presets[0])
-            else:
-                value, bracketed = crossing(fine, ones[1::2], imbalance[1::2])
-                if bracketed:
-                    found[key] = value
-                    continue
-                if ones[1::2].all():
-                    high = min(high, fine[0])
-                else:
-                    low = max(low, fine[-1])
-            bounds[key] = [low, high]
-            reach = FINE_REACH * 2 ** attempt
-            if math.isfinite(low) and math.isfinite(high):
-                guess[key] = (low + high) / 2
-            elif math.isfinite(low):
-                guess[key] = low + reach
-            else:
-                guess[key] = high - reach
-            retry.append(key)
-        pending = retry
-        if not pending:
-            break
-    # A code whose threshold after one of the two decisions stays unbracketed (at -31 after a 1
-    # the sampler reads large inputs as 0 now and then) takes the other one, and is listed.
-    unresolved = [f"{code} after {before}" for code, before in pending]
-    for code, before in pending:
-        other = (code, 1 - before)
-        if other not in found:
-            raise SpiceError(f"sampler code {code}: no threshold after a 0 or a 1 in {FINE_TRIES} runs")
-        found[(code, before)] = found[other]
-    if unresolved:
-        log(f"sampler thresholds unresolved after {FINE_TRIES} runs: {', '.join(unresolved)}")
-    thresholds = [(found[(code, 0)] + found[(code, 1)]) / 2 for code in SAMPLER_CODES]
-    memory = [found[(code, 1)] - found[(code, 0)] for code in SAMPLER_CODES]
-    return thresholds, memory, unresolved
+        requests[(code, "sampler")] = (anchors["+0"] - step[code[0]] * magnitude,
+                                       WINDOW + WINDOW_PER_CODE * magnitude)
+    found = windowed(runner, "sampler_fine", requests, cm, reference)
+
+    table = {sign: ([], [], []) for sign in "+-"}
+    for code in MEASURED_CODES:
+        after_zero, after_one = found[(code, "sampler")]
+        magnitudes, means, memories = table[code[0]]
+        magnitudes.append(abs(int(code)))
+        means.append((after_zero + after_one) / 2)
+        memories.append(after_one - after_zero)
+    thresholds, memory = [], []
+    for code in SAMPLER_CODES:
+        magnitudes, means, memories = table[code[0]]
+        order = np.argsort(magnitudes)
+        x = np.array(magnitudes)[order]
+        thresholds.append(float(np.interp(abs(int(code)), x, np.array(means)[order])))
+        memory.append(float(np.interp(abs(int(code)), x, np.array(memories)[order])))
+    return thresholds, memory, []
 
 
 def aperture_deck(cm, step_at, ckq_cm):
@@ -704,7 +714,8 @@ def measure(corner, runner):
                     "cm_v": point["sampler_cm_v"],
                     "trim_ref_a": point["trim_ref_a"]},
     }
-    result.update(json.loads(json.dumps(STAND_INS)))
+    from model import detect
+    result.update(detect.measure(runner, point["sampler_cm_v"]))
     try:
         from model import frontend
     except ImportError:

@@ -26,12 +26,13 @@ SWEEP_STEP = 5e-3
 # decks
 
 def _samplers():
-    """Eight samplers held in precharge, as in the lane's front end."""
+    """Eight samplers held in precharge and the signal detect, as in the lane's front end."""
     lines = [f"xsampler{k} op on 0 {'ib_trim%d' % (k // 2) if k % 2 == 0 else '0'} 0 0 0 0 0 0 "
              f"q{k} qb{k} vdd 0 sampler" for k in range(8)]
     # The latches hold no state in precharge, so resistors pick one for the operating point.
     lines += [f"rq{k} q{k} 0 1meg" for k in range(8)]
     lines += [f"rqb{k} qb{k} vdd 1meg" for k in range(8)]
+    lines += ["xsigdet op on sig vdd 0 sigdet", "csig sig 0 1f"]
     return "\n".join(lines)
 
 

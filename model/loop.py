@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.linalg import expm
 
 REFERENCE_PERIOD = 8e-9
@@ -15,8 +16,55 @@ TARGET_HZ = DIVIDE / REFERENCE_PERIOD
 SUBSTEPS = 32
 BANDS = 16
 
+class Curve:
+    """A band's frequency against vctrl: a monotone cubic through the measured points, extended
+    along the end slopes beyond them. The ring's curve bends strongly (its slope halves across
+    0.26 to 0.44 V), so straight segments between three points read up to 0.5 % off."""
+
+    def __init__(self, volts, freqs):
+        volts = np.asarray(volts, dtype=float)
+        freqs = np.asarray(freqs, dtype=float)
+        if len(volts) < 2 or len(volts) != len(freqs) or np.any(np.diff(volts) <= 0):
+            raise ValueError("a curve needs two or more points at rising vctrl")
+        if np.any(np.diff(freqs) <= 0):
+            raise ValueError("the frequency does not rise with vctrl")
+        spline = PchipInterpolator(volts, freqs)
+        self.volts = volts.tolist()
+        self.freqs = freqs.tolist()
+        self.coefficients = spline.c.T.tolist()
+        slope = spline.derivative()
+        self.end_slopes = (float(slope(volts[0])), float(slope(volts[-1])))
+
+    def __call__(self, vctrl):
+        volts = self.volts
+        if vctrl <= volts[0]:
+            return self.freqs[0] + (vctrl - volts[0]) * self.end_slopes[0]
+        if vctrl >= volts[-1]:
+            return self.freqs[-1] + (vctrl - volts[-1]) * self.end_slopes[1]
+        segment = bisect.bisect(volts, vctrl) - 1
+        a, b, c, d = self.coefficients[segment]
+        x = vctrl - volts[segment]
+        return ((a * x + b) * x + c) * x + d
+
+    def control_for(self, target_hz):
+        """vctrl at which the curve meets the target."""
+        volts, freqs = self.volts, self.freqs
+        if target_hz <= freqs[0]:
+            return volts[0] + (target_hz - freqs[0]) / self.end_slopes[0]
+        if target_hz >= freqs[-1]:
+            return volts[-1] + (target_hz - freqs[-1]) / self.end_slopes[1]
+        low, high = volts[0], volts[-1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self(middle) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+
 # loop filter before rscale and cscale
-R1 = 8e3
+R1 = 3.3e3
 C1 = 27e-12
 C2 = 2.7e-12
 
@@ -205,14 +253,12 @@ class Blocks:
             volts, freqs = self.curves[self.nearest_curve(band)]
             if band not in self.curves:
                 freqs = freqs * self.bands[band] / float(np.interp(self.vco_vmid, volts, freqs))
-            self.tables.append((volts.tolist(), freqs.tolist(), (np.diff(freqs) / np.diff(volts)).tolist()))
+            self.tables.append(Curve(volts, freqs))
 
     def vco_frequency(self, band, vctrl):
         """Ring frequency at a band and vctrl, extended linearly beyond the measured points."""
-        volts, freqs, slopes = self.tables[band]
         v = min(max(vctrl, 0.0), self.vdd)
-        segment = min(max(bisect.bisect(volts, v) - 1, 0), len(slopes) - 1)
-        return max(freqs[segment] + (v - volts[segment]) * slopes[segment], 0.1 * self.bands[0])
+        return max(self.tables[band](v), 0.1 * self.bands[0])
 
     def kvco(self, band, vctrl, step=1e-3):
         return (self.vco_frequency(band, vctrl + step) - self.vco_frequency(band, vctrl - step)) / (2 * step)

@@ -1,4 +1,5 @@
 """ngspice runs for the benches and the model, under signoff or by hand."""
+import copy
 import os
 import re
 import resource
@@ -26,6 +27,31 @@ def locked_corners():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
+# Crossings the specification's ranges allow, run by hand only. Each takes the parameters of the
+# locked corner named in "like" and changes what it lists.
+CROSSED = {
+    "slow_cold": {"like": "slow", "temp": 0},
+    "fast_hot": {"like": "fast", "temp": 100, "vdd": 0.665},
+    "slow_low_rc": {"like": "slow", "params": {"rscale": 0.85, "cscale": 0.90}},
+    "fast_high_rc": {"like": "fast", "params": {"rscale": 1.15, "cscale": 1.10}},
+}
+
+
+def corner_table(name):
+    """A locked corner, or a crossed one built from its locked neighbour."""
+    locked = locked_corners()
+    if name in locked:
+        return locked[name]
+    if name not in CROSSED:
+        raise SpiceError(f"no corner {name} in {LIMITS.name} or among the crossed corners")
+    cross = CROSSED[name]
+    base = locked[cross["like"]]
+    corner = {"name": name, "process": base["process"], "vdd": cross.get("vdd", base["vdd"]),
+              "temp": cross.get("temp", base["temp"]), "params": dict(base["params"])}
+    corner["params"].update(cross.get("params", {}))
+    return corner
+
+
 def leaf_cells():
     with open(CONFIG, "rb") as handle:
         return tomllib.load(handle)["library"]["cells"]
@@ -39,13 +65,30 @@ def pdk_root():
 
 
 def header_text(name, temp=None, vdd=None):
-    corner = locked_corners()[name]
+    corner = corner_table(name)
     lines = [f"* {name}",
              f".include {pdk_root() / 'asap7/models/ngspice' / MODELS[corner['process']]}",
              f".temp {corner['temp'] if temp is None else temp}",
              f".param vdd={corner['vdd'] if vdd is None else vdd}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
+
+
+def varied_header(text, temp=None, vdd=None, params=None):
+    """A corner's header with .temp, the vdd parameter or other parameters replaced."""
+    changes = dict(params or {})
+    if vdd is not None:
+        changes["vdd"] = vdd
+    if temp is not None:
+        text, count = re.subn(r"^\.temp\s+\S+[ \t]*$", f".temp {temp:g}", text, flags=re.M | re.I)
+        if count != 1:
+            raise SpiceError(f"header has {count} .temp lines, not one")
+    for key, value in changes.items():
+        pattern = rf"^(\.param\b.*?\b{re.escape(key)}\s*=\s*)([^\s{{}}]+|\{{[^}}]*\}})"
+        text, count = re.subn(pattern, lambda m: f"{m.group(1)}{value:g}", text, flags=re.M | re.I)
+        if count != 1:
+            raise SpiceError(f"header has {count} {key} parameters, not one")
+    return text
 
 
 def spiceinit_text():
@@ -88,6 +131,18 @@ class Corner:
             if value is not None:
                 self.params[key] = float(value)
 
+    def varied(self, name, temp=None, vdd=None, params=None):
+        """This corner with its header changed, written beside it as header_NAME.spice."""
+        header = self.folder / f"header_{name}.spice"
+        header.write_text(varied_header(self.header.read_text(), temp, vdd, params))
+        moved = copy.copy(self)
+        moved.header = header.resolve()
+        moved.name = f"{self.name}_{name}"
+        moved.vdd = self.vdd if vdd is None else float(vdd)
+        moved.temp = self.temp if temp is None else float(temp)
+        moved.params = {**self.params, **(params or {})}
+        return moved
+
     @classmethod
     def from_environment(cls, env=None):
         env = os.environ if env is None else env
@@ -105,9 +160,9 @@ class Corner:
 
     @classmethod
     def by_hand(cls, name, folder):
-        """The corner as signoff would set it up, from the locked table and circuits/."""
-        if name not in locked_corners():
-            raise SpiceError(f"no corner {name} in {LIMITS.name}")
+        """The corner as signoff would set it up, from the locked table (or a crossed corner)
+        and circuits/."""
+        corner_table(name)
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(header_text(name))
@@ -118,8 +173,8 @@ class Corner:
 
 
 def environment(name):
-    """SIGNOFF_* settings of a locked corner, as signoff gives them to a command bench."""
-    corner = locked_corners()[name]
+    """SIGNOFF_* settings of a corner, as signoff gives them to a command bench."""
+    corner = corner_table(name)
     env = {"SIGNOFF_CORNER": name, "SIGNOFF_PROCESS": corner["process"],
            "SIGNOFF_VDD": str(corner["vdd"]), "SIGNOFF_TEMP": str(corner["temp"])}
     env.update({f"SIGNOFF_{key.upper()}": str(value) for key, value in corner["params"].items()})

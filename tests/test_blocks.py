@@ -82,21 +82,39 @@ def test_band_table_must_have_16_finite_entries():
 # position on the picked band
 
 VOLTS = [0.26, 0.35, 0.44]
-FREQS = [3.8 * GHZ, 4.0 * GHZ, 4.3 * GHZ]
+FREQS = [3.8 * GHZ, 4.0 * GHZ, 4.2 * GHZ]
 
 
 def test_position_by_interpolation():
     assert blocks.control_for(VOLTS, FREQS, 4.0 * GHZ) == pytest.approx(0.35)
-    assert blocks.control_for(VOLTS, FREQS, 4.15 * GHZ) == pytest.approx(0.395)
+    assert blocks.control_for(VOLTS, FREQS, 4.1 * GHZ) == pytest.approx(0.395)
     assert blocks.control_for(VOLTS, FREQS, 3.9 * GHZ) == pytest.approx(0.305)
     assert blocks.position_pct(0.35) == pytest.approx(50)
     assert blocks.position_pct(0.20) == pytest.approx(0)
     assert blocks.position_pct(0.50) == pytest.approx(100)
 
 
-def test_position_beyond_the_measured_points_uses_the_end_segments():
-    assert blocks.control_for(VOLTS, FREQS, 4.45 * GHZ) == pytest.approx(0.485)
+def test_position_beyond_the_measured_points_uses_the_end_slopes():
+    assert blocks.control_for(VOLTS, FREQS, 4.3 * GHZ) == pytest.approx(0.485)
     assert blocks.control_for(VOLTS, FREQS, 3.7 * GHZ) == pytest.approx(0.215)
+
+
+def test_position_on_a_bent_curve():
+    # slope 12 GHz/V at 0.35 V, halving across the range, as the ring's
+    def exact(v):
+        return (4.0 + 12 * (v - 0.35) - 33 * (v - 0.35) ** 2) * GHZ
+    volts = list(blocks.CURVE_VOLTS)
+    freqs = [exact(v) for v in volts]
+    for target in (3.05, 3.6, 3.95, 4.0, 4.02, 4.4, 4.7):
+        found = blocks.control_for(volts, freqs, target * GHZ)
+        assert exact(found) == pytest.approx(target * GHZ, rel=3e-4)
+
+
+def test_position_needs_a_rising_curve():
+    with pytest.raises(ValueError):
+        blocks.control_for([0.26, 0.35], [4.0 * GHZ, 3.9 * GHZ], 3.95 * GHZ)
+    with pytest.raises(ValueError):
+        blocks.control_for([0.35], [4.0 * GHZ], 4.0 * GHZ)
 
 
 def test_curve_that_falls_or_is_garbled_is_refused():

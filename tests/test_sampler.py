@@ -1,0 +1,172 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import sampler  # noqa: E402
+from model import blocks  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
+
+GROWTH = np.exp(blocks.PROBE_TIMES / 6e-12)
+
+
+def imbalance_of(levels, threshold):
+    """Latch imbalance as the StrongARM gives it: negative for a one, growing with the distance."""
+    return np.array([-(level - threshold) * 0.1 * GROWTH for level in levels])
+
+
+def linear_row(offset, step):
+    """Thresholds at CODES for a sampler of this offset and trim step (a positive code lowers it)."""
+    return [offset - (-1 if code.startswith("-") else 1) * abs(int(code)) * step for code in sampler.CODES]
+
+
+# netlist text
+
+def test_subckt_text_takes_only_the_named_block():
+    netlist = ".subckt ctle a b\nR1 a b 1\n.ends ctle\n.subckt sampler x y\nR2 x y 2\n.ends sampler\n"
+    text = sampler.subckt_text(netlist, "sampler")
+    assert text.startswith(".subckt sampler") and "R2" in text and "R1" not in text
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(sampler.BenchError):
+        sampler.subckt_text(".subckt ctle a b\n.ends ctle\n", "sampler")
+
+
+# thresholds from the latch imbalance
+
+def test_window_gives_both_thresholds():
+    levels = blocks.window_levels(0.010, 4e-3, both=True)[1:]
+    ones = np.array([False, False, True, True, False])
+    after_zero, after_one = blocks.window_thresholds(np.array(levels), ones, imbalance_of(levels, 0.011))
+    assert after_zero == pytest.approx(0.011, abs=1e-6)
+    assert after_one == pytest.approx(0.011, abs=1e-6)
+
+
+def test_window_reads_each_threshold_from_its_own_cycles():
+    levels = np.array(blocks.window_levels(0.0, 4e-3, both=True)[1:])
+    imbalance = imbalance_of(levels, -1e-3)
+    imbalance[3:] = imbalance_of(levels[3:], 2e-3)
+    ones = np.array([False, False, True, True, False])
+    after_zero, after_one = blocks.window_thresholds(levels, ones, imbalance)
+    assert after_zero == pytest.approx(-1e-3, abs=1e-6)
+    assert after_one == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_window_missed_points_the_right_way():
+    levels = np.array(blocks.window_levels(0.0, 4e-3, both=False)[1:])
+    imbalance = np.zeros((3, len(blocks.PROBE_TIMES)))
+    assert blocks.window_thresholds(levels, np.array([False, True, True]), imbalance)[0] == "low"
+    assert blocks.window_thresholds(levels, np.array([False, False, False]), imbalance)[0] == "high"
+    assert blocks.window_thresholds(levels, np.array([True, True, True]), imbalance)[0] == "low"
+
+
+def test_memory_wider_than_the_window_widens_it():
+    levels = np.array(blocks.window_levels(0.0, 4e-3, both=True)[1:])
+    ones = np.array([False, False, True, True, True])
+    assert blocks.window_thresholds(levels, ones, imbalance_of(levels, 0.0))[0] == "wide"
+
+
+# transfer and counts
+
+def test_threshold_at_interpolates_within_the_sign():
+    row = linear_row(0.010, 2e-3)
+    assert sampler.threshold_at(row, 8) == pytest.approx(0.010 - 16e-3)
+    assert sampler.threshold_at(row, 0x20 | 8) == pytest.approx(0.010 + 16e-3)
+    assert sampler.threshold_at(row, 31) == pytest.approx(0.010 - 62e-3)
+
+
+def test_ones_count_follows_the_threshold():
+    assert sampler.ones_count(0.0, 0.0, 512) == 256
+    assert sampler.ones_count(5e-3, 0.0, 512) == 0
+    assert sampler.ones_count(-5e-3, 0.0, 512) == 512
+    assert sampler.ones_count(1e-3, 0.0, 512) == 81
+    with pytest.raises(sampler.BenchError):
+        sampler.ones_count(0.0, 0.0, 512, noise=0.0)
+
+
+def test_count_tables_use_the_ctle_offset():
+    tables = sampler.count_tables([linear_row(0.0, 2e-3)], [0.010], 512)
+    assert tables[0][0] == 512 and tables[0][0x20] == 512
+    assert tables[0][0x20 | 8] == 0 and tables[0][4] == 512
+
+
+def test_search_setup_matches_rx_logic():
+    parameters, samples = sampler.search_setup()
+    assert samples == 512 and parameters == {"CountWidth": 10, "Half": 256}
+
+
+def test_rtl_search_lands_within_a_step(tmp_path):
+    step = 2.3e-3
+    offsets = [0.020, -0.050, 0.2]
+    rows = [linear_row(offset, step) for offset in offsets]
+    parameters, samples = sampler.search_setup()
+    codes, fails = sampler.rtl_search(tmp_path, sampler.count_tables(rows, [0.0] * 3, samples), parameters)
+    assert [sampler.code_name(code) for code in codes] == ["+8", "-21", "+31"]
+    assert fails == [False, False, True]
+
+
+# figures
+
+def test_summary_known_answer():
+    table = [linear_row(0.012, 2e-3), linear_row(-0.008, 3e-3)]
+    figures = sampler.summary(table, [0.002, -0.004], [1e-3, -4e-3])
+    assert figures["offset_mv"] == pytest.approx(4.0)
+    assert figures["raw_worst_mv"] == pytest.approx(10.0)
+    assert figures["raw_sigma_mv"] == pytest.approx(np.std([10.0, -4.0], ddof=1))
+    assert figures["ctle_sigma_mv"] == pytest.approx(np.std([2.0, -4.0], ddof=1))
+    assert figures["lsb_mv"] == pytest.approx(2.5)
+    assert figures["range_mv"] == pytest.approx(62.0)
+
+
+def test_summary_picks_the_worst_in_either_order():
+    table = [linear_row(0.0, 2e-3), linear_row(0.0, 2e-3)]
+    first = sampler.summary(table, [0.0, 0.0], [9e-3, -2e-3])
+    second = sampler.summary(table, [0.0, 0.0], [-2e-3, 9e-3])
+    assert first["offset_mv"] == second["offset_mv"] == pytest.approx(9.0)
+    first = sampler.summary([linear_row(0.0, 2e-3), linear_row(0.0, 3e-3)], [0.0, 0.0], [0.0, 0.0])
+    second = sampler.summary([linear_row(0.0, 3e-3), linear_row(0.0, 2e-3)], [0.0, 0.0], [0.0, 0.0])
+    assert first["range_mv"] == second["range_mv"] == pytest.approx(62.0)
+
+
+def test_summary_rejects_garbled_input():
+    table = [linear_row(0.0, 2e-3), linear_row(0.0, 2e-3)]
+    with pytest.raises(sampler.BenchError):
+        sampler.summary(table, [0.0], [0.0, 0.0])
+    with pytest.raises(sampler.BenchError):
+        sampler.summary(table, [0.0, float("nan")], [0.0, 0.0])
+    with pytest.raises(sampler.BenchError):
+        sampler.summary([row[:-1] for row in table], [0.0, 0.0], [0.0, 0.0])
+
+
+def test_window_with_missing_decisions_fails():
+    levels = np.array(blocks.window_levels(0.0, 4e-3, both=True)[1:])
+    with pytest.raises(SpiceError):
+        blocks.window_thresholds(levels, np.array([False, False, True]), imbalance_of(levels, 0.0))
+
+
+def one_sided(offset, step, sign):
+    """A transfer measured on one sign only, as the bench keeps it."""
+    return [value if code == "+0" or code.startswith(sign) else float("nan")
+            for code, value in zip(sampler.CODES, linear_row(offset, step))]
+
+
+def test_unmeasured_sign_is_never_counted():
+    row = one_sided(0.010, 2e-3, "+")
+    tables = sampler.count_tables([row], [0.0], 512)
+    assert tables[0][0x20 | 3] == -1 and tables[0][8] == 512 and tables[0][0] == 0 and tables[0][0x20] == -1
+    with pytest.raises(sampler.BenchError):
+        sampler.threshold_at(row, 0x20 | 3)
+
+
+def test_reach_is_taken_on_the_searched_sign():
+    table = [one_sided(0.0, 2e-3, "+"), one_sided(0.0, 3e-3, "-")]
+    first = sampler.summary(table, [0.0, 0.0], [0.0, 0.0])
+    second = sampler.summary(table[::-1], [0.0, 0.0], [0.0, 0.0])
+    assert first["range_mv"] == second["range_mv"] == pytest.approx(62.0)
+    assert first["lsb_mv"] == pytest.approx(2.5)
+    with pytest.raises(sampler.BenchError):
+        sampler.summary([[0.0, 0.0] + [float("nan")] * 4] * 2, [0.0, 0.0], [0.0, 0.0])
