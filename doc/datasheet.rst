@@ -122,6 +122,14 @@ Ports of ``rx_lane``
    * - ``fb``
      - out
      - VCO divided by 32, 125 MHz when locked
+   * - ``sig``
+     - out
+     - signal detect, 1 while the CTLE output swings more than about 120 mV differential (105 to
+       148 mV over the corners), continuous; the logic samples it on ``ref``
+   * - ``vlow``, ``vhigh``
+     - out
+     - 1 while ``vctrl`` is below 0.23 V or above 0.47 V, continuous; the logic samples them on
+       ``ref``
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V +-5 %
@@ -279,9 +287,14 @@ Writes take effect in the access phase. ``pready`` is always 1.
 Offset trim code
    Sign and magnitude. ``trimN_5`` is the sign (1 is negative) and ``trimN_4`` to ``trimN_0`` the
    magnitude. A positive code k makes a one more likely: it moves the threshold (the differential
-   input at which q is one half the time) by about -k x 3.6 mV at tt for small codes. Codes +0
-   and -0 add nothing. The block runs (``model/blocks.py``, ``make blocks``) measure the transfer
-   of the clean netlist at each corner, and the model and the logic's search use it.
+   input at which q is one half the time) by about -k x 3.8 mV at tt. The code sets the
+   differential voltage on a second input pair beside the main one (0.5 V common mode, 116 mV
+   across at code 31, from a resistor divider of 2.8 Mohm), so each step is a ratio of
+   resistors. Codes +0 and -0 sit about one step apart, because at code 0 the on-resistance of the
+   magnitude switches still leaves a few millivolts across the trim pair, with the sign bit's
+   polarity. The block runs (``model/blocks.py``, ``make blocks``)
+   measure codes +-0, +-4, +-16 and +-31 of the clean netlist at each corner and interpolate the
+   others (here -8, -1, +1 and +8), and the model and the logic's search use that transfer.
 
    .. list-table::
       :header-rows: 1
@@ -291,46 +304,48 @@ Offset trim code
         - -16
         - -8
         - -1
+        - -0
         - +0
         - +1
         - +8
         - +16
         - +31
       * - tt (mV)
-        - 79.8
-        - 57.5
-        - 31.3
-        - 3.7
-        - 0.0
-        - -3.6
-        - -31.5
-        - -57.2
-        - -92.6
+        - 119.3
+        - 62.4
+        - 31.9
+        - 5.3
+        - 1.6
+        - -1.6
+        - -5.4
+        - -32.0
+        - -62.5
+        - -119.3
       * - slow (mV)
-        - 86.6
-        - 72.4
-        - 40.9
-        - 5.0
-        - 0.0
-        - -5.0
-        - -41.0
-        - -72.9
-        - -85.5
+        - 120.2
+        - 62.0
+        - 31.8
+        - 5.7
+        - 2.0
+        - -2.0
+        - -5.7
+        - -31.9
+        - -62.1
+        - -120.2
       * - fast (mV)
-        - 91.3
-        - 55.0
-        - 28.8
-        - 3.3
-        - 0.0
-        - -3.3
-        - -28.9
-        - -55.3
-        - -91.3
+        - 128.5
+        - 66.8
+        - 34.0
+        - 5.4
+        - 1.4
+        - -1.4
+        - -5.5
+        - -34.1
+        - -67.0
+        - -128.5
 
-   The sampler remembers its last decision. After a one its threshold sits above the one after
-   a zero, by 0.3 mV near code 0 at tt (3 mV at slow) and by about 3.5 mV at +-16 (18 mV at slow).
-   The table gives the mean of the two. At -31 after a one, and at +31 after a zero at slow and
-   fast, the threshold could not be bracketed, so the other one stands for it.
+   The sampler remembers its last decision by at most 1.1 mV at +-31 and 0.3 mV at the trimmed
+   codes. The table gives the mean of the thresholds after a zero and after a one.
 
 Pump current code (``icp2 icp1 icp0``)
    000 is 0.5 uA (bang-bang tracking, the lane's code), 001 1.0, 010 1.5, 011 2.0, 100 10,
@@ -343,7 +358,7 @@ Blocks at tt
 
 The figures come from the block runs of ``make blocks`` (``model/blocks.py``, written to
 ``tests/cases/blocks_tt.json``) and from the named benches run by hand at tt on the netlists of
-commit COMMIT_A, and from the hand benches of the first lane for bias, term, demux, clkbuf,
+commit 59cf976, and from the hand benches of the first lane for bias, term, demux, clkbuf,
 div32, pfd and bbpd.
 
 .. list-table::
@@ -541,7 +556,7 @@ the same CI run.
 
 The start frequency is read over ck0's cycles 4 to 12, while the ring still settles from its
 start-up kick, which the proportional path of the bang-bang loop (about 0.5 % at 0.5 uA through
-8 kohm) takes up within the warm-up bits. A second clean-clone run, on commit 90a96e1, gave the same
+3.3 kohm) takes up within the warm-up bits. A second clean-clone run, on commit 90a96e1, gave the same
 figures, with the lane transient at 4.0 to 4.3 CPU seconds a bit on a busier machine.
 
 .. image:: eye_tt.png
@@ -552,6 +567,333 @@ the lane started from the model (345 mV, 0.81 UI, 0 errors, as in the CI run).
 At the typical corner 0.189 pJ/bit is 3.0 mW, of which the CTLE takes 1.9 mW. The VCO and clock
 buffers take 0.6 mW, far below the plan's 7 mW, because the ring is a small current-starved
 CMOS ring whose phases are buffered only once.
+
+Mismatch runs
+-------------
+
+The kit has no mismatch models, so the benches that judge matching draw their own. Each seed
+adds a threshold offset of ``vt_sigma_fin`` / sqrt(fins) (30 mV for one fin) to every device of
+the bench's copy of the netlist (``model/mismatch.py``), and the product netlists stay clean.
+Every bench runs a fixed list of 30 seeds at every locked corner in CI, and each row takes the
+worst seed. The tables give the runs by hand of ``python3 benches/NAME.py --corner C`` on the
+netlists of commit 59cf976; the CI figures at the locked corners are in the README.
+
+**Data sampler** (``benches/sampler.py``, seeds 1 to 30, every device of the CTLE and of one
+data sampler). Per seed the bench measures the CTLE's offset in cal mode and the sampler's
+threshold at codes +-0, 16 and 31 on the sign the logic keeps, runs the logic's own trim search
+(``rx_trim_search`` in Icarus under cocotb) on that measured transfer, then measures the residual
+offset on the transistors at the code it found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset after trim, worst (mV)
+     - Raw sigma: both (sampler, CTLE) (mV)
+     - Raw worst (mV)
+     - Step mean (range) (mV)
+     - Smallest reach (mV, sigmas)
+     - Codes at the end (cal_fail)
+   * - tt
+     - 4.83
+     - 19.1 (13.6, 12.8)
+     - 42.4
+     - 3.83 (3.07 to 5.33)
+     - 95.0 (4.98)
+     - 0
+   * - slow
+     - 5.15
+     - 19.0 (14.4, 11.2)
+     - 38.2
+     - 3.81 (3.08 to 4.92)
+     - 95.4 (5.02)
+     - 0
+   * - fast
+     - 5.03
+     - 19.6 (13.6, 13.5)
+     - 44.6
+     - 4.14 (3.27 to 5.68)
+     - 101.3 (5.17)
+     - 0
+
+The trim is a second input pair on the integrating nodes, a copy of the main one with its own
+clocked tail, whose gates take a differential voltage from a resistor divider (116 mV at code
+31). A step is therefore a voltage ratio, and no code can outsteer the main pair. The mean step
+is under 4 mV, but 6 to 8 of the 30 seeds step by up to 5.7 mV, above the 4 mV budget of the
+plan. The reach covers 4.98 sigma or more of the raw offset on every seed.
+
+**Charge pump** (``benches/cp.py``, seeds 1001 to 1030, every device of the pump and its bias
+block). Each of the four cases (up and down at the PFD code 111 and at the bang-bang code 000)
+runs on its own copy of the seed's die in a DC sweep of vctrl from 0.26 to 0.44 V in 30 mV
+steps. The mismatch at a point is abs(Iup - Idn) / mean(Iup, Idn).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst (%)
+     - PFD code (%)
+     - BB code (%)
+     - Clean die, PFD and BB (%)
+     - Currents at 0.35 V (uA)
+   * - slow (the row)
+     - 4.91
+     - 1.49
+     - 4.91
+     - 0.57, 2.00
+     - 44.2, 0.558
+   * - tt
+     - 5.82
+     - 1.50
+     - 5.82
+     - 0.5, 2.12
+     - 40.8, 0.512
+   * - fast
+     - 5.15
+     - 1.54
+     - 5.15
+     - 0.5, 1.97
+     - 45.3, 0.567
+
+The specification holds the pump at slow, where it meets 5 % with 0.09 % to spare. At tt and fast
+the bang-bang current misses 5 % by 0.8 and 0.15 %, in seed 1017 at 0.44 V. Each source is one
+large sram device over an ideal resistor dropping 0.1 V at slow, and an amplifier drives the PMOS
+gate until a replica source and sink balance at vctrl (``doc/notes.rst``).
+
+**Signal detect** (``benches/sigdet.py``, seeds 1 to 30, every sigdet device). The threshold is
+the differential DC input at which ``sig`` rises, at the CTLE's output common mode. With the far
+end sending, each seed sees the clean CTLE output of a run through the channel, replayed behind
+212 ohm; with the far end idle, its own operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold, clean (mV)
+     - Seeds, lowest to highest (mV)
+     - Sigma (mV)
+     - Asserted with data
+     - High when idle
+   * - tt
+     - 117.9
+     - 63.8 to 160.5
+     - 21.0
+     - 30 of 30
+     - 0
+   * - slow
+     - 148.1
+     - 94.6 to 190.5
+     - 21.0
+     - 30 of 30
+     - 0
+   * - fast
+     - 105.2
+     - 50.0 to 147.5
+     - 21.2
+     - 30 of 30
+     - 0
+
+**vctrl window** (``benches/vwin.py``, clean thresholds by a DC sweep in 1 mV steps, then seeds 1
+to 30 as information). The thresholds are set at 2/3 and 4/3 of vmid, which cancels the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vlow trips at (V)
+     - vhigh trips at (V)
+     - Error, low and high (mV)
+     - Seed sigma, low and high (mV)
+     - Seeds whose vhigh never trips
+   * - tt
+     - 0.2285
+     - 0.4655
+     - -1.5, -4.5
+     - 12.7, 24.8
+     - 0
+   * - slow
+     - 0.2328
+     - 0.4705
+     - +2.8, +0.5
+     - 12.2, 16.5
+     - 2
+   * - fast
+     - 0.2345
+     - 0.4765
+     - +4.5, +6.5
+     - 14.7, 26.2
+     - 2
+
+The clean thresholds hold +-10 mV at every locked corner. Under mismatch they spread 12 to 26 mV
+sigma, and 2 of 30 seeds never raise ``vhigh`` below 0.66 V, so the window's spread is listed as
+not met.
+
+VCO range and drift
+-------------------
+
+The ring takes its current from vctrl through a 128-fin starving device on each rail, and each
+band bit switches both a binary-weighted capacitor on every ring node and a binary-weighted
+current leg beside the starving devices. Band 15 runs 1.98 times band 0 at tt, and steps are 4 to
+6.6 %. The drift bench (``benches/drift.py``) runs the logic's band search on the loaded ring at
+0 C and 0.735 V and at 100 C and 0.665 V, keeping the corner's process and passives, then holds
+each extreme's band at the other extreme and finds the vctrl that gives 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - picked band, steps to the nearer end
+     - 6, 6
+     - 12, 3
+     - 3, 3
+   * - 4.0 GHz in 0.20 to 0.50 V (%)
+     - 53.3
+     - 49.8
+     - 48.6
+   * - Kvco on the picked band, 0.26 to 0.44 V (GHz/V)
+     - 11.7
+     - 9.1
+     - 12.9
+   * - largest band step (%), middle 60 % in steps
+     - 5.54, 9.7
+     - 4.91, 8.4
+     - 6.63, 8.6
+   * - drift: bands picked cold and hot
+     - 5, 8
+     - 9, 12
+     - 3, 5
+   * - drift: vctrl for 4.0 GHz, cold band held hot and hot band held cold (V)
+     - 0.444, 0.324
+     - 0.439, 0.324
+     - 0.407, 0.325
+   * - drift margin to 0.20 and 0.50 V (mV)
+     - 56.2
+     - 61.4
+     - 93.4
+
+At tt, band 6 and 0.35 V the ring runs 12.0 % faster at 0 C and 0.735 V than at 100 C and
+0.665 V (19.5 % for the first ring). Kvco rose from about 5 GHz/V to 9 to 13 GHz/V with the
+starved rails, so the loop filter's R1 went from 8 to 3.3 kohm to keep the bang-bang step and the
+PFD loop's crossover where they were. The VCO draws 0.71 mW at tt (0.49 at slow, 0.91 at fast).
+
+Crossed corners
+---------------
+
+Beside the three locked corners, every block's shortest bench was run once by hand at four
+crossings of the specification's ranges (``model/spice.py``, ``CROSSED``). Two of them failed a
+row and were mended, and the mended cases are now rows of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Block, figure (limit)
+     - slow_cold (SS, 0.665 V, 0 C)
+     - fast_hot (FF, 0.665 V, 100 C)
+     - slow_low_rc (SS hot, R -15 %, C -10 %)
+     - fast_high_rc (FF cold, R +15 %, C +10 %)
+     - Bench
+   * - bias current (10 uA nominal), start-up
+     - 7.8 uA, starts
+     - 14.7 uA, starts
+     - 15.1 uA, starts
+     - 8.1 uA, starts
+     - ``bias_startup.sp``
+   * - vmid (0.35 V +-10 mV)
+     - **0.325 V, fails**
+     - 0.355 V
+     - 0.359 V
+     - 0.353 V
+     - ``bias_startup.sp``
+   * - CTLE boost (at least 11 dB)
+     - 15.5 dB
+     - 13.4 dB (10.6 before the mend)
+     - 11.4 dB (8.2 before the mend)
+     - 17.1 dB
+     - ``ctle.py``
+   * - CTLE leak in cal (at most 1 mV)
+     - 0.004 mV
+     - 0.20 mV
+     - 0.15 mV
+     - 0.002 mV
+     - ``ctle_cal.sp``
+   * - model eye, PDA height and width
+     - 392 mV, 0.82 UI
+     - 244 mV, 0.73 UI
+     - 272 mV, 0.74 UI
+     - 391 mV, 0.82 UI
+     - eye functions of ``rx.py model``
+   * - sampler offset after trim (at most 10 mV)
+     - 4.03 mV
+     - 5.10 mV
+     - 5.81 mV
+     - 4.59 mV
+     - ``sampler.py``
+   * - pump mismatch (at most 5 %)
+     - no operating point, seed 1006
+     - 4.27 %
+     - 4.00 %
+     - no operating point, seed 1029
+     - ``cp.py``
+   * - VCO: band, position, steps to the end
+     - 11, 52.8 %, 4
+     - 5, 51.2 %, 5
+     - 12, 49.8 %, 3
+     - 3, 48.6 %, 3
+     - ``vco.py``
+   * - VCO drift margin (at least 0 mV)
+     - 61.4 mV
+     - 93.4 mV
+     - 61.5 mV
+     - 93.5 mV
+     - ``drift.py``
+   * - sigdet: threshold, asserted, high when idle
+     - 111 mV, 30, 0
+     - 143 mV, 30, 0
+     - 150 mV, 30, 0
+     - 104 mV, 30, 0
+     - ``sigdet.py``
+   * - vwin error, low and high (+-10 mV)
+     - **-15.5, -33.5 mV, fails**
+     - +3.5, -0.5 mV
+     - +5.5, +7.5 mV
+     - +3.5, +3.5 mV
+     - ``vwin.py``
+   * - PFD reset pulse, dead zone
+     - 132 ps, none at +-2 ps
+     - 96 ps, none
+     - 142 ps, none
+     - 80 ps, none
+     - ``pfd_tran.sp``
+   * - demux outputs valid (at least 400 of 500 ps)
+     - 450.5 ps
+     - 461.5 ps
+     - 445.3 ps
+     - 467.7 ps
+     - ``startup.py``
+   * - bbpd vote pulse for a 15 ps late clock
+     - 120.5 ps
+     - 122.9 ps
+     - 118.4 ps
+     - 125.1 ps
+     - ``bbpd_votes.sp``
+
+The bias current goes with T/R, and the locked corners pair hot with high R and cold with low R,
+so they see only 10.0 to 11.2 uA, while the crossings spread it from 7.8 to 15.1 uA. At SS hot with
+low R the stage-2 tails of the CTLE fell into triode and the boost dropped to 8.2 dB; a wider
+stage-2 pair and a larger Cdegen2 mended it, at the cost of eye width (0.63 UI over the lane's
+bits at slow, 0.80 before). The ``ctle`` bench now prints both crossings as rows
+(``ctle_boost_low_rc`` at slow and ``ctle_boost_fast_hot`` at fast). vmid misses its +-10 mV at SS
+cold, since a supply divider with a PTAT share balances along one line of the box only, and vwin's
+thresholds follow vmid there; both are listed in ``signoff/pending``. Two pump seeds find no
+operating point at 0 C in the bench's DC sweep; the locked corners are not affected. At SS cold the sampler's
+reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. Each row was run by hand on the
+block as committed in 59cf976, but the VCO, drift, sigdet, vwin, PFD, demux, bbpd and eye rows
+were run before the sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF
+and left its input pin unchanged.
 
 Testbenches
 -----------

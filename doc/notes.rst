@@ -118,6 +118,13 @@ Block runs over their time
    a 1 in four cycles, and interpolates the other six, in 15 to 20 s. With five points on each
    VCO curve the block runs take 141 to 154 CPU s (``make blocks``).
 
+Whole-lane operating point lost at tt
+   Under signoff's header at tt, the lane deck's operating point failed: gmin stepping, source
+   stepping and the transient start all gave up, with the bias core, the pump's disabled legs
+   and a vwin node named in the log, while the same deck converged at slow and fast and by hand
+   at tt. A ``.nodeset`` near the bias core's operating point (nb 0.27 V, pb 0.38 V), as the
+   pump's block runs already had, brings it in at all three corners.
+
 Straight segments on a bent VCO curve
    The reworked ring's curve bends strongly: on band 7 at tt its slope is 15.8 GHz/V from 0.26
    to 0.35 V and 8.4 GHz/V from 0.35 to 0.44 V. Straight segments between three points then read
