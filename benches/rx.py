@@ -100,6 +100,30 @@ def transmitter(vcm, unit, bits, start):
 
 # the lane
 
+def start_frequency(edges):
+    """ck0's frequency over the start-up cycles that the lane's start figure reads."""
+    first, last = START_CYCLES
+    if len(edges) <= last - 1:
+        raise LaneError(f"{len(edges)} start-up edges, {last} needed")
+    return (last - 1 - first) / (edges[last - 1] - edges[first])
+
+
+def start_control(runner, found, f_target, nudge=2e-3):
+    """The model's vctrl moved so that the ring, started as in the lane, runs at the far end's rate.
+
+    The model's curves come from settled runs at fixed vctrl. Started from its operating point,
+    the reworked ring runs up to 0.2 % faster over its first cycles, and the lane lost bits to
+    that at fast. Two start-up runs give the start frequency and its slope against vctrl."""
+    band, vctrl = found["codes"]["band"], found["vctrl_v"]
+    here = start_frequency(blocks.ring_edges(runner, band, vctrl, found["loads_f"], found["vmid_v"]))
+    above = start_frequency(blocks.ring_edges(runner, band, vctrl + nudge, found["loads_f"],
+                                              found["vmid_v"]))
+    slope = (above - here) / nudge
+    if not slope > 0:
+        raise LaneError(f"the ring's start frequency does not rise with vctrl ({slope:.3g} Hz/V)")
+    return vctrl + (f_target - here) / slope
+
+
 def run_lane(runner, found):
     """The whole transistor lane from the model's start point; returns the lane's figures."""
     corner = runner.corner
@@ -110,8 +134,9 @@ def run_lane(runner, found):
     total = len(bits)
 
     # ck0 from a start-up run of the loaded ring, started as the lane deck starts it
-    edges = blocks.ring_edges(runner, found["codes"]["band"], found["vctrl_v"], found["loads_f"],
-                              found["vmid_v"])
+    band = found["codes"]["band"]
+    vctrl = start_control(runner, found, f_target)
+    edges = blocks.ring_edges(runner, band, vctrl, found["loads_f"], found["vmid_v"])
 
     # place the bits so that the model's sampling phase meets the data samplers' instants
     clock_edge = edges[-1] + found["aperture_s"]
@@ -119,7 +144,7 @@ def run_lane(runner, found):
     start = unit + (clock_edge - sample_at) % unit
     arrival = start + sample_at
     stop = arrival + total * unit + 0.2e-9
-    log(f"band {found['codes']['band']}, vctrl {found['vctrl_v']:.4f} V, trims "
+    log(f"band {band}, vctrl {vctrl:.4f} V (model {found['vctrl_v']:.4f} V), trims "
         f"{found['codes']['trim']}, first bit at {start * 1e12:.1f} ps")
 
     waves = {"op": "v(xlane.op)", "on": "v(xlane.on)", "clk2g": "v(clk2g)",
@@ -131,7 +156,7 @@ def run_lane(runner, found):
     body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
                       ".nodeset v(xlane.xbias.nb)=0.27 v(xlane.xbias.pb)=0.38",
                       transmitter(found["vcm_v"], unit, bits, start),
-                      lane_instance(found["codes"], found["vctrl_v"])])
+                      lane_instance(found["codes"], vctrl)])
     before = runner.cpu
     data = runner.tran("lane", body, waves, stop, lane=True)
     lane_cpu = runner.cpu - before
@@ -174,6 +199,7 @@ def run_lane(runner, found):
         "model_eye_mv": found["pattern_eye_v"] * 1e3,
         "model_error_pct": abs(found["pattern_eye_v"] - height) / height * 100,
         "start_error_ppm": (1 / start_period / f_target - 1) * 1e6,
+        "start_shift_mv": (vctrl - found["vctrl_v"]) * 1e3,
         "lane_ghz": 1 / period / 1e9,
         "predicted_edge_error_ps": edge_error * 1e12,
         "vctrl_drift_mv": (data["vctrl"][-1] - data["vctrl"][0]) * 1e3,

@@ -133,6 +133,14 @@ Straight segments on a bent VCO curve
    now have five points (0.26 to 0.44 V in 45 mV steps), read through a monotone cubic, and the
    lane at tt starts 250 ppm off with 0 errors.
 
+Start-up frequency of the reworked ring
+   Started from its operating point, as the lane starts it, the reworked ring ran up to 0.2 %
+   faster over its first cycles than its settled curve says, and the lane at fast lost 2 of 128
+   bits in one run (start 2,065 ppm off the far end). The lane bench now runs the start-up ring
+   at the model's vctrl and 2 mV above it and moves vctrl so that the start-up frequency meets
+   the far end's rate (0.2 to 0.3 mV). The start error fell to 150 to 850 ppm, with 0 errors at
+   every corner.
+
 Bang-bang step with the higher Kvco
    With Kvco at 9 to 13 GHz/V a bang-bang vote through R1 = 8 kohm moved the clock about 2.4
    times as far as planned, the dither at +300 ppm reached 11 ps at tt, and the PFD loop's
