@@ -128,22 +128,26 @@ Second review
    * - 2
      - The band is fixed at start-up with no budget for drift. The case holds: a band found at
        0 C and 0.735 V no longer reaches 4.0 GHz at 100 C and 0.665 V, and one found hot needs
-       0.21 V when cold (``benches/vco_bands.py drift``).
+       0.21 V when cold (first VCO, by the drift mode of the hand bench that ``benches/drift.py``
+       replaced).
      - serious
      - The vctrl window (``vwin``) restarts the band search when ``vctrl`` leaves 0.23 to
        0.47 V. The drift row of the ring itself is still open.
-     - Logic-bench cases ``band_end_high`` and ``band_end_low`` with the model standing in for
-       ``vwin``. ``vco_drift`` and the transistor ``vwin`` stand in ``signoff/pending``.
+     - Logic-bench cases ``band_end_high`` and ``band_end_low`` with ``vwin``'s measured
+       thresholds; ``band_end_low`` is a listed miss, since the reworked ring cannot drift to
+       0.23 V. The reworked VCO holds the row ``vco_drift`` (``benches/drift.py``) and ``vwin`` is a
+       transistor block with its own rows.
    * - 3
      - The trim code's encoding and polarity were open, and nothing joined the logic to the real
        DAC, so a two's complement search against a sign and magnitude DAC could pass every row.
      - serious
      - The encoding is sign and magnitude with ``trim5`` the sign, and a positive code makes a
        one more likely (``doc/datasheet.rst``). The threshold was measured at raw codes of both
-       signs (``benches/sampler_trim.py``).
-     - The block runs measure the threshold at 14 raw codes of both signs at each corner
+       signs.
+     - The block runs measure the threshold at eight raw codes of both signs at each corner
        (``model/blocks.py``), the loop model interpolates it, and the logic's own search runs
-       on it in the model bench and in the logic-bench case ``calibration_out_of_range``.
+       on it in the model bench, in the logic-bench case ``calibration_out_of_range`` and, over
+       30 mismatch seeds, in ``benches/sampler.py``.
 
 Review of the changed plan
 --------------------------

@@ -116,7 +116,7 @@ Block runs over their time
    which the sampler threshold search at 14 codes took about 140 s and the ring about 110 s. The
    search now measures eight codes in short windows that read the threshold after a 0 and after
    a 1 in four cycles, and interpolates the other six, in 15 to 20 s. With five points on each
-   VCO curve the block runs take 141 to 154 CPU s (``make blocks``).
+   VCO curve the block runs take 124 to 148 CPU s in the CI run of commit 21303f3.
 
 Whole-lane operating point lost at tt
    Under signoff's header at tt, the lane deck's operating point failed: gmin stepping, source

@@ -63,3 +63,17 @@ def test_lane_instance_drives_the_logic_codes():
     assert ports[7:13] == ["vdd", "vdd", "0", "0", "0", "0"]
     assert ports[13:19] == ["0", "0", "0", "0", "0", "vdd"]
     assert ports[25:31] == ["vdd"] * 6
+
+
+def test_start_frequency_reads_the_start_cycles():
+    edges = [k * 250e-12 for k in range(12)]
+    assert rx.start_frequency(edges) == pytest.approx(4.0e9)
+    assert rx.start_frequency([2 * t for t in edges]) == pytest.approx(2.0e9)
+    # only cycles 4 to 11 count: a slow first cycle moves nothing
+    late = [0.0] + [100e-12 + k * 250e-12 for k in range(1, 12)]
+    assert rx.start_frequency(late) == pytest.approx(4.0e9)
+
+
+def test_start_frequency_needs_its_cycles():
+    with pytest.raises(rx.LaneError):
+        rx.start_frequency([k * 250e-12 for k in range(11)])
