@@ -1,8 +1,10 @@
 # grebe-retime receiver lane
 PYTHON ?= python3
+# the machine's Python with the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python
 CORNER ?= tt
 
-.PHONY: all model lane logic reset lint eye test pytest signoff pending channel wires clean blocks
+.PHONY: all model lane logic reset lint eye test pytest signoff pending channel wires energy clean blocks bathtub training
 
 all: test
 
@@ -24,9 +26,25 @@ reset:
 lint:
 	$(MAKE) -C logic lint
 
+# the logic through the stock ORFS flow into build/flow, and its routed picture in doc/
+.PHONY: flow layout
+flow:
+	$(PYTHON) benches/flow.py
+
+layout:
+	$(PYTHON_EXE) benches/plot_layout.py build/flow
+
 # eye plot of the last lane run at CORNER, into doc/
 eye:
 	$(PYTHON) benches/plot_eye.py build/lane/$(CORNER)
+
+# opening and estimated error rate against phase, from the committed block parameters, into doc/
+bathtub:
+	$(PYTHON) benches/plot_bathtub.py
+
+# one training run at tt, +300 ppm, traced into build/training, and its plot in doc/
+training:
+	$(PYTHON) benches/plot_training.py
 
 # the channel netlist and its plot, from the model
 channel:
@@ -54,9 +72,26 @@ test: pytest
 	signoff run signoff/rx.toml
 	$(MAKE) --no-print-directory pending
 
-# doubled wire loads, recorded in doc/datasheet.rst
+# doubled wire loads at every locked corner, then doc/wires_table.rst against the sign-off run in
+# BASE_RUN (give BASE_COMMIT, the commit that run checked out)
+BASE_RUN ?= build/signoff/rx
+BASE_COMMIT ?= $(shell git rev-parse --short HEAD)
+WIRES_JOBS ?= 2
+# signoff sim judges every row at the corner it is given, rows that sit elsewhere too, so its exit
+# status is ignored here. The table judges each row where it sits and fails on a bench that failed.
 wires:
-	signoff sim signoff/rx.toml lane --corner $(CORNER) --at cwire=0.3e-15
+	for corner in tt slow fast; do \
+	  signoff sim signoff/rx.toml lane ctle vco drift sampler cp sigdet vwin --corner $$corner \
+	    --at cwire=0.3e-15 --out build/wires/$$corner -j $(WIRES_JOBS) || true; \
+	done
+	$(PYTHON) benches/wires_table.py --base $(BASE_RUN) $(BASE_COMMIT) \
+	  --wide $$(git describe --always --abbrev=7 --dirty) build/wires/tt build/wires/slow build/wires/fast
+
+# energy by block at each locked corner, by hand
+energy:
+	for corner in tt slow fast; do \
+	  $(PYTHON) benches/energy.py --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

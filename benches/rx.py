@@ -124,8 +124,11 @@ def start_control(runner, found, f_target, nudge=2e-3):
     return vctrl + (f_target - here) / slope
 
 
-def run_lane(runner, found):
-    """The whole transistor lane from the model's start point; returns the lane's figures."""
+def run_lane(runner, found, more_waves=None, more_figures=None):
+    """The whole transistor lane from the model's start point; returns the lane's figures.
+
+    more_waves adds vectors to the run, and more_figures(data, span) adds figures read from them
+    over the counted bits."""
     corner = runner.corner
     unit = UI / (1 + corner.tx_ppm * 1e-6)
     f_target = 1 / (4 * unit)
@@ -151,6 +154,7 @@ def run_lane(runner, found):
              "current": "i(vsupply)", "ck0": "v(xlane.ck0)", "vctrl": "v(xlane.vctrl)"}
     waves.update({f"d{k}": f"v(d{k})" for k in range(8)})
     waves.update({name: f"v({name})" for name in DETECT_OUTPUTS})
+    waves.update(more_waves or {})
     # Without a start near the bias core's operating point, gmin and source stepping lost the
     # whole lane's operating point at tt under signoff's header (the pump's block runs do the same).
     body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
@@ -208,6 +212,8 @@ def run_lane(runner, found):
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / total,
     }
+    if more_figures is not None:
+        figures.update(more_figures(data, span))
     (corner.folder / "lane.json").write_text(json.dumps({
         "corner": corner.name, "figures": figures, "centre": arrival, "unit": unit,
         "window": span, "bits": [int(b) for b in bits], "waves": list(waves)}, indent=1))

@@ -68,6 +68,18 @@ one at 300 ppm, since the lane gives the logic no vote or edge sample, so phase 
 by the model's bit errors. The PRBS7 checker counts errors for the registers and the benches and
 steers nothing, so live traffic locks as PRBS7 does.
 
+.. image:: training.png
+
+The plot follows one training run of the RTL around the loop model at tt with the far end at
++300 ppm (``make training``, ``benches/plot_training.py``, on the block parameters of
+``tests/cases/blocks_tt.json``). The phase error is the feedback edge less the reference edge
+while the PFD drives the pump, and the mean edge sample less the data crossing over each
+reference cycle once the bang-bang detector drives it. The band search visits bands 8, 4, 6 and
+7, counts 6 and 7 again and keeps 7. The PFD takes vctrl up to 431 mV and settles the phase
+within 1 ps in 0.6 us, the trim leaves all four codes at -0, and the bang-bang loop pulls the VCO
+from the reference's rate onto the far end's, 300 ppm away, before ``locked`` rises at 32.0 us.
+While tracking, the edge sample stays within -1.0 and +1.2 ps of the crossing on a cycle mean.
+
 The data samplers sample on ``ck0``, ``ck2``, ``ck4`` and ``ck6``, the edge samplers on the odd
 phases. Each demultiplexer keeps two decisions of its lane, and all four are re-latched on one
 edge of ``div2``, the single divide-by-2 state, so ``d0`` to ``d7`` change together. The bits in
@@ -353,6 +365,17 @@ Pump current code (``icp2 icp1 icp0``)
    0.35 V the block runs give 40.6/40.3, 42.9/42.9 and 45.8/45.0 uA (up/down, code 111) and
    0.50/0.51, 0.53/0.55 and 0.57/0.57 uA (code 000) at tt, slow and fast.
 
+Results
+-------
+
+Every row of the specification and of the project's own, at each corner that the row holds, from
+``signoff run signoff/rx.toml`` in the clean-clone CI run named in the table's first line. The
+source says whether a figure comes from the transistor schematic in ngspice, the Python model, the
+RTL in Icarus or the routed logic. A row held at one corner leaves the other cells empty, and
+``open`` marks a row listed in ``signoff/pending`` with no figure in that run.
+
+.. include:: results_table.rst
+
 Blocks at tt
 ------------
 
@@ -499,6 +522,41 @@ noise at the sampler, 0.5 ps rms of random jitter and a 10 mV residual offset. T
 VCO curve through five points with a monotone cubic, since the reworked ring's Kvco halves across
 the middle 60 % of the control range.
 
+.. image:: bathtub.png
+
+The bathtub plot (``make bathtub``, ``benches/plot_bathtub.py``) gives the peak-distortion
+opening at the sampler input against the sampling instant, and the error rate estimated from it,
+at each corner, from the committed block parameters (``tests/cases/blocks_<corner>.json``). Time
+zero is where the bang-bang loop samples, half a UI from the mean data crossing. The estimate
+takes the worst-case pattern on every bit, with the model's assumed 1 mV rms of noise, 10 mV of
+residual offset, 3 mV of sensitivity and 0.5 ps rms of random jitter, so it is pessimistic and
+says nothing of what the model leaves out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - peak-distortion height (mV)
+     - 329
+     - 360
+     - 322
+   * - opening at the loop's sampling instant (mV)
+     - 307
+     - 312
+     - 322
+   * - width at an estimated 1e-12 (UI)
+     - 0.70
+     - 0.62
+     - 0.74
+
+Note that the opening peaks 0.26 UI (16 ps) before the loop's sampling instant at tt and 0.16 UI
+before it at slow, while at fast the two agree. An Alexander detector centres the data samples
+between crossings, and the channel's pulse peaks early in the UI. The opening is flat enough
+there that the loop's instant loses only 22 mV at tt and 48 mV at slow.
+
 Lane at each corner
 -------------------
 
@@ -574,10 +632,122 @@ The eye plot comes from ``make lane`` and ``make eye`` at tt, run by hand on the
 170 mV, since the CTLE was widened to hold its boost at the crossed corners, and the eye is
 narrower than before (0.81 UI).
 
-At the typical corner 0.225 pJ/bit is 3.6 mW, of which the CTLE takes about 1.9 mW and the VCO
-with its clock buffers about 0.9 mW (a transient of the loaded ring by hand), far below the plan's
-7 mW for the clock path, because the ring is a current-starved CMOS ring whose phases are
-buffered only once.
+Energy by block
+~~~~~~~~~~~~~~~
+
+The lane's energy row reads the whole supply. To split it, ``benches/energy.py`` runs the lane
+deck of ``benches/rx.py`` with each instance of ``rx_lane`` fed through its own 0 V source (only
+the bench's copy of the netlist changes). It counts 48 bits after 16 warm-up bits (88 simulated)
+from the model's start point at the same corner, and it fails unless the blocks add up to the
+whole supply within 1 %. In the runs below they agreed within 0.00002 %, the lane made no errors
+in the 48 bits at any corner, and the whole supply (0.224, 0.200 and 0.281 pJ/bit) is within
+0.4 % of the lane bench's 128-bit figures. The CTLE takes 55 % of the energy at tt and the VCO
+18 %, so the clock path is far below the plan's 7 mW, because the ring is a current-starved CMOS
+ring whose phases are buffered only once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - tt (uW)
+     - tt (fJ/bit)
+     - slow (fJ/bit)
+     - fast (fJ/bit)
+   * - ctle
+     - 1
+     - 1978
+     - 123.6
+     - 117.2
+     - 148.8
+   * - vco
+     - 1
+     - 648
+     - 40.5
+     - 30.5
+     - 60.3
+   * - sampler
+     - 8
+     - 387
+     - 24.2
+     - 21.0
+     - 28.2
+   * - clkbuf
+     - 1
+     - 164
+     - 10.2
+     - 8.9
+     - 12.5
+   * - demux
+     - 4
+     - 156
+     - 9.7
+     - 8.6
+     - 11.6
+   * - bias
+     - 1
+     - 94
+     - 5.9
+     - 5.5
+     - 7.1
+   * - term
+     - 1
+     - 41
+     - 2.6
+     - 2.0
+     - 3.3
+   * - bbpd
+     - 1
+     - 39
+     - 2.4
+     - 2.0
+     - 2.9
+   * - div32
+     - 1
+     - 38
+     - 2.3
+     - 2.0
+     - 2.8
+   * - cp
+     - 1
+     - 19
+     - 1.2
+     - 1.2
+     - 1.3
+   * - sigdet
+     - 1
+     - 19
+     - 1.2
+     - 1.0
+     - 1.5
+   * - vwin
+     - 1
+     - 4.6
+     - 0.3
+     - 0.3
+     - 0.4
+   * - pfd
+     - 1
+     - 2.0
+     - 0.1
+     - 0.1
+     - 0.2
+   * - lf
+     - 1
+     - 0.003
+     - 0.0
+     - 0.0
+     - 0.0
+   * - whole supply
+     -
+     - 3587
+     - 224.1
+     - 200.3
+     - 280.8
+
+The runs are ``python3 benches/energy.py --corner C`` for C in tt, slow and fast (``make energy``)
+on the netlists of commit b663323, at 0.15 fF of wire. The sampler row is the four data and four
+edge samplers together.
 
 Mismatch runs
 -------------
@@ -790,6 +960,119 @@ At tt, band 6 and 0.35 V the ring runs 12.0 % faster at 0 C and 0.735 V than at 
 starved rails, so the loop filter's R1 went from 8 to 3.3 kohm to keep the bang-bang step and the
 PFD loop's crossover where they were. The VCO draws 0.71 mW at tt (0.49 at slow, 0.91 at fast).
 
+The clock loop at 0.7 V
+-----------------------
+
+The clock loop follows the charge-pump synthesizer of 'High-speed clock generation and data
+transmission blocks' (chapter 3): a three-state PFD, a charge pump, a passive filter, a ring VCO
+and a divider, designed from a reference model of the loop and then adjusted at the corners
+(section 3.2.3). That design runs from 1.8 V +-10 % and synthesizes 1.024 GHz from a 16 MHz
+crystal. Carried over to 0.7 V +-5 % on ASAP7 and to 4.0 GHz from 125 MHz, most of its numbers had
+to change. The table compares them, and the reasons follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 1.8 V synthesizer (section 3.2.4)
+     - This lane at 0.7 V
+   * - supply, temperature
+     - 1.62 to 1.98 V, -40 to 125 C
+     - 0.665 to 0.735 V, 0 to 100 C
+   * - reference, output, division
+     - 16 MHz, 1.024 GHz, N = 128 with M = 2
+     - 125 MHz, 4.0 GHz, fixed divide by 32
+   * - control range
+     - 0.3 to 1.3 V, 62 % of the lowest supply
+     - 0.20 to 0.50 V, 45 % of the lowest supply
+   * - VCO
+     - four differential stages with a voltage-to-current bias generator, one curve of
+       0.126 to 1.25 GHz
+     - four pseudo-differential CMOS stages on current-starved rails, 16 coarse bands searched by
+       the logic at ``vmid``
+   * - VCO gain
+     - 7.06 Grad/s/V (1.12 GHz/V) by design, 6.28 to 10.78 over the corners
+     - 9 to 13 GHz/V on the picked band (57 to 82 Grad/s/V)
+   * - pump current
+     - about 12 nA, the value that gave the smallest filter
+     - 40 uA for frequency lock, 0.5 uA for bang-bang tracking
+   * - filter
+     - R 1.74 Mohm, C1 6.1 pF
+     - R1 3.3 kohm, C1 27 pF, C2 2.7 pF
+   * - divider
+     - programmable N and M counters
+     - five divide-by-2 stages, the first one also the demultiplexers' divide state
+
+The PFD loop was sized with the same second-order relations (equations 3.16 to 3.18). With
+40 uA, 11.9 GHz/V and N = 32 they give a natural frequency of 3.7 MHz and a damping factor of 1.05
+at tt (0.91 to 1.09 over the Kvco range of the corners), about a thirtieth of the reference
+frequency, and a 1 % settling time of about 0.2 us. C2 adds a pole at 20 MHz. The PFD lock step
+of the sequencer takes 4 to 6 us in the model, most of it the two count windows of 256 reference
+cycles that confirm the lock.
+
+The changes and their reasons:
+
+* Control range. A pump source on ASAP7 needs about 0.1 V across its degeneration resistor and
+  its device in saturation, on each side, so vctrl stays 0.20 V from ground and 0.165 V below the
+  slow supply. That leaves 0.3 V, a third of the 1 V that the 1.8 V design used.
+* Coarse bands. Over 0.3 V no single curve can follow the ring's speed over the corners, which
+  moves by about 1.6 times on this kit, so the VCO has 16 overlapping bands and the logic picks one
+  at ``vmid`` before the PFD closes. The 1.8 V design covered its corners with one curve, since its
+  gain spread by 1.7 times over a range that was wide enough.
+* VCO stages. A differential pair with a tail and a resistive load needs more headroom than
+  0.7 V gives at 4 GHz, so each stage is a pair of inverters held complementary by a weaker
+  cross-coupled pair, and vctrl starves the rails of the whole ring through 128-fin devices. Eight
+  phases come from the four stages, which the quarter-rate samplers need.
+* Pump current. The 1.8 V design chose its current for the smallest filter area, since its
+  settling time was loose. Here the lock time counts against 100 us and the bang-bang loop needs a
+  small and well-matched step, so the pump has two currents, and each source is a large device
+  under a replica servo to keep up and down within 5 % across the control range.
+* Filter. With a Kvco near 12 GHz/V, R1 sets the bang-bang loop's proportional step (about 0.5 %
+  of frequency per vote at 0.5 uA) as well as the PFD loop's damping, so R1 is small and C1
+  large, and C2 is a tenth of C1.
+* Divider. The division is fixed, and the first divide-by-2 is the lane's only divide state,
+  which also clocks the demultiplexers and launches ``clk2g``.
+
+CTLE boost code
+---------------
+
+The logic drives ``boost_o`` = 11, the most boost, unless register 0 bit 3 selects the value of
+register 1. The code is not adapted. The one statistic that the logic can see for it, with the lane
+as built, is the ones count of a data sampler whose trim raises its threshold while the bang-bang
+loop tracks. Ones sampled below the threshold read as zeros, so the count would show where each
+code's inner eye ends. In the model, the lowest PRBS7 one at the loop's sampling instant lies at
+156 mV or more at every code and corner on the project channel, above the trim's reach of 119 to
+129 mV, so no code loses a one and the count cannot rank them. Adapting the boost needs about
+twice the trim reach on one sampler, or the edge samples brought to the logic.
+
+The table gives the model's figures at tt (``python3 -m model.adapt --corner tt``, ``model/adapt.py``)
+on the project's stripline cut to 8, 14 and 20 dB of loss at 8 GHz. The CTLE's boost at 8 GHz
+is 11.7, 12.6, 13.8 and 15.8 dB for codes 00 to 11 at tt, and 10.1 to 13.3 dB at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel
+     - lowest one, codes 00 / 01 / 10 / 11 (mV)
+     - pattern inner eye (mV)
+   * - 185 mm, 8 dB
+     - 247 / 236 / 218 / 183
+     - 498 / 477 / 443 / 370
+   * - 324 mm, 14 dB (project)
+     - 220 / 208 / 189 / 156
+     - 448 / 427 / 390 / 327
+   * - 463 mm, 20 dB
+     - 149 / 154 / 152 / 123
+     - 325 / 332 / 326 / 269
+
+Code 11 over-equalises the project channel. Lanes run by hand at code 00 on the netlists of
+commit b663323 (the lane bench's model and lane with the code set to 00) carried 128 bits with 0
+errors, with eyes of 476, 454 and 476 mV and 0.81, 0.80 and 0.81 UI at tt, slow and fast, against
+378, 375 and 358 mV and 0.64, 0.67 and 0.72 UI at code 11, at the same energy. The default stays
+11 because code 00 gives 10.1 dB of boost at slow, below the 11 dB that the specification asks
+of the CTLE, and because the crossed corners and the mismatch runs were made at 11 only. On a
+short channel, register 1 can set 00.
+
 Crossed corners
 ---------------
 
@@ -906,6 +1189,98 @@ block as committed in 59cf976, but the VCO, drift, sigdet, vwin, PFD, demux, bbp
 were run before the sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF
 and left its input pin unchanged.
 
+Doubled wire loads
+------------------
+
+Every local net carries an estimated 0.15 fF of wire. To see how much of each margin depends on
+that estimate, we ran the block benches, the model and the lane again with cwire = 0.3 fF at each
+locked corner (``make wires``, which runs
+``signoff sim signoff/rx.toml lane ctle vco drift sampler cp sigdet vwin --corner C --at cwire=0.3e-15``
+for C in tt, slow and fast, then ``benches/wires_table.py``). The table compares these runs of
+commit b663323 with the clean-clone sign-off run of the same commit. The lane bench runs the model
+first, so the model's figures in both columns come from the lane bench.
+
+Most margins hardly move. The eye loses less than 1 mV, the sampler offset after trim grows by
+0.08 to 0.13 mV, energy rises by about 2 % (0.225 to 0.229 pJ/bit at tt), and the drift margin
+shrinks by 2 to 5 mV. The signal-detect and vctrl-window thresholds are DC figures and do not
+change. At tt the VCO bench picks band 7 instead of 6, which moves the band position from 52 %
+to 48 %.
+
+One row fails. At slow the lane made 19 errors in 128 bits (limit 0), although its eye stayed at
+374 mV and 0.67 UI. Every error is on demux 3, whose lane-select window closes by about 7 ps
+because its clock delay chain slows with the wire load (see the design notes). The lanes at tt
+and fast made no errors.
+
+.. include:: wires_table.rst
+
+Routed logic
+------------
+
+The logic goes through the kit's stock OpenROAD-flow-scripts on the asap7 platform
+(``logic/flow/run.sh``, ``make flow`` or the ``flow`` bench). Synthesis maps to the slow (SS)
+library, and placement, clock tree and routing repair timing at both the slow and the fast (FF)
+corners. The routed design is then timed again with OpenSTA from the final database and the
+flow's own RCX parasitics, one corner loaded at a time, with the constraints of
+``logic/flow/constraint.sdc`` read after the tree and a 5 % early and late derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Source
+   * - ``ref``
+     - 8 ns
+     - ``ref_clk_i``
+   * - ``clk2g``
+     - 500 ps
+     - ``clk2g_i``
+   * - ``word``
+     - 2 ns
+     - clk2g / 4, on the AND gate after the divider flop
+   * - ``word_out``
+     - 2 ns
+     - forwarded on ``word_clk_o``
+   * - ``fb``
+     - 4 ns
+     - ``fb_i``, declared as an 8 GHz ring over 32
+
+The three groups (ref, clk2g with its word clocks, fb) are asynchronous, since every crossing
+between them is a Gray count, a two-flop synchroniser, the request and acknowledge snapshot or the
+toggle pulse synchroniser. ``d_i`` is budgeted from the demux timing (changes 250 ps after each
+clk2g rise, settled within 100 ps). ``word_o`` has 1 ns of setup and 1 ns of hold into the word
+clock (a multicycle of 2 for setup and 3 for hold from clk2g), and at the pins it must be valid
+250 ps either side of the ``word_clk_o`` rise. Register and lane-control ports have half the ref
+period outside, except ``sel_bb_o`` and ``icp_o``, which change on the falling ref edge and get
+2 ns before the next rising edge. ``sig_i``, ``vlow_i``, ``vhigh_i`` and ``rst_ni`` are
+asynchronous.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack (ns)
+     - +0.105
+     - +0.148
+   * - worst hold slack (ns)
+     - +0.045
+     - +0.019
+
+The router ends with 0 violations. The slacks come from ``NUM_CORES=3 python3 benches/flow.py``
+run by hand on the tree that became commit FLOWCOMMIT, and the CI run gives the same figures in
+the results table above. The block has 4358 cells (674 flip-flops, 680 tie cells for the
+flip-flops' unused set inputs, 63 clock buffers), without 5489 fill and 298 tap cells, on a die
+of 36.3 x 36.3 um at 56 % utilisation. A whole run took 610 s of wall time and 1300 s of CPU
+time, 400 s of it in the detailed router.
+
+.. image:: routed_logic.png
+
+The picture shows the routing layers M3 (blue) to M7 of that run (``make layout``,
+``benches/plot_layout.py`` with the klayout module), the power straps on M5 and M6 among them.
+M1 and M2 are left out, since they fill the rows at this scale.
+
 Testbenches
 -----------
 
@@ -962,6 +1337,11 @@ Testbenches
      - output bits unknown after reset in Icarus
      - ``make reset``
      - ``unknown_outputs``
+   * - ``flow`` (``benches/flow.py``)
+     - the logic through the stock OpenROAD flow, then OpenSTA on the routed design at slow and
+       fast
+     - ``make flow``
+     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``
    * - hand benches
      - ``benches/*.sp`` decks and ``vco_bands.py`` and ``startup.py``, run from a folder made
        by ``python3 -m model.spice CORNER FOLDER`` (a locked or a crossed corner)

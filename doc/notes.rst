@@ -158,6 +158,29 @@ Transient run twice
    A hand deck with ``.meas`` lines and ``run`` in its control block ran the transient twice in
    ``ngspice -b``. The ported ``benches/vco_bands.py`` ends its control block with ``quit``.
 
+Boost adaptation from the data samplers' trim
+   The logic was to pick the CTLE boost code by raising one data sampler's threshold with its trim
+   while the bang-bang loop tracks, and counting the ones it loses, so that each code's inner eye
+   would show where ones start to go missing. In the model (``python3 -m model.adapt --corner C``)
+   the lowest PRBS7 one at the bang-bang sampling instant lies at 156 to 220 mV on the project
+   channel at every code and corner, and at 108 to 154 mV on a 20 dB channel, against a trim
+   reach of 119 to 129 mV. The CTLE limits near +-343 mV, so no code loses a one within reach and
+   the count ties every code. A histogram of the samples with the VCO held off the data rate ranks
+   edge slope rather than the eye (it would pick 10 on the project channel, where the pattern eye
+   is best at 00). Not built. Adaptation needs about twice the trim reach on one sampler or the
+   edge samples brought to the logic, both circuit changes. The attempt is listed in
+   ``signoff/pending`` as ``boost_adaptation``.
+
+Boost code 11 over-equalises the project channel
+   The same model runs give the largest pattern eye at code 00 on the project channel (448 mV at
+   tt against 327 mV at 11), and lanes run by hand at code 00 (the model and ``benches/rx.py``'s
+   lane with the code set to 00, on the netlists of commit b663323) carried 128 bits with 0
+   errors and opened the eye from 378 to 476 mV and from 0.64 to 0.81 UI at tt, from 375 to
+   454 mV and 0.67 to 0.80 UI at slow, and from 358 to 476 mV and 0.72 to 0.81 UI at fast, at
+   the same energy. The default stays 11, since code 00 gives 10.1 dB of boost at slow against
+   the specification's 11 dB, and the crossed corners and mismatch runs were not made at 00.
+   Register 1 sets 00 for a short channel (see the datasheet's CTLE boost code).
+
 Channel
 -------
 

@@ -6,6 +6,7 @@
 module rx_deser (
   input  logic        clk2g_i,
   input  logic        rst_ni,
+  input  logic        arst_ni,
   input  logic [7:0]  d_i,
   output logic        word_clk_o,
   output logic [31:0] word_o
@@ -34,6 +35,9 @@ module rx_deser (
     end
   end
 
-  assign word_clk_o = word_clk_q;
+  // The word clock leaves through an AND gate, not the divider flop, because the flow places its
+  // generated clock on a gate after the flop and would clone a plain inverter there. The other
+  // input is the unsynchronised reset, during which the divider is held low anyway.
+  assign word_clk_o = word_clk_q & arst_ni;
 
 endmodule

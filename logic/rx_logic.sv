@@ -96,6 +96,7 @@ module rx_logic #(
   rx_deser u_deser (
     .clk2g_i,
     .rst_ni     (clk2g_rst_n),
+    .arst_ni    (rst_ni),
     .d_i,
     .word_clk_o,
     .word_o

@@ -12,7 +12,7 @@ TX_SWING = 0.3              # open-circuit volts a side, 600 mVppd into 100 ohm
 TX_EDGE = 25e-12            # 0-100 % of a linear edge, 15 ps from 20 to 80 %
 PAD = 200e-15
 
-# boost code 11, cal off
+# boost code 11 (boost0, boost1), cal off
 BOOST_CODE = (1, 1)
 BOOST_FREQUENCY = 8e9
 AC_POINTS = 50              # a decade
@@ -40,11 +40,11 @@ def _bias():
     return "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias"
 
 
-def _boost():
-    return " ".join("vdd" if bit else "0" for bit in BOOST_CODE)
+def _boost(boost=BOOST_CODE):
+    return " ".join("vdd" if bit else "0" for bit in boost)
 
 
-def ac_deck(runner, name):
+def ac_deck(runner, name, boost=BOOST_CODE):
     """Far end 50 ohm a side and pads, term, CTLE and the samplers: op, then .ac."""
     waves = {}
     for key, node in (("tp", "v(tp)"), ("tn", "v(tn)"), ("mid", "v(xctle.mid_p,xctle.mid_n)"),
@@ -65,7 +65,7 @@ def ac_deck(runner, name):
         _bias(),
         "vbias ib_ctle ib_sense 0",
         "xterm tp tn vcm vdd 0 term",
-        f"xctle tp tn vcm ib_sense 0 {_boost()} op on vdd 0 ctle",
+        f"xctle tp tn vcm ib_sense 0 {_boost(boost)} op on vdd 0 ctle",
         _samplers(),
         ".options rshunt=1e9",
         ".control",
@@ -103,20 +103,20 @@ def probe_subckt(netlist_text):
                       ".ends ctle_probe"])
 
 
-def dc_deck(runner, name, stage, middle_cm):
+def dc_deck(runner, name, stage, middle_cm, boost=BOOST_CODE):
     """Large-signal transfer of one stage: stage 1 from the pads to mid, stage 2 from mid to out."""
     sweep = f"dc vdiff {-SWEEP_LIMIT:g} {SWEEP_LIMIT:g} {SWEEP_STEP:g}"
     common = ["vsupply vdd 0 {vdd}", "vdiff diff 0 0", _bias()]
     if stage == 1:
         circuit = ["etp tp cm diff 0 0.5", "etn tn cm diff 0 -0.5", "vcm cm 0 {0.7*vdd}",
                    "xterm tp tn vcm vdd 0 term",
-                   f"xctle tp tn vcm ib_ctle 0 {_boost()} op on vdd 0 ctle"]
+                   f"xctle tp tn vcm ib_ctle 0 {_boost(boost)} op on vdd 0 ctle"]
         measured = "v(xctle.mid_p,xctle.mid_n)"
     else:
         circuit = [probe_subckt(runner.corner.netlist.read_text()),
                    "vcm cm 0 {0.7*vdd}", f"vmid mcm 0 {middle_cm:.6g}",
                    "emp mp mcm diff 0 0.5", "emn mn mcm diff 0 -0.5",
-                   f"xctle cm cm cm ib_ctle 0 {_boost()} op on vdd 0 mp mn ctle_probe"]
+                   f"xctle cm cm cm ib_ctle 0 {_boost(boost)} op on vdd 0 mp mn ctle_probe"]
         measured = "v(op,on)"
     deck = "\n".join([f"* CTLE stage {stage} transfer, {name}, corner {runner.corner.name}",
                       runner.includes(), *common, *circuit, ".options rshunt=1e9", ".control",
@@ -131,10 +131,14 @@ def _complex(data, key):
     return data[f"{key}_re"] + 1j * data[f"{key}_im"]
 
 
-def small_signal(runner):
+def _suffix(boost):
+    return "" if tuple(boost) == BOOST_CODE else "_boost" + "".join(str(bit) for bit in reversed(boost))
+
+
+def small_signal(runner, boost=BOOST_CODE):
     """Response of the CTLE and of each stage, the load on the pads, and the operating point."""
-    name = "ctle_ac"
-    deck, waves = ac_deck(runner, name)
+    name = "ctle_ac" + _suffix(boost)
+    deck, waves = ac_deck(runner, name, boost)
     output = runner.corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     figures = parse_figures(runner.execute(name, deck))
@@ -169,12 +173,12 @@ def small_signal(runner):
     }
 
 
-def transfer(runner, stage, middle_cm):
+def transfer(runner, stage, middle_cm, boost=BOOST_CODE):
     """Differential DC transfer of one stage over +-SWEEP_LIMIT."""
-    name = f"ctle_dc{stage}"
+    name = f"ctle_dc{stage}" + _suffix(boost)
     output = runner.corner.folder / f"{name}.txt"
     output.unlink(missing_ok=True)
-    runner.execute(name, dc_deck(runner, name, stage, middle_cm))
+    runner.execute(name, dc_deck(runner, name, stage, middle_cm, boost))
     data = read_wrdata(output, ["transfer"])
     steps = int(round(2 * SWEEP_LIMIT / SWEEP_STEP)) + 1
     if len(data["time"]) != steps:
@@ -184,11 +188,11 @@ def transfer(runner, stage, middle_cm):
     return {"in_v": data["time"].tolist(), "out_v": data["transfer"].tolist()}
 
 
-def measure(runner):
-    """The "ctle" entry of the block parameters at the runner's corner."""
-    result = small_signal(runner)
-    result["limit1"] = transfer(runner, 1, result["mid_cm_v"])
-    result["limit2"] = transfer(runner, 2, result["mid_cm_v"])
+def measure(runner, boost=BOOST_CODE):
+    """The "ctle" entry of the block parameters at the runner's corner, at a boost code."""
+    result = small_signal(runner, boost)
+    result["limit1"] = transfer(runner, 1, result["mid_cm_v"], boost)
+    result["limit2"] = transfer(runner, 2, result["mid_cm_v"], boost)
     return result
 
 
@@ -243,7 +247,8 @@ class FrontEnd:
     response Hk = fk'(0) Lk, with Lk(0) = 1 ahead of its measured DC transfer fk (a Wiener stage),
     so for small signals y = H1 H2 G x."""
 
-    def __init__(self, ctle):
+    def __init__(self, ctle, length=channel.LENGTH):
+        self.length = length
         try:
             self.frequency = np.asarray(ctle["freq_hz"], dtype=float)
             self.stage1 = np.asarray(ctle["stage1_re"]) + 1j * np.asarray(ctle["stage1_im"])
@@ -268,7 +273,7 @@ class FrontEnd:
         one, zero = np.ones_like(omega, dtype=complex), np.zeros_like(omega, dtype=complex)
         pad = (one, zero, 1j * omega * PAD, one)
         chain = _cascade((one, SOURCE_RESISTANCE * one, zero, one), pad)
-        chain = _cascade(chain, channel.abcd_line(grid, channel.LENGTH))
+        chain = _cascade(chain, channel.abcd_line(grid, self.length))
         chain = _cascade(chain, pad)
         load = _spread(self.load, self.frequency, grid, fade=False)
         return 1 / (chain[0] + chain[1] * load)

@@ -1,6 +1,7 @@
 """The loop model closed around rx_logic in loop_harness, one reference cycle at a time."""
 import json
 import os
+from pathlib import Path
 
 from cocotb.triggers import RisingEdge
 
@@ -8,6 +9,8 @@ from model import loop
 
 FAR_END = {"prbs7": 0, "traffic": 1, "idle": 2}
 VCO_PERIOD_FS = 250_000
+TRACE_COLUMNS = ("cycle", "state", "band", "hold_mid", "sel_bb", "cal", "div_rst", "vctrl_v",
+                 "frequency_error_ppm", "pfd_error_ps", "edge_error_ps")
 
 # registers of rx_logic (word addresses)
 CONTROL = 0x0
@@ -24,6 +27,12 @@ def setting(name):
     if text is None:
         raise RuntimeError(f"{name} is not set")
     return json.loads(text)
+
+
+def trace_file():
+    """The file LOOP_TRACE names for a trace of the training run, or None without it."""
+    text = os.environ.get("LOOP_TRACE")
+    return None if text is None else json.loads(text)
 
 
 def applied(handle):
@@ -51,6 +60,7 @@ class Bench:
         self.controls = loop.Controls()
         self.locked = False
         self.handover = None
+        self.trace = None
         dut.rst_ni.value = 0
         dut.vco_period_fs_i.value = VCO_PERIOD_FS
         dut.far_end_i.value = FAR_END["prbs7"]
@@ -76,8 +86,11 @@ class Bench:
         self.locked = bool(dut.locked_o.value)
         if controls.sel_bb and not was_bang_bang and self.handover is None:
             self.handover = self.frequency_error()
+        edges = len(self.model.edge_phases)
         result = self.model.step(controls)
         self.last = result
+        if self.trace is not None:
+            self.record(controls, edges)
         # Far off frequency the bits mean nothing, so the harness need not catch up every slip.
         self.slip_total += max(-64, min(64, result.slips))
         self.flip_total += result.errors
@@ -109,6 +122,35 @@ class Bench:
         self.dut.rst_ni.value = 1
         self.reset_cycle = self.cycle
         self.handover = None
+
+    # trace
+    def record(self, controls, edges):
+        model = self.model
+        state = self.dut.u_rx_logic.state.value
+        self.trace.append([self.cycle, state.to_unsigned() if state.is_resolvable else None,
+                           controls.band, int(controls.hold_mid), int(controls.sel_bb), int(controls.cal),
+                           int(controls.div_rst), model.vctrl, self.frequency_error(),
+                           self.pfd_error(controls), self.edge_error(edges)])
+
+    def pfd_error(self, controls):
+        """Feedback edge less the ref edge that ends the cycle, in ps, while the PFD drives the pump."""
+        model = self.model
+        if controls.hold_mid or controls.sel_bb or model.divider_start is None:
+            return None
+        done = ((model.phase - model.divider_start) / loop.DIVIDE) % 1.0
+        return -(done - round(done)) * loop.DIVIDE / model.frequency(controls.band) * 1e12
+
+    def edge_error(self, edges):
+        """Mean edge sample less the data crossing over the cycle, in ps, while the bang-bang loop runs."""
+        recent = self.model.edge_phases[edges:]
+        return sum(recent) / len(recent) * 1e12 if recent else None
+
+    def write_trace(self, path):
+        columns = {name: [row[index] for row in self.trace] for index, name in enumerate(TRACE_COLUMNS)}
+        Path(path).write_text(json.dumps({
+            "generated": "written by logic/bench/closed_loop.py for LOOP_TRACE",
+            "reference_period_s": loop.REFERENCE_PERIOD, "reset_cycle": self.reset_cycle,
+            "tx_ppm": self.model.tx_ppm, "columns": columns}) + "\n")
 
     # register port
     async def write_register(self, address, data):
@@ -172,6 +214,9 @@ class Bench:
 
 async def train(bench, track_bits=100_000, lock_cycles=12_500):
     """From reset to locked_o, then track at least track_bits bits; the figures of the run."""
+    trace = trace_file()
+    if trace is not None:
+        bench.trace = []
     await bench.reset()
     locked = await bench.run(lock_cycles, until=lambda b: b.locked)
     lock_time = bench.microseconds if locked else float("nan")
@@ -197,4 +242,6 @@ async def train(bench, track_bits=100_000, lock_cycles=12_500):
         "tx_ppm": model.tx_ppm,
         "assumed": loop.assumptions(),
     })
+    if trace is not None:
+        bench.write_trace(trace)
     return result

@@ -42,38 +42,41 @@ error counts are estimates that assume 1 mV rms of noise at the sampler, 0.5 ps 
 jitter and a 10 mV residual offset. The mismatch benches draw a threshold offset on every device of
 their copy of the netlist from a fixed list of 30 seeds and take the worst seed.
 
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| prbs_errors, prbs_errors_tt | 0 bits | 0 | 0 | 0 | schematic, lane |
-| prbs_bits | at least 127 | 128 | 128 | 128 | schematic, lane |
-| eye_height at the sampler input | at least 40 mV (slow) | 378 mV | 375 mV | 358 mV | schematic, lane |
-| eye_width at 0 V | at least 0.35 UI (slow) | 0.64 UI | 0.67 UI | 0.72 UI | schematic, lane |
-| model_eye (model against lane) | at most 20 % | 5.6 % | 3.3 % | 4.0 % | model and schematic |
-| energy | at most 1.5 pJ/bit (tt) | 0.225 | 0.201 | 0.281 | schematic, lane |
-| energy_stretch | at most 0.9 pJ/bit (tt) | 0.225 | | | schematic, lane |
-| ctle_boost | at least 11 dB (slow) | | 13.29 dB | | schematic, `ctle` |
-| vco_band, picked band's position | 20 to 80 % | 52.3 % | 49.7 % | 48.5 % | schematic, `vco` |
-| cp_mismatch, worst of 30 seeds | at most 5 % (slow) | | 4.91 % | | schematic, `cp` |
-| sampler_offset after trim, worst of 30 seeds | at most 10 mV | 4.83 mV | 5.15 mV | 5.03 mV | schematic and RTL, `sampler` |
-| lock_time, reset to lock at +-300 ppm | at most 100 us | 32.05 | 32.05 | 32.05 | model and RTL |
-| track_errors | 0 bits | 0 | 0 | 0 | model and RTL |
-| track_bits | at least 100,000 | 100,322 | 100,321 | 100,322 | model and RTL |
-| voltage_margin (stretch) | at least 0 mV | 289 | 320 | 282 | model |
-| timing_margin (stretch) | at least 0 UI | 0.52 | 0.46 | 0.57 | model |
-| logic_failures | 0 of 19 cases | 0 (1 listed miss) | | | RTL on the model, `logic` |
-| reset_unknowns | 0 outputs | 0 | | | RTL, `reset` |
-| route_violations, setup_slack, hold_slack | | not built yet | | | `signoff/pending` |
+<!-- results table: written by benches/results_table.py -->
+Figures of `signoff run signoff/rx.toml` in the CI run of commit b663323.
 
-Rows of the project's own, in `signoff/rx.toml`:
-
-| row | limit | tt | slow | fast | source |
-|---|---|---|---|---|---|
-| vco_drift: band held from 0 C, 0.735 V to 100 C, 0.665 V and back | at least 0 mV to the range ends | 56.2 | 61.4 | 93.4 | schematic, `drift` |
-| ctle_boost_low_rc (slow process, R -15 %, C -10 %) | at least 11 dB | | 11.41 | | schematic, `ctle` |
-| ctle_boost_fast_hot (fast process, 100 C, 0.665 V) | at least 11 dB | | | 13.45 | schematic, `ctle` |
-| sigdet_asserted, far end at 600 mVppd | 30 of 30 seeds | 30 | 30 | 30 | schematic, `sigdet` |
-| sigdet_idle, far end idle | 0 of 30 seeds | 0 | 0 | 0 | schematic, `sigdet` |
-| vwin_low, vwin_high: thresholds less 0.23 and 0.47 V | +-10 mV | -1.5, -4.5 | +2.8, +0.5 | +4.5, +6.5 | schematic, `vwin` |
+| row | what | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|---|
+| prbs_errors | PRBS7 errors at 16 Gb/s through pads and channel, bits compared with those sent | at most 0 bits | 0 | 0 | 0 | transistors (schematic) |
+| prbs_errors_tt | PRBS7 errors at the typical corner alone | at most 0 bits | 0 |  |  | transistors (schematic) |
+| prbs_bits | bits counted, at least one full PRBS7 period | at least 127 bits | 128 | 128 | 128 | transistors (schematic) |
+| eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.7 |  | transistors (schematic) |
+| eye_width | eye width at 0 V at the sampler input | at least 0.35 UI |  | 0.67 |  | transistors (schematic) |
+| model_eye | eye height difference | at most 20 % | 5.6 | 3.3 | 4.0 | model against transistors (schematic) |
+| energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.225 |  |  | transistors (schematic) |
+| energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.225 |  |  | transistors (schematic) |
+| ctle_boost | CTLE gain at 8 GHz over its gain at DC, loaded by the samplers | at least 11 dB |  | 13.29 |  | transistors (schematic) |
+| vco_band | where 4.0 GHz falls in the control range (0.20 to 0.50 V) on the best band | 20 to 80 % | 52.3 | 49.7 | 48.5 | transistors (schematic) |
+| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 4.9 |  | transistors (schematic) |
+| sampler_offset | data sampler input offset after trim, worst seed of the mismatch run | at most 10 mV | 4.8 | 5.1 | 5.0 | transistors (schematic) |
+| lock_time | reset to lock (band search, frequency loop, hand-over, data lock) at each sign of tx_ppm | at most 100 us | 32.05 | 32.05 | 32.05 | model |
+| track_errors | bit errors while tracking each sign of tx_ppm after lock | at most 0 bits | 0 | 0 | 0 | model |
+| track_bits | bits tracked after lock at each sign of tx_ppm | at least 100,000 bits | 100,322 | 100,321 | 100,322 | model |
+| voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 288.6 | 320.1 | 281.7 | model |
+| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.52 | 0.46 | 0.57 | model |
+| logic_failures | self-checking cases that failed, a calibration that can't succeed among them | at most 0 cases | 0 |  |  | RTL |
+| reset_unknowns | outputs unknown after reset, in Icarus | at most 0 outputs | 0 |  |  | RTL |
+| route_violations | detailed-route violations of the stock flow | at most 0 markers | open |  |  | routed logic |
+| setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | open |  |  | routed logic |
+| hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | open |  |  | routed logic |
+| vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside 0.20 to 0.50 V; the smaller distance to either end | at least 0 mV | 56.2 | 61.4 | 93.4 | transistors (schematic) |
+| ctle_boost_low_rc | CTLE boost at 8 GHz with the slow process and R -15 %, C -10 % | at least 11 dB |  | 11.41 |  | transistors (schematic) |
+| ctle_boost_fast_hot | CTLE boost at 8 GHz with the fast process at 100 C and 0.665 V | at least 11 dB |  |  | 13.45 | transistors (schematic) |
+| sigdet_asserted | seeds of 30 whose signal detect holds high with the far end at 600 mVppd through the channel | at least 30 seeds | 30 | 30 | 30 | transistors (schematic) |
+| sigdet_idle | seeds of 30 whose signal detect is high with the far end idle at VCM | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
+| vwin_low | vlow threshold less 0.23 V | -10 to 10 mV | -1.5 | 2.8 | 4.5 | transistors (schematic) |
+| vwin_high | vhigh threshold less 0.47 V | -10 to 10 mV | -4.5 | 0.5 | 6.5 | transistors (schematic) |
+<!-- end of results table -->
 
 Other figures that the same runs printed:
 
