@@ -8,8 +8,8 @@ locks the VCO to the 125 MHz reference through the charge pump at 40 uA, the log
 data samplers with the input isolated, and then the bang-bang detector takes the same pump at
 0.5 uA and tracks the data. The analog figures come from the schematic in ngspice with the PDK's
 BSIM-CMG models, with junction areas and 0.15 fF of estimated wire load on every local net. The
-training figures come from the RTL running on the Python model of the loop. Nothing has been laid
-out.
+training figures come from the RTL running on the Python model of the loop. No analog block is laid
+out, and the logic is placed and routed by the PDK's stock OpenROAD flow.
 
 Operation
 ---------
@@ -1349,24 +1349,26 @@ Testbenches
      - as each prints
 
 Each sign-off bench runs under ``signoff run signoff/rx.toml`` at the locked corners its rows
-need, except ``logic`` and ``reset``, which set their own clocks. Four planted slips in
-``tests/faults/`` are caught in the CI run of commit 21303f3: the band search keeping the farther
-neighbour (``logic``, 3 failed cases), the boost switches driven from the wrong polarity (``ctle``,
-10.14 dB at slow), the ring taking the band code before its drivers (``vco``, 217 % at slow), and
-the bang-bang votes crossed at the pump, which leaves ``locked`` asserted and gives 127,280 to
-140,621 model bit errors (``model``, row ``track_errors``). The logic bench's case
+need, except ``logic``, ``reset`` and ``flow``, which set their own clocks and corners. Five planted
+slips in ``tests/faults/`` are caught in the CI run named in the results table: the band search
+keeping the farther neighbour (``logic``), the boost switches driven from the wrong polarity
+(``ctle``), the ring taking the band code before its drivers (``vco``), the bang-bang votes crossed
+at the pump, which leaves ``locked`` asserted and gives the model's tracking run bit errors
+(``model``, row ``track_errors``), and the demux outputs' latest arrival typed as 3500 ps instead of
+350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns). The logic bench's case
 ``band_end_low`` fails and stays in as a listed miss (``logic/bench/misses.txt``), which the
 bench prints apart from its failures.
 
 Not met yet
 -----------
 
-Each of these is in ``signoff/pending``. The logic has not been through the flow, so the route
-and slack rows and the layout fault stand open, and doubled wire loads (``make wires``) have not
-been run. Against the plan's budgets, not the specification's rows: the trim step exceeds 4 mV
-on 6 to 8 of 30 seeds (up to 5.7 mV), the CTLE's stage-1 offset is 11 to 14 mV sigma at the
-samplers against 2 mV, vmid falls to 0.325 V at SS cold against 0.35 V +-10 mV, vwin's thresholds
-follow it there (15.5 and 33.5 mV low) and spread 12 to 26 mV sigma under mismatch with two seeds
-whose vhigh never trips, and the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the
-specification does not hold it. Two pump seeds find no operating point at 0 C in the bench's DC
-sweep.
+Every row of the specification is met. Each of these is in ``signoff/pending``. With doubled wire
+loads the lane at slow makes 19 errors in 128 bits, since demux 3's lane-select window closes by
+about 7 ps. The logic does not adapt the CTLE boost, since the one statistic it can see ties every
+code. Against the plan's budgets, not the specification's rows: the trim step exceeds 4 mV on 6 to
+8 of 30 seeds (up to 5.7 mV), the CTLE's stage-1 offset is 11 to 14 mV sigma at the samplers
+against 2 mV, vmid falls to 0.325 V at SS cold against 0.35 V +-10 mV, vwin's thresholds follow it
+there (15.5 and 33.5 mV low) and spread 12 to 26 mV sigma under mismatch with two seeds whose vhigh
+never trips, and the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the specification
+does not hold it. Two pump seeds find no operating point at 0 C in the bench's DC sweep. The logic
+bench's case ``band_end_low`` is a listed miss.

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any block was designed, by reviewers who read only the
 specification and the plan and worked concrete cases through it. A second reading of the plan
 added three cases later. Each finding below is stated as its failing case, with the fix now in
-the design and the test or run that covers it. "Not covered yet" means the part that would show
-it is not built, and the part stands in ``signoff/pending``. Every run named here was made on the
+the design and the test or run that covers it. Every run named here was made on the
 schematic. The logic bench and the model bench are the ``logic`` and ``model`` benches of
 ``signoff/rx.toml``.
 
@@ -68,8 +67,9 @@ First review
      - ``benches/ctle_cal.sp``, run by hand: at most 0.30 mV of the far end's signal reaches the
        CTLE output at tt, slow and fast. The logic trims CTLE and sampler offsets together
        (``logic/rx_trim_search.sv``), and the model bench runs that search on the sampler's
-       measured transfer at each corner. The mismatch run over the CTLE and the sampler
-       together is not built yet (``sampler_offset`` in ``signoff/pending``).
+       measured transfer at each corner. The ``sampler`` bench runs the search over 30
+       mismatch seeds of the CTLE and the sampler together (``sampler_offset``, at most 5.2 mV
+       after trim at every corner).
    * - 6
      - After lock, loss of data froze the samplers on their offsets and a one-sided vote walked
        ``vctrl`` away, with no way out of the locked or error state.
@@ -84,8 +84,8 @@ First review
      - serious
      - Band step at most 4 % and Kvco at least 1.9 GHz/V over 0.26 to 0.44 V.
      - ``benches/vco_bands.py`` at tt, run by hand: band step at most 3.68 %, Kvco at least
-       4.34 GHz/V, the middle 60 % spans 6.2 band steps. The other corners are not covered yet
-       (the ``vco_band`` row is pending).
+       4.34 GHz/V, the middle 60 % spans 6.2 band steps. The ``vco`` bench covers every corner
+       (``vco_band``, 48 to 52 %, with steps of up to 6.6 % on the reworked ring).
    * - 8
      - CI could not finish in 30 minutes: full band tables in two benches, a lane too short to
        count 127 bits, and faults rerunning the lane at every corner.
@@ -189,28 +189,31 @@ through it by hand.
        mode when the signal goes.
      - Logic-bench cases ``idle_from_start`` (no hand-over in 60 us, VCO held within 50 ppm of
        4.0 GHz) and ``data_lost_and_restored``, with the model standing in for ``sigdet``. The
-       transistor ``sigdet`` is not built yet (``signoff/pending``).
+       transistor ``sigdet`` and its bench cover it at every corner (``sigdet_asserted`` and
+       ``sigdet_idle``, 30 seeds).
    * - 4
      - Drift under traffic to a band end. ``vctrl`` pinned, the VCO topped out below the far
        end, bits slipped and ``fb`` still read near ``ref``, so the lane stayed locked with
        errors.
      - serious
      - A vctrl window comparator (``vwin``, 0.23 and 0.47 V) restarts the band search.
-     - Logic-bench cases ``band_end_high`` and ``band_end_low``. The transistor ``vwin`` and
-       the drift row are not built yet (``signoff/pending``).
+     - Logic-bench cases ``band_end_high`` and ``band_end_low`` (a listed miss since the ring
+       was reworked), the ``vwin`` bench (``vwin_low`` and ``vwin_high``) and the ``drift``
+       bench (``vco_drift``, at least 56 mV from either end of the range).
    * - 5
      - Five magnitude bits at 4 mV give +-124 mV, while 4.5 sigma of the 38.8 mV raw offset is
        175 mV.
      - serious
      - The sampler's raw sigma must come down to 15 mV and never above 27 mV.
-     - Not covered yet (``sampler_offset`` in ``signoff/pending``).
+     - The sampler was enlarged and its trim made a second input pair: raw sigma 19 mV with the
+       CTLE, reach 4.98 sigma or more, at most 5.2 mV after trim (``sampler`` bench, 30 seeds).
    * - 6
      - Two band steps from either end of the range can't hold with steps of at most 4 %, since
        the bands span 0 to 15 over the corners.
      - moderate
      - The middle 60 % of the control range must span at least two band steps at every corner.
-     - The ``vco`` bench prints ``vco.span_to_step`` at every corner (6.2 at tt). Fast still
-       picks band 0, the range end (``vco_drift`` in ``signoff/pending``).
+     - The ``vco`` bench prints ``vco.span_to_step`` at every corner (8.4 to 9.7 on the
+       reworked ring), and the picked band lies at least 3 steps from either end.
 
 Review of the sequencer
 -----------------------

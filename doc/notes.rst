@@ -366,6 +366,20 @@ Lane 0 a cycle behind
    failed. 12 gates put the div2 change between lane 3's and lane 0's delayed edges
    (``benches/startup.py``).
 
+Lane-select chain slowed by wire load
+   With the twelve 1-fin gates, about a third of each gate's load was its wire capacitor. With
+   cwire doubled to 0.3 fF (``make wires``) the chain got 41 ps slower at slow while div32's clock
+   to div2 got 12 ps slower, so div2 changed 7 ps before lane 3's delayed edge. Demux 3 took the
+   wrong divide state and the slow lane made 19 errors in 128 bits with a 374 mV eye. The chain is
+   now the same 1-fin inverter on ck and seven 2-fin inverters, the inner six loaded by a 7-fin
+   dummy NMOS and PMOS pair whose gate capacitance sets most of the delay. It now slows with the
+   wire by 8 to 16 ps per 0.15 fF against 6 to 12 ps for div32, and div2 stays at least 21.6 ps
+   inside the window at tt, slow and fast with 0.15 and 0.3 fF (``benches/startup.py``, both
+   start states). Since the window is 62.5 ps wide at every corner while the chain's delay scales
+   with the corner, both sides cannot stay at 31 ps. Eight variants were compared (1-fin stages
+   with 2-fin dummies, 2-fin stages with 4- to 8-fin dummies, five to nine stages); 6-fin dummies
+   left 16.6 ps and 8-fin ones 19.8 ps on the worst side. The dummies cost about 7 uW a demux.
+
 Bias, PFD, charge pump and loop filter
 --------------------------------------
 
