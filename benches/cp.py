@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, read_wrdata  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, read_wrdata, report  # noqa: E402
 
 FIRST_SEED = 1001
 SEEDS = 30
@@ -197,18 +197,15 @@ def main():
     args = parser.parse_args()
     if args.seeds < 1:
         parser.error("--seeds must be at least 1")
-    try:
+
+    def work():
         if args.folder and args.corner:
             corner = Corner.by_hand(args.corner, args.folder)
         else:
             corner = Corner.for_bench("cp", args.corner)
-        figures = run(corner, Runner(corner), args.seeds)
-    except (SpiceError, MeasureError, MismatchError) as problem:
-        print(f"cp: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run(corner, Runner(corner), args.seeds)
+
+    return report("cp", work, (SpiceError, MeasureError, MismatchError))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import frontend  # noqa: E402
-from model.spice import CROSSED, Corner, Runner, SpiceError  # noqa: E402
+from model.spice import CROSSED, Corner, Runner, SpiceError, report  # noqa: E402
 
 # The passives against the transistors, and the fast process hot at the low supply, took the boost
 # below 11 dB before the stage-2 pair was widened; both stay measured at their locked neighbour.
@@ -35,19 +35,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
+
+    def work():
         corner = Corner.for_bench("ctle", args.corner)
         runner = Runner(corner)
         ctle = frontend.small_signal(runner)
         figures = {key: ctle[key] for key in ("boost_db", "dc_gain_db", "output_cm_v")}
         figures.update(crossed_boosts(corner, runner))
-    except (SpiceError, OSError) as problem:
-        print(f"ctle: failed: {problem}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    print(f"cpu_s = {runner.cpu:.3g}")
-    return 0
+        figures["cpu_s"] = runner.cpu
+        return figures
+
+    return report("ctle", work, (SpiceError, OSError))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 EXTREMES = {"cold": (0, 0.735), "hot": (100, 0.665)}
 LOW, HIGH = blocks.CONTROL_RANGE
@@ -140,14 +140,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
-        figures = run(Corner.for_bench("drift", args.corner))
-    except (SpiceError, ValueError) as problem:
-        print(f"drift: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("drift", lambda: run(Corner.for_bench("drift", args.corner)), (SpiceError, ValueError))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, rx  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 LANE = ROOT / "circuits" / "rx_lane.sp"
 COUNTED_BITS = 48
@@ -149,16 +149,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", required=True, help="locked or crossed corner")
     args = parser.parse_args()
-    try:
-        corner = Corner.by_hand(args.corner, ROOT / "build" / "energy" / args.corner)
-        figures = run(corner)
-    except (EnergyError, rx.LaneError, SpiceError, measure.MeasureError, model_run.ModelError,
-            ValueError) as problem:
-        print(f"energy: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("energy", lambda: run(Corner.by_hand(args.corner, ROOT / "build" / "energy" / args.corner)),
+                  (EnergyError, rx.LaneError, SpiceError, measure.MeasureError, model_run.ModelError,
+                   ValueError))
 
 
 if __name__ == "__main__":

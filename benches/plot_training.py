@@ -7,7 +7,6 @@ rx_logic is trained once on the loop model at tt, +300 ppm, with its trace in bu
 import argparse
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.plot_bathtub import git  # noqa: E402
 from model import blocks, run, train  # noqa: E402
 
 SEQUENCER = ROOT / "logic" / "rx_sequencer.sv"
@@ -59,13 +59,6 @@ def read_trace(path):
         raise TraceError(f"{path}: columns empty or of unequal length")
     trace["time_us"] = (trace["cycle"] - reset_cycle) * period * 1e6
     return trace, tx_ppm
-
-
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 def provenance(parameters):

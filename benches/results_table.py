@@ -55,8 +55,8 @@ def number(value, unit):
     return f"{value:g}"
 
 
-def limit_text(row):
-    unit = row.get("unit", "")
+def limit_text(row, unit=None):
+    unit = row.get("unit", "") if unit is None else unit
     if "min" in row and "max" in row:
         text = f"{row['min']:g} to {row['max']:g} {unit}"
     elif "min" in row:

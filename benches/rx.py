@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure  # noqa: E402
 from model import blocks, detect, run as model_run  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, rising_edges  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, rising_edges, report  # noqa: E402
 
 UI = 62.5e-12
 TX_SWING = 0.3          # open-circuit volts per side: 600 mVppd into 100 ohm
@@ -225,7 +225,8 @@ def main():
     parser.add_argument("stage", choices=["model", "lane"])
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
+
+    def work():
         corner = Corner.for_bench(args.stage, args.corner)
         runner = Runner(corner)
         figures, found = model_run.at_corner(runner)
@@ -234,12 +235,9 @@ def main():
                 raise LaneError("the logic did not lock on the model, so the lane has no start point")
             figures.update(run_lane(runner, found))
             figures["cpu_s"] = runner.cpu + found["other_cpu_s"]
-    except (LaneError, SpiceError, measure.MeasureError, model_run.ModelError, ValueError) as problem:
-        log(f"failed: {problem}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures
+
+    return report("rx", work, (LaneError, SpiceError, measure.MeasureError, model_run.ModelError, ValueError))
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
 from model.loop import SAMPLER_NOISE  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 SEEDS = list(range(1, 31))
 CODES = ["+0", "-0", "+16", "-16", "+31", "-31"]
@@ -296,17 +296,15 @@ def main():
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
     start = time.process_time()
-    try:
+
+    def work():
         corner = Corner.for_bench("sampler", args.corner)
         figures = run(corner, Runner(corner))
-    except (SpiceError, BenchError, MismatchError, OSError, ValueError) as problem:
-        print(f"sampler: failed: {problem}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = time.process_time() - start + usage.ru_utime + usage.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_s"] = time.process_time() - start + usage.ru_utime + usage.ru_stime
+        return figures
+
+    return report("sampler", work, (SpiceError, BenchError, MismatchError, OSError, ValueError))
 
 
 if __name__ == "__main__":

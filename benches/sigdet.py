@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from benches import rx  # noqa: E402
 from model import blocks, detect, frontend, pattern  # noqa: E402
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 BITS = 48
 FIRST_EDGE = 0.1e-9
@@ -134,15 +134,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
+
+    def work():
         corner = Corner.for_bench("sigdet", args.corner)
-        figures = run(corner, Runner(corner))
-    except (SpiceError, MismatchError, ValueError, OSError) as problem:
-        print(f"sigdet: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run(corner, Runner(corner))
+
+    return report("sigdet", work, (SpiceError, MismatchError, ValueError, OSError))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 
 def end_steps(band):
@@ -41,15 +41,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
+
+    def work():
         corner = Corner.for_bench("vco", args.corner)
-        figures = run(corner, Runner(corner))
-    except (SpiceError, ValueError) as problem:
-        print(f"vco: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run(corner, Runner(corner))
+
+    return report("vco", work, (SpiceError, ValueError))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import detect  # noqa: E402
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 
 def run(corner, runner):
@@ -59,15 +59,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    try:
+
+    def work():
         corner = Corner.for_bench("vwin", args.corner)
-        figures = run(corner, Runner(corner))
-    except (SpiceError, MismatchError, ValueError, OSError) as problem:
-        print(f"vwin: failed: {problem}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return run(corner, Runner(corner))
+
+    return report("vwin", work, (SpiceError, MismatchError, ValueError, OSError))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.results_table import limit_text  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 BENCHES = ("lane", "ctle", "vco", "drift", "sampler", "cp", "sigdet", "vwin")
 # the lane bench runs the model first and prints its figures too
@@ -191,16 +195,6 @@ def change(base, wide):
     if step == 0:
         return "0"
     return f"{step:+.0f}" if abs(step) >= 1000 else f"{step:+.3g}"
-
-
-def limit_text(row, unit):
-    if "min" in row and "max" in row:
-        text = f"{row['min']:g} to {row['max']:g} {unit}"
-    elif "min" in row:
-        text = f"at least {row['min']:g} {unit}"
-    else:
-        text = f"at most {row['max']:g} {unit}"
-    return f"{text} (stretch)" if row.get("stretch") else text
 
 
 def miss(row, value):

@@ -412,9 +412,11 @@ div32, pfd and bbpd.
      - 50 uW each
      - ``model/blocks.py``, ``benches/sampler.py``
    * - demux
-     - outputs valid 459 ps of 500, both start-up states in order
-     - 40 uW each
-     - ``benches/startup.py``
+     - outputs valid 459.5 ps of 500, both start-up states in order; div2 changes 36.8 ps after
+       lane 3's delayed clock and 24.8 ps before lane 0's (at least 21.6 ps inside at every
+       corner with 0.15 and 0.3 fF of wire)
+     - 48 uW each
+     - ``benches/startup.py``, netlist of commit bc3e312
    * - vco
      - 3.09 to 6.01 GHz over the bands at 0.35 V with the lane's clock loads, steps 3.9 to
        5.5 %, Kvco 11.7 GHz/V on band 6; drift margin 56 mV
@@ -1187,7 +1189,9 @@ operating point at 0 C in the bench's DC sweep; the locked corners are not affec
 reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. Each row was run by hand on the
 block as committed in 59cf976, but the VCO, drift, sigdet, vwin, PFD, demux, bbpd and eye rows
 were run before the sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF
-and left its input pin unchanged.
+and left its input pin unchanged. The demux row also predates the lane-select chain of commit
+bc3e312, which left the valid window at the locked corners within 1 ps (459.5, 444.3 and
+467.7 ps at tt, slow and fast).
 
 Doubled wire loads
 ------------------
@@ -1268,12 +1272,12 @@ asynchronous.
      - +0.045
      - +0.019
 
-The router ends with 0 violations. The slacks come from ``NUM_CORES=3 python3 benches/flow.py``
-run by hand on the tree that became commit FLOWCOMMIT, and the CI run gives the same figures in
-the results table above. The block has 4358 cells (674 flip-flops, 680 tie cells for the
-flip-flops' unused set inputs, 63 clock buffers), without 5489 fill and 298 tap cells, on a die
-of 36.3 x 36.3 um at 56 % utilisation. A whole run took 610 s of wall time and 1300 s of CPU
-time, 400 s of it in the detailed router.
+The router ends with 0 violations. The slacks above come from the flow bench in the CI run named
+in the results table, and runs by hand with 3 and with 8 cores gave the same figures. The block
+has 4358 cells (674 flip-flops, 680 tie cells for the flip-flops' unused set inputs, 63 clock
+buffers), without 5489 fill and 298 tap cells, on a die of 36.3 x 36.3 um at 56 % utilisation.
+A whole run takes about 10 minutes of wall time and 1350 s of CPU time beside the other benches
+of the sign-off, about 900 s of it in the detailed router.
 
 .. image:: routed_logic.png
 

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -280,6 +281,18 @@ class Runner:
     def figures(self, name, deck):
         """A deck that prints 'name = value' lines; returns them by lower-case name."""
         return parse_figures(self.execute(name, deck))
+
+
+def report(bench, work, errors):
+    """Runs work() and prints its figures as `name = value`; exit status 1 on one of errors."""
+    try:
+        figures = work()
+    except errors as problem:
+        print(f"{bench}: failed: {problem}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 def control(name, waves, stop, step=2e-12):

@@ -81,3 +81,18 @@ def test_corner_needs_its_settings(tmp_path):
     with pytest.raises(SpiceError, match="SIGNOFF_TX_PPM"):
         spice.Corner(tmp_path, header, netlist, {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7",
                                                  "SIGNOFF_TEMP": "25"})
+
+
+def test_report_prints_figures_and_fails_on_a_listed_error(capsys):
+    from model.spice import SpiceError, report
+    assert report("bench", lambda: {"gain_db": 13.29281, "seeds": 30}, (SpiceError,)) == 0
+    assert capsys.readouterr().out == "gain_db = 13.2928\nseeds = 30\n"
+
+    def broken():
+        raise SpiceError("no operating point")
+
+    assert report("bench", broken, (SpiceError,)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "bench: failed: no operating point" in captured.err
+    with pytest.raises(KeyError):
+        report("bench", lambda: {}["missing"], (SpiceError,))
