@@ -642,8 +642,8 @@ deck of ``benches/rx.py`` with each instance of ``rx_lane`` fed through its own 
 the bench's copy of the netlist changes). It counts 48 bits after 16 warm-up bits (88 simulated)
 from the model's start point at the same corner, and it fails unless the blocks add up to the
 whole supply within 1 %. In the runs below they agreed within 0.00002 %, the lane made no errors
-in the 48 bits at any corner, and the whole supply (0.224, 0.200 and 0.281 pJ/bit) is within
-0.4 % of the lane bench's 128-bit figures. The CTLE takes 55 % of the energy at tt and the VCO
+in the 48 bits at any corner, and the whole supply (0.226, 0.202 and 0.284 pJ/bit) lies within
+1 % of the lane bench's 128-bit figures. The CTLE takes 55 % of the energy at tt and the VCO
 18 %, so the clock path is far below the plan's 7 mW, because the ring is a current-starved CMOS
 ring whose phases are buffered only once.
 
@@ -658,67 +658,67 @@ ring whose phases are buffered only once.
      - fast (fJ/bit)
    * - ctle
      - 1
-     - 1978
+     - 1977.8
      - 123.6
      - 117.2
      - 148.8
    * - vco
      - 1
-     - 648
+     - 647.7
      - 40.5
      - 30.5
      - 60.3
    * - sampler
      - 8
-     - 387
+     - 387.1
      - 24.2
      - 21.0
      - 28.2
+   * - demux
+     - 4
+     - 189.6
+     - 11.8
+     - 10.3
+     - 14.5
    * - clkbuf
      - 1
-     - 164
+     - 163.6
      - 10.2
      - 8.9
      - 12.5
-   * - demux
-     - 4
-     - 156
-     - 9.7
-     - 8.6
-     - 11.6
    * - bias
      - 1
-     - 94
+     - 93.8
      - 5.9
      - 5.5
      - 7.1
    * - term
      - 1
-     - 41
+     - 40.8
      - 2.6
      - 2.0
      - 3.3
    * - bbpd
      - 1
-     - 39
+     - 38.9
      - 2.4
      - 2.0
      - 2.9
    * - div32
      - 1
-     - 38
+     - 37.5
      - 2.3
      - 2.0
      - 2.8
    * - cp
      - 1
-     - 19
+     - 18.8
      - 1.2
      - 1.2
      - 1.3
    * - sigdet
      - 1
-     - 19
+     - 18.6
      - 1.2
      - 1.0
      - 1.5
@@ -733,7 +733,7 @@ ring whose phases are buffered only once.
      - 2.0
      - 0.1
      - 0.1
-     - 0.2
+     - 0.1
    * - lf
      - 1
      - 0.003
@@ -742,13 +742,13 @@ ring whose phases are buffered only once.
      - 0.0
    * - whole supply
      -
-     - 3587
-     - 224.1
-     - 200.3
-     - 280.8
+     - 3620.9
+     - 226.2
+     - 201.9
+     - 283.6
 
 The runs are ``python3 benches/energy.py --corner C`` for C in tt, slow and fast (``make energy``)
-on the netlists of commit b663323, at 0.15 fF of wire. The sampler row is the four data and four
+on the netlists of commit bc3e312, at 0.15 fF of wire. The sampler row is the four data and four
 edge samplers together.
 
 Mismatch runs
@@ -1197,23 +1197,20 @@ Doubled wire loads
 ------------------
 
 Every local net carries an estimated 0.15 fF of wire. To see how much of each margin depends on
-that estimate, we ran the block benches, the model and the lane again with cwire = 0.3 fF at each
-locked corner (``make wires``, which runs
+that estimate, the block benches, the model and the lane were run again with cwire = 0.3 fF at
+each locked corner (``make wires``, which runs
 ``signoff sim signoff/rx.toml lane ctle vco drift sampler cp sigdet vwin --corner C --at cwire=0.3e-15``
-for C in tt, slow and fast, then ``benches/wires_table.py``). The table compares these runs of
-commit b663323 with the clean-clone sign-off run of the same commit. The lane bench runs the model
-first, so the model's figures in both columns come from the lane bench.
+for C in tt, slow and fast, then ``benches/wires_table.py``). The table compares these runs with
+the clean-clone sign-off run of the same circuits. The lane bench runs the model first, so the
+model's figures in both columns come from the lane bench.
 
-Most margins hardly move. The eye loses less than 1 mV, the sampler offset after trim grows by
-0.08 to 0.13 mV, energy rises by about 2 % (0.225 to 0.229 pJ/bit at tt), and the drift margin
-shrinks by 2 to 5 mV. The signal-detect and vctrl-window thresholds are DC figures and do not
-change. At tt the VCO bench picks band 7 instead of 6, which moves the band position from 52 %
-to 48 %.
-
-One row fails. At slow the lane made 19 errors in 128 bits (limit 0), although its eye stayed at
-374 mV and 0.67 UI. Every error is on demux 3, whose lane-select window closes by about 7 ps
-because its clock delay chain slows with the wire load (see the design notes). The lanes at tt
-and fast made no errors.
+Every row still holds at 0.3 fF, and most margins hardly move. The eye loses under 1 mV, the
+sampler offset after trim grows by about 0.1 mV, energy rises by about 2 %, and the drift margin
+shrinks by a few mV. The signal-detect and vctrl-window thresholds are DC figures and do not
+change. The first run of the study, on commit b663323, found one failure: the lane at slow made
+19 errors in 128 bits with a 374 mV eye, all on demux 3, whose lane-select chain slowed with the
+wire until div2 changed 7 ps outside its window. The chain now takes most of its delay from dummy
+gates (commit bc3e312, ``doc/notes.rst``), and the runs below, on that netlist, make no errors.
 
 .. include:: wires_table.rst
 
@@ -1366,9 +1363,8 @@ bench prints apart from its failures.
 Not met yet
 -----------
 
-Every row of the specification is met. Each of these is in ``signoff/pending``. With doubled wire
-loads the lane at slow makes 19 errors in 128 bits, since demux 3's lane-select window closes by
-about 7 ps. The logic does not adapt the CTLE boost, since the one statistic it can see ties every
+Every row of the specification is met, also with doubled wire loads. Each of these is in
+``signoff/pending``. The logic does not adapt the CTLE boost, since the one statistic it can see ties every
 code. Against the plan's budgets, not the specification's rows: the trim step exceeds 4 mV on 6 to
 8 of 30 seeds (up to 5.7 mV), the CTLE's stage-1 offset is 11 to 14 mV sigma at the samplers
 against 2 mV, vmid falls to 0.325 V at SS cold against 0.35 V +-10 mV, vwin's thresholds follow it

@@ -81,9 +81,9 @@ Other figures of the same run:
 
 @OTHER@
 
-Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every
-margin within a few mV, but the lane at slow makes 19 errors in 128 bits there, since demux 3's
-lane-select window closes by about 7 ps (doc/datasheet.rst, "Doubled wire loads").
+Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every row
+met at every corner, and most margins move by a few mV or less (doc/datasheet.rst, "Doubled wire
+loads").
 
 ## What stands open
 
