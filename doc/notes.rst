@@ -75,6 +75,12 @@ Duplicate instance name
    stopped with "device already exists" and exit code 0. The house-rule test now rejects a
    name used twice in one subcircuit.
 
+Flow on one core under signoff
+   With its core count taken from ``nproc``, the flow bench ran the whole OpenROAD flow on one
+   thread under ``signoff run`` (1433 s of wall time in the release run of commit 12b9df2, about
+   650 s on four), because signoff sets ``OMP_NUM_THREADS`` to 1 for every bench and ``nproc``
+   follows it. ``logic/flow/run.sh`` now asks for 4 cores unless ``NUM_CORES`` is set.
+
 Model and logic
 ---------------
 

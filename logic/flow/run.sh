@@ -1,6 +1,6 @@
 #!/bin/sh
 # Stock ORFS flow of rx_logic on asap7 into WORK, then the routed design timed one corner at a time.
-# Usage: logic/flow/run.sh WORK, from the project's root; NUM_CORES from the environment (every core).
+# Usage: logic/flow/run.sh WORK, from the project's root; NUM_CORES from the environment (4).
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -8,9 +8,10 @@ mkdir -p "$1"
 work=$(cd "$1" && pwd)
 export TMPDIR=/tmp
 
+# Not nproc: under signoff OMP_NUM_THREADS is 1, and nproc follows it.
 flow() {
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-$(nproc)}" "$@"
+    NUM_CORES="${NUM_CORES:-4}" "$@"
 }
 
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/sta_*.log
