@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Eye at the sampler input from a lane run: writes doc/eye_CORNER.png."""
+"""Eye at the sampler input from a lane run: writes doc/eye_CORNER.png.
+
+Usage: plot_eye.py RUN_FOLDER [RUN_NAME], RUN_NAME naming the run in the title
+(default: make lane, then make eye).
+"""
 import json
 import sys
 from pathlib import Path
@@ -13,9 +17,10 @@ from model.spice import read_wrdata  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: plot_eye.py RUN_FOLDER (holding lane.json and lane.txt)")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: plot_eye.py RUN_FOLDER [RUN_NAME] (the folder holding lane.json and lane.txt)")
     folder = Path(sys.argv[1])
+    run_name = sys.argv[2] if len(sys.argv) == 3 else "make lane, then make eye"
     run = json.loads((folder / "lane.json").read_text())
     data = read_wrdata(folder / "lane.txt", run["waves"])
     unit, centre = run["unit"], run["centre"]
@@ -40,7 +45,7 @@ def main():
     axes.set_title(f"CTLE output, transistor lane at {run['corner']} (schematic), "
                    f"{figures['bits']:.0f} bits\n"
                    f"height {figures['eye_height_mv']:.0f} mV, width {figures['eye_width_ui']:.2f} UI, "
-                   f"{figures['errors']:.0f} errors (make lane, then make eye)", fontsize=9)
+                   f"{figures['errors']:.0f} errors ({run_name})", fontsize=9)
     figure.tight_layout()
     out = ROOT / "doc" / f"eye_{run['corner']}.png"
     figure.savefig(out)

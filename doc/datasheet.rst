@@ -372,7 +372,10 @@ Every row of the specification and of the project's own, at each corner that the
 ``signoff run signoff/rx.toml`` in the clean-clone CI run named in the table's first line. The
 source says whether a figure comes from the transistor schematic in ngspice, the Python model, the
 RTL in Icarus or the routed logic. A row held at one corner leaves the other cells empty, and
-``open`` marks a row listed in ``signoff/pending`` with no figure in that run.
+``open`` marks a row listed in ``signoff/pending`` with no figure in that run. That run ended
+SIGNOFF PASS. ``signoff run signoff/rx.toml --release`` on commit 12b9df2, before the demux's
+lane-select chain was reworked, ended SIGNOFF PASS as well, with every spec item met and the five
+planted slips caught.
 
 .. include:: results_table.rst
 
@@ -629,10 +632,15 @@ bang-bang loop (about 0.5 % at 0.5 uA through 3.3 kohm) takes up the rest within
 
 .. image:: eye_tt.png
 
-The eye plot comes from ``make lane`` and ``make eye`` at tt, run by hand on the tree of commit
-21303f3 (378 mV, 0.64 UI, 0 errors, as in the CI run). Transitions overshoot long runs by about
-170 mV, since the CTLE was widened to hold its boost at the crossed corners, and the eye is
-narrower than before (0.81 UI).
+.. image:: eye_slow.png
+
+.. image:: eye_fast.png
+
+The eye plots show the CTLE output over the 128 counted bits of the lane bench at each corner in
+the CI run of commit ea2dc41 (``python3 benches/plot_eye.py FOLDER NAME`` on that run's lane
+folders; ``make eye`` plots a lane run by hand). Transitions overshoot long runs by about 170 mV,
+since the CTLE was widened to hold its boost at the crossed corners, and the eye is narrower than
+before (0.81 UI).
 
 Energy by block
 ~~~~~~~~~~~~~~~
@@ -1206,8 +1214,9 @@ model's figures in both columns come from the lane bench.
 
 Every row still holds at 0.3 fF, and most margins hardly move. The eye loses under 1 mV, the
 sampler offset after trim grows by about 0.1 mV, energy rises by about 2 %, and the drift margin
-shrinks by a few mV. The signal-detect and vctrl-window thresholds are DC figures and do not
-change. The first run of the study, on commit b663323, found one failure: the lane at slow made
+shrinks by 2 to 5 mV. At tt the VCO bench picks band 7 instead of 6, which moves 4.0 GHz from 52
+to 48 % of the control range. The signal-detect and vctrl-window thresholds are DC figures and do
+not change. The first run of the study, on commit b663323, found one failure: the lane at slow made
 19 errors in 128 bits with a 374 mV eye, all on demux 3, whose lane-select chain slowed with the
 wire until div2 changed 7 ps outside its window. The chain now takes most of its delay from dummy
 gates (commit bc3e312, ``doc/notes.rst``), and the runs below, on that netlist, make no errors.
@@ -1278,8 +1287,9 @@ of the sign-off, about 900 s of it in the detailed router.
 
 .. image:: routed_logic.png
 
-The picture shows the routing layers M3 (blue) to M7 of that run (``make layout``,
-``benches/plot_layout.py`` with the klayout module), the power straps on M5 and M6 among them.
+The picture shows the routing layers M3 (blue) to M7 of the flow bench's run in the CI run of
+commit ea2dc41 (``benches/plot_layout.py`` with the klayout module; ``make layout`` draws a run by
+hand), the power straps on M5 and M6 among them.
 M1 and M2 are left out, since they fill the rows at this scale.
 
 Testbenches

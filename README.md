@@ -26,10 +26,11 @@ oscillator.
 
 ## Results
 
-The last clean-clone CI run (commit @CICOMMIT@, 8 cores) ended **SIGNOFF PASS**: every row of the
+The last clean-clone CI run (commit ea2dc41, 8 cores) ended **SIGNOFF PASS**: every row of the
 specification and every row of the project's own is met at every corner it holds, and the five
-planted slips are caught. `make test` took @CITIME@ s of wall time. `signoff run signoff/rx.toml
---release` on commit 12b9df2 ended @RELEASE@.
+planted slips are caught. `make test` took 1429 s of wall time. `signoff run signoff/rx.toml
+--release` on commit 12b9df2, before the demux's lane-select chain was reworked, ended SIGNOFF PASS
+as well (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one core there, see doc/notes.rst).
 
 "Schematic" means the transistor netlists in ngspice (no analog block is laid out), "model" the
 Python model with block parameters measured at the same corner, "RTL" the SystemVerilog logic in
@@ -42,7 +43,7 @@ threshold offset on every device of their copy of the netlist from a fixed list 
 take the worst seed.
 
 <!-- results table: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit b663323.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit ea2dc41.
 
 | row | what | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
@@ -52,8 +53,8 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit b663323.
 | eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.7 |  | transistors (schematic) |
 | eye_width | eye width at 0 V at the sampler input | at least 0.35 UI |  | 0.67 |  | transistors (schematic) |
 | model_eye | eye height difference | at most 20 % | 5.6 | 3.3 | 4.0 | model against transistors (schematic) |
-| energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.225 |  |  | transistors (schematic) |
-| energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.225 |  |  | transistors (schematic) |
+| energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.227 |  |  | transistors (schematic) |
+| energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.227 |  |  | transistors (schematic) |
 | ctle_boost | CTLE gain at 8 GHz over its gain at DC, loaded by the samplers | at least 11 dB |  | 13.29 |  | transistors (schematic) |
 | vco_band | where 4.0 GHz falls in the control range (0.20 to 0.50 V) on the best band | 20 to 80 % | 52.3 | 49.7 | 48.5 | transistors (schematic) |
 | cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 4.9 |  | transistors (schematic) |
@@ -62,12 +63,12 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit b663323.
 | track_errors | bit errors while tracking each sign of tx_ppm after lock | at most 0 bits | 0 | 0 | 0 | model |
 | track_bits | bits tracked after lock at each sign of tx_ppm | at least 100,000 bits | 100,322 | 100,321 | 100,322 | model |
 | voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 288.6 | 320.1 | 281.7 | model |
-| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.52 | 0.46 | 0.57 | model |
+| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.53 | 0.44 | 0.57 | model |
 | logic_failures | self-checking cases that failed, a calibration that can't succeed among them | at most 0 cases | 0 |  |  | RTL |
 | reset_unknowns | outputs unknown after reset, in Icarus | at most 0 outputs | 0 |  |  | RTL |
-| route_violations | detailed-route violations of the stock flow | at most 0 markers | open |  |  | routed logic |
-| setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | open |  |  | routed logic |
-| hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | open |  |  | routed logic |
+| route_violations | detailed-route violations of the stock flow | at most 0 markers | 0 |  |  | routed logic |
+| setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.105 |  |  | routed logic |
+| hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.019 |  |  | routed logic |
 | vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside 0.20 to 0.50 V; the smaller distance to either end | at least 0 mV | 56.2 | 61.4 | 93.4 | transistors (schematic) |
 | ctle_boost_low_rc | CTLE boost at 8 GHz with the slow process and R -15 %, C -10 % | at least 11 dB |  | 11.41 |  | transistors (schematic) |
 | ctle_boost_fast_hot | CTLE boost at 8 GHz with the fast process at 100 C and 0.665 V | at least 11 dB |  |  | 13.45 | transistors (schematic) |
@@ -79,7 +80,20 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit b663323.
 
 Other figures of the same run:
 
-@OTHER@
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band picked by the logic, vctrl after tracking | 7, 0.344 V | 12, 0.349 V | 2, 0.358 V |
+| trim codes found by the logic at +300 ppm (clean netlist) | -0 -0 -0 -0 | -0 -0 -0 -0 | -0 -0 -0 -0 |
+| lane eye height and width at the sampler input | 378 mV, 0.64 UI | 375 mV, 0.67 UI | 357 mV, 0.72 UI |
+| peak-distortion eye height and width (model) | 329 mV, 0.80 UI | 360 mV, 0.72 UI | 322 mV, 0.84 UI |
+| model's pattern eye against the lane's eye | 357 / 378 mV | 387 / 375 mV | 343 / 357 mV |
+| bang-bang dither, peak to peak (model) | 4.2 ps | 4.2 ps | 4.0 ps |
+| lane energy | 0.227 pJ/bit | 0.203 pJ/bit | 0.284 pJ/bit |
+| sampler raw offset, sampler and CTLE together (30 seeds) | 19.1 mV sigma | 19.0 mV sigma | 19.6 mV sigma |
+| sigdet threshold (clean, and over 30 seeds) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
+| lane's start frequency against the far end | +373 ppm | +154 ppm | +685 ppm |
+| CPU seconds of the block runs (model) | 203 | 194 | 191 |
+| CPU seconds a bit of the lane transient | 2.9 | 2.6 | 3.0 |
 
 Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every row
 met at every corner, and most margins move by a few mV or less (doc/datasheet.rst, "Doubled wire
@@ -92,7 +106,13 @@ specification.
 
 | item | reason |
 |---|---|
-@PENDING@
+| `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 to 8 of 30 seeds (up to 5.7 mV); the mean is 3.8 to 4.1 mV |
+| `ctle_offset` | the CTLE's stage-1 offset is 11 to 14 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
+| `vmid_crossed` | vmid is 0.325 V at SS, 0.665 V and 0 C against 0.35 V +-10 mV; its divider with a PTAT share balances along one line only |
+| `vwin_spread` | vwin's thresholds spread 12 to 26 mV sigma under mismatch, two of 30 seeds never trip vhigh, and they follow vmid at SS cold |
+| `cp_corners` | the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the row does not hold it, and two seeds find no operating point at 0 C |
+| `logic_band_end_low` | the logic bench's case band_end_low fails and is listed in logic/bench/misses.txt: with the reworked ring vctrl can't drift to 0.23 V |
+| `boost_adaptation` | the logic does not adapt the CTLE boost: the one statistic it can see (ones lost at a data sampler raised by its trim) ties every code, since every one lies above the trim reach of 119 to 129 mV |
 
 ## Commands
 
@@ -129,7 +149,11 @@ the project's own. Its last line is the verdict, and only SIGNOFF PASS is signed
 means that everything that failed is listed in `signoff/pending`.
 
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
-`requirements.txt` and runs `make test`. @CIDETAIL@
+`requirements.txt` and runs `make test`. In the CI run of commit ea2dc41 on 8 cores,
+`make test` took 1429 s of wall time: pytest 16 s (339 tests), the benches 886 s and the five
+planted faults 525 s. The lane benches (about 12 CPU minutes a corner, block runs included) and the
+OpenROAD flow (about 9 minutes on 4 cores) set the pace of the benches, and the flow's planted slip,
+which runs the whole flow again, sets the pace of the faults.
 
 ## Layout of the repository
 
