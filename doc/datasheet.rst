@@ -1353,6 +1353,14 @@ Testbenches
        fast
      - ``make flow``
      - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``
+   * - ``energy.py`` (by hand)
+     - the lane with an ammeter in each block's supply, 48 counted bits
+     - ``make energy``
+     - ``BLOCK_uw``, ``BLOCK_pj``, ``supply_pj``, ``disagreement_pct``
+   * - ``make wires`` (by hand)
+     - the block benches, model and lane at 0.3 fF, then ``doc/wires_table.rst``
+     - ``make wires``
+     - the benches' own figures
    * - hand benches
      - ``benches/*.sp`` decks and ``vco_bands.py`` and ``startup.py``, run from a folder made
        by ``python3 -m model.spice CORNER FOLDER`` (a locked or a crossed corner)

@@ -153,7 +153,9 @@ CI (`.ci/run`) checks that the machine's tools are there, installs the Python pa
 `make test` took 1429 s of wall time: pytest 16 s (339 tests), the benches 886 s and the five
 planted faults 525 s. The lane benches (about 12 CPU minutes a corner, block runs included) and the
 OpenROAD flow (about 9 minutes on 4 cores) set the pace of the benches, and the flow's planted slip,
-which runs the whole flow again, sets the pace of the faults.
+which runs the whole flow again, sets the pace of the faults. A second clean-clone run, of commit
+4bc438b (documents only since ea2dc41), also ended SIGNOFF PASS and took 1574 s (benches 981 s,
+faults 574 s), which shows how much the wall time moves from run to run.
 
 ## Layout of the repository
 
