@@ -1,8 +1,4 @@
-// Deserialiser from the lane's 8 bits on clk2g to a 32-bit word and its word clock.
-// Each clk2g edge takes d0..d7 in time order (d0 d2 d4 d6 d1 d3 d5 d7) into a shift register,
-// and every fourth edge moves the full word to the output, with word[0] the earliest bit.
-// The word clock is clk2g / 4 from a flop, rising two clk2g cycles after each word update, so
-// the word domain sees 1 ns of setup and hold on word_o.
+// Deserialiser of the lane's eight bits on clk2g into 32-bit words and the word clock
 module rx_deser (
   input  logic        clk2g_i,
   input  logic        rst_ni,
@@ -17,8 +13,11 @@ module rx_deser (
   logic [23:0] shift_q;
   logic        word_clk_q;
 
+  // time order d0 d2 d4 d6 d1 d3 d5 d7, earliest bit lowest
   assign ordered = {d_i[7], d_i[5], d_i[3], d_i[1], d_i[6], d_i[4], d_i[2], d_i[0]};
 
+  // The word clock rises two clk2g cycles after each word update, which leaves the word domain
+  // 1 ns of setup and hold on word_o.
   always_ff @(posedge clk2g_i or negedge rst_ni) begin
     if (!rst_ni) begin
       phase_q    <= 2'd0;

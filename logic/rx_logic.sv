@@ -1,23 +1,21 @@
-// Receiver lane logic: deserialiser, PRBS7 checker, band search, offset trim, sequencer and
-// registers. The sequencer, the searches and the registers run on ref, the capture on clk2g and the
-// checker and ones count on the word clock, while fb and the word clock are counted in their own
-// domains and reach ref in Gray code. The lane's controls come from the sequencer unless a register
-// override is enabled.
+// Receiver lane logic, the top of the logic's hierarchy
 module rx_logic #(
-  parameter int unsigned ResetCycles     = 64,
-  parameter int unsigned SettleCycles    = 64,
-  parameter int unsigned CountCycles     = 256,
-  parameter int unsigned PfdTimeout      = 2500,
-  parameter int unsigned CalSettleCycles = 64,
-  parameter int unsigned TrimTimeout     = 2500,
-  parameter int unsigned TrimSettleWords = 8,
-  parameter int unsigned TrimWords       = 64,
-  parameter int unsigned LockWindow      = 1024,
-  parameter int unsigned FastWindow      = 128,
-  parameter int unsigned DataTimeout     = 5000,
-  parameter int unsigned Retries         = 2,
-  parameter int unsigned BackoffCycles   = 12500,
-  parameter int unsigned SigLossCycles   = 16
+  parameter int unsigned ResetCycles      = 64,
+  parameter int unsigned SettleCycles     = 64,
+  parameter int unsigned CountCycles      = 256,
+  parameter int unsigned PfdTimeout       = 2500,
+  parameter int unsigned CalSettleCycles  = 64,
+  parameter int unsigned TrimTimeout      = 2500,
+  parameter int unsigned TrimSettleWords  = 8,
+  parameter int unsigned TrimWords        = 64,
+  parameter int unsigned LockWindow       = 1024,
+  parameter int unsigned FastWindow       = 128,
+  parameter int unsigned DataTimeout      = 5000,
+  parameter int unsigned Retries          = 2,
+  parameter int unsigned BackoffCycles    = 12500,
+  parameter int unsigned RetryClearCycles = 125000,
+  parameter int unsigned SigLossCycles    = 16,
+  parameter int unsigned WindowSamples    = 16
 ) (
   input  logic        ref_clk_i,
   input  logic        rst_ni,
@@ -198,19 +196,21 @@ module rx_logic #(
 
   // sequencer
   rx_sequencer #(
-    .ResetCycles     (ResetCycles),
-    .CountCycles     (CountCycles),
-    .PfdTimeout      (PfdTimeout),
-    .CalSettleCycles (CalSettleCycles),
-    .TrimTimeout     (TrimTimeout),
-    .LockWindow      (LockWindow),
-    .FastWindow      (FastWindow),
-    .DataTimeout     (DataTimeout),
-    .Retries         (Retries),
-    .BackoffCycles   (BackoffCycles),
-    .SigLossCycles   (SigLossCycles),
-    .FbWidth         (FbWidth),
-    .WordWidth       (WordWidth)
+    .ResetCycles      (ResetCycles),
+    .CountCycles      (CountCycles),
+    .PfdTimeout       (PfdTimeout),
+    .CalSettleCycles  (CalSettleCycles),
+    .TrimTimeout      (TrimTimeout),
+    .LockWindow       (LockWindow),
+    .FastWindow       (FastWindow),
+    .DataTimeout      (DataTimeout),
+    .Retries          (Retries),
+    .BackoffCycles    (BackoffCycles),
+    .RetryClearCycles (RetryClearCycles),
+    .SigLossCycles    (SigLossCycles),
+    .WindowSamples    (WindowSamples),
+    .FbWidth          (FbWidth),
+    .WordWidth        (WordWidth)
   ) u_sequencer (
     .clk_i          (ref_clk_i),
     .rst_ni         (ref_rst_n),

@@ -1,8 +1,6 @@
-// Ones count of each data sampler over a block of words, started from the ref domain.
-// A start pulse crosses to the word domain, which waits a few words for the trim code to settle
-// through the lane, then counts the ones of each sampler (bits d(2i) and d(2i+1), eight samples
-// a word) over the block and sends a done pulse back. The counts hold until the next start, so
-// the ref domain reads them as static after done.
+// Ones count of each data sampler over a block of words, started from the ref domain and counted
+// in the word domain. The counts hold from the done pulse until the next start, so the ref domain
+// reads them as static.
 module rx_ones_count #(
   parameter int unsigned SettleWords = 8,
   parameter int unsigned BlockWords  = 64,
@@ -45,7 +43,7 @@ module rx_ones_count #(
     .dst_pulse_o (done_o)
   );
 
-  // ones of each sampler in this word
+  // ones of each sampler in this word, bits d(2i) and d(2i+1)
   always_comb begin
     for (int i = 0; i < 4; i++) begin
       word_ones[4*i +: 4] = 4'd0;
@@ -55,7 +53,7 @@ module rx_ones_count #(
     end
   end
 
-  // settle, then count
+  // The first words after a start are skipped while the new trim code settles through the lane.
   always_ff @(posedge word_clk_i or negedge word_rst_ni) begin
     if (!word_rst_ni) begin
       busy_q    <= 1'b0;

@@ -1,28 +1,28 @@
-// Acquisition and tracking sequencer on the reference clock.
-// After reset it searches the band with vctrl at vmid, locks the PFD loop, trims the samplers with
-// the input isolated, then waits for a signal and hands the pump over to the bang-bang detector.
-// Lock and loss of lock come only from sigdet and from the word clock counted against ref, never
-// from the data, and vwin restarts the band search when vctrl drifts toward a band end. Every
-// time-out counts as a retry until the lane locks, and the one after the last retry sends the
-// sequencer to the error state, which backs off and starts again.
+// Acquisition and tracking sequencer of the lane, on the reference clock.
+// It brings the lane from reset to data lock one step after another and then watches sig, the word
+// clock's rate against ref and the vctrl window while the lane tracks. Lock and loss of lock never
+// depend on the data. A time-out or a window restart counts as a retry, and one more after the last
+// sends the sequencer to the error state, which backs off and starts again.
 module rx_sequencer #(
-  parameter int unsigned ResetCycles     = 64,
-  parameter int unsigned AlignCycles     = 8,
-  parameter int unsigned CountCycles     = 256,
-  parameter int unsigned PfdTimeout      = 2500,
-  parameter int unsigned CalSettleCycles = 64,
-  parameter int unsigned TrimTimeout     = 2500,
-  parameter int unsigned LockWindow      = 1024,
-  parameter int unsigned FastWindow      = 128,
-  parameter int unsigned DataTimeout     = 5000,
-  parameter int unsigned Retries         = 2,
-  parameter int unsigned BackoffCycles   = 12500,
-  parameter int unsigned SigLossCycles   = 16,
-  parameter int unsigned FbTolerance     = 1,
-  parameter int unsigned LockTolerance   = 4,
-  parameter int unsigned FastTolerance   = 5,
-  parameter int unsigned FbWidth         = 12,
-  parameter int unsigned WordWidth       = 16
+  parameter int unsigned ResetCycles      = 64,
+  parameter int unsigned AlignCycles      = 8,
+  parameter int unsigned CountCycles      = 256,
+  parameter int unsigned PfdTimeout       = 2500,
+  parameter int unsigned CalSettleCycles  = 64,
+  parameter int unsigned TrimTimeout      = 2500,
+  parameter int unsigned LockWindow       = 1024,
+  parameter int unsigned FastWindow       = 128,
+  parameter int unsigned DataTimeout      = 5000,
+  parameter int unsigned Retries          = 2,
+  parameter int unsigned BackoffCycles    = 12500,
+  parameter int unsigned RetryClearCycles = 125000,
+  parameter int unsigned SigLossCycles    = 16,
+  parameter int unsigned WindowSamples    = 16,
+  parameter int unsigned FbTolerance      = 1,
+  parameter int unsigned LockTolerance    = 4,
+  parameter int unsigned FastTolerance    = 5,
+  parameter int unsigned FbWidth          = 12,
+  parameter int unsigned WordWidth        = 16
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
@@ -69,9 +69,8 @@ module rx_sequencer #(
   } state_e;
 
   localparam int unsigned TimerWidth = $clog2(ResetCycles + PfdTimeout + TrimTimeout + DataTimeout
-                                              + BackoffCycles + 1);
+                                              + BackoffCycles + RetryClearCycles + 1);
   localparam int unsigned RetryWidth = $clog2(Retries + 2);
-  localparam int unsigned SigWidth   = $clog2(SigLossCycles + 1);
 
   localparam int unsigned FbLow    = CountCycles - FbTolerance;
   localparam int unsigned FbHigh   = CountCycles + FbTolerance;
@@ -88,29 +87,29 @@ module rx_sequencer #(
   logic [1:0]            good_q, good_d;
   logic [RetryWidth-1:0] retries_q, retries_d;
   logic                  fast_bad_q, fast_bad_d;
-  logic [SigWidth-1:0]   sig_low_q;
-  logic                  sig_lost, timed_out;
-  logic                  fb_good, slow_good, fast_good, window_alarm;
+  logic                  sig_lost, vlow, vhigh, window_alarm, retry;
+  logic                  fb_good, slow_good, fast_good;
 
   assign fb_good   = fb_count_i >= FbWidth'(FbLow) && fb_count_i <= FbWidth'(FbHigh);
   assign slow_good = slow_count_i >= WordWidth'(SlowLow) && slow_count_i <= WordWidth'(SlowHigh);
   assign fast_good = fast_count_i >= WordWidth'(FastLow) && fast_count_i <= WordWidth'(FastHigh);
-  assign window_alarm = vlow_i || vhigh_i;
 
-  // sig comes through a plain synchroniser, and a single low sample in DataLock or Track would cost
-  // a whole reacquisition. We call the signal lost only after SigLossCycles low samples in a row,
-  // which still catches a 1 us loss.
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      sig_low_q <= '0;
-    end else if (sig_i) begin
-      sig_low_q <= '0;
-    end else if (sig_low_q != SigWidth'(SigLossCycles)) begin
-      sig_low_q <= sig_low_q + 1'b1;
-    end
-  end
+  // Single samples of sig, vlow and vhigh are ignored, since one would cost a whole reacquisition.
+  // A loss of signal or a window alarm counts only after a run of samples, which still catches a
+  // 1 us loss.
+  rx_level_filter #(.Samples(SigLossCycles)) u_sig_filter (
+    .clk_i, .rst_ni, .d_i(!sig_i), .q_o(sig_lost)
+  );
 
-  assign sig_lost = !sig_i && sig_low_q >= SigWidth'(SigLossCycles - 1);
+  rx_level_filter #(.Samples(WindowSamples)) u_vlow_filter (
+    .clk_i, .rst_ni, .d_i(vlow_i), .q_o(vlow)
+  );
+
+  rx_level_filter #(.Samples(WindowSamples)) u_vhigh_filter (
+    .clk_i, .rst_ni, .d_i(vhigh_i), .q_o(vhigh)
+  );
+
+  assign window_alarm = vlow || vhigh;
 
   // next state
   always_comb begin
@@ -121,7 +120,7 @@ module rx_sequencer #(
     good_d         = good_q;
     retries_d      = retries_q;
     fast_bad_d     = fast_bad_q;
-    timed_out      = 1'b0;
+    retry          = 1'b0;
     fb_restart_o   = 1'b0;
     word_restart_o = 1'b0;
 
@@ -151,6 +150,7 @@ module rx_sequencer #(
         end
       end
 
+      // vwin is masked here: a return to PFD mode can kick vctrl by 0.2 V for tens of ns.
       Pfd: begin
         if (fb_valid_i) begin
           good_d = fb_good ? good_q + 2'd1 : 2'd0;
@@ -160,7 +160,7 @@ module rx_sequencer #(
         end else if (good_d == 2'd2) begin
           state_d = Trim;
         end else if (timer_q == TimerWidth'(PfdTimeout - 1)) begin
-          timed_out = 1'b1;
+          retry = 1'b1;
         end
       end
 
@@ -168,19 +168,22 @@ module rx_sequencer #(
         if (timer_q == TimerWidth'(CalSettleCycles - 1)) begin
           trimming_d = 1'b1;
         end
-        if (trim_done_i) begin
+        if (window_alarm) begin
+          trimming_d = 1'b0;
+          retry      = 1'b1;
+        end else if (trim_done_i) begin
           trimming_d = 1'b0;
           trimmed_d  = 1'b1;
           state_d    = Handover;
         end else if (timer_q == TimerWidth'(TrimTimeout - 1)) begin
           trimming_d = 1'b0;
-          timed_out  = 1'b1;
+          retry      = 1'b1;
         end
       end
 
       Handover: begin
         if (window_alarm) begin
-          state_d = Reset;
+          retry = 1'b1;
         end else if (sig_i) begin
           word_restart_o = 1'b1;
           fast_bad_d     = 1'b0;
@@ -193,25 +196,29 @@ module rx_sequencer #(
           fast_bad_d = 1'b1;
         end
         if (window_alarm) begin
-          state_d = Reset;
+          retry = 1'b1;
         end else if (sig_lost) begin
           fb_restart_o = 1'b1;
           good_d       = 2'd0;
           state_d      = Pfd;
         end else if (slow_valid_i && slow_good && !fast_bad_d) begin
-          retries_d = '0;
-          state_d   = Track;
+          state_d = Track;
         end else if (timer_q == TimerWidth'(DataTimeout - 1)) begin
           trimmed_d = 1'b0;
-          timed_out = 1'b1;
+          retry     = 1'b1;
         end else if (slow_valid_i) begin
           fast_bad_d = 1'b0;
         end
       end
 
+      // Retries clear only after a long spell of tracking, so a comparator that trips again soon
+      // after each relock still ends in the error state.
       Track: begin
+        if (timer_q == TimerWidth'(RetryClearCycles - 1)) begin
+          retries_d = '0;
+        end
         if (window_alarm) begin
-          state_d = Reset;
+          retry = 1'b1;
         end else if (sig_lost || (fast_valid_i && !fast_good) || (slow_valid_i && !slow_good)) begin
           fb_restart_o = 1'b1;
           good_d       = 2'd0;
@@ -232,7 +239,7 @@ module rx_sequencer #(
     endcase
 
     // retry from step 1, or give up
-    if (timed_out) begin
+    if (retry) begin
       if (retries_q == RetryWidth'(Retries)) begin
         state_d = Error;
       end else begin

@@ -1,8 +1,7 @@
-// Offset trim of the four data samplers in parallel, with the CTLE input held at common mode.
-// Each sampler's ones count at code +0 decides the sign: more ones than half means a negative
-// threshold, which takes a negative code. Five magnitude steps follow MSB first, each keeping its
-// bit while the count has not crossed half yet. A sampler that ends at magnitude 31 never crossed
-// and sets its cal_fail bit, keeping that end code.
+// Offset trim of the four data samplers in parallel, a binary search on each sampler's ones count
+// with the CTLE input held at common mode. The count at code +0 gives the sign, and the magnitude
+// bits follow MSB first. A sampler that never crosses half keeps the end code and sets its cal_fail
+// bit.
 module rx_trim_search #(
   parameter int unsigned CountWidth = 10,
   parameter int unsigned Half       = 256
@@ -75,7 +74,7 @@ module rx_trim_search #(
             if (measured_i) begin
               step_q <= step_q + 3'd1;
               if (step_q == 3'd0) begin
-                // sign at +0
+                // sign at +0, negative for more ones than half
                 sign_q      <= more_ones;
                 magnitude_q <= {4{5'b10000}};
                 measure_o   <= 1'b1;

@@ -3,14 +3,20 @@ import json
 import os
 from pathlib import Path
 
-from cocotb.triggers import RisingEdge
+import cocotb
+from cocotb.triggers import Edge, First, RisingEdge
+from cocotb.utils import get_sim_time
 
 from model import loop
 
 FAR_END = {"prbs7": 0, "traffic": 1, "idle": 2}
 VCO_PERIOD_FS = 250_000
+REFERENCE_PERIOD_PS = 8_000
 TRACE_COLUMNS = ("cycle", "state", "band", "hold_mid", "sel_bb", "cal", "div_rst", "vctrl_v",
                  "frequency_error_ppm", "pfd_error_ps", "edge_error_ps")
+
+# sequencer states
+RESET, BAND, PFD, TRIM, HANDOVER, DATA_LOCK, TRACK, ERROR = range(1, 9)
 
 # registers of rx_logic (word addresses)
 CONTROL = 0x0
@@ -61,6 +67,11 @@ class Bench:
         self.locked = False
         self.handover = None
         self.trace = None
+        self.forced = {}
+        self.state = None
+        self.states = []
+        self.pump_changes = []
+        cocotb.start_soon(self.watch_pump())
         dut.rst_ni.value = 0
         dut.vco_period_fs_i.value = VCO_PERIOD_FS
         dut.far_end_i.value = FAR_END["prbs7"]
@@ -81,6 +92,11 @@ class Bench:
     def tick(self):
         dut = self.dut
         controls = self.read()
+        state = dut.u_rx_logic.state.value
+        state = state.to_unsigned() if state.is_resolvable else None
+        if state != self.state:
+            self.states.append((self.cycle, state))
+            self.state = state
         was_bang_bang = self.controls.sel_bb
         self.controls = controls
         self.locked = bool(dut.locked_o.value)
@@ -102,9 +118,9 @@ class Bench:
         for i, probability in enumerate(result.one_probability):
             packed |= int(round(probability * 65536)) << (17 * i)
         dut.one_probability_i.value = packed
-        dut.sig_i.value = int(result.sig)
-        dut.vlow_i.value = int(result.vlow)
-        dut.vhigh_i.value = int(result.vhigh)
+        dut.sig_i.value = int(self.forced.get("sig", result.sig))
+        dut.vlow_i.value = int(self.forced.get("vlow", result.vlow))
+        dut.vhigh_i.value = int(self.forced.get("vhigh", result.vhigh))
         self.cycle += 1
 
     async def run(self, cycles, until=None):
@@ -122,6 +138,30 @@ class Bench:
         self.dut.rst_ni.value = 1
         self.reset_cycle = self.cycle
         self.handover = None
+        self.state = None
+        self.states = []
+        self.pump_changes = []
+
+    async def watch_pump(self):
+        """Record each change of sel_bb or icp as (time in ps, ref level after it)."""
+        dut = self.dut
+        while True:
+            await First(Edge(dut.sel_bb_o), Edge(dut.icp_o))
+            self.pump_changes.append((get_sim_time("ps"), int(dut.ref_clk_o.value)))
+
+    def pump_changes_off_falling_edge(self):
+        # The reference starts low and toggles every half period, so falling edges fall on whole periods.
+        return [(time, level) for time, level in self.pump_changes
+                if level != 0 or round(time) % REFERENCE_PERIOD_PS != 0]
+
+    def spells(self, state):
+        """(first cycle, length in cycles) of each stay in a state since the reset."""
+        found = []
+        marks = self.states + [(self.cycle, None)]
+        for (start, value), (stop, _) in zip(marks, marks[1:]):
+            if value == state:
+                found.append((start, stop - start))
+        return found
 
     # trace
     def record(self, controls, edges):

@@ -3,14 +3,27 @@ import json
 from pathlib import Path
 
 import cocotb
+from cocotb.handle import Force, Release
 
 import closed_loop
+from closed_loop import BAND, DATA_LOCK, ERROR, HANDOVER, PFD, RESET, TRACK, TRIM
 from model import loop
 
-# the specification's acquisition limit, in reference cycles
+# the specification's acquisition limit and the plan's budget
 LOCK_CYCLES = 12_500
+PLAN_LOCK_US = 35.0
 TRACK_BITS = 20_000
-SEARCH_CYCLES = 2_200
+
+# the sequencer's time-outs, in reference cycles
+PFD_TIMEOUT = 2_500
+TRIM_TIMEOUT = 2_500
+DATA_TIMEOUT = 5_000
+BACKOFF = 12_500
+ATTEMPTS = 3
+WINDOW_SAMPLES = 16
+
+# one count of fb over the band search's 256 reference cycles
+COUNT_RESOLUTION = 1 / 256
 
 
 def settings():
@@ -36,6 +49,10 @@ def report(dut, **figures):
     dut._log.info(" ".join(f"{name}={value}" for name, value in figures.items()))
 
 
+def microseconds(cycles):
+    return cycles * loop.REFERENCE_PERIOD * 1e6
+
+
 async def lock(bench, cycles=LOCK_CYCLES):
     locked = await bench.run(cycles, until=lambda b: b.locked)
     assert locked, f"not locked within {cycles} ref cycles"
@@ -51,19 +68,59 @@ def vco_ppm(bench):
     return (bench.model.frequency(bench.controls.band) / loop.TARGET_HZ - 1) * 1e6
 
 
-# lock at each corner
-async def lock_case(dut, corner, tx_ppm):
+def band_bounds(blocks, band, drift=0.0):
+    """The band's error at vmid against 4.0 GHz and half the step to its neighbour across 4.0 GHz, in
+    Hz, and half that step over the band's Kvco, in V.
+
+    The Kvco is the band's slope over that half step, since the ring's curve bends and its slope at
+    vmid alone misjudges the bound by up to a tenth."""
+    vmid = blocks.vmid
+    frequency = blocks.vco_frequency(band, vmid) * (1 + drift)
+    upward = frequency < loop.TARGET_HZ
+    neighbour = min(max(band + 1 if upward else band - 1, 0), loop.BANDS - 1)
+    half_step = abs(blocks.vco_frequency(neighbour, vmid) * (1 + drift) - frequency) / 2
+    middle = (frequency + (half_step if upward else -half_step)) / (1 + drift)
+    return frequency - loop.TARGET_HZ, half_step, abs(blocks.tables[band].control_for(middle) - vmid)
+
+
+def check_band(dut, bench):
+    """The picked band within half a band step of 4.0 GHz, and vctrl within the same step of vmid."""
+    blocks, model = bench.model.blocks, bench.model
+    error, half_step, half_volts = band_bounds(blocks, bench.controls.band, model.drift)
+    offset = model.vctrl - blocks.vmid
+    report(dut, band=bench.controls.band, band_error_pct=100 * error / loop.TARGET_HZ,
+           half_step_pct=100 * half_step / loop.TARGET_HZ, vctrl_offset_mv=1e3 * offset,
+           vctrl_bound_mv=1e3 * half_volts)
+    assert abs(error) <= half_step, "the picked band is not the one nearest 4.0 GHz"
+    assert abs(offset) <= half_volts, "vctrl farther from vmid than half a band step"
+
+
+def check_pump_edges(bench):
+    wrong = bench.pump_changes_off_falling_edge()
+    assert bench.pump_changes, "sel_bb and icp never changed"
+    assert not wrong, f"sel_bb or icp changed off a falling ref edge at {wrong[:4]} (ps, ref level)"
+
+
+def attempts(bench):
+    """Entries into step 1 since the reset, the first included."""
+    return sum(1 for _, state in bench.states if state == RESET)
+
+
+# lock at each corner, and the far end's rate
+async def lock_case(dut, corner, tx_ppm, track_bits=TRACK_BITS):
     bench = new_bench(dut, corner, tx_ppm)
-    result = await closed_loop.train(bench, track_bits=TRACK_BITS)
+    result = await closed_loop.train(bench, track_bits=track_bits)
     report(dut, **{k: v for k, v in result.items() if k != "assumed"})
     assert result["locked"], "never locked"
-    assert result["lock_time_us"] <= 100
+    assert result["lock_time_us"] <= PLAN_LOCK_US, "slower than the plan's lock budget"
     assert result["still_locked"], "lost lock while tracking"
-    assert result["bits"] >= TRACK_BITS
+    assert result["bits"] >= track_bits
     assert result["errors"] == 0, "model bit errors"
     assert result["rtl_errors"] == 0, "PRBS7 errors in the logic"
-    assert 0.26 <= result["vctrl_v"] <= 0.44, "4.0 GHz outside the middle 60 % of the control range"
     assert result["cal_fail"] == 0
+    assert attempts(bench) == 1, "a retry on the way to lock"
+    check_band(dut, bench)
+    check_pump_edges(bench)
 
 
 @cocotb.test()
@@ -96,13 +153,143 @@ async def lock_fast_minus_300(dut):
     await lock_case(dut, "fast", -300)
 
 
+@cocotb.test()
+async def lock_tt_plus_800(dut):
+    await lock_case(dut, "tt", 800, track_bits=4_000)
+
+
+@cocotb.test()
+async def lock_tt_minus_800(dut):
+    await lock_case(dut, "tt", -800, track_bits=4_000)
+
+
+@cocotb.test()
+async def no_lock_tt_minus_1500(dut):
+    # 1500 ppm reads about 6 counts off 4096 over the lock window, outside its 4.
+    bench = new_bench(dut, tx_ppm=-1500)
+    await bench.reset()
+    retried = await bench.run(LOCK_CYCLES, until=lambda b: b.locked or attempts(b) > 1)
+    report(dut, states=bench.states, vco_ppm=vco_ppm(bench))
+    assert not bench.locked, "locked with the far end 1500 ppm slow"
+    assert retried, "no retry within 100 us"
+    assert [length for _, length in bench.spells(DATA_LOCK)] == [DATA_TIMEOUT]
+
+
+@cocotb.test()
+async def data_lock_timeouts_back_off(dut):
+    # The far end 1500 ppm fast never locks: three data-lock time-outs, the back-off, then step 1.
+    bench = new_bench(dut, tx_ppm=1500)
+    await bench.reset()
+    cycles = ATTEMPTS * (DATA_TIMEOUT + 3_500) + BACKOFF + 2_000
+
+    def searching_again(b):
+        return b.locked or (b.state == BAND and bool(b.spells(ERROR)))
+
+    again = await bench.run(cycles, until=searching_again)
+    report(dut, states=bench.states)
+    assert not bench.locked, "locked with the far end 1500 ppm fast"
+    assert again, "no error state, back-off and band search within the run"
+    assert [length for _, length in bench.spells(DATA_LOCK)] == [DATA_TIMEOUT] * ATTEMPTS
+    assert [length for _, length in bench.spells(ERROR)] == [BACKOFF]
+    assert attempts(bench) == ATTEMPTS + 1
+    order = [state for _, state in bench.states]
+    assert order[order.index(ERROR) + 1] == RESET, "the back-off does not return to step 1"
+
+
+# time-outs of the other steps
+def slower(fraction):
+    """Every band slower by a fraction, so that no band reaches 4.0 GHz at the top of vctrl."""
+    def change(table):
+        table["vco"]["bands_hz"] = [f * (1 - fraction) for f in table["vco"]["bands_hz"]]
+        for curve in table["vco"]["curves"].values():
+            curve["freq_hz"] = [f * (1 - fraction) for f in curve["freq_hz"]]
+    return change
+
+
+@cocotb.test()
+async def pfd_timeouts_give_up(dut):
+    blocks = blocks_of("tt", slower(0.6))
+    assert blocks.vco_frequency(15, blocks.vdd) < 0.95 * loop.TARGET_HZ
+    bench = new_bench(dut, blocks=blocks)
+    await bench.reset()
+    failed = await bench.run(ATTEMPTS * (PFD_TIMEOUT + 2_200), until=lambda b: b.state == ERROR)
+    report(dut, states=bench.states, vctrl=bench.model.vctrl)
+    assert failed, "no error state"
+    assert [length for _, length in bench.spells(PFD)] == [PFD_TIMEOUT] * ATTEMPTS
+    assert not bench.spells(TRIM), "trimmed without a PFD lock"
+
+
+@cocotb.test()
+async def trim_timeouts_give_up(dut):
+    # The word clock stops as soon as cal rises, so no ones count ever comes back.
+    bench = new_bench(dut)
+    await bench.reset()
+    trimming = await bench.run(LOCK_CYCLES, until=lambda b: b.controls.cal)
+    assert trimming, "never reached the offset trim"
+    dut.u_rx_logic.word_clk_o.value = Force(0)
+    failed = await bench.run(ATTEMPTS * (TRIM_TIMEOUT + 2_800), until=lambda b: b.state == ERROR)
+    dut.u_rx_logic.word_clk_o.value = Release()
+    report(dut, states=bench.states)
+    assert failed, "no error state"
+    assert [length for _, length in bench.spells(TRIM)] == [TRIM_TIMEOUT] * ATTEMPTS
+    assert not bench.spells(HANDOVER), "handed over without a trim"
+
+
+# vctrl window
+@cocotb.test()
+async def stuck_vhigh_gives_up(dut):
+    bench = new_bench(dut)
+    bench.forced["vhigh"] = 1
+    await bench.reset()
+    failed = await bench.run(ATTEMPTS * (PFD_TIMEOUT + 2_200), until=lambda b: b.state == ERROR)
+    report(dut, states=bench.states)
+    assert failed, "a stuck vhigh never ends in the error state"
+    assert attempts(bench) == ATTEMPTS
+    assert all(length < PFD_TIMEOUT for _, length in bench.spells(PFD)), "the PFD timed out"
+    assert not bench.locked and not bench.spells(TRACK)
+
+
+@cocotb.test()
+async def window_filter_and_mask(dut):
+    bench = new_bench(dut)
+    await bench.reset()
+    await lock(bench)
+    band = bench.controls.band
+
+    # vlow for one sample short of the filter, while tracking
+    bench.forced["vlow"] = 1
+    await bench.run(WINDOW_SAMPLES - 1)
+    del bench.forced["vlow"]
+    await stays_locked(bench, 100)
+
+    # vhigh for far longer than a PFD kick, just after a return to PFD mode
+    bench.model.far_end = "idle"
+    returned = await bench.run(100, until=lambda b: b.state == PFD)
+    assert returned, "no return to PFD mode with the far end idle"
+    bench.forced["vhigh"] = 1
+    await bench.run(4 * WINDOW_SAMPLES)
+    del bench.forced["vhigh"]
+    handed = await bench.run(2_000, until=lambda b: b.state == HANDOVER)
+    assert handed, "the PFD did not lock again"
+    bench.model.far_end = "prbs7"
+    await lock(bench, 3_000)
+    report(dut, states=bench.states)
+    assert attempts(bench) == 1, "the window restarted the band search"
+    assert bench.controls.band == band
+
+    # the same vhigh after the hand-over restarts
+    bench.forced["vhigh"] = 1
+    restarted = await bench.run(WINDOW_SAMPLES + 4, until=lambda b: b.controls.hold_mid)
+    assert restarted, "vhigh for the filter's length does not restart the band search"
+
+
 # calibration
 @cocotb.test()
 async def calibration_out_of_range(dut):
     # Sampler 2 sits 200 mV off, beyond the 31 codes of the trim, and the others near zero.
     bench = new_bench(dut, offsets=(0.0, 0.0, 0.2, 0.0))
     await bench.reset()
-    await lock(bench)
+    assert await lock(bench) <= PLAN_LOCK_US
     report(dut, trim=bench.trim_codes(), cal_fail=bench.dut.cal_fail_o.value.to_unsigned())
     assert bench.dut.cal_fail_o.value.to_unsigned() == 0b0100
     assert bench.trim_codes()[2] == "+31"
@@ -116,11 +303,12 @@ async def traffic_from_start(dut):
     bench = new_bench(dut)
     bench.model.far_end = "traffic"
     await bench.reset()
-    await lock(bench)
+    lock_us = await lock(bench)
     await bench.clear_rtl_errors()
     await stays_locked(bench, 1_200)
     errors = await bench.rtl_errors()
-    report(dut, lock_us=bench.microseconds, prbs_errors=errors)
+    report(dut, lock_us=lock_us, prbs_errors=errors)
+    assert lock_us <= PLAN_LOCK_US, "slower than the plan's lock budget on other traffic"
     assert errors > 0, "the PRBS7 checker counts no errors on other traffic"
 
 
@@ -168,8 +356,10 @@ async def data_lost_and_restored(dut):
     bench.model.far_end = "prbs7"
     start = bench.cycle
     await lock(bench, 6_000)
-    report(dut, relock_us=(bench.cycle - start) * loop.REFERENCE_PERIOD * 1e6)
+    report(dut, relock_us=microseconds(bench.cycle - start))
     await stays_locked(bench, 300)
+    assert sum(1 for _, state in bench.states if state == DATA_LOCK) == 2
+    check_pump_edges(bench)
 
 
 # the VCO off frequency
@@ -185,33 +375,51 @@ async def vco_off_at_handover(dut):
     assert not locked, "locked with the VCO 2 % off"
 
 
-@cocotb.test()
-async def vco_walk_off_after_lock(dut):
-    bench = new_bench(dut)
+async def walk_off(bench, fraction):
+    """Lock, then move the VCO by a fraction just after a lock window ends; cycles until the drop."""
     await bench.reset()
     await lock(bench)
-    bench.model.kick(bench.controls.band, 0.02)
+    ended = await bench.run(1_100, until=lambda b: bool(b.dut.u_rx_logic.slow_valid.value))
+    assert ended, "no lock window ended"
+    bench.model.kick(bench.controls.band, fraction)
     start = bench.cycle
-    dropped = await bench.run(300, until=lambda b: not b.locked)
-    report(dut, drop_us=(bench.cycle - start) * loop.REFERENCE_PERIOD * 1e6)
-    assert dropped, "a 2 % walk-off stays locked"
+    await bench.run(1_100, until=lambda b: not b.locked)
+    return bench.cycle - start
+
+
+@cocotb.test()
+async def vco_walk_outside_fast_window(dut):
+    # 1.5 % is outside the fast window's 1 %, which drops the lock within two of its 128 cycles.
+    bench = new_bench(dut)
+    cycles = await walk_off(bench, 0.015)
+    report(dut, drop_us=microseconds(cycles))
+    assert cycles <= 2 * 128 + 4, "a 1.5 % walk-off outlives the fast window"
     start = bench.cycle
     await lock(bench, 8_000)
-    report(dut, relock_us=(bench.cycle - start) * loop.REFERENCE_PERIOD * 1e6)
+    report(dut, relock_us=microseconds(bench.cycle - start))
     await stays_locked(bench, 300)
 
 
+@cocotb.test()
+async def vco_walk_inside_fast_window(dut):
+    # 0.8 % is inside the fast window's 1 % and left to the lock window, which ends 1024 cycles on.
+    bench = new_bench(dut)
+    cycles = await walk_off(bench, 0.008)
+    report(dut, drop_us=microseconds(cycles), vco_ppm=vco_ppm(bench))
+    assert cycles > 2 * 128 + 4, "a 0.8 % walk-off trips the fast window"
+    assert cycles <= 1024 + 4, "a 0.8 % walk-off outlives the lock window"
+
+
 # vctrl toward a band end
-async def band_end_case(dut, direction):
+async def band_end_case(dut, direction, rate):
     bench = new_bench(dut)
     await bench.reset()
     await lock(bench)
     band = bench.controls.band
     bench.model.far_end = "traffic"
 
-    # The ring slows (or speeds up) by 0.3 % a microsecond, which the BB loop can still follow.
-    # At 0.6 % it lost lock near 0.45 V, where the reworked ring's Kvco falls to about 5 GHz/V.
-    step = -direction * 0.003 * loop.REFERENCE_PERIOD * 1e6
+    # The ring slows (or speeds up) at a rate a microsecond that the BB loop can still follow.
+    step = -direction * rate * loop.REFERENCE_PERIOD * 1e6
 
     def ramp(b):
         b.model.drift += step
@@ -221,22 +429,36 @@ async def band_end_case(dut, direction):
     report(dut, drift=bench.model.drift, vctrl=bench.model.vctrl, locked=bench.locked)
     assert reached, "vctrl never reached the window"
     assert bench.locked, "lost lock before vctrl reached the window"
-    researched = await bench.run(200, until=lambda b: b.controls.hold_mid)
+
+    # The ramp goes on, since vctrl dithers across the trip at first and the window is filtered.
+    def search(b):
+        ramp(b)
+        return b.controls.hold_mid
+
+    researched = await bench.run(20 * WINDOW_SAMPLES, until=search)
     assert researched, "no band search after vwin"
     await lock(bench)
     report(dut, band_before=band, band_after=bench.controls.band, vctrl=bench.model.vctrl)
     assert (bench.controls.band - band) * direction > 0
-    assert 0.26 <= bench.model.vctrl <= 0.44
+    return bench
 
 
 @cocotb.test()
 async def band_end_high(dut):
-    await band_end_case(dut, +1)
+    # At 0.6 % it lost lock near 0.45 V, where the reworked ring's Kvco falls to about 5 GHz/V.
+    bench = await band_end_case(dut, +1, 0.003)
+    check_band(dut, bench)
 
 
 @cocotb.test()
 async def band_end_low(dut):
-    await band_end_case(dut, -1)
+    # vlow sits near 0.23 V, where the ring runs at about half its speed at vmid: the ramp must be
+    # steep to get there within the run. At that drift band 0 is still faster than 4.0 GHz at vmid.
+    bench = await band_end_case(dut, -1, 0.006)
+    blocks, drift = bench.model.blocks, bench.model.drift
+    errors = [abs(band_bounds(blocks, band, drift)[0]) for band in range(loop.BANDS)]
+    assert errors[bench.controls.band] <= min(errors) + COUNT_RESOLUTION * loop.TARGET_HZ
+    assert blocks.vlow < bench.model.vctrl < blocks.vhigh
 
 
 # band boundaries
@@ -253,10 +475,9 @@ def boundary(band, frequency):
 async def boundary_case(dut, blocks, expected):
     bench = new_bench(dut, blocks=blocks)
     await bench.reset()
-    await lock(bench)
-    report(dut, band=bench.controls.band, expected=expected, vctrl=bench.model.vctrl)
+    assert await lock(bench) <= PLAN_LOCK_US
     assert bench.controls.band == expected
-    assert abs(bench.model.vctrl - bench.model.blocks.vmid) < 0.055
+    check_band(dut, bench)
 
 
 @cocotb.test()
