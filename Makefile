@@ -32,7 +32,7 @@ flow:
 	$(PYTHON) benches/flow.py
 
 layout:
-	$(PYTHON_EXE) benches/plot_layout.py build/flow
+	$(PYTHON) benches/plot_layout.py --klayout $(PYTHON_EXE) build/flow
 
 # eye plot of the last lane run at CORNER, into doc/
 eye:
@@ -56,11 +56,24 @@ blocks:
 	  $(PYTHON) -m model.blocks --corner $$corner --out tests/cases/blocks_$$corner.json || exit 1; \
 	done
 
-pytest:
+# the Python packages of requirements.txt
+.PHONY: packages
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir --root-user-action=ignore -r requirements.txt
+
+pytest: packages
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: packages
 	signoff run signoff/rx.toml
+
+# every table and plot of doc/ and README that a sign-off run gives, each naming that run
+SIGNOFF_RUN ?= build/signoff/rx
+.PHONY: docs
+docs:
+	$(PYTHON) benches/results_table.py $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_eye.py $(SIGNOFF_RUN)
+	$(PYTHON) benches/plot_layout.py --klayout $(PYTHON_EXE) $(SIGNOFF_RUN)
 
 pending:
 	@echo "signoff/pending:"
@@ -73,9 +86,9 @@ test: pytest
 	$(MAKE) --no-print-directory pending
 
 # doubled wire loads at every locked corner, then doc/wires_table.rst against the sign-off run in
-# BASE_RUN (give BASE_COMMIT, the commit that run checked out)
+# BASE_RUN, whose commit is read from that run
 BASE_RUN ?= build/signoff/rx
-BASE_COMMIT ?= $(shell git rev-parse --short HEAD)
+BASE_COMMIT ?= $(shell $(PYTHON) benches/results_table.py --commit $(BASE_RUN))
 WIRES_JOBS ?= 2
 # signoff sim judges every row at the corner it is given, rows that sit elsewhere too, so its exit
 # status is ignored here. The table judges each row where it sits and fails on a bench that failed.

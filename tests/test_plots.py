@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches import plot_bathtub, plot_training
+from benches import plot_bathtub, plot_eye, plot_layout, plot_training, results_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "logic" / "bench"))
 import closed_loop  # noqa: E402
@@ -130,3 +130,72 @@ def test_edge_error_averages_the_cycle_only():
     bench = bench_at(0.0, edges=[9e-12, 2e-12, 4e-12])
     assert closed_loop.Bench.edge_error(bench, 1) == pytest.approx(3.0)
     assert closed_loop.Bench.edge_error(bench, 3) is None
+
+
+# eye and routed-logic pictures name their run
+
+def lane_run(tmp_path):
+    from test_results_table import project
+    top = project(tmp_path)
+    unit = 62.5e-12
+    time = np.linspace(0, 20 * unit, 401)
+    wave = 0.15 * np.sign(np.sin(np.pi * time / unit + 0.3))
+    for height, corner in zip((281.0, 275.0, 262.0), ("tt", "slow", "fast")):
+        folder = top / "build" / "signoff" / "rx" / "spec" / "lane" / corner
+        (folder / "lane.txt").write_text("".join(f"{t:.6e} {v:.6e} {t:.6e} {-v:.6e}\n"
+                                                 for t, v in zip(time, wave)))
+        (folder / "lane.json").write_text(json.dumps({
+            "corner": corner, "unit": unit, "centre": 0.0, "window": [unit, 19 * unit], "waves": ["op", "on"],
+            "figures": {"bits": 128, "eye_height_mv": height, "eye_width_ui": 0.64, "errors": 0}}))
+    return top
+
+
+def test_eye_of_a_signoff_run_names_that_run(tmp_path):
+    from test_results_table import head
+    top = lane_run(tmp_path)
+    run_folder = top / "build" / "signoff" / "rx"
+    assert plot_eye.lane_folders(run_folder) == [run_folder / "spec" / "lane" / corner
+                                                 for corner in ("tt", "slow", "fast")]
+    run = results_table.Run(run_folder / "spec" / "lane" / "tt")
+    lane = json.loads((run_folder / "spec" / "lane" / "tt" / "lane.json").read_text())
+    title = plot_eye.title(run, lane["figures"], "tt")
+    assert f"sign-off run of commit {head(top)}, SIGNOFF FAIL" in title and "281 mV" in title
+    out = plot_eye.plot(run_folder / "spec" / "lane" / "tt", run, tmp_path)
+    assert out == tmp_path / "eye_tt.png" and out.read_bytes()[:4] == b"\x89PNG"
+
+
+def test_eye_needs_a_lane_run_at_every_corner(tmp_path):
+    with pytest.raises(results_table.TableError):
+        plot_eye.lane_folders(tmp_path)
+    top = lane_run(tmp_path)
+    run_folder = top / "build" / "signoff" / "rx"
+    (run_folder / "spec" / "lane" / "slow" / "lane.json").unlink()
+    with pytest.raises(results_table.TableError, match="slow"):
+        plot_eye.lane_folders(run_folder)
+
+
+def test_routed_layout_found_by_hand_and_in_a_signoff_run(tmp_path):
+    by_hand = tmp_path / "flow" / plot_layout.GDS
+    by_hand.parent.mkdir(parents=True)
+    by_hand.write_text("")
+    assert plot_layout.find_gds(tmp_path / "flow") == by_hand
+    in_run = tmp_path / "rx" / "spec" / "flow" / "tt" / "flow" / plot_layout.GDS
+    in_run.parent.mkdir(parents=True)
+    in_run.write_text("")
+    assert plot_layout.find_gds(tmp_path / "rx") == in_run
+    with pytest.raises(plot_layout.LayoutError):
+        plot_layout.find_gds(tmp_path)
+
+
+def test_layout_picture_gets_title_and_key(tmp_path):
+    import matplotlib.image
+    top = lane_run(tmp_path)
+    run = results_table.Run(top / "build" / "signoff" / "rx")
+    picture, box = tmp_path / "drawn.png", tmp_path / "box.json"
+    matplotlib.image.imsave(picture, np.ones((90, 90, 3)))
+    box.write_text(json.dumps({"box_um": [-1.0, -1.0, 37.3, 37.3], "layers": ["M3 drawing", "Die Area"]}))
+    out = plot_layout.frame(picture, box, run, tmp_path / "routed_logic.png")
+    assert out.read_bytes()[:4] == b"\x89PNG"
+    assert [label for label, _ in plot_layout.legend_entries()] == ["M3", "M4", "M5", "M6", "M7", "die area"]
+    assert plot_layout.legend_entries(["Die Area", "M5 drawing"]) == [("M5", "#4cb050"),
+                                                                      ("die area", "#909090")]
