@@ -6,36 +6,27 @@ bias: output currents, vmid and supply power after a 0 V power-up
 Vsupply vdd 0 pwl(0 0 1u {vdd})
 Vground vss 0 0
 
-Xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd vss bias
+Xbias ib_ctle ib_cp vmid vdd vss bias
 
 * receiving diodes, one per output
 Vsense0 ib_ctle d0 0
 Vsense1 ib_cp d1 0
-Vsense2 ib_trim0 d2 0
-Vsense3 ib_trim1 d3 0
-Vsense4 ib_trim2 d4 0
-Vsense5 ib_trim3 d5 0
 Nload0 d0 d0 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 Nload1 d1 d1 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nload2 d2 d2 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nload3 d3 d3 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nload4 d4 d4 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nload5 d5 d5 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 * loop-filter load on vmid
 Cfilter vmid vss 2p
 
 .options method=gear
 .tran 1n 4u uic
 .control
+save all @n.xbias.nnstart[ids]
 run
 meas tran ib_ctle find i(Vsense0) at=3.9u
 meas tran ib_cp find i(Vsense1) at=3.9u
-meas tran ib_trim0 find i(Vsense2) at=3.9u
-meas tran ib_trim1 find i(Vsense3) at=3.9u
-meas tran ib_trim2 find i(Vsense4) at=3.9u
-meas tran ib_trim3 find i(Vsense5) at=3.9u
 meas tran vmid find v(vmid) at=3.9u
 meas tran supply_current avg i(Vsupply) from=3.5u to=3.9u
+* the start-up device once settled, against 0.1 uA (1 % of a core branch)
+meas tran startup_current max @n.xbias.nnstart[ids] from=3.5u to=3.9u
 * start-up read at 90 % of the settled current, which is PTAT and falls to 7.8 uA when cold
 let ib_cp_90 = 0.9 * ib_cp
 meas tran startup_time when i(Vsense1)=$&ib_cp_90 rise=1
