@@ -44,19 +44,15 @@ Rdn dn inn 500
 Cinp inp vss 2f
 Cinn inn vss 2f
 
-* data samplers at +0, edge samplers with trim and ib tied low
-Ib0 vdd ib0 10u
-Ib1 vdd ib1 10u
-Ib2 vdd ib2 10u
-Ib3 vdd ib3 10u
-Xd0 inp inn ck0 ib0 vss vss vss vss vss vss d0 d0b vdd vss sampler
-Xd1 inp inn ck2 ib1 vss vss vss vss vss vss d1 d1b vdd vss sampler
-Xd2 inp inn ck4 ib2 vss vss vss vss vss vss d2 d2b vdd vss sampler
-Xd3 inp inn ck6 ib3 vss vss vss vss vss vss d3 d3b vdd vss sampler
-Xe0 inp inn ck1 vss vss vss vss vss vss vss e0 e0b vdd vss sampler
-Xe1 inp inn ck3 vss vss vss vss vss vss vss e1 e1b vdd vss sampler
-Xe2 inp inn ck5 vss vss vss vss vss vss vss e2 e2b vdd vss sampler
-Xe3 inp inn ck7 vss vss vss vss vss vss vss e3 e3b vdd vss sampler
+* data samplers at +0, edge samplers with trim tied low
+Xd0 inp inn ck0 vss vss vss vss vss vss d0 d0b vdd vss sampler
+Xd1 inp inn ck2 vss vss vss vss vss vss d1 d1b vdd vss sampler
+Xd2 inp inn ck4 vss vss vss vss vss vss d2 d2b vdd vss sampler
+Xd3 inp inn ck6 vss vss vss vss vss vss d3 d3b vdd vss sampler
+Xe0 inp inn ck1 vss vss vss vss vss vss e0 e0b vdd vss sampler
+Xe1 inp inn ck3 vss vss vss vss vss vss e1 e1b vdd vss sampler
+Xe2 inp inn ck5 vss vss vss vss vss vss e2 e2b vdd vss sampler
+Xe3 inp inn ck7 vss vss vss vss vss vss e3 e3b vdd vss sampler
 Cd0 d0 vss 1f
 Cd1 d1 vss 1f
 Cd2 d2 vss 1f

@@ -23,14 +23,14 @@ Xterm tp tn vcm vdd 0 term
 Xctle tp tn vcm ib cal vdd vdd op on vdd_ctle 0 ctle
 
 * eight samplers held in precharge, plus routing to them
-X0 op on 0 0 0 0 0 0 0 0 q0 qb0 vdd_sampler 0 sampler
-X1 op on 0 0 0 0 0 0 0 0 q1 qb1 vdd_sampler 0 sampler
-X2 op on 0 0 0 0 0 0 0 0 q2 qb2 vdd_sampler 0 sampler
-X3 op on 0 0 0 0 0 0 0 0 q3 qb3 vdd_sampler 0 sampler
-X4 op on 0 0 0 0 0 0 0 0 q4 qb4 vdd_sampler 0 sampler
-X5 op on 0 0 0 0 0 0 0 0 q5 qb5 vdd_sampler 0 sampler
-X6 op on 0 0 0 0 0 0 0 0 q6 qb6 vdd_sampler 0 sampler
-X7 op on 0 0 0 0 0 0 0 0 q7 qb7 vdd_sampler 0 sampler
+X0 op on 0 0 0 0 0 0 0 q0 qb0 vdd_sampler 0 sampler
+X1 op on 0 0 0 0 0 0 0 q1 qb1 vdd_sampler 0 sampler
+X2 op on 0 0 0 0 0 0 0 q2 qb2 vdd_sampler 0 sampler
+X3 op on 0 0 0 0 0 0 0 q3 qb3 vdd_sampler 0 sampler
+X4 op on 0 0 0 0 0 0 0 q4 qb4 vdd_sampler 0 sampler
+X5 op on 0 0 0 0 0 0 0 q5 qb5 vdd_sampler 0 sampler
+X6 op on 0 0 0 0 0 0 0 q6 qb6 vdd_sampler 0 sampler
+X7 op on 0 0 0 0 0 0 0 q7 qb7 vdd_sampler 0 sampler
 * the output latches hold no state in precharge, so resistors pick one for the operating point
 Rq0 q0 0 1meg
 Rqb0 qb0 vdd_sampler 1meg

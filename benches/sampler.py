@@ -34,6 +34,9 @@ WINDOW = 5e-3
 WINDOW_PER_LSB = 0.3     # more per code step of a guess, for the spread of the DAC's gain
 LSB_GUESS = 3.5e-3
 
+# supply steps after the trim, as fractions of the corner's vdd
+SUPPLY_STEPS = (0.95, 1.05)
+
 # the logic's ones count, as rx_logic instantiates its trim search
 LOGIC = ROOT / "logic"
 HARNESS = LOGIC / "bench"
@@ -72,12 +75,12 @@ def mismatch_copies(netlist, sigma):
 
 # CTLE offset in calibration
 
-def ctle_offsets(runner, copies):
+def ctle_offsets(runner, copies, name="sampler_ctle"):
     """v(op) - v(on) of each seed's CTLE with cal set, input held at VCM by the term."""
     lines = [f"* CTLE offset in calibration, corner {runner.corner.name}", runner.includes(),
              f".include {copies.name}", "vsupply vdd 0 {vdd}"]
     for seed in SEEDS:
-        lines += [f"xbias{seed} ib{seed} cp{seed} t0{seed} t1{seed} t2{seed} t3{seed} mid{seed} vdd 0 bias",
+        lines += [f"xbias{seed} ib{seed} cp{seed} mid{seed} vdd 0 bias",
                   f"xterm{seed} inp{seed} inn{seed} vcm{seed} vdd 0 term",
                   f"xctle{seed} inp{seed} inn{seed} vcm{seed} ib{seed} vdd vdd vdd op{seed} on{seed} vdd 0 "
                   f"ctle_s{seed}"]
@@ -85,20 +88,20 @@ def ctle_offsets(runner, copies):
     for seed in SEEDS:
         lines += [f"let ctle_offset_{seed} = v(op{seed}) - v(on{seed})", f"print ctle_offset_{seed}"]
     lines += [".endc", ".end", ""]
-    figures = runner.figures("sampler_ctle", "\n".join(lines))
-    return np.array([blocks.required(figures, f"ctle_offset_{seed}", "sampler_ctle") for seed in SEEDS])
+    figures = runner.figures(name, "\n".join(lines))
+    return np.array([blocks.required(figures, f"ctle_offset_{seed}", name) for seed in SEEDS])
 
 
 # thresholds
 
 class Setup:
-    """Where threshold runs go: the runner, the input common mode, the DAC reference and the copies."""
+    """Where threshold runs go: the runner, the input common mode and the copies."""
 
-    def __init__(self, runner, cm, reference, copies):
-        self.runner, self.cm, self.reference, self.include = runner, cm, reference, f".include {copies}"
+    def __init__(self, runner, cm, copies):
+        self.runner, self.cm, self.include = runner, cm, f".include {copies}"
 
     def windowed(self, name, requests, both):
-        return blocks.windowed(self.runner, name, requests, self.cm, self.reference, both, self.include)
+        return blocks.windowed(self.runner, name, requests, self.cm, both, self.include)
 
 
 def transfer(setup, ctle, samples):
@@ -217,6 +220,51 @@ def rtl_search(folder, tables, parameters):
     return codes, fails
 
 
+# supply step after the trim
+
+def step_guesses(table, codes, trimmed, scale):
+    """Each seed's threshold at its held code once the supply moves by scale. The DAC is a ratio
+    of vdd, so the trim's share of the threshold (from code 0 of the same sign) scales with it."""
+    if not (len(table) == len(codes) == len(trimmed)) or not scale > 0:
+        raise BenchError("step guesses: seeds, codes and thresholds do not line up")
+    return [float(value + (scale - 1) * (value - threshold_at(row, bits & 0x20)))
+            for row, bits, value in zip(table, codes, trimmed)]
+
+
+def stepped_residuals(corner, runner, copies, keys, guesses, memory, scale):
+    """Residual offset of each seed at its held code, with vdd moved by scale after the trim.
+
+    The CTLE's offset and output common mode are measured again at the moved supply, since the
+    residual is what the sampler sees behind it. Each threshold is read after a 0 only, and half
+    the seed's memory at the corner's own supply is added; the memory at a trimmed code is under
+    0.3 mV, and the run is a third shorter."""
+    tag = f"vdd{round(scale * 100)}"
+    moved = Runner(corner.varied(tag, vdd=corner.vdd * scale))
+    try:
+        point = blocks.operating_point(moved, f"sampler_{tag}_point")
+        ctle = ctle_offsets(moved, copies, f"sampler_{tag}_ctle")
+        setup = Setup(moved, point["sampler_cm_v"], copies.name)
+        found = setup.windowed(f"sampler_{tag}_", dict(zip(keys, [(g, WINDOW) for g in guesses])), both=False)
+    finally:
+        runner.cpu += moved.cpu
+    return np.array([found[key][0] for key in keys]) + np.asarray(memory) / 2 - ctle
+
+
+def supply_figures(residual, stepped):
+    """Worst residual after the supply steps and the worst move from the trimmed residual, in mV.
+    stepped maps each step to its residuals, seed for seed with residual (V)."""
+    residual = np.asarray(residual, dtype=float)
+    if not stepped:
+        raise BenchError("supply step: no step measured")
+    moved = [np.asarray(values, dtype=float) for values in stepped.values()]
+    if residual.ndim != 1 or len(residual) < 1 or any(values.shape != residual.shape for values in moved):
+        raise BenchError("supply step: seeds do not line up")
+    if not all(np.all(np.isfinite(values)) for values in [residual, *moved]):
+        raise BenchError("supply step: a residual is not finite")
+    return {"supply_offset_mv": max(np.abs(values).max() for values in moved) * 1e3,
+            "supply_shift_mv": max(np.abs(values - residual).max() for values in moved) * 1e3}
+
+
 # figures
 
 def summary(table, ctle, residual):
@@ -261,7 +309,7 @@ def run(corner, runner):
     copies.write_text(mismatch_copies(corner.netlist.read_text(), sigma))
 
     point = blocks.operating_point(runner)
-    setup = Setup(runner, point["sampler_cm_v"], point["trim_ref_a"], copies.name)
+    setup = Setup(runner, point["sampler_cm_v"], copies.name)
     ctle = ctle_offsets(runner, copies)
     say(f"CTLE offsets {ctle.std(ddof=1) * 1e3:.2f} mV sigma, {runner.cpu:.1f} CPU s so far")
 
@@ -279,12 +327,22 @@ def run(corner, runner):
     residual = after.mean(axis=1) - ctle
     memory = after[:, 1] - after[:, 0]
 
-    for seed, row, level, key, value, fail in zip(SEEDS, table, ctle, keys, residual, fails):
+    stepped = {}
+    before = runner.cpu
+    for scale in SUPPLY_STEPS:
+        guesses = step_guesses(table, codes, after.mean(axis=1), scale)
+        stepped[scale] = stepped_residuals(corner, runner, copies, keys, guesses, memory, scale)
+    say(f"supply steps to {' and '.join(f'{s:.2f}' for s in SUPPLY_STEPS)} vdd with the codes held, "
+        f"{runner.cpu - before:.1f} CPU s of {runner.cpu:.1f} so far")
+
+    for index, (seed, row, level, key, value, fail) in enumerate(zip(SEEDS, table, ctle, keys, residual, fails)):
         step = (row[0] - row[4] if math.isfinite(row[4]) else row[5] - row[1]) / 31
+        moved = ", ".join(f"{values[index] * 1e3:+6.2f}" for values in stepped.values())
         say(f"seed {seed:2d}: raw {(row[0] - level) * 1e3:+7.2f} mV, CTLE {level * 1e3:+6.2f} mV, "
-            f"step {step * 1e3:4.2f} mV, code {key[0]:>3s}, residual {value * 1e3:+6.2f} mV"
-            f"{', cal_fail' if fail else ''}")
+            f"step {step * 1e3:4.2f} mV, code {key[0]:>3s}, residual {value * 1e3:+6.2f} mV "
+            f"({moved} mV after the supply steps){', cal_fail' if fail else ''}")
     figures = summary(table, ctle, residual)
+    figures.update(supply_figures(residual, stepped))
     figures["memory_worst_mv"] = np.abs(memory).max() * 1e3
     figures["cal_fail"] = sum(fails)
     figures["seeds"] = len(SEEDS)

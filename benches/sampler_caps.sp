@@ -5,7 +5,6 @@
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Iib vdd ib 10u
 
 * ideal sources on the pins under test, so their current is the pin's charge
 Vck ck vss pulse(0 {vdd} 0 17p 17p 108p 250p)
@@ -15,9 +14,8 @@ Vp inp vss pwl(0 {vcm+5m} 580p {vcm+5m} 585p {vcm+5m+step} 690p {vcm+5m+step} 69
 Vq inq vss {vcm+5m}
 Vn inn vss {vcm-5m}
 
-Iib2 vdd ib2 10u
-Xs inp inn ck ib vss vss vss vss vss vss q qb vdd vss sampler
-Xr inq inn ck ib2 vss vss vss vss vss vss qr qbr vdd vss sampler
+Xs inp inn ck vss vss vss vss vss vss q qb vdd vss sampler
+Xr inq inn ck vss vss vss vss vss vss qr qbr vdd vss sampler
 Cq q vss 1f
 Cqb qb vss 1f
 Cqr qr vss 1f

@@ -8,7 +8,6 @@
 Vdd vdd 0 {vdd}
 Vdds vdds 0 {vdd}
 Vss vss 0 0
-Iib vdd ib 10u
 Vt0 trim0 vss {vdd*t0}
 Vt1 trim1 vss {vdd*t1}
 Vt2 trim2 vss {vdd*t2}
@@ -32,7 +31,7 @@ Rn src_n inn 500
 Cinp inp vss 2f
 Cinn inn vss 2f
 
-Xs inp inn ck ib trim0 trim1 trim2 trim3 trim4 trim5 q qb vdds vss sampler
+Xs inp inn ck trim0 trim1 trim2 trim3 trim4 trim5 q qb vdds vss sampler
 
 * next stage: one inverter on each output
 Nlqn ql q vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07

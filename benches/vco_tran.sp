@@ -39,16 +39,16 @@ Cph5 ph5 0 {2*cwire}
 Cph6 ph6 0 {2*cwire}
 Cph7 ph7 0 {2*cwire}
 
-* clock loads: sampler ck pin on every phase, demux on even phases, bbpd on all, divider on ck0
+* clock loads: sampler ck pin on every phase, demux and bbpd on even phases, divider on ck0
 .param csampler=2f cdemux=1f cbbpd=1f cdivider=1f cclock=1f
 Cck0 ck0 0 {csampler+cdemux+cbbpd+cdivider+cclock}
-Cck1 ck1 0 {csampler+cbbpd+cclock}
+Cck1 ck1 0 {csampler+cclock}
 Cck2 ck2 0 {csampler+cdemux+cbbpd+cclock}
-Cck3 ck3 0 {csampler+cbbpd+cclock}
+Cck3 ck3 0 {csampler+cclock}
 Cck4 ck4 0 {csampler+cdemux+cbbpd+cclock}
-Cck5 ck5 0 {csampler+cbbpd+cclock}
+Cck5 ck5 0 {csampler+cclock}
 Cck6 ck6 0 {csampler+cdemux+cbbpd+cclock}
-Cck7 ck7 0 {csampler+cbbpd+cclock}
+Cck7 ck7 0 {csampler+cclock}
 
 .tran 2p {tstop}
 .meas tran ivco AVG i(Vvco) FROM={tstart} TO={tstop}

@@ -37,15 +37,29 @@ Nlast7n ck7 mid7 vss vss nmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 ps
 Nlast7p ck7 mid7 vdd vdd pmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06
 
 * dummy loads
-* Odd phases carry no demux pin and ck1 to ck7 no divider pin. Matching them to ck0
-* keeps the phase spacing independent of which block hangs on which phase.
-Cdummy1 ck1 vss {2f*cscale}
-Cdummy2 ck2 vss {1f*cscale}
-Cdummy3 ck3 vss {2f*cscale}
-Cdummy4 ck4 vss {1f*cscale}
-Cdummy5 ck5 vss {2f*cscale}
-Cdummy6 ck6 vss {1f*cscale}
-Cdummy7 ck7 vss {2f*cscale}
+* Odd phases lack the demux, bbpd and div32 clock pins that ck0 carries, and ck2 to ck6 lack
+* the div32 pin. A dummy gate pair stands in for them and follows the corner, where fixed
+* capacitors moved against it. A gate pair with its drains on the rails takes half its charge
+* before mid-supply, an inverter's input 39 to 43 %, so the pairs are sized on timing, not on
+* charge: they draw 0.74 to 0.80 of the pins' charge and hold every phase within 0.02 ps of
+* k/8 at tt, slow and fast (benches/clock_phases.py). Inverter copies with the pins' fanout did
+* as well but drew 54 uW.
+* 12n/12p: demux, bbpd and div32 pins
+Ndummy1n vss ck1 vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy1p vdd ck1 vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+* 5n/6p: div32 pin
+Ndummy2n vss ck2 vss vss nmos_lvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Ndummy2p vdd ck2 vdd vdd pmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
+Ndummy3n vss ck3 vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy3p vdd ck3 vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy4n vss ck4 vss vss nmos_lvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Ndummy4p vdd ck4 vdd vdd pmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
+Ndummy5n vss ck5 vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy5p vdd ck5 vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy6n vss ck6 vss vss nmos_lvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
+Ndummy6p vdd ck6 vdd vdd pmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07
+Ndummy7n vss ck7 vss vss nmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
+Ndummy7p vdd ck7 vdd vdd pmos_lvt l=21n nfin=12 asej=1.102e-14 adej=1.102e-14 psej=1.464e-06 pdej=1.464e-06
 
 * wire loads
 Cmid0 mid0 vss {cwire}

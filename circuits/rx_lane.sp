@@ -5,23 +5,23 @@
 + div_rst boost0 boost1 d0 d1 d2 d3 d4 d5 d6 d7 clk2g fb sig vlow vhigh vdd vss
 
 * bias and termination
-xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd vss bias
+xbias ib_ctle ib_cp vmid vdd vss bias
 xterm inp inn vcm vdd vss term
 
 * equaliser
 xctle inp inn vcm ib_ctle cal boost0 boost1 op on vdd vss ctle
 
 * data samplers on the even phases, with trim
-xdata0 op on ck0 ib_trim0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 q0 qb0 vdd vss sampler
-xdata1 op on ck2 ib_trim1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 q1 qb1 vdd vss sampler
-xdata2 op on ck4 ib_trim2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 q2 qb2 vdd vss sampler
-xdata3 op on ck6 ib_trim3 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 q3 qb3 vdd vss sampler
+xdata0 op on ck0 trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 q0 qb0 vdd vss sampler
+xdata1 op on ck2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 q1 qb1 vdd vss sampler
+xdata2 op on ck4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 q2 qb2 vdd vss sampler
+xdata3 op on ck6 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 q3 qb3 vdd vss sampler
 
-* edge samplers on the odd phases, trim and reference off
-xedge0 op on ck1 vss vss vss vss vss vss vss e0 eb0 vdd vss sampler
-xedge1 op on ck3 vss vss vss vss vss vss vss e1 eb1 vdd vss sampler
-xedge2 op on ck5 vss vss vss vss vss vss vss e2 eb2 vdd vss sampler
-xedge3 op on ck7 vss vss vss vss vss vss vss e3 eb3 vdd vss sampler
+* edge samplers on the odd phases, trim off
+xedge0 op on ck1 vss vss vss vss vss vss e0 eb0 vdd vss sampler
+xedge1 op on ck3 vss vss vss vss vss vss e1 eb1 vdd vss sampler
+xedge2 op on ck5 vss vss vss vss vss vss e2 eb2 vdd vss sampler
+xedge3 op on ck7 vss vss vss vss vss vss e3 eb3 vdd vss sampler
 
 * demultiplexers
 xdemux0 q0 ck0 div2 d0 d1 vdd vss demux
@@ -47,10 +47,6 @@ xvwin vctrl vmid vlow vhigh vdd vss vwin
 * wire loads
 cw_ib_ctle ib_ctle vss {cwire}
 cw_ib_cp ib_cp vss {cwire}
-cw_ib_trim0 ib_trim0 vss {cwire}
-cw_ib_trim1 ib_trim1 vss {cwire}
-cw_ib_trim2 ib_trim2 vss {cwire}
-cw_ib_trim3 ib_trim3 vss {cwire}
 cw_vmid vmid vss {cwire}
 cw_vcm vcm vss {cwire}
 cw_op op vss {cwire}

@@ -1,4 +1,4 @@
-.subckt sampler inp inn ck ib trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+.subckt sampler inp inn ck trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
 * input pair and tail
 * 12 fins, matched by the trim pair's tail
@@ -48,8 +48,11 @@ Ntrimn int_n trim_n trim_tail vss nmos_lvt l=21n nfin=32 asej=2.938e-14 adej=2.9
 * trim DAC
 * A divider from vdd, so the step is a resistor ratio times vdd. The magnitude segments lie
 * between high and low; the half-weight segments above and below are shorted where a bit is
-* set, which holds the divider's total and its middle (0.5 V at 0.7 V) for every code.
-* 0.25 uA, so the switches' on-resistance stays near a tenth of a step
+* set, which holds the divider's total within 2.5 % and its middle (0.5 V at 0.7 V) within 3 mV.
+* 0.25 uA. The upper and magnitude switches measure 0.8 to 3.7 kohm, about a tenth of the 15 kohm
+* step. The lower switches get only 0.2 to 0.3 V of gate drive above the divider's 0.45 V bottom
+* and measure 12 to 94 kohm, so they short their segments only in part (operating point at nine
+* codes from 0 to 31, tt, slow and fast).
 Rtop vdd top {568k*rscale}
 Rbot bottom vss {1768k*rscale}
 * bit inverters
@@ -118,10 +121,6 @@ Npphn high positive trim_n vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16
 * 5 mV of decision memory and a dip between codes 15 and 16 (benches/sampler.py)
 Cdecp trim_p vss {100f*cscale}
 Cdecn trim_n vss {100f*cscale}
-
-* reference input
-* unused by the trim; the diode keeps the bias output where the lane expects it
-Nref ib ib vss vss nmos_lvt l=21n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=6.1e-07 pdej=6.1e-07
 
 * wire loads
 Cw_tail tail vss {cwire}

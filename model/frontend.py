@@ -27,8 +27,7 @@ SWEEP_STEP = 5e-3
 
 def _samplers():
     """Eight samplers held in precharge and the signal detect, as in the lane's front end."""
-    lines = [f"xsampler{k} op on 0 {'ib_trim%d' % (k // 2) if k % 2 == 0 else '0'} 0 0 0 0 0 0 "
-             f"q{k} qb{k} vdd 0 sampler" for k in range(8)]
+    lines = [f"xsampler{k} op on 0 0 0 0 0 0 0 q{k} qb{k} vdd 0 sampler" for k in range(8)]
     # The latches hold no state in precharge, so resistors pick one for the operating point.
     lines += [f"rq{k} q{k} 0 1meg" for k in range(8)]
     lines += [f"rqb{k} qb{k} vdd 1meg" for k in range(8)]
@@ -37,7 +36,7 @@ def _samplers():
 
 
 def _bias():
-    return "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias"
+    return "xbias ib_ctle ib_cp vmid vdd 0 bias"
 
 
 def _boost(boost=BOOST_CODE):

@@ -170,3 +170,96 @@ def test_reach_is_taken_on_the_searched_sign():
     assert first["lsb_mv"] == pytest.approx(2.5)
     with pytest.raises(sampler.BenchError):
         sampler.summary([[0.0, 0.0] + [float("nan")] * 4] * 2, [0.0, 0.0], [0.0, 0.0])
+
+
+# supply step after the trim
+
+def test_step_guesses_scale_the_trim_share():
+    rows = [linear_row(0.010, 2e-3), one_sided(-0.020, 3e-3, "-")]
+    codes = [8, 0x20 | 4]
+    trimmed = [sampler.threshold_at(row, bits) for row, bits in zip(rows, codes)]
+    low = sampler.step_guesses(rows, codes, trimmed, 0.95)
+    high = sampler.step_guesses(rows, codes, trimmed, 1.05)
+    assert low[0] == pytest.approx(0.010 - 16e-3 * 0.95)
+    assert high[0] == pytest.approx(0.010 - 16e-3 * 1.05)
+    assert low[1] == pytest.approx(-0.020 + 12e-3 * 0.95)
+    assert high[1] == pytest.approx(-0.020 + 12e-3 * 1.05)
+    with pytest.raises(sampler.BenchError):
+        sampler.step_guesses(rows, codes[:1], trimmed, 0.95)
+
+
+def test_supply_figures_known_answer():
+    figures = sampler.supply_figures([1e-3, -2e-3], {0.95: [3e-3, -2.5e-3], 1.05: [-1e-3, -6e-3]})
+    assert figures["supply_offset_mv"] == pytest.approx(6.0)
+    assert figures["supply_shift_mv"] == pytest.approx(4.0)
+
+
+def test_supply_figures_pick_the_worst_in_either_order():
+    residual = [0.0, 0.0]
+    first = sampler.supply_figures(residual, {0.95: [7e-3, 1e-3], 1.05: [0.0, -2e-3]})
+    second = sampler.supply_figures(residual, {1.05: [-2e-3, 0.0], 0.95: [1e-3, 7e-3]})
+    assert first == pytest.approx(second)
+    assert first["supply_offset_mv"] == pytest.approx(7.0)
+
+
+def test_supply_figures_refuse_garbled_input():
+    with pytest.raises(sampler.BenchError):
+        sampler.supply_figures([0.0, 0.0], {})
+    with pytest.raises(sampler.BenchError):
+        sampler.supply_figures([0.0, 0.0], {0.95: [0.0]})
+    with pytest.raises(sampler.BenchError):
+        sampler.supply_figures([0.0, 0.0], {0.95: [0.0, float("nan")]})
+
+
+class MovedCorner:
+    def __init__(self):
+        self.vdd, self.moves = 0.7, []
+
+    def varied(self, name, vdd=None):
+        self.moves.append((name, vdd))
+        return ("moved", vdd)
+
+
+class CountingRunner:
+    def __init__(self, corner):
+        self.corner, self.cpu = corner, 2.5
+
+
+def test_stepped_residuals_read_after_a_zero_with_half_the_memory(monkeypatch, tmp_path):
+    keys = [("+3", "sampler_s1"), ("-7", "sampler_s2")]
+    seen = {}
+
+    def windowed(setup, name, requests, both):
+        seen.update(requests=requests, both=both, cm=setup.cm, vdd=setup.runner.corner[1])
+        return {keys[0]: (0.004, None), keys[1]: (-0.002, None)}
+
+    monkeypatch.setattr(sampler, "Runner", CountingRunner)
+    monkeypatch.setattr(sampler.blocks, "operating_point", lambda runner, name: {"sampler_cm_v": 0.48})
+    monkeypatch.setattr(sampler, "ctle_offsets", lambda runner, copies, name: np.array([0.001, -0.003]))
+    monkeypatch.setattr(sampler.Setup, "windowed", windowed)
+    corner, runner = MovedCorner(), CountingRunner(None)
+    copies = tmp_path / "sampler_seeds.sp"
+    residual = sampler.stepped_residuals(corner, runner, copies, keys, [0.005, -0.001], [2e-4, -4e-4], 0.95)
+    assert residual == pytest.approx([0.004 + 1e-4 - 0.001, -0.002 - 2e-4 + 0.003])
+    assert corner.moves == [("vdd95", pytest.approx(0.665))]
+    assert seen["both"] is False and seen["cm"] == 0.48 and seen["vdd"] == pytest.approx(0.665)
+    assert seen["requests"] == {keys[0]: (0.005, sampler.WINDOW), keys[1]: (-0.001, sampler.WINDOW)}
+    assert runner.cpu == pytest.approx(5.0)
+
+
+def test_ctle_deck_uses_the_two_output_bias():
+    class Capture:
+        corner = type("Corner", (), {"name": "tt"})()
+
+        def includes(self):
+            return "* includes"
+
+        def figures(self, name, deck):
+            self.name, self.deck = name, deck
+            return {f"ctle_offset_{seed}": 1e-3 for seed in sampler.SEEDS}
+
+    runner = Capture()
+    offsets = sampler.ctle_offsets(runner, Path("sampler_seeds.sp"), "sampler_vdd95_ctle")
+    assert runner.name == "sampler_vdd95_ctle" and offsets == pytest.approx([1e-3] * len(sampler.SEEDS))
+    bias = [line for line in runner.deck.splitlines() if line.startswith("xbias")]
+    assert len(bias) == len(sampler.SEEDS) and all(len(line.split()) == 7 for line in bias)
