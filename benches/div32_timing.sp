@@ -73,7 +73,7 @@ Xs s q vdd vss bench_inv2
 .csparam supply={vdd}
 
 .control
-tran 1p 18n 0 1p
+tran 1p 20n 0 1p
 
 * release: first div2 rise after div_rst falls
 meas tran t_release when v(div_rst)=$&half fall=1

@@ -4,9 +4,11 @@
 Usage: startup.py CORNER FOLDER [STATE ...]
 STARTUP_STOP (s) shortens the run and STARTUP_CK6_SKEW (s) delays ck6, for margin checks.
 
-For each initial state of the first divide stage (0 and 1 unless named) a deck is written to
+For each initial state of the divider's flops (0 and 1 unless named) a deck is written to
 FOLDER/startup_STATE.sp and run there. State 1 also releases div_rst one ck0 cycle later than
-state 0, so the two runs bring div2 up in opposite phases against the data.
+state 0, so the two runs bring div2 up in opposite phases against the data. benches/divider.py
+measures the window and the bit order under signoff; this run adds the lane-select and re-latch
+figures.
 """
 import os
 import sys
@@ -17,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import measure  # noqa: E402
+from benches.divider import flop_states  # noqa: E402
 from model.spice import Corner, Runner, SpiceError  # noqa: E402
 
 PERIOD = 250e-12
@@ -72,9 +75,8 @@ def capture_flop(netlist):
 
 def deck(runner, state, bits):
     release = RELEASE + state * PERIOD
-    other = 1 - state
     vdd = runner.corner.vdd
-    lines = [f"div32 and demux start-up, first divide stage from {state}",
+    lines = [f"div32 and demux start-up, divider flops from {state}",
              runner.includes(),
              "",
              "* supplies, one per group for the power figures",
@@ -117,9 +119,7 @@ def deck(runner, state, bits):
     lines += [f"Cw_{net} {net} 0 {{4*cwire}}" for net in nets]
     lines.append("")
 
-    lines += ["* first divide stage starts from the state under test",
-              f".ic v(xdiv.state)={state * vdd} v(xdiv.xstate.s)={other * vdd} "
-              f"v(xdiv.xstate.m)={state * vdd} v(xdiv.xstate.mb)={other * vdd}", ""]
+    lines += ["* divider flops start from the state under test", flop_states(state, vdd), ""]
 
     lines += [".subckt bench_inv2 a y vdd vss",
               "Nn y a vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07",

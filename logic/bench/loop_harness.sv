@@ -48,19 +48,26 @@ module loop_harness (
   always #4000 ref_clk_o = ~ref_clk_o;
 
   // VCO and divider
-  // The divider's first stage gives clk2g and its last gives fb; div_rst holds all five stages.
+  // The divider's first stage gives clk2g and its last gives fb. As in div32, div_rst passes two
+  // synchroniser flops on the VCO clock and holds the count at 17 (clk2g and fb high), so fb
+  // falls after 16 VCO cycles and first rises 32 cycles after the first one that sees div_rst low.
+  localparam logic [4:0] DividerStart = 5'd17;
+
   logic [4:0] divider_q;
+  logic [1:0] divider_reset_q;
   int unsigned period_fs;
 
   initial begin
-    divider_q = '0;
+    divider_q = DividerStart;
+    divider_reset_q = '1;
     forever begin
       // An unknown or absurd period before Python's first write would stall time at zero.
       if ($isunknown(vco_period_fs_i) || vco_period_fs_i < ShortestPeriodFs) period_fs = DefaultPeriodFs;
       else period_fs = vco_period_fs_i;
       #(period_fs / 1000.0);
-      if (div_rst_o) divider_q = '0;
+      if (divider_reset_q[1]) divider_q = DividerStart;
       else divider_q = divider_q + 5'd1;
+      divider_reset_q = {divider_reset_q[0], div_rst_o};
     end
   end
 
