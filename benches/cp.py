@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Charge-pump up/down mismatch over vctrl 0.26 to 0.44 V at the PFD and BB codes, over fixed seeds.
+"""Charge-pump up/down mismatch over vctrl 0.26 to 0.44 V at the PFD and BB codes, over fixed seeds,
+at the corner and at 0 C.
 
 Usage: cp.py [--corner NAME [--folder DIR]] [--seeds COUNT]. Under signoff the corner comes from $SIGNOFF_*.
 """
@@ -14,13 +15,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, read_wrdata, report  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 FIRST_SEED = 1001
 SEEDS = 30
-SEEDS_PER_DECK = 3
 VCTRL = (0.26, 0.44, 0.03)
 MID_VCTRL = 0.35
+COLD = 0
 
 # up dn bup bdn sel_bb hold_mid icp0 icp1 icp2, code 111 for the PFD and 000 for the BB loop
 CASES = {
@@ -29,6 +30,11 @@ CASES = {
     "bb_up": "0 0 vdd 0 vdd 0 0 0 0",
     "bb_dn": "0 0 0 vdd vdd 0 0 0 0",
 }
+BIAS_NETS = {"ib_cp": "cp", "vmid": "mid"}
+SHARED_NETS = {"vdd": "vdd", "vss": "0"}
+STARTED = 0.25
+LOST = ("operating point could not be simulated", "dc simulation(s) aborted")
+BIAS_PORTS = ("ib_ctle", "ib_cp", "vmid", "vdd", "vss")
 LOAD = "nmos_lvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07"
 
 
@@ -79,96 +85,164 @@ def subcircuit(text, name):
     return match.group(0) + "\n"
 
 
-def deck(runner, name, case, tag, start_point, split=1):
-    """One pump of a die on its own copy of the bias, held at the swept vctrl."""
-    lines = [f"* {name}, corner {runner.corner.name}", f".include {runner.corner.header}",
-             f".include {tag}_copies.sp", "vsupply vdd 0 {vdd}", f"vctrl vc 0 {MID_VCTRL}",
-             f"xbias ib cp t0 t1 t2 t3 mid vdd 0 bias_{tag}"]
-    lines += [f"nl{net} {net} {net} 0 0 {LOAD}" for net in ("ib", "t0", "t1", "t2", "t3")]
-    lines += ["vm vc out 0", f"xcp {CASES[case]} cp out vdd 0 cp_{tag}", ".options rshunt=1e9"]
-    if start_point:
-        # The clean die's operating point of the same case starts every seed's Newton iteration.
-        names = sorted(start_point)
-        lines += [".nodeset " + " ".join(f"v({n})={start_point[n]:.6g}" for n in names[:8])]
-        lines += ["+ " + " ".join(f"v({n})={start_point[n]:.6g}" for n in names[k:k + 8])
-                  for k in range(8, len(names), 8)]
-    else:
-        # Without a hint the beta multiplier of the bias sometimes settles nowhere.
-        lines += [".options noopiter", ".nodeset v(xbias.nb)=0.27 v(xbias.pb)=0.38"]
+def ports(text, name):
+    """Port names on the .subckt line of a netlist."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise SpiceError(f"no subcircuit {name} in the netlist")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def bias_instance(names, tag, case):
+    """A case's bias instance line and a diode load on each of its outputs but ib_cp."""
+    nets, loads = [], []
+    for port in names:
+        if port in SHARED_NETS:
+            nets.append(SHARED_NETS[port])
+        elif port in BIAS_NETS:
+            nets.append(f"{BIAS_NETS[port]}_{case}")
+        elif port.startswith("ib_"):
+            net = f"{port}_{case}"
+            nets.append(net)
+            loads.append(f"nl{net} {net} {net} 0 0 {LOAD}")
+        else:
+            raise SpiceError(f"bias port {port} has no net in the pump bench")
+    missing = (set(BIAS_NETS) | set(SHARED_NETS)) - set(names)
+    if missing:
+        raise SpiceError(f"bias has no port {', '.join(sorted(missing))}")
+    return [f"xbias_{case} {' '.join(nets)} bias_{tag}"] + loads
+
+
+def deck(name, header, tag, case, bias_ports=BIAS_PORTS, downward=False):
+    """One case of a die, the pump on its own copy of the bias, held at the swept vctrl.
+
+    Downward, vctrl follows the negated sweep of a source, so the columns still run upwards."""
+    lines = [f"* {name}", f".include {header}", f".include {tag}_copies.sp", "vsupply vdd 0 {vdd}"]
     start, stop, step = VCTRL
-    lines += [".control"]
-    if not start_point:
-        lines += ["op", "print all"]
-    step /= split
-    lines += [f"dc vctrl {start} {stop + step / 10:.4g} {step:.6g}", f"wrdata {name}.txt i(vm)",
+    if downward:
+        lines += [f"vsweep sweep 0 {-MID_VCTRL}", "evctrl vc 0 sweep 0 -1"]
+        sweep = f"dc vsweep {-stop} {-start + step / 10:.4g} {step:.6g}"
+    else:
+        lines += [f"vctrl vc 0 {MID_VCTRL}"]
+        sweep = f"dc vctrl {start} {stop + step / 10:.4g} {step:.6g}"
+    lines += bias_instance(bias_ports, tag, case)
+    lines += [f"vm_{case} vc out_{case} 0", f"xcp_{case} {CASES[case]} cp_{case} out_{case} vdd 0 cp_{tag}"]
+    # No rshunt: 1 Gohm on each node, as the other runners set it, moved the bang-bang mismatch
+    # by 2 % and 10 Gohm by 0.4 %. Newton gets 200 iterations a point of the sweep, since at 50
+    # a die at 0 C fell back to gmin stepping between two points.
+    lines += [".options itl2=200", ".control", sweep, f"wrdata {name}.txt i(vm_{case}) v(mid_{case})",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def node_voltages(log):
-    """Node voltages of a 'print all' after an operating point."""
-    voltages = {}
-    for line in log.splitlines():
-        match = re.match(r"^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
-        if match:
-            voltages[match.group(1)] = float(match.group(2))
-    return voltages
+def upward(data):
+    """Columns of a downward sweep in the order of vctrl."""
+    return {key: (-values[::-1] if key == "time" else values[::-1]) for key, values in data.items()}
 
 
-def run_die(runner, tag, copies_text, start_points=None):
-    """Up and down currents of each mode over the swept vctrl, one deck a case, and the
-    operating point of each case when no start point was given."""
+def sweep_points():
+    return np.arange(VCTRL[0], VCTRL[1] + VCTRL[2] / 10, VCTRL[2])
+
+
+def case_current(data, vdd, name="case"):
+    """The meter's current over the swept vctrl, failing where the bias did not start."""
+    sweep = sweep_points()
+    if data["time"].shape != sweep.shape or not np.allclose(data["time"], sweep, atol=1e-6):
+        raise SpiceError(f"{name}: swept vctrl {data['time']}, expected {sweep}")
+    low = float(np.min(data["mid"]))
+    if not low > STARTED * vdd:
+        raise SpiceError(f"{name}: the bias did not start (vmid {low:.3f} V)")
+    return data["i"]
+
+
+def run_die(runner, tag, copies_text, bias_ports=BIAS_PORTS, reversed_sweeps=None):
+    """Up and down currents of each mode over the swept vctrl, one deck a case; None when a case
+    finds no operating point."""
     folder = runner.corner.folder
     (folder / f"{tag}_copies.sp").write_text(copies_text)
-    sweep = np.arange(VCTRL[0], VCTRL[1] + VCTRL[2] / 10, VCTRL[2])
-    measured, points = {}, {}
+    measured = {}
     for case in CASES:
         name = f"cp_{tag}_{case}"
-        out = folder / f"{name}.txt"
-        if out.exists():
-            out.unlink()
-        start_point = start_points[case] if start_points else None
-        split = 1
-        try:
-            log = runner.execute(name, deck(runner, name, case, tag, start_point))
-        except SpiceError:
-            # A few dies lose the sweep between two points (the bias core at 0 C); the same
-            # sweep in thirds of the step follows them, and its grid points are kept.
-            split = 3
-            log = runner.execute(name, deck(runner, name, case, tag, start_point, split))
-        if not start_points:
-            points[case] = node_voltages(log)
-            if "out" not in points[case]:
-                raise SpiceError(f"{name}: no operating point in the log")
-        data = read_wrdata(out, ["i"])
-        data = {key: values[::split] for key, values in data.items()}
-        if data["time"].shape != sweep.shape or not np.allclose(data["time"], sweep, atol=1e-6):
-            raise SpiceError(f"{name}: swept vctrl {data['time']}, expected {sweep}")
-        measured[case] = data["i"]
+        data = None
+        for downward in (False, True):
+            try:
+                data = runner.run(name, deck(name, runner.corner.header, tag, case, bias_ports, downward),
+                                  ["i", "mid"])
+            except SpiceError:
+                if not lost_operating_point(folder / f"{name}.log"):
+                    raise
+                # A die that loses the sweep from 0.26 V is swept again from 0.44 V, where
+                # ngspice's continuation found the dies met so far.
+                continue
+            if downward:
+                data = upward(data)
+                if reversed_sweeps is not None:
+                    reversed_sweeps.append(name)
+            break
+        if data is None:
+            return None
+        measured[case] = case_current(data, runner.corner.vdd, name)
     # the meter's current runs from vctrl into the pump, so it is negative while the pump sources
-    currents = {mode: (-measured[f"{mode}_up"], measured[f"{mode}_dn"]) for mode in ("pfd", "bb")}
-    return currents, points
+    return {mode: (-measured[f"{mode}_up"], measured[f"{mode}_dn"]) for mode in ("pfd", "bb")}
+
+
+def lost_operating_point(log):
+    """Whether an ngspice log says the operating point was not found."""
+    try:
+        text = Path(log).read_text(errors="replace").lower()
+    except FileNotFoundError:
+        raise SpiceError(f"no log {log}") from None
+    return any(sign in text for sign in LOST)
+
+
+def run_seeds(runner, cells, sigma, count, bias_ports, prefix="s", reversed_sweeps=None):
+    """Curves of each mode and seed, and the seeds whose die found no operating point."""
+    curves, lost = {}, []
+    for seed in range(FIRST_SEED, FIRST_SEED + count):
+        tag = f"{prefix}{seed}"
+        measured = run_die(runner, tag, with_mismatch(cells, sigma, seed, suffix=f"_{tag}"), bias_ports,
+                           reversed_sweeps)
+        if measured is None:
+            lost.append(seed)
+            continue
+        for mode, pair in measured.items():
+            curves[(mode, seed)] = pair
+    return curves, lost
 
 
 def run(corner, runner, count):
     text = corner.netlist.read_text()
     cells = subcircuit(text, "bias") + subcircuit(text, "cp")
+    bias_ports = ports(text, "bias")
     sigma = corner.params.get("vt_sigma_fin")
     if not sigma:
         raise SpiceError("no vt_sigma_fin for this corner")
 
     # clean die for the nominal currents
-    nominal, points = run_die(runner, "clean", cells.replace(".subckt bias ", ".subckt bias_clean ")
-                              .replace(".subckt cp ", ".subckt cp_clean "))
+    reversed_sweeps = []
+    nominal = run_die(runner, "clean", cells.replace(".subckt bias ", ".subckt bias_clean ")
+                      .replace(".subckt cp ", ".subckt cp_clean "), bias_ports, reversed_sweeps)
+    if nominal is None:
+        raise SpiceError("no operating point for the clean die")
     index = int(round((MID_VCTRL - VCTRL[0]) / VCTRL[2]))
 
-    curves = {}
-    for seed in range(FIRST_SEED, FIRST_SEED + count):
-        tag = f"s{seed}"
-        measured, _ = run_die(runner, tag, with_mismatch(cells, sigma, seed, suffix=f"_{tag}"), points)
-        for mode, pair in measured.items():
-            curves[(mode, seed)] = pair
+    # seeds at the corner
+    curves, lost = run_seeds(runner, cells, sigma, count, bias_ports, "s", reversed_sweeps)
+    if lost:
+        raise SpiceError(f"no operating point for seeds {', '.join(map(str, lost))}")
     worst = worst_case(curves)
+
+    # seeds at 0 C, unless the corner is cold already
+    if runner.corner.temp == COLD:
+        cold_curves, cold_lost = curves, lost
+    else:
+        cold = Runner(runner.corner.varied("cold", temp=COLD))
+        cold_curves, cold_lost = run_seeds(cold, cells, sigma, count, bias_ports, "cold", reversed_sweeps)
+        runner.cpu += cold.cpu
+    if reversed_sweeps:
+        print(f"cp: swept from the top for {', '.join(reversed_sweeps)}", file=sys.stderr)
+    if cold_lost:
+        print(f"cp: no operating point at {COLD} C for seeds {', '.join(map(str, cold_lost))}", file=sys.stderr)
 
     figures = {
         "mismatch_pct": worst["worst"]["pct"],
@@ -182,10 +256,14 @@ def run(corner, runner, count):
         "mismatch_clean_bb_pct": float(np.max(mismatch_pct(*nominal["bb"]))),
         "pfd_ua": float(np.mean([c[index] for c in nominal["pfd"]]) * 1e6),
         "bb_ua": float(np.mean([c[index] for c in nominal["bb"]]) * 1e6),
+        "cold_lost_seeds": len(cold_lost),
+        "reversed_sweeps": len(reversed_sweeps),
         "seeds": count,
         "first_seed": FIRST_SEED,
         "cpu_s": runner.cpu,
     }
+    if cold_curves:
+        figures["cold_mismatch_pct"] = worst_case(cold_curves)["worst"]["pct"]
     return figures
 
 

@@ -19,10 +19,9 @@ Rbdn bdns bdn 200
 Cbup bup vss {cwire*10}
 Cbdn bdn vss {cwire*10}
 
-Xbias ib0 ib1 ib2 ib3 ib4 ib5 vmid vdd vss bias
+Xbias ib0 ib1 vmid vdd vss bias
+Xbias2 ib2 ib3 vmid2 vdd vss bias
 Nl0 ib0 ib0 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl4 ib4 ib4 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl5 ib5 ib5 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 Cmid vmid vss 30p
 
 * BB mode, code 000, one pump per held vctrl level

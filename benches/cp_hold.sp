@@ -18,12 +18,8 @@ Vhold holds 0 pwl(0 0 0.1n {vdd} 1.506u {vdd} 1.50602u 0)
 Rhold holds hold_mid 200
 Chold hold_mid vss 5f
 
-Xbias ib0 ib1 ib2 ib3 ib4 ib5 vmid vdd vss bias
+Xbias ib0 ib1 vmid vdd vss bias
 Nl0 ib0 ib0 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl2 ib2 ib2 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl3 ib3 ib3 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl4 ib4 ib4 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nl5 ib5 ib5 vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
 
 Xpfd ref fb hold_mid up dn vdd vss pfd
 Cup up vss {cwire*10}

@@ -8,7 +8,9 @@ Vsupply vdd 0 pwl(0 0 0.5u {vdd})
 Vground vss 0 0
 Vlow lo 0 0
 
-Xbias ib0 ib1 ib2 ib3 ib4 ib5 vmid vdd vss bias
+Xbias ib0 ib1 vmid vdd vss bias
+Xbias2 ib2 ib3 vmid2 vdd vss bias
+Xbias4 ib4 ib5 vmid4 vdd vss bias
 Cmid vmid vss 30p
 
 * one pump per case, each on its own bias output, all held at the swept vctrl

@@ -142,58 +142,62 @@ Cvbp vbp vdd {2p*cscale}
 
 * current legs
 * PFD core: 10 uA units, BB core: 0.5 uA units, all at the replica's density
-* A disabled leg's source node would float and the operating point failed at 25 C and below,
-* so 100 Mohm holds it. A sink's node goes to vdd, which cuts its device off (tied to vss, a
-* disabled sink drew 5 nA from nsum_bb); a source's goes to vdd too, since tied to vss its
-* device conducted backwards from psum_bb, 5 nA a leg.
+* A disabled leg's hold switch ties its source node to the core's sum node, so the device sits at
+* zero drain-source voltage and no node floats behind the off enable. Held at a rail instead, the
+* disabled bang-bang sources drew 2 nA backwards out of psum_bb at 0.44 V and the sinks let 2 nA
+* into nsum_bb from vdd at 0.26 V (bench cp, tt). One fin carries only the enable's off leakage.
 Nppfd0 psum_pfd vbp ps_pfd0 vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rppfd0 pr_pfd0 ps_pfd0 {8k*rscale}
 Nppfd0_en pr_pfd0 off_pfd vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Rppfd0_tie pr_pfd0 vdd {100meg*rscale}
+Nppfd0_hold psum_pfd on_pfd ps_pfd0 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnpfd0 nsum_pfd ib ns_pfd0 vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnpfd0 ns_pfd0 nr_pfd0 {8k*rscale}
 Nnpfd0_en nr_pfd0 on_pfd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Rnpfd0_tie nr_pfd0 vdd {100meg*rscale}
+Nnpfd0_hold nsum_pfd off_pfd ns_pfd0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nppfd1 psum_pfd vbp ps_pfd1 vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rppfd1 pr_pfd1 ps_pfd1 {8k*rscale}
 Nppfd1_en pr_pfd1 enb_pfd1 vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Rppfd1_tie pr_pfd1 vdd {100meg*rscale}
+Nppfd1_hold psum_pfd en_pfd1 ps_pfd1 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnpfd1 nsum_pfd ib ns_pfd1 vss nmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnpfd1 ns_pfd1 nr_pfd1 {8k*rscale}
 Nnpfd1_en nr_pfd1 en_pfd1 vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
-Rnpfd1_tie nr_pfd1 vdd {100meg*rscale}
+Nnpfd1_hold nsum_pfd enb_pfd1 ns_pfd1 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nppfd2 psum_pfd vbp ps_pfd2 vdd pmos_sram l=21n nfin=64 m=800 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rppfd2 pr_pfd2 ps_pfd2 {4k*rscale}
 Nppfd2_en pr_pfd2 enb_pfd2 vdd vdd pmos_rvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
-Rppfd2_tie pr_pfd2 vdd {100meg*rscale}
+Nppfd2_hold psum_pfd en_pfd2 ps_pfd2 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnpfd2 nsum_pfd ib ns_pfd2 vss nmos_sram l=21n nfin=64 m=800 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnpfd2 ns_pfd2 nr_pfd2 {4k*rscale}
 Nnpfd2_en nr_pfd2 en_pfd2 vss vss nmos_rvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
-Rnpfd2_tie nr_pfd2 vdd {100meg*rscale}
+Nnpfd2_hold nsum_pfd enb_pfd2 ns_pfd2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npbb0 psum_bb vbp ps_bb0 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rpbb0 pr_bb0 ps_bb0 {160k*rscale}
 Npbb0_en pr_bb0 off_bb vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Rpbb0_tie pr_bb0 vdd {100meg*rscale}
+Npbb0_hold psum_bb on_bb ps_bb0 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnbb0 nsum_bb ib ns_bb0 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnbb0 ns_bb0 nr_bb0 {160k*rscale}
 Nnbb0_en nr_bb0 on_bb vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Rnbb0_tie nr_bb0 vdd {100meg*rscale}
-Npbb1 psum_bb vbp ps_bb1 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Nnbb0_hold nsum_bb off_bb ns_bb0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* Coded bang-bang legs switch at the drain (2 fins, as the steering switches), their enables held
+* on to match the replica. Open, a leg pulls its drain to its own rail and its junctions leak
+* nothing into the sum node. With hold switches on nsum_bb instead, their junctions took 3.7 nA
+* at 0.44 V, 0.7 % of the lane's bang-bang current (bench cp, tt).
+Npbb1 pd_bb1 vbp ps_bb1 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb1_sw psum_bb enb_bb1 pd_bb1 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb1 pr_bb1 ps_bb1 {160k*rscale}
-Npbb1_en pr_bb1 enb_bb1 vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Rpbb1_tie pr_bb1 vdd {100meg*rscale}
-Nnbb1 nsum_bb ib ns_bb1 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb1_en pr_bb1 vss vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnbb1 nd_bb1 ib ns_bb1 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Nnbb1_sw nsum_bb en_bb1 nd_bb1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb1 ns_bb1 nr_bb1 {160k*rscale}
-Nnbb1_en nr_bb1 en_bb1 vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Rnbb1_tie nr_bb1 vdd {100meg*rscale}
-Npbb2 psum_bb vbp ps_bb2 vdd pmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Nnbb1_en nr_bb1 vdd vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npbb2 pd_bb2 vbp ps_bb2 vdd pmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb2_sw psum_bb enb_bb2 pd_bb2 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb2 pr_bb2 ps_bb2 {80k*rscale}
-Npbb2_en pr_bb2 enb_bb2 vdd vdd pmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Rpbb2_tie pr_bb2 vdd {100meg*rscale}
-Nnbb2 nsum_bb ib ns_bb2 vss nmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb2_en pr_bb2 vss vdd vdd pmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nnbb2 nd_bb2 ib ns_bb2 vss nmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Nnbb2_sw nsum_bb en_bb2 nd_bb2 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb2 ns_bb2 nr_bb2 {80k*rscale}
-Nnbb2_en nr_bb2 en_bb2 vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Rnbb2_tie nr_bb2 vdd {100meg*rscale}
+Nnbb2_en nr_bb2 vdd vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * steering switches
 * PFD switches: 48 and 32 fins keep the drop small at 40 uA; larger ones leaked 2 nA off vctrl in BB mode
@@ -215,6 +219,14 @@ Namp_ld2 dummy amp_m vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15
 Nnamp_tail amp_t ib ns_amp_tail vss nmos_sram l=21n nfin=64 m=200 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnamp_tail ns_amp_tail nr_amp_tail {16k*rscale}
 Nnamp_tail_en nr_amp_tail run vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=1.22e-06 pdej=1.22e-06
+* PFD boost, 40 uA at the PFD legs' density
+* A lone PFD up or down steers the other side's 40 uA into the dummy, which the follower must
+* carry. On its 5 uA tail the dummy fell to 12 mV or rose to 0.69 V, and dies at 0 C lost their
+* operating point there (bench cp). Pair and loads keep their size, since wider ones changed the
+* charge of a bang-bang vote by 45 aC (bench cp_bb_charge).
+Nnamp_boost amp_t ib ns_amp_boost vss nmos_sram l=21n nfin=64 m=1600 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnamp_boost ns_amp_boost nr_amp_boost {2k*rscale}
+Nnamp_boost_en nr_amp_boost on_pfd vss vss nmos_rvt l=21n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=9.76e-06 pdej=9.76e-06
 Cdummy dummy vss {1p*cscale}
 
 * wire loads
@@ -307,13 +319,19 @@ Cw_ps_bb1 ps_bb1 vss {cwire}
 Cw_pr_bb1 pr_bb1 vss {cwire}
 Cw_ns_bb1 ns_bb1 vss {cwire}
 Cw_nr_bb1 nr_bb1 vss {cwire}
+Cw_pd_bb1 pd_bb1 vss {cwire}
+Cw_nd_bb1 nd_bb1 vss {cwire}
 Cw_ps_bb2 ps_bb2 vss {cwire}
 Cw_pr_bb2 pr_bb2 vss {cwire}
 Cw_ns_bb2 ns_bb2 vss {cwire}
 Cw_nr_bb2 nr_bb2 vss {cwire}
+Cw_pd_bb2 pd_bb2 vss {cwire}
+Cw_nd_bb2 nd_bb2 vss {cwire}
 Cw_dummy dummy vss {cwire}
 Cw_amp_m amp_m vss {cwire}
 Cw_amp_t amp_t vss {cwire}
 Cw_ns_amp_tail ns_amp_tail vss {cwire}
 Cw_nr_amp_tail nr_amp_tail vss {cwire}
+Cw_ns_amp_boost ns_amp_boost vss {cwire}
+Cw_nr_amp_boost nr_amp_boost vss {cwire}
 .ends cp

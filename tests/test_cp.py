@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches.cp import MeasureError, mismatch_pct, node_voltages, subcircuit, worst_case
+from benches.cp import (CASES, MeasureError, bias_instance, case_current, deck, lost_operating_point,
+                        mismatch_pct, ports, subcircuit, sweep_points, upward, worst_case)
 from model.spice import SpiceError
 
 
@@ -82,8 +83,93 @@ def test_subcircuit_is_cut_whole_and_missing_one_fails():
         subcircuit(text, "lf")
 
 
-def test_operating_point_is_read_from_the_log():
-    log = "Doing analysis at TEMP = 100\nout = 3.5e-01\nxcp.vbp = 4.80e-01\nvm#branch = -4.4e-05\n" \
-          "n.xcp.nsv_in#di = 1.0e-08\nxcp.rep = garbled\n"
-    assert node_voltages(log) == {"out": 0.35, "xcp.vbp": 0.48}
-    assert node_voltages("no operating point here\n") == {}
+def test_ports_are_read_from_the_subcircuit_line():
+    text = "* bias\n.subckt bias ib_ctle ib_cp vmid vdd vss\nR1 vmid vss {1k*rscale}\n.ends bias\n" \
+           ".subckt cp up dn ib vctrl vdd vss w=2\n.ends cp\n"
+    assert ports(text, "bias") == ["ib_ctle", "ib_cp", "vmid", "vdd", "vss"]
+    assert ports(text, "cp") == ["up", "dn", "ib", "vctrl", "vdd", "vss"]
+    with pytest.raises(SpiceError):
+        ports(text, "lf")
+
+
+def test_bias_instance_follows_the_port_list():
+    lines = bias_instance(["ib_ctle", "ib_cp", "vmid", "vdd", "vss"], "s7", "bb_up")
+    assert lines[0] == "xbias_bb_up ib_ctle_bb_up cp_bb_up mid_bb_up vdd 0 bias_s7"
+    assert len(lines) == 2 and lines[1].startswith("nlib_ctle_bb_up ib_ctle_bb_up ib_ctle_bb_up 0 0 ")
+    # an older block with more outputs gets a load on each of them
+    older = bias_instance(["ib_ctle", "ib_cp", "ib_trim0", "ib_trim1", "vmid", "vdd", "vss"], "clean", "pfd_dn")
+    assert older[0].split()[1:8] == ["ib_ctle_pfd_dn", "cp_pfd_dn", "ib_trim0_pfd_dn", "ib_trim1_pfd_dn",
+                                     "mid_pfd_dn", "vdd", "0"]
+    assert len(older) == 4
+
+
+@pytest.mark.parametrize("names", [
+    ["ib_ctle", "ib_cp", "vmid", "enable", "vdd", "vss"],
+    ["ib_ctle", "vmid", "vdd", "vss"],
+    ["ib_ctle", "ib_cp", "vdd", "vss"],
+])
+def test_bias_instance_refuses_ports_it_cannot_place(names):
+    with pytest.raises(SpiceError):
+        bias_instance(names, "s1", "pfd_up")
+
+
+def test_deck_has_no_start_point_and_drives_the_case():
+    text = deck("cp_s1001_bb_dn", "/tmp/header.spice", "s1001", "bb_dn")
+    assert ".nodeset" not in text and ".ic" not in text and "rshunt" not in text
+    assert f"xcp_bb_dn {CASES['bb_dn']} cp_bb_dn out_bb_dn vdd 0 cp_s1001" in text
+    assert "dc vctrl 0.26 0.443 0.03" in text
+    assert "wrdata cp_s1001_bb_dn.txt i(vm_bb_dn) v(mid_bb_dn)" in text
+
+
+def test_downward_deck_sweeps_a_negated_source():
+    text = deck("cp_s1001_pfd_dn", "/tmp/header.spice", "s1001", "pfd_dn", downward=True)
+    assert "evctrl vc 0 sweep 0 -1" in text
+    assert "dc vsweep -0.44 -0.257 0.03" in text
+    assert not any(line.startswith("vctrl ") for line in text.splitlines())
+
+
+def test_downward_columns_come_back_in_the_order_of_vctrl():
+    data = {"time": np.array([-0.44, -0.41, -0.38]), "i": np.array([3.0, 2.0, 1.0]),
+            "mid": np.array([0.36, 0.35, 0.34])}
+    back = upward(data)
+    assert back["time"] == pytest.approx([0.38, 0.41, 0.44])
+    assert back["i"] == pytest.approx([1.0, 2.0, 3.0])
+    assert back["mid"] == pytest.approx([0.34, 0.35, 0.36])
+
+
+def swept(current, vmid):
+    sweep = sweep_points()
+    return {"time": sweep, "i": np.full(sweep.size, current), "mid": np.full(sweep.size, vmid)}
+
+
+def test_case_current_keeps_the_sweep():
+    assert sweep_points() == pytest.approx([0.26, 0.29, 0.32, 0.35, 0.38, 0.41, 0.44])
+    assert case_current(swept(-4e-5, 0.35), 0.7) == pytest.approx(np.full(7, -4e-5))
+
+
+def test_case_current_fails_on_a_dead_bias_or_a_short_sweep():
+    with pytest.raises(SpiceError):
+        case_current(swept(-1e-9, 0.1), 0.7)
+    data = swept(-4e-5, 0.35)
+    data = {key: values[:-1] for key, values in data.items()}
+    with pytest.raises(SpiceError):
+        case_current(data, 0.7)
+    data = swept(-4e-5, 0.35)
+    data["time"] = data["time"] + 0.01
+    with pytest.raises(SpiceError):
+        case_current(data, 0.7)
+
+
+def test_lost_operating_point_is_read_from_the_log(tmp_path):
+    lost = tmp_path / "lost.log"
+    lost.write_text("Warning: source stepping failed\nError: The operating point could not be simulated "
+                    "successfully.\ndc simulation(s) aborted\n")
+    found = tmp_path / "found.log"
+    found.write_text("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 7\n")
+    other = tmp_path / "other.log"
+    other.write_text("Error: unknown subckt: xcp_bb_up\n")
+    assert lost_operating_point(lost)
+    assert not lost_operating_point(found)
+    assert not lost_operating_point(other)
+    with pytest.raises(SpiceError):
+        lost_operating_point(tmp_path / "missing.log")
