@@ -12,13 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks  # noqa: E402
+from benches.vwin import seed_trips  # noqa: E402
+from model import blocks, detect  # noqa: E402
+from model.mismatch import MismatchError  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 EXTREMES = {"cold": (0, 0.735), "hot": (100, 0.665)}
 LOW, HIGH = blocks.CONTROL_RANGE
 VMID = blocks.VMID_NOMINAL
-SIDE = (blocks.CURVE_VOLTS[0], blocks.CURVE_VOLTS[-1])
+SIDE = blocks.MIDDLE_RANGE
 
 
 def logic_band(freq_of, target_hz=blocks.F_VCO):
@@ -33,11 +35,21 @@ def logic_band(freq_of, target_hz=blocks.F_VCO):
     return code
 
 
-def margin_mv(volts):
-    """Smallest distance of the given vctrl values from the ends of the control range, in mV."""
+def margin_mv(volts, low_trip=LOW, high_trip=HIGH):
+    """Smallest distance of the given vctrl values from vwin's trips (by default the ends of
+    the control range), in mV; negative when one lies outside."""
     if not volts:
         raise ValueError("no vctrl to judge")
-    return min(min(v - LOW, HIGH - v) for v in volts) * 1e3
+    if not low_trip < high_trip:
+        raise ValueError(f"the window's trips are out of order: {low_trip} and {high_trip}")
+    return min(min(v - low_trip, high_trip - v) for v in volts) * 1e3
+
+
+def window_edges(corner, runner):
+    """The highest vlow trip and the lowest vhigh trip over vwin's mismatch seeds."""
+    seeds = seed_trips(corner, runner, VMID, releases=False)
+    return detect.worst_trips([seeds[s]["low_v"] for s in detect.SEEDS],
+                              [seeds[s]["high_v"] for s in detect.SEEDS])
 
 
 def crossing(points, target_hz):
@@ -108,8 +120,7 @@ def extreme_corner(corner, name):
 def run(corner):
     # clock loads once, at the corner itself; the ring sees them only through the buffers
     base = Runner(corner)
-    point = blocks.operating_point(base)
-    loads, _ = blocks.clock_loads(base, point["trim_ref_a"])
+    loads, _ = blocks.clock_loads(base)
 
     runners = {name: Runner(extreme_corner(corner, name)) for name in EXTREMES}
     rings = {name: blocks.Ring(runners[name], loads, tag=f"_{name}") for name in EXTREMES}
@@ -126,12 +137,15 @@ def run(corner):
                   f"{LOW:.2f}-{HIGH:.2f} V at {held} (extended to {vctrl:.3f} V)", file=sys.stderr)
         needed[held] = vctrl
     # the cold band held hot needs the higher vctrl, the hot band held cold the lower
+    low_trip, high_trip = window_edges(corner, base)
     return {
         "band_cold": bands["cold"],
         "band_hot": bands["hot"],
         "vctrl_high_v": needed["hot"],
         "vctrl_low_v": needed["cold"],
-        "margin_mv": margin_mv(list(needed.values())),
+        "window_low_v": low_trip,
+        "window_high_v": high_trip,
+        "margin_mv": margin_mv(list(needed.values()), low_trip, high_trip),
         "cpu_s": base.cpu + sum(r.cpu for r in runners.values()),
     }
 
@@ -140,7 +154,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", help="run by hand at this corner (signoff sets it otherwise)")
     args = parser.parse_args()
-    return report("drift", lambda: run(Corner.for_bench("drift", args.corner)), (SpiceError, ValueError))
+    return report("drift", lambda: run(Corner.for_bench("drift", args.corner)),
+                  (SpiceError, MismatchError, ValueError))
 
 
 if __name__ == "__main__":

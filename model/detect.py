@@ -1,6 +1,7 @@
 """Signal detect and vctrl window: their decks, thresholds and the model's entry."""
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -14,9 +15,17 @@ SIGDET_STEP = 2e-3
 
 # vwin: vctrl swept through each window
 VWIN_TARGETS = {"low": 0.23, "high": 0.47}
+VWIN_LIMITS = {"low": (0.21, 0.25), "high": (0.45, 0.49)}   # every seed's trip
 VWIN_SWEEPS = {"low": (0.0, 0.40), "high": (0.30, 0.66)}   # to the slow supply
 VWIN_STEP = 1e-3
 VMID_SOURCE = 4.52e3        # the bias block's divider seen from vmid, scaled by rscale
+
+# Devices whose gates close vwin's hysteresis loop (the low side's), with the net each gate sits
+# on. A bench copy drives these gates from its own sources, so each DC sweep sees one state and
+# never snaps.
+VWIN_LOOP_GATES = {"Nltrip_p": "vlow", "Nlrelease_n": "vlow", "Nltrip_n": "low_b",
+                   "Nlrelease_p": "low_b"}
+VWIN_STATE_PORTS = {"vlow": "state_low", "low_b": "state_low_b"}
 
 
 class DetectError(ValueError):
@@ -92,6 +101,33 @@ def spread(values):
     return float(values.min()), float(values.max()), float(values.std())
 
 
+def window_outside(trips, window):
+    """Seeds whose trip lies outside the window's limits; a seed that never trips (None) counts."""
+    if window not in VWIN_LIMITS:
+        raise DetectError(f"no window {window}")
+    low, high = VWIN_LIMITS[window]
+    count = 0
+    for trip in trips:
+        if trip is None:
+            count += 1
+            continue
+        if not isinstance(trip, (int, float)) or not math.isfinite(trip):
+            raise DetectError(f"a {window} trip that is not a number: {trip!r}")
+        count += not low <= trip <= high
+    return count
+
+
+def worst_trips(lows, highs):
+    """The highest vlow trip and the lowest vhigh trip over the seeds, the edges a held band
+    must stay inside. A seed that never trips leaves no edge, so it fails here."""
+    if not lows or not highs:
+        raise DetectError("no seeds")
+    for window, trips in (("low", lows), ("high", highs)):
+        if any(t is None or not math.isfinite(t) for t in trips):
+            raise DetectError(f"a seed's {window} trip is missing or not finite")
+    return max(lows), min(highs)
+
+
 def held_high(time, wave, vdd, start, stop):
     """True when wave stays above vdd/2 from start to stop."""
     return _window(time, wave, start, stop).min() > vdd / 2
@@ -124,6 +160,41 @@ def subckt_text(netlist, name):
     if not match:
         raise SpiceError(f"no subckt {name} in the netlist")
     return match.group(0) + "\n"
+
+
+def opened_loop(text):
+    """A vwin copy, renamed NAME_open, whose hysteresis gates are driven through two more
+    ports at the end (VWIN_STATE_PORTS, in order) instead of by its own outputs."""
+    lines = text.splitlines()
+    heads = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt ")]
+    if len(heads) != 1:
+        raise DetectError(f"{len(heads)} subcircuits in the vwin copy, not one")
+    head = heads[0]
+    ports = lines[head].split()[2:]
+    if "=" in " ".join(ports) or ports[-2:] != ["vdd", "vss"]:
+        raise DetectError(f"unexpected vwin ports: {lines[head]}")
+    found = set()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or tokens[0] not in VWIN_LOOP_GATES:
+            continue
+        if tokens[0] in found:
+            raise DetectError(f"{tokens[0]} twice in the vwin copy")
+        if len(tokens) < 6 or tokens[2] != VWIN_LOOP_GATES[tokens[0]]:
+            raise DetectError(f"{tokens[0]} has no gate on {VWIN_LOOP_GATES[tokens[0]]}: {line}")
+        tokens[2] = VWIN_STATE_PORTS[tokens[2]]
+        lines[index] = " ".join(tokens)
+        found.add(tokens[0])
+    missing = sorted(set(VWIN_LOOP_GATES) - found)
+    if missing:
+        raise DetectError(f"no {', '.join(missing)} in the vwin copy")
+    name = lines[head].split()[1]
+    lines[head] = " ".join([".subckt", name + "_open", *ports, *VWIN_STATE_PORTS.values()])
+    ends = [i for i, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise DetectError(f"{len(ends)} .ends lines in the vwin copy, not one")
+    lines[ends[0]] = f".ends {name}_open"
+    return "\n".join(lines) + "\n"
 
 
 # decks
@@ -176,50 +247,78 @@ def sigdet_dc(runner, cell, cm, idle, extra=None, name="sigdet_dc"):
             "power_w": figures["idle_current"] * runner.corner.vdd}
 
 
-def vwin_dc(runner, cell, vmid=None, extra=None, name="vwin_dc", untripped=False):
-    """Both window thresholds of one vwin copy by DC sweeps of vctrl.
+def vwin_dc(runner, cell_text, vmid=None, name="vwin_dc", untripped=False, releases=True):
+    """Trip and release points of one vwin copy (its subcircuit text) by DC sweeps of vctrl.
 
-    Without vmid the corner's bias block drives vmid; with it, a source behind the divider's
-    resistance does. With untripped, an output that holds one level over its whole sweep gives
-    None instead of an error."""
+    Two instances with the hysteresis loops opened run side by side: one held in the state
+    vctrl leaves the window from (vlow and vhigh low), which gives the trips, and one held in
+    the tripped state, which gives the releases. Without vmid the corner's bias block drives
+    vmid; with it, a source behind the divider's resistance does. With untripped, an output
+    that holds one level over its whole sweep gives None instead of an error. Without
+    releases only the first instance runs."""
     folder = runner.corner.folder
+    opened = opened_loop(cell_text)
+    cell = opened.split()[1]
+    copy = folder / f"{name}_cell.sp"
+    copy.write_text(opened)
     if vmid is None:
         source = ["vbiassupply vbias 0 {vdd}",
-                  "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vbias 0 bias"]
+                  "xbias ib_ctle ib_cp vmid vbias 0 bias"]
     else:
         source = [f"vmidsource midsource 0 {vmid:.6g}",
                   f"rmid midsource vmid {{{VMID_SOURCE:g}*rscale}}"]
-    control = ["op", "let vmid_v = v(vmid)", "let current = -i(vsupply)",
-               'echo "vmid_v = $&vmid_v"', 'echo "current = $&current"']
-    for window, (start, stop) in VWIN_SWEEPS.items():
-        output = "vlow" if window == "low" else "vhigh"
-        control += [f"dc vsweep {start:g} {stop:g} {VWIN_STEP:g}", f"wrdata {name}_{window}.txt v({output})"]
-    deck = "\n".join([
-        f"* vwin DC sweeps, corner {runner.corner.name}",
-        *_includes(runner, extra),
-        "vsupply vdd 0 {vdd}",
-        *source,
-        "vsweep vctrl 0 0.35",
-        "xvwin vctrl vmid vlow vhigh vdd 0 " + cell,
-        ".options rshunt=1e9",
-        ".control", *control, ".endc", ".end", ""])
-    for window in VWIN_SWEEPS:
-        (folder / f"{name}_{window}.txt").unlink(missing_ok=True)
-    log = runner.execute(name, deck)
+    states = ("trip", "release") if releases else ("trip",)
+    release = ["vsupplyrelease vddrelease 0 {vdd}",
+               f"xrelease vctrl vmid vlow_release vhigh_release vddrelease 0 vddrelease 0 {cell}"]
+
+    def deck(shift):
+        control = ["op", "let vmid_v = v(vmid)", "let current = -i(vsupply)",
+                   'echo "vmid_v = $&vmid_v"', 'echo "current = $&current"']
+        for window, (start, stop) in VWIN_SWEEPS.items():
+            output = "vlow" if window == "low" else "vhigh"
+            control += [f"dc vsweep {start + shift:g} {stop + shift:g} {VWIN_STEP:g}",
+                        f"wrdata {name}_{window}.txt " + " ".join(f"v({output}_{s})" for s in states)]
+        return "\n".join([
+            f"* vwin DC sweeps, corner {runner.corner.name}",
+            *_includes(runner, copy),
+            "vsupply vdd 0 {vdd}",
+            *source,
+            "vsweep vctrl 0 0.35",
+            f"xtrip vctrl vmid vlow_trip vhigh_trip vdd 0 0 vdd {cell}",
+            *(release if releases else []),
+            ".options rshunt=1e9",
+            ".control", *control, ".endc", ".end", ""])
+
+    # A sweep point next to a trip can defeat ngspice's Newton steps and fall through to its
+    # transient operating point, which fails on this kit; the deck then runs once more with the
+    # sweep moved by half a step, and a second failure stands.
+    for shift in (0.0, VWIN_STEP / 2):
+        for window in VWIN_SWEEPS:
+            (folder / f"{name}_{window}.txt").unlink(missing_ok=True)
+        try:
+            log = runner.execute(name, deck(shift))
+            break
+        except SpiceError:
+            if shift:
+                raise
+            print(f"vwin: {name} stopped at {runner.corner.name}; sweeping again half a step on",
+                  file=sys.stderr)
     figures = _figures(log, ("vmid_v", "current"), name)
     result = {"vmid_v": figures["vmid_v"], "power_w": figures["current"] * runner.corner.vdd}
     for window, (start, stop) in VWIN_SWEEPS.items():
         output = "vlow" if window == "low" else "vhigh"
-        data = read_wrdata(folder / f"{name}_{window}.txt", [output])
+        data = read_wrdata(folder / f"{name}_{window}.txt", list(states))
         steps = int(round((stop - start) / VWIN_STEP)) + 1
         if len(data["time"]) != steps:
             raise SpiceError(f"{name}: {len(data['time'])} points in the {window} sweep, expected {steps}")
-        level = data[output] > runner.corner.vdd / 2
-        if untripped and (level.all() or not level.any()):
-            result[f"{window}_v"] = None
-            continue
-        result[f"{window}_v"] = window_threshold(data["time"], data[output], runner.corner.vdd,
-                                                 below=(window == "low"))
+        for state in states:
+            key = f"{window}_v" if state == "trip" else f"{window}_release_v"
+            level = data[state] > runner.corner.vdd / 2
+            if untripped and (level.all() or not level.any()):
+                result[key] = None
+                continue
+            result[key] = window_threshold(data["time"], data[state], runner.corner.vdd,
+                                           below=(window == "low"))
     return result
 
 
@@ -246,7 +345,7 @@ def measure(runner, output_cm=None):
     if output_cm is None:
         output_cm = blocks.operating_point(runner)["sampler_cm_v"]
     sigdet = sigdet_dc(runner, "sigdet", output_cm, idle=(output_cm, output_cm))
-    window = vwin_dc(runner, "vwin")
+    window = vwin_dc(runner, subckt_text(runner.corner.netlist.read_text(), "vwin"))
     return {"sigdet": {"threshold_mv": min(sigdet["negative_v"], sigdet["positive_v"]) * 1e3,
                        "source": "schematic"},
             "vwin": {"low_v": window["low_v"], "high_v": window["high_v"], "source": "schematic"}}

@@ -176,3 +176,81 @@ def test_window_threshold_is_the_swept_value_not_the_index():
     found = detect.window_threshold(VCTRL, vlow, VDD, below=True)
     assert 0.199 < found < 0.201
     assert detect.window_threshold(VCTRL * 2, vlow, VDD, below=True) == pytest.approx(2 * found)
+
+
+# vwin seeds
+
+def test_outside_counts_both_sides_and_untripped():
+    assert detect.window_outside([0.23, 0.2099, 0.2501, 0.21, 0.25], "low") == 2
+    assert detect.window_outside([0.47, 0.449, None, 0.491], "high") == 3
+    assert detect.window_outside([0.47, 0.46, 0.48], "high") == 0
+
+
+def test_outside_keeps_the_windows_apart():
+    assert detect.window_outside([0.23], "high") == 1
+    assert detect.window_outside([0.47], "low") == 1
+
+
+def test_outside_refuses_garbled_trips():
+    with pytest.raises(detect.DetectError):
+        detect.window_outside([0.23, float("nan")], "low")
+    with pytest.raises(detect.DetectError):
+        detect.window_outside([0.23, "0.24"], "low")
+    with pytest.raises(detect.DetectError):
+        detect.window_outside([0.23], "middle")
+
+
+def test_worst_trips_in_both_orders():
+    assert detect.worst_trips([0.22, 0.245, 0.23], [0.47, 0.455, 0.48]) == (0.245, 0.455)
+    assert detect.worst_trips([0.245, 0.23, 0.22], [0.455, 0.48, 0.47]) == (0.245, 0.455)
+
+
+def test_worst_trips_refuse_an_untripped_seed():
+    with pytest.raises(detect.DetectError):
+        detect.worst_trips([0.23, None], [0.47, 0.46])
+    with pytest.raises(detect.DetectError):
+        detect.worst_trips([0.23], [float("nan")])
+    with pytest.raises(detect.DetectError):
+        detect.worst_trips([], [0.47])
+
+
+# vwin with its hysteresis loops opened
+
+VWIN_COPY = """.subckt vwin_s3 vctrl vmid vlow vhigh vdd vss
+Nltrip_n low_ref low_b ref_low vss nmos_slvt l=21n nfin=1 delvtrand=0.001
+Nltrip_p low_ref vlow ref_low vdd pmos_slvt l=21n nfin=1
+Nlrelease_n low_ref vlow ref_low_release vss nmos_slvt l=21n nfin=1
+Nlrelease_p low_ref low_b ref_low_release vdd pmos_slvt l=21n nfin=1
+Nlinv2_n low_b vlow vss vss nmos_lvt l=21n nfin=1
+.ends vwin_s3
+"""
+
+
+def test_opened_loop_drives_each_gate_from_a_state_port():
+    opened = detect.opened_loop(VWIN_COPY).splitlines()
+    assert opened[0] == ".subckt vwin_s3_open vctrl vmid vlow vhigh vdd vss state_low state_low_b"
+    assert opened[1].split()[:5] == ["Nltrip_n", "low_ref", "state_low_b", "ref_low", "vss"]
+    assert opened[1].endswith("delvtrand=0.001")
+    assert [line.split()[2] for line in opened[2:5]] == ["state_low", "state_low", "state_low_b"]
+    assert opened[5] == "Nlinv2_n low_b vlow vss vss nmos_lvt l=21n nfin=1"
+    assert opened[-1] == ".ends vwin_s3_open"
+
+
+def test_opened_loop_refuses_a_changed_cell():
+    with pytest.raises(detect.DetectError):
+        detect.opened_loop(VWIN_COPY.replace("Nltrip_p low_ref vlow", "Nltrip_p low_ref vhigh"))
+    with pytest.raises(detect.DetectError):
+        detect.opened_loop("\n".join(line for line in VWIN_COPY.splitlines()
+                                     if not line.startswith("Nlrelease_n")))
+    with pytest.raises(detect.DetectError):
+        detect.opened_loop(VWIN_COPY + VWIN_COPY)
+    with pytest.raises(detect.DetectError):
+        detect.opened_loop(VWIN_COPY.replace(" vdd vss\n", " vdd\n", 1))
+
+
+def test_the_product_cell_opens():
+    root = Path(__file__).resolve().parent.parent
+    text = detect.subckt_text((root / "circuits" / "vwin.sp").read_text(), "vwin")
+    opened = detect.opened_loop(text)
+    for port in detect.VWIN_STATE_PORTS.values():
+        assert port in opened.splitlines()[0].split()

@@ -118,6 +118,18 @@ def test_margin_of_nothing_fails():
         drift.margin_mv([])
 
 
+def test_margin_against_the_window_trips():
+    assert drift.margin_mv([0.30, 0.41], 0.245, 0.455) == pytest.approx(45.0)
+    assert drift.margin_mv([0.41, 0.30], 0.245, 0.455) == pytest.approx(45.0)
+    assert drift.margin_mv([0.25, 0.44], 0.245, 0.455) == pytest.approx(5.0)
+    assert drift.margin_mv([0.36, 0.46], 0.245, 0.455) == pytest.approx(-5.0)
+
+
+def test_margin_refuses_crossed_trips():
+    with pytest.raises(ValueError):
+        drift.margin_mv([0.35], 0.46, 0.24)
+
+
 # held band
 
 def linear(f_mid, kvco):
@@ -136,6 +148,13 @@ def test_held_control_follows_a_bent_curve():
     curve = lambda v: 4.0 * GHZ + 8 * GHZ * (v - 0.45) - 40 * GHZ * (v - 0.45) ** 2
     vctrl, inside = drift.held_control(curve, 4.0 * GHZ)
     assert inside and vctrl == pytest.approx(0.45, abs=1e-4)
+
+
+def test_held_control_reads_the_end_of_the_middle_60_percent_second():
+    for middle, side in ((3.6 * GHZ, 0.44), (4.5 * GHZ, 0.26)):
+        asked = []
+        drift.held_control(lambda v: asked.append(v) or linear(middle, 5 * GHZ)(v), 4.0 * GHZ)
+        assert asked[:2] == [0.35, side]
 
 
 def test_held_control_out_of_reach_is_reported_outside():
