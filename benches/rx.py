@@ -155,10 +155,7 @@ def run_lane(runner, found, more_waves=None, more_figures=None):
     waves.update({f"d{k}": f"v(d{k})" for k in range(8)})
     waves.update({name: f"v({name})" for name in DETECT_OUTPUTS})
     waves.update(more_waves or {})
-    # Without a start near the bias core's operating point, gmin and source stepping lost the
-    # whole lane's operating point at tt under signoff's header (the pump's block runs do the same).
     body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
-                      ".nodeset v(xlane.xbias.nb)=0.27 v(xlane.xbias.pb)=0.38",
                       transmitter(found["vcm_v"], unit, bits, start),
                       lane_instance(found["codes"], vctrl)])
     before = runner.cpu

@@ -19,8 +19,7 @@ def end_steps(band):
 
 
 def run(corner, runner):
-    point = blocks.operating_point(runner)
-    loads, _ = blocks.clock_loads(runner, point["trim_ref_a"])
+    loads, _ = blocks.clock_loads(runner)
     ring = blocks.Ring(runner, loads)
     vco = blocks.vco_figures(ring, blocks.target_frequency(corner.tx_ppm))
     step_max, span_to_step = blocks.span_figures(vco)

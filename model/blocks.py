@@ -17,8 +17,12 @@ DIVIDE = 32
 F_VCO = DIVIDE * F_REFERENCE
 BANDS = 16
 VMID_NOMINAL = 0.35
-CURVE_VOLTS = (0.26, 0.305, 0.35, 0.395, 0.44)
 CONTROL_RANGE = (0.20, 0.50)
+MIDDLE_RANGE = (0.26, 0.44)
+PUMP_VOLTS = (0.26, 0.305, 0.35, 0.395, 0.44)
+
+# vwin trips near 0.23 and 0.47 V, so the curves reach the ends of the control range
+CURVE_VOLTS = (0.20, 0.23, 0.26, 0.305, 0.35, 0.395, 0.44, 0.47, 0.50)
 
 # Every ring deck runs at the lane decks' 2 ps maximum step. The ring's period moves with the
 # step (0.11 % from 2 ps to 1 ps at tt), so the table only predicts the lane at the lane's step.
@@ -73,26 +77,22 @@ def target_frequency(tx_ppm):
 
 # operating point
 
-def operating_point(runner):
-    """vmid, the term's common mode, the CTLE's output common mode and one trim reference current."""
+def operating_point(runner, name="operating_point"):
+    """vmid, the term's common mode and the CTLE's output common mode."""
     deck = "\n".join([
         f"* bias, term and CTLE operating point, corner {runner.corner.name}",
         runner.includes(),
         "vsupply vdd 0 {vdd}",
-        "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias",
+        "xbias ib_ctle ib_cp vmid vdd 0 bias",
         "xterm inp inn vcm vdd 0 term",
         "xctle inp inn vcm ib_ctle 0 vdd vdd op on vdd 0 ctle",
-        "* the sampler's reference diode on one trim output",
-        "vsense ib_trim0 sense 0",
-        "Nref sense sense 0 0 nmos_lvt l=21n nfin=6 asej=5.508e-15 adej=5.508e-15 psej=7.32e-07 pdej=7.32e-07",
         ".options rshunt=1e9",
         ".control", "op",
         "let vmid_v = v(vmid)", "let vcm_v = v(vcm)", "let sampler_cm_v = (v(op) + v(on)) / 2",
-        "let trim_ref_a = i(vsense)",
-        "print vmid_v", "print vcm_v", "print sampler_cm_v", "print trim_ref_a", ".endc", ".end", ""])
-    figures = runner.figures("operating_point", deck)
-    return {key: required(figures, key, "operating_point")
-            for key in ("vmid_v", "vcm_v", "sampler_cm_v", "trim_ref_a")}
+        "print vmid_v", "print vcm_v", "print sampler_cm_v", ".endc", ".end", ""])
+    figures = runner.figures(name, deck)
+    return {key: required(figures, key, name)
+            for key in ("vmid_v", "vcm_v", "sampler_cm_v")}
 
 
 def required(figures, key, deck):
@@ -103,7 +103,7 @@ def required(figures, key, deck):
 
 # clock loads
 
-def clock_loads(runner, sampler_ref):
+def clock_loads(runner):
     """Capacitance that each phase's cells present to a rising clock, from the charge it draws.
 
     Each lane load gets one instance on its own driven clock pin with its other inputs quiet, and
@@ -116,16 +116,15 @@ def clock_loads(runner, sampler_ref):
     clock = (f"pulse(0 {{vdd}} {LOAD_PERIOD / 2 - LOAD_EDGE / 2:.6g} {LOAD_EDGE:.3g} {LOAD_EDGE:.3g} "
              f"{LOAD_PERIOD / 2 - LOAD_EDGE:.6g} {LOAD_PERIOD:.6g})")
     cells = {
-        "data": f"xdata op on pin_data ib 0 0 0 0 0 0 q qb vdd 0 sampler",
-        "edge": f"xedge op on pin_edge 0 0 0 0 0 0 0 e eb vdd 0 sampler",
+        "data": "xdata op on pin_data 0 0 0 0 0 0 q qb vdd 0 sampler",
+        "edge": "xedge op on pin_edge 0 0 0 0 0 0 e eb vdd 0 sampler",
         "demux": "xdemux 0 pin_demux 0 d_even d_odd vdd 0 demux",
         "bbpd": "xbbpd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pin_bbpd 0 bup bdn vdd 0 bbpd",
         "div32": "xdiv32 pin_div32 0 div2 clk2g fb vdd 0 div32",
     }
     lines = [f"* clock pin charge, corner {runner.corner.name}", runner.includes(),
              "vsupply vdd 0 pwl(0 0 100p {vdd})", f"vclock clock 0 {clock}",
-             f"vop op 0 {{vdd*0.7}}", f"von on 0 {{vdd*0.7+0.05}}",
-             f"iref vdd ib {sampler_ref:.6g}"]
+             f"vop op 0 {{vdd*0.7}}", f"von on 0 {{vdd*0.7+0.05}}"]
     for name, line in cells.items():
         lines += [f"vm_{name} clock pin_{name} 0", line]
     lines += ["cq q 0 2f", "cqb qb 0 2f", "ce e 0 2f", "ceb eb 0 2f", "cdiv2 div2 0 4f", "cclk2g clk2g 0 2f",
@@ -339,9 +338,12 @@ def vco_figures(ring, target_hz):
     picked = pick_band(bands, F_VCO)
     curves, kvco = {}, {}
     for band in sorted(set(around) | {picked}):
-        freqs = [ring.freq(band, v) for v in CURVE_VOLTS]
-        curves[str(band)] = {"vctrl_v": list(CURVE_VOLTS), "freq_hz": freqs}
-        kvco[str(band)] = float(np.polyfit(CURVE_VOLTS, freqs, 1)[0])
+        # Ring.run sizes a window from the slowest point of the band so far, so each band runs
+        # outward from vmid, upward first, and a low point guesses from its neighbour.
+        measured = {v: ring.freq(band, v) for v in sorted(CURVE_VOLTS, key=outward)}
+        curve = {"vctrl_v": list(CURVE_VOLTS), "freq_hz": [measured[v] for v in CURVE_VOLTS]}
+        curves[str(band)] = curve
+        kvco[str(band)] = float(np.polyfit(*middle_points(curve), 1)[0])
     vctrl = control_for(CURVE_VOLTS, curves[str(picked)]["freq_hz"], target_hz)
     log(f"picked band {picked}: target at {vctrl:.4f} V ({position_pct(vctrl):.1f} %)")
     return {"vmid_v": VMID_NOMINAL, "bands_hz": bands, "curves": curves, "kvco_hz_per_v": kvco,
@@ -352,10 +354,26 @@ def span_figures(vco):
     """Largest band step and the middle 60 % of the control range on the picked band over it."""
     bands = np.asarray(vco["bands_hz"])
     steps = np.abs(bands[1:] / bands[:-1] - 1)
-    curve = vco["curves"][str(vco["band"])]
-    freqs = curve["freq_hz"]
-    span = (freqs[-1] - freqs[0]) / freqs[len(freqs) // 2]
+    volts, freqs = middle_points(vco["curves"][str(vco["band"])])
+    span = (freqs[-1] - freqs[0]) / float(np.interp(VMID_NOMINAL, volts, freqs))
     return float(np.max(steps)), float(span / np.max(steps))
+
+
+def outward(vctrl):
+    return (vctrl < VMID_NOMINAL, abs(vctrl - VMID_NOMINAL))
+
+
+def middle_points(curve):
+    """A curve's measured points from 0.26 to 0.44 V, where Kvco and the band span are read."""
+    volts = np.asarray(curve["vctrl_v"], dtype=float)
+    freqs = np.asarray(curve["freq_hz"], dtype=float)
+    if volts.shape != freqs.shape:
+        raise ValueError("a curve needs one frequency for each vctrl")
+    low, high = MIDDLE_RANGE
+    inside = (volts > low - 1e-6) & (volts < high + 1e-6)
+    if not (np.any(np.abs(volts - low) < 1e-6) and np.any(np.abs(volts - high) < 1e-6)):
+        raise ValueError(f"a curve needs measured points at {low} and {high} V")
+    return volts[inside], freqs[inside]
 
 
 # charge pump
@@ -366,7 +384,7 @@ def pump_currents(runner, vmid):
     Each case runs in its own deck, one pump on its own bias block, held at vctrl by a source
     through a 0 V meter. up_a is the current into vctrl with up (or bup) asserted and dn_a the
     current out of vctrl with dn (or bdn) asserted."""
-    step = CURVE_VOLTS[1] - CURVE_VOLTS[0]
+    step = PUMP_VOLTS[1] - PUMP_VOLTS[0]
     figures = {}
     for mode, setting in PUMP_MODES.items():
         code = setting["code"]
@@ -380,32 +398,30 @@ def pump_currents(runner, vmid):
             name = f"{mode}_{direction}"
             lines = [f"* charge pump {name}, corner {runner.corner.name}", runner.includes(),
                      "vsupply vdd 0 {vdd}", f"vctrl vc 0 {vmid:.6g}",
-                     "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias",
+                     "xbias ib_ctle ib_cp vmid vdd 0 bias",
                      "vm vc out 0", f"xcp {pins} {sel} 0 {icp} ib_cp out vdd 0 cp",
-                     # Gmin stepping from scratch loses the bias core below 100 C; a start
-                     # near its operating point and no direct iteration find it.
-                     ".options rshunt=1e9 noopiter", ".nodeset v(xbias.nb)=0.27 v(xbias.pb)=0.38",
-                     ".control", f"dc vctrl {CURVE_VOLTS[0]} {CURVE_VOLTS[-1] + step / 10:.4g} {step:.4g}"]
+                     ".options rshunt=1e9",
+                     ".control", f"dc vctrl {PUMP_VOLTS[0]} {PUMP_VOLTS[-1] + step / 10:.4g} {step:.4g}"]
             sign = "-" if direction == "up" else ""
-            for index in range(len(CURVE_VOLTS)):
+            for index in range(len(PUMP_VOLTS)):
                 lines += [f"let {name}_{index} = {sign}i(vm)[{index}]", f"let vmid_{index} = v(vmid)[{index}]",
                           f"let sweep_{index} = v(vc)[{index}]",
                           *[f"print {vector}_{index}" for vector in (name, "vmid", "sweep")]]
             lines += [".endc", ".end", ""]
             found = runner.figures(f"pump_{name}", "\n".join(lines))
-            for index in range(len(CURVE_VOLTS)):
+            for index in range(len(PUMP_VOLTS)):
                 figures[f"{name}_{index}"] = required(found, f"{name}_{index}", "pump")
                 swept = required(found, f"sweep_{index}", "pump")
-                if abs(swept - CURVE_VOLTS[index]) > 1e-6:
-                    raise SpiceError(f"pump: swept vctrl {swept}, expected {CURVE_VOLTS[index]}")
+                if abs(swept - PUMP_VOLTS[index]) > 1e-6:
+                    raise SpiceError(f"pump: swept vctrl {swept}, expected {PUMP_VOLTS[index]}")
                 started = required(found, f"vmid_{index}", "pump")
                 if started < 0.25 * runner.corner.vdd:
                     raise SpiceError(f"pump: the bias did not start (vmid {started:.3f} V)")
     result = {}
     for mode, setting in PUMP_MODES.items():
-        up = [figures[f"{mode}_up_{i}"] for i in range(len(CURVE_VOLTS))]
-        dn = [figures[f"{mode}_dn_{i}"] for i in range(len(CURVE_VOLTS))]
-        result[mode] = {"code": setting["code"], "vctrl_v": list(CURVE_VOLTS), "up_a": up, "dn_a": dn}
+        up = [figures[f"{mode}_up_{i}"] for i in range(len(PUMP_VOLTS))]
+        dn = [figures[f"{mode}_dn_{i}"] for i in range(len(PUMP_VOLTS))]
+        result[mode] = {"code": setting["code"], "vctrl_v": list(PUMP_VOLTS), "up_a": up, "dn_a": dn}
     return result
 
 
@@ -431,7 +447,7 @@ def staircase(levels, cm, first_edge):
     return points
 
 
-def threshold_deck(cases, cm, reference):
+def threshold_deck(cases, cm):
     """One sampler per case, each clocked at 4 GHz and fed its own staircase of differential levels.
 
     A case is (code, levels) or (code, levels, subckt), the last for a mismatch copy."""
@@ -457,8 +473,7 @@ def threshold_deck(cases, cm, reference):
         lines += [f"xdriver{i} clock ck{i} vdd 0 bench_driver", f"cck{i} ck{i} 0 1f",
                   f"vp{i} sp{i} 0 pwl({positive})", f"vn{i} sn{i} 0 pwl({negative})",
                   f"rp{i} sp{i} inp{i} {SAMPLER_SOURCE:g}", f"rn{i} sn{i} inn{i} {SAMPLER_SOURCE:g}",
-                  f"iref{i} vdd ib{i} {reference:.6g}",
-                  f"xs{i} inp{i} inn{i} ck{i} ib{i} {bits} q{i} qb{i} vdd 0 {subckt}",
+                  f"xs{i} inp{i} inn{i} ck{i} {bits} q{i} qb{i} vdd 0 {subckt}",
                   f"cq{i} q{i} 0 2f", f"cqb{i} qb{i} 0 2f",
                   # The output latch holds no state in precharge, so the operating point needs a
                   # start; without one, decks of many samplers fall back to slow source stepping.
@@ -469,10 +484,10 @@ def threshold_deck(cases, cm, reference):
     return "\n".join(lines), waves, stop
 
 
-def decisions(runner, name, cases, cm, reference, include=""):
+def decisions(runner, name, cases, cm, include=""):
     """Per case and level after the first: the decision (1 for q high) and the latch imbalance
     after the clock edge. include is a deck line that brings in the cases' subcircuits."""
-    deck, waves, stop = threshold_deck(cases, cm, reference)
+    deck, waves, stop = threshold_deck(cases, cm)
     data = runner.tran(name, f"{include}\n{deck}" if include else deck, waves, stop, step=STEP)
     vdd = runner.corner.vdd
     edges = rising_edges(data["time"], data["ck0"], vdd / 2)
@@ -547,7 +562,7 @@ def window_thresholds(levels, ones, imbalance):
     return after_zero, after_one
 
 
-def windowed(runner, name, requests, cm, reference, both=True, include=""):
+def windowed(runner, name, requests, cm, both=True, include=""):
     """Thresholds of (code, subckt) keys, each from a window around its guess, retried where missed.
 
     requests maps a key to (guess, half window); returns key -> (after a 0, after a 1 or None)."""
@@ -556,7 +571,7 @@ def windowed(runner, name, requests, cm, reference, both=True, include=""):
     for attempt in range(FINE_TRIES):
         keys = list(pending)
         cases = [(key[0], window_levels(*pending[key], both), key[1]) for key in keys]
-        results = decisions(runner, f"{name}{attempt}", cases, cm, reference, include)
+        results = decisions(runner, f"{name}{attempt}", cases, cm, include)
         retry = {}
         for key, result in zip(keys, results):
             first, second = window_thresholds(*result)
@@ -576,7 +591,7 @@ def windowed(runner, name, requests, cm, reference, both=True, include=""):
     raise SpiceError(f"{name}: threshold not bracketed in {FINE_TRIES} runs ({missed})")
 
 
-def sampler_thresholds(runner, cm, reference):
+def sampler_thresholds(runner, cm):
     """Threshold at each trim code: coarse staircases on three codes, then windows on a few.
 
     The sampler remembers its last decision, so each window reads the threshold once after a 0
@@ -585,7 +600,7 @@ def sampler_thresholds(runner, cm, reference):
     between the measured ones are interpolated in magnitude, as the loop model reads them."""
     dummy = COARSE_LEVELS[0]
     coarse = decisions(runner, "sampler_coarse",
-                       [(code, [dummy, *COARSE_LEVELS]) for code in ANCHOR_CODES], cm, reference)
+                       [(code, [dummy, *COARSE_LEVELS]) for code in ANCHOR_CODES], cm)
     anchors = {}
     for code, result in zip(ANCHOR_CODES, coarse):
         value, bracketed = crossing(*result, strict=False)
@@ -599,7 +614,7 @@ def sampler_thresholds(runner, cm, reference):
         magnitude = abs(int(code))
         requests[(code, "sampler")] = (anchors["+0"] - step[code[0]] * magnitude,
                                        WINDOW + WINDOW_PER_CODE * magnitude)
-    found = windowed(runner, "sampler_fine", requests, cm, reference)
+    found = windowed(runner, "sampler_fine", requests, cm)
 
     table = {sign: ([], [], []) for sign in "+-"}
     for code in MEASURED_CODES:
@@ -633,13 +648,12 @@ def aperture_deck(cm, step_at, ckq_cm):
         f"{step_at + 20e-12:.6g} {cm - step / 2:.6g})",
         "rinp inps inp 200",
         "rinn inns inn 200",
-        "xbias ib_ctle ib_cp ib_trim0 ib_trim1 ib_trim2 ib_trim3 vmid vdd 0 bias",
-        "xsampler inp inn ck ib_trim0 0 0 0 0 0 0 q qb vdd 0 sampler",
+        "xsampler inp inn ck 0 0 0 0 0 0 q qb vdd 0 sampler",
         "cq q 0 2f",
         "cqb qb 0 2f",
         f"vfixp fixp 0 {ckq_cm + step / 2:.6g}",
         f"vfixn fixn 0 {ckq_cm - step / 2:.6g}",
-        "xfixed fixp fixn ck ib_trim1 0 0 0 0 0 0 qf qfb vdd 0 sampler",
+        "xfixed fixp fixn ck 0 0 0 0 0 0 qf qfb vdd 0 sampler",
         "cqf qf 0 2f",
         "cqfb qfb 0 2f",
         ".ic v(qf)=0 v(qfb)={vdd}",
@@ -684,9 +698,9 @@ def measure(corner, runner):
     target = target_frequency(corner.tx_ppm)
     point = operating_point(runner)
     log(f"vmid {point['vmid_v']:.4f} V, vcm {point['vcm_v']:.4f} V, sampler cm "
-        f"{point['sampler_cm_v']:.4f} V, trim reference {point['trim_ref_a'] * 1e6:.2f} uA")
+        f"{point['sampler_cm_v']:.4f} V")
 
-    loads, each = clock_loads(runner, point["trim_ref_a"])
+    loads, each = clock_loads(runner)
     log("clock pin loads " + ", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in each.items()))
     ring = Ring(runner, loads)
     vco = vco_figures(ring, target)
@@ -695,7 +709,7 @@ def measure(corner, runner):
     log(f"ring runs {runner.cpu:.1f} CPU s so far")
 
     cp = pump_currents(runner, point["vmid_v"])
-    thresholds, memory, unresolved = sampler_thresholds(runner, point["sampler_cm_v"], point["trim_ref_a"])
+    thresholds, memory, unresolved = sampler_thresholds(runner, point["sampler_cm_v"])
     aperture, ckq = sampler_timing(runner, point["sampler_cm_v"])
 
     result = {
@@ -711,8 +725,7 @@ def measure(corner, runner):
         "cp": cp,
         "sampler": {"codes": list(SAMPLER_CODES), "threshold_v": thresholds, "aperture_s": aperture,
                     "clock_to_q_s": ckq, "memory_v": memory, "unresolved": unresolved,
-                    "cm_v": point["sampler_cm_v"],
-                    "trim_ref_a": point["trim_ref_a"]},
+                    "cm_v": point["sampler_cm_v"]},
     }
     from model import detect
     result.update(detect.measure(runner, point["sampler_cm_v"]))
@@ -770,7 +783,11 @@ def check(data):
     kvco = _get(vco, "kvco_hz_per_v", "vco")
     for band, curve in curves.items():
         volts = _numbers(_get(curve, "vctrl_v", f"vco.curves.{band}"), f"vco.curves.{band}.vctrl_v")
-        _numbers(_get(curve, "freq_hz", f"vco.curves.{band}"), f"vco.curves.{band}.freq_hz", len(volts))
+        freqs = _numbers(_get(curve, "freq_hz", f"vco.curves.{band}"), f"vco.curves.{band}.freq_hz",
+                         len(volts))
+        if len(volts) < 2 or np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+            raise ValueError(f"vco.curves.{band}: vctrl and frequency must both rise")
+        middle_points(curve)
         _number(_get(kvco, band, "vco.kvco_hz_per_v"), f"vco.kvco_hz_per_v.{band}")
 
     clock = _get(data, "clock", "parameters")

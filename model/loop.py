@@ -19,7 +19,8 @@ BANDS = 16
 class Curve:
     """A band's frequency against vctrl: a monotone cubic through the measured points, extended
     along the end slopes beyond them. The ring's curve bends strongly (its slope halves across
-    0.26 to 0.44 V), so straight segments between three points read up to 0.5 % off."""
+    0.26 to 0.44 V), so straight segments between three points read up to 0.5 % off. The block
+    runs measure 0.20 to 0.50 V, so the straight ends serve only beyond the control range."""
 
     def __init__(self, volts, freqs):
         volts = np.asarray(volts, dtype=float)
@@ -73,6 +74,11 @@ C2 = 2.7e-12
 # with the hold switch in series.
 PFD_RESET = 50e-12
 HOLD_RESISTANCE = 2.5e3
+
+# div32 takes div_rst on the first phi0 rise after the ref edge and first raises fb 32 VCO cycles
+# after that rise, its two synchroniser cycles among them. Its ripple delays fb by about 180 ps
+# at tt, 145 ps at fast and 245 ps at slow (benches/divider.py).
+DIVIDER_DELAY = 180e-12
 
 BB_PULSE = 125e-12
 SAMPLER_NOISE = 1e-3
@@ -194,6 +200,8 @@ class Blocks:
                             len(volts))
             if len(volts) < 2 or np.any(np.diff(volts) <= 0) or np.any(freqs <= 0):
                 raise ParameterError(f"vco.curves.{name}: needs rising vctrl and positive frequencies")
+            if np.any(np.diff(freqs) <= 0):
+                raise ParameterError(f"vco.curves.{name}: the frequency does not rise with vctrl")
             curves[band] = (volts, freqs)
         if not curves:
             raise ParameterError("vco.curves: no band has a curve")
@@ -550,7 +558,7 @@ class Loop:
         if controls.div_rst:
             self.divider_start = None
         elif self.divider_start is None:
-            self.divider_start = self.phase
+            self.divider_start = math.floor(self.phase) + 1 + DIVIDER_DELAY * self.frequency(band)
         if hold:
             self.up = self.down = False
             self.reset_at = None
@@ -585,7 +593,7 @@ class Loop:
                 ref_edge = start if substep == 0 else None
                 fb_edge = None
                 if self.divider_start is not None:
-                    count = math.floor((self.phase - self.divider_start) / DIVIDE)
+                    count = max(math.floor((self.phase - self.divider_start) / DIVIDE), 0)
                     edge_phase = self.divider_start + (count + 1) * DIVIDE
                     if edge_phase <= phase_stop:
                         fb_edge = start + (edge_phase - self.phase) / frequency

@@ -1,10 +1,12 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+import circuit_rules
 from model import blocks
 from model.spice import SpiceError
 
@@ -126,6 +128,97 @@ def test_curve_that_falls_or_is_garbled_is_refused():
         blocks.control_for(VOLTS, FREQS[:2], 4.0 * GHZ)
 
 
+# curves over the control range
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# relative to vmid: a line of 2.5 per V over the middle 60 %, two different sets of outer points
+MIDDLE_SHAPE = {v: 1 + 2.5 * (v - 0.35) for v in (0.26, 0.305, 0.35, 0.395, 0.44)}
+OUTER_SHAPES = [{0.20: 0.40, 0.23: 0.62, 0.47: 1.33, 0.50: 1.40},
+                {0.20: 0.30, 0.23: 0.55, 0.47: 1.31, 0.50: 1.32}]
+
+
+class ShapedRing:
+    """Stands in for blocks.Ring: each band's vmid frequency times a shape over vctrl."""
+
+    def __init__(self, bands, outer):
+        self.bands = bands
+        self.shape = {**MIDDLE_SHAPE, **outer}
+        self.asked = []
+
+    def freq(self, band, vctrl):
+        self.asked.append((band, vctrl))
+        return self.bands[band] * self.shape[round(vctrl, 4)]
+
+
+def test_curve_points_reach_both_ends_of_the_control_range():
+    volts = blocks.CURVE_VOLTS
+    assert (volts[0], volts[-1]) == blocks.CONTROL_RANGE
+    assert all(later > earlier for earlier, later in zip(volts, volts[1:]))
+    for kept in (*blocks.MIDDLE_RANGE, blocks.VMID_NOMINAL, 0.23, 0.47):
+        assert kept in volts
+
+
+def test_pump_sweep_stays_on_the_middle_60_percent():
+    volts = np.array(blocks.PUMP_VOLTS)
+    assert (volts[0], volts[-1]) == blocks.MIDDLE_RANGE
+    assert np.allclose(np.diff(volts), volts[1] - volts[0])
+
+
+def test_curves_run_outward_from_vmid():
+    ring = ShapedRing(geometric(step=0.045), OUTER_SHAPES[0])
+    vco = blocks.vco_figures(ring, 4.0 * GHZ)
+    assert vco["band"] == 7 and sorted(vco["curves"]) == ["6", "7"]
+    order = [v for band, v in ring.asked[16:] if band == 7]
+    assert order == [0.35, 0.395, 0.44, 0.47, 0.50, 0.305, 0.26, 0.23, 0.20]
+    curve = vco["curves"]["7"]
+    assert curve["vctrl_v"] == list(blocks.CURVE_VOLTS)
+    assert curve["freq_hz"][0] == pytest.approx(geometric(step=0.045)[7] * 0.40)
+
+
+def test_middle_figures_ignore_the_outer_points():
+    bands = geometric(step=0.045)
+    found = []
+    for outer in OUTER_SHAPES:
+        vco = blocks.vco_figures(ShapedRing(bands, outer), 4.0 * GHZ)
+        found.append((vco, blocks.span_figures(vco)))
+    (first, first_span), (second, second_span) = found
+    assert first["curves"]["7"]["freq_hz"][0] != second["curves"]["7"]["freq_hz"][0]
+    for band in ("6", "7"):
+        kvco = bands[int(band)] * 2.5
+        assert first["kvco_hz_per_v"][band] == pytest.approx(kvco, rel=1e-9)
+        assert second["kvco_hz_per_v"][band] == pytest.approx(kvco, rel=1e-9)
+    # (1.225 - 0.775) / 1 over a 4.5 % step
+    assert first_span == pytest.approx((0.045, 10.0))
+    assert second_span == pytest.approx((0.045, 10.0))
+    assert first["vctrl_v"] == pytest.approx(0.35 - (1 - 4.0 / (3.0 * 1.045 ** 7)) / 2.5)
+
+
+def test_span_of_a_five_point_curve_uses_all_of_it():
+    volts = list(blocks.PUMP_VOLTS)
+    vco = {"bands_hz": geometric(step=0.045), "band": 6,
+           "curves": {"6": {"vctrl_v": volts, "freq_hz": [3.4e9, 3.7e9, 4.0e9, 4.2e9, 4.3e9]}}}
+    assert blocks.span_figures(vco) == pytest.approx((0.045, 0.9 / 4.0 / 0.045))
+
+
+def test_span_without_a_point_at_an_end_of_the_middle_fails():
+    vco = {"bands_hz": geometric(), "band": 6,
+           "curves": {"6": {"vctrl_v": [0.20, 0.35, 0.50], "freq_hz": [3.0e9, 4.0e9, 4.5e9]}}}
+    with pytest.raises(ValueError):
+        blocks.span_figures(vco)
+    vco["curves"]["6"] = {"vctrl_v": [0.26, 0.35, 0.43], "freq_hz": [3.0e9, 4.0e9, 4.5e9]}
+    with pytest.raises(ValueError):
+        blocks.span_figures(vco)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_five_point_parameters_still_read(corner):
+    data = blocks.read(CASES / f"blocks_{corner}.json")
+    vco = dict(data["vco"], band=data["pick"]["band"])
+    step, span = blocks.span_figures(vco)
+    assert 0 < step < 0.1 and span > 2
+
+
 # clock figures
 
 def square_waves(period, shifts, duties, cycles=8, dt=0.25e-12, vdd=0.7, edge=10e-12):
@@ -222,6 +315,15 @@ def test_parameters_round_trip(tmp_path):
     assert next(iter(json.loads(path.read_text()))) == "generated"
 
 
+def test_curve_over_the_whole_control_range_round_trips(tmp_path):
+    data = valid()
+    data["vco"]["curves"]["6"] = {"vctrl_v": list(blocks.CURVE_VOLTS),
+                                  "freq_hz": [2.0e9 + 8e9 * (v - 0.20) for v in blocks.CURVE_VOLTS]}
+    path = tmp_path / "blocks.json"
+    blocks.write(path, data)
+    assert blocks.read(path)["vco"]["curves"]["6"]["vctrl_v"] == list(blocks.CURVE_VOLTS)
+
+
 @pytest.mark.parametrize("where", [("vco", "bands_hz"), ("cp", "bb"), ("sampler", "aperture_s"),
                                    ("clock", "duty"), ("vmid_v",), ("ctle", "boost_db"),
                                    ("vwin", "low_v"), ("generated",)])
@@ -249,6 +351,8 @@ def test_missing_key_is_refused(tmp_path, where):
     lambda d: d["sampler"]["codes"].reverse(),
     lambda d: d["sampler"].__setitem__("aperture_s", True),
     lambda d: d["vco"]["curves"]["6"]["freq_hz"].pop(),
+    lambda d: d["vco"]["curves"]["6"]["freq_hz"].reverse(),
+    lambda d: d["vco"]["curves"]["6"].__setitem__("vctrl_v", [0.20, 0.35, 0.50]),
     lambda d: d.__setitem__("vdd", "0.7"),
 ])
 def test_garbled_value_is_refused(change):
@@ -271,3 +375,79 @@ def test_first_flip_only_when_not_strict():
     ones = np.array([False, True, False, True])
     value, bracketed = blocks.crossing(levels, ones, imbalance, strict=False)
     assert bracketed and -6e-3 < value < 0.0
+
+
+# instances follow the cells' ports
+
+ROOT = Path(blocks.__file__).resolve().parent.parent
+
+
+def cell_ports(cell):
+    subckts, _ = circuit_rules.parse((ROOT / "circuits" / f"{cell}.sp").read_text())
+    return subckts[cell]["ports"]
+
+
+def instances(text, cell):
+    """Node lists of every X line in a deck that instantiates cell."""
+    found = []
+    for line in circuit_rules.logical_lines(text):
+        tokens = [t for t in line.split() if "=" not in t]
+        if tokens[0][0] in "xX" and tokens[-1] == cell:
+            found.append(tokens[1:-1])
+    return found
+
+
+class DeckRunner:
+    """Keeps each deck and answers its figures with the values given."""
+
+    def __init__(self, values):
+        self.corner = type("Corner", (), {"name": "tt", "vdd": 0.7, "params": {"cwire": 0.15e-15}})()
+        self.values, self.decks = values, {}
+
+    def includes(self, lane=False):
+        return "* includes"
+
+    def figures(self, name, deck):
+        self.decks[name] = deck
+        return dict(self.values)
+
+
+def test_removed_ports_are_gone():
+    assert "ib" not in cell_ports("sampler") and len(cell_ports("sampler")) == 13
+    assert not any(port.startswith("ib_trim") for port in cell_ports("bias"))
+    assert cell_ports("bias") == ["ib_ctle", "ib_cp", "vmid", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "benches").glob("*.sp")) + [ROOT / "circuits" / "rx_lane.sp"],
+                         ids=lambda p: p.name)
+def test_deck_instances_match_the_ports(path):
+    text = path.read_text()
+    for cell in ("sampler", "bias"):
+        for nodes in instances(text, cell):
+            assert len(nodes) == len(cell_ports(cell)), f"{path.name}: {cell} with {nodes}"
+
+
+def test_model_decks_match_the_ports():
+    from model import frontend
+    deck, _, _ = blocks.threshold_deck([("+5", [0.0, 0.01]), ("-31", [0.0, 0.01])], 0.5)
+    aperture, _ = blocks.aperture_deck(0.5, 100e-12, 0.5)
+    texts = [deck, aperture, frontend._samplers(), frontend._bias()]
+    point = DeckRunner({"vmid_v": 0.35, "vcm_v": 0.45, "sampler_cm_v": 0.5})
+    assert blocks.operating_point(point) == {"vmid_v": 0.35, "vcm_v": 0.45, "sampler_cm_v": 0.5}
+    loads = DeckRunner({f"q_{name}_{i}": 1.4e-15 for name in ("data", "edge", "demux", "bbpd", "div32")
+                        for i in range(2)})
+    blocks.clock_loads(loads)
+    texts += list(point.decks.values()) + list(loads.decks.values())
+    counted = 0
+    for text in texts:
+        assert "iref" not in text and "ib_trim" not in text
+        for cell in ("sampler", "bias"):
+            for nodes in instances(text, cell):
+                assert len(nodes) == len(cell_ports(cell)), f"{cell} with {nodes}"
+                counted += 1
+    assert counted >= 15
+
+
+def test_operating_point_missing_figure_fails():
+    with pytest.raises(SpiceError):
+        blocks.operating_point(DeckRunner({"vmid_v": 0.35, "vcm_v": 0.45}))

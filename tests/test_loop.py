@@ -191,6 +191,8 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda t: t["cp"]["bb"].__setitem__("code", "111"),
     lambda t: t["sampler"]["codes"].remove("31"),
     lambda t: t["vco"].__setitem__("curves", {}),
+    lambda t: t["vco"]["curves"]["5"]["freq_hz"].reverse(),
+    lambda t: t["vco"]["curves"]["5"]["freq_hz"].__setitem__(1, 4.5e9),
     lambda t: t["params"].pop("rscale"),
 ])
 def test_incomplete_parameters_fail(spoil):
@@ -198,6 +200,55 @@ def test_incomplete_parameters_fail(spoil):
     spoil(table)
     with pytest.raises(ParameterError):
         loop.Blocks.from_dict(table)
+
+
+# vco curve
+NINE = [0.20, 0.23, 0.26, 0.305, 0.35, 0.395, 0.44, 0.47, 0.50]
+
+
+def bent(v):
+    # slope 12 GHz/V at 0.35 V, falling to 2.1 GHz/V at 0.50 V
+    return 4.0e9 + 12e9 * (v - 0.35) - 33e9 * (v - 0.35) ** 2
+
+
+def test_curve_passes_through_nine_points_and_rises_between():
+    curve = loop.Curve(NINE, [bent(v) for v in NINE])
+    for v in NINE:
+        assert curve(v) == pytest.approx(bent(v), rel=1e-12)
+    dense = [curve(v) for v in np.linspace(0.20, 0.50, 601)]
+    assert np.all(np.diff(dense) > 0)
+    for v in (0.215, 0.245, 0.455, 0.485):
+        assert curve(v) == pytest.approx(bent(v), rel=2e-3)
+
+
+def test_curve_extends_straight_only_beyond_its_points():
+    curve = loop.Curve(NINE, [bent(v) for v in NINE])
+    low, high = curve.end_slopes
+    assert curve(0.18) == pytest.approx(bent(0.20) - 0.02 * low)
+    assert curve(0.53) == pytest.approx(bent(0.50) + 0.03 * high)
+    five = loop.Curve(NINE[2:7], [bent(v) for v in NINE[2:7]])
+    # the old five points read the range ends off by several percent
+    assert abs(five(0.20) / bent(0.20) - 1) > 0.05
+    assert curve.control_for(bent(0.215)) == pytest.approx(0.215, abs=1e-3)
+
+
+@pytest.mark.parametrize("freqs", [
+    [bent(v) for v in NINE][::-1],
+    [bent(v) for v in NINE[:8]] + [bent(0.47)],
+    [bent(v) for v in NINE[:3]] + [bent(0.25)] + [bent(v) for v in NINE[4:]],
+])
+def test_curve_that_does_not_rise_fails(freqs):
+    with pytest.raises(ValueError):
+        loop.Curve(NINE, freqs)
+
+
+def test_nine_point_curve_is_read_without_extension():
+    table = block_table()
+    bands = table["vco"]["bands_hz"]
+    table["vco"]["curves"] = {"5": {"vctrl_v": NINE, "freq_hz": [bent(v) * bands[5] / 4e9 for v in NINE]}}
+    blocks = loop.Blocks.from_dict(table)
+    assert blocks.vco_frequency(5, 0.23) == pytest.approx(bent(0.23) * bands[5] / 4e9)
+    assert blocks.vco_frequency(6, 0.47) == pytest.approx(bent(0.47) * bands[6] / 4e9)
 
 
 def test_garbled_eye_fails(tmp_path):
