@@ -100,8 +100,11 @@ SIGDET_TABLE = (
 VWIN_TABLE = (
     ("vlow and vhigh trip at, clean (V)", "vwin", "{low_v:.4f}, {high_v:.4f}"),
     ("error against the targets, low and high (mV)", "vwin", "{low_error_mv:+.1f}, {high_error_mv:+.1f}"),
+    ("hysteresis, low and high (mV)", "vwin", "{low_hysteresis_mv:.1f}, {high_hysteresis_mv:.1f}"),
+    ("seed trips, low (V)", "vwin", "{low_min_v:.4f} to {low_max_v:.4f}"),
+    ("seed trips, high (V)", "vwin", "{high_min_v:.4f} to {high_max_v:.4f}"),
     ("seed sigma, low and high (mV)", "vwin", "{low_sigma_mv:.1f}, {high_sigma_mv:.1f}"),
-    ("seeds that never trip, low and high", "vwin", "{low_untripped:.0f}, {high_untripped:.0f}"),
+    ("seeds outside 0.21 to 0.25 V and 0.45 to 0.49 V", "vwin", "{low_outside:.0f}, {high_outside:.0f}"),
     ("seeds", "vwin", "{seeds:.0f}"),
 )
 VCO_TABLE = (
@@ -112,7 +115,8 @@ VCO_TABLE = (
     ("drift: bands picked cold and hot", "drift", "{band_cold:.0f}, {band_hot:.0f}"),
     ("drift: vctrl for 4.0 GHz, cold band held hot and hot band held cold (V)", "drift",
      "{vctrl_high_v:.3f}, {vctrl_low_v:.3f}"),
-    ("drift margin to 0.20 and 0.50 V (mV)", "drift", "{margin_mv:.1f}"),
+    ("drift: worst seed's vlow and vhigh trips (V)", "drift", "{window_low_v:.4f}, {window_high_v:.4f}"),
+    ("drift margin to the worst seed's trips (mV)", "drift", "{margin_mv:.1f}"),
 )
 FLOW_TABLE = (("worst setup slack (ns)", "setup"), ("worst hold slack (ns)", "hold"))
 
