@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches import measure  # noqa: E402
-from benches.divider import flop_states  # noqa: E402
+from benches.divider import BENCH_CELLS, flop_states  # noqa: E402
 from model.spice import Corner, Runner, SpiceError  # noqa: E402
 
 PERIOD = 250e-12
@@ -121,14 +121,7 @@ def deck(runner, state, bits):
 
     lines += ["* divider flops start from the state under test", flop_states(state, vdd), ""]
 
-    lines += [".subckt bench_inv2 a y vdd vss",
-              "Nn y a vss vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07",
-              "Np y a vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07",
-              ".ends bench_inv2",
-              ".subckt bench_inv4 a y vdd vss",
-              "Nn y a vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-              "Np y a vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-              ".ends bench_inv4", "", capture_flop(runner.corner.netlist), ""]
+    lines += [*BENCH_CELLS, "", capture_flop(runner.corner.netlist), ""]
 
     probes = ["ck0", "ck2", "ck4", "ck6", "div2", "clk2g", "fb", "div_rst", "q0"]
     probes += [f"d{bit}" for bit in range(8)] + [f"cap{bit}" for bit in range(8)]
