@@ -82,6 +82,8 @@ OTHER_TABLE = (
 )
 SAMPLER_TABLE = (
     ("offset after trim, worst seed (mV)", "sampler", "{offset_mv:.2f}"),
+    ("offset after a 5 % supply step that follows the trim, worst seed (mV)", "sampler",
+     "{supply_offset_mv:.2f}"),
     ("raw offset sigma, both (sampler, CTLE) (mV)", "sampler",
      "{raw_sigma_mv:.1f} ({sampler_sigma_mv:.1f}, {ctle_sigma_mv:.1f})"),
     ("raw offset, worst seed (mV)", "sampler", "{raw_worst_mv:.1f}"),
