@@ -54,11 +54,12 @@ steps as built, with the time each takes at +-300 ppm in the model bench.
    * - 7 tracking
      - ``locked`` = 1. ``sig`` low for 16 cycles, the word clock outside 512 +-5 over 128 cycles
        (+-1 %) or 4096 +-4 over 1024 returns to step 3 in PFD mode and then hands over again
-       without a new trim. ``vlow`` or ``vhigh`` restarts at step 1 and keeps the trim.
+       without a new trim. ``vlow`` or ``vhigh`` high for 16 cycles restarts at step 1 and keeps
+       the trim. The window is ignored in step 3 and acted on from step 4 on.
      - 
    * - error
-     - waits 100 us, then step 1. PFD, trim and data-lock time-outs all count into the two
-       retries.
+     - waits 100 us, then step 1. PFD, trim and data-lock time-outs and window restarts all count
+       into the two retries. The count clears after 1 ms of unbroken tracking.
      - 
 
 From reset to ``locked`` takes 32.05 us in the model bench at every corner and both signs of
@@ -121,7 +122,9 @@ Ports of ``rx_lane``
      - pump current (table below)
    * - ``div_rst``
      - in
-     - 1 resets the divide-by-2 state, released on a ``ck0`` edge
+     - 1 resets the divider (first stage cleared, the other four set), released through two
+       flops on ``ck0``. ``fb`` falls 16 and first rises 32 ``ck0`` cycles after the first
+       ``ck0`` rise that sees it low.
    * - ``boost0``, ``boost1``
      - in
      - CTLE boost, 11 is the most
@@ -140,8 +143,9 @@ Ports of ``rx_lane``
        148 mV over the corners), continuous; the logic samples it on ``ref``
    * - ``vlow``, ``vhigh``
      - out
-     - 1 while ``vctrl`` is below 0.23 V or above 0.47 V, continuous; the logic samples them on
-       ``ref``
+     - ``vlow`` rises when ``vctrl`` falls below 0.23 V and falls again above 0.24 V. ``vhigh``
+       is 1 while ``vctrl`` is above 0.47 V, with no hysteresis. Continuous, the logic samples
+       them on ``ref``.
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V +-5 %
@@ -166,7 +170,8 @@ Ports of ``rx_logic``
      - from the lane (``clk2g``, ``d0`` to ``d7``, ``fb``)
    * - ``sig_i``, ``vlow_i``, ``vhigh_i``
      - in
-     - signal detect and vctrl window, asynchronous, synchronised inside
+     - signal detect and vctrl window, asynchronous, synchronised inside. A loss of ``sig``
+       and a high ``vlow`` or ``vhigh`` count once they have held for 16 samples in a row.
    * - ``band_o[3:0]``, ``trim_o[23:0]``, ``cal_o``, ``sel_bb_o``, ``hold_mid_o``, ``icp_o[2:0]``,
        ``div_rst_o``, ``boost_o[1:0]``
      - out
@@ -301,12 +306,18 @@ Offset trim code
    magnitude. A positive code k makes a one more likely: it moves the threshold (the differential
    input at which q is one half the time) by about -k x 3.8 mV at tt. The code sets the
    differential voltage on a second input pair beside the main one (0.5 V common mode, 116 mV
-   across at code 31, from a resistor divider of 2.8 Mohm), so each step is a ratio of
-   resistors. Codes +0 and -0 sit about one step apart, because at code 0 the on-resistance of the
-   magnitude switches still leaves a few millivolts across the trim pair, with the sign bit's
-   polarity. The block runs (``model/blocks.py``, ``make blocks``)
-   measure codes +-0, +-4, +-16 and +-31 of the clean netlist at each corner and interpolate the
-   others (here -8, -1, +1 and +8), and the model and the logic's search use that transfer.
+   across at code 31, from a resistor divider of 2.8 Mohm), so each step is a ratio of resistors.
+   Codes +0 and -0 sit about one step apart, because at code 0 the on-resistance of the magnitude
+   switches still leaves a few millivolts across the trim pair, with the sign bit's polarity. The
+   divider's upper PMOS switches measure 1.6 to 3.7 kohm and its magnitude gates 0.8 to 1.9 kohm
+   over tt, slow and fast, while the lower NMOS switches sit 0.43 to 0.52 V above ground with vdd
+   on their gates and measure 12 to 94 kohm, so they short their segments only in part (94 kohm
+   across the 7.5 kohm segment of code +1 at tt). The resistances come from DC operating points of
+   one sampler with the clock low at codes +0 to +31, by hand on the working tree before commit
+   bc31f49. The measured transfer below includes them. The block runs (``model/blocks.py``,
+   ``make blocks``) measure codes +-0, +-4, +-16 and +-31 of the clean netlist at each corner and
+   interpolate the others (here -8, -1, +1 and +8), and the model and the logic's search use that
+   transfer.
 
    .. list-table::
       :header-rows: 1
@@ -362,30 +373,42 @@ Offset trim code
 Pump current code (``icp2 icp1 icp0``)
    000 is 0.5 uA (bang-bang tracking, the lane's code), 001 1.0, 010 1.5, 011 2.0, 100 10,
    101 20, 110 30 and 111 40 uA (frequency lock). Only 000 and 111 have been simulated. At
-   0.35 V the block runs give 40.6/40.3, 42.9/42.9 and 45.8/45.0 uA (up/down, code 111) and
-   0.50/0.51, 0.53/0.55 and 0.57/0.57 uA (code 000) at tt, slow and fast.
+   0.35 V the ``cp`` bench gives a mean of up and down of 40.80, 44.42 and 45.24 uA (code 111)
+   and 0.511, 0.563 and 0.567 uA (code 000) on the clean die at tt, slow and fast. On the clean
+   die at tt and 0.35 V the eight codes give 0.511, 1.021, 1.530, 2.039, 10.22, 20.42, 30.60 and
+   40.78 uA of up current (a DC run by hand on the working tree before commit c51bfb2).
 
 Results
 -------
 
 Every row of the specification and of the project's own, at each corner that the row holds, from
-``signoff run signoff/rx.toml`` in the clean-clone CI run named in the table's first line. The
-source says whether a figure comes from the transistor schematic in ngspice, the Python model, the
-RTL in Icarus or the routed logic. A row held at one corner leaves the other cells empty, and
-``open`` marks a row listed in ``signoff/pending`` with no figure in that run. That run ended
-SIGNOFF PASS. ``signoff run signoff/rx.toml --release`` on commit 12b9df2, before the demux's
-lane-select chain was reworked, ended SIGNOFF PASS as well, with every spec item met and the five
-planted slips caught.
+``signoff run signoff/rx.toml`` in the run named in the line above the table, with its verdict.
+The source says whether a figure comes from the transistor schematic in ngspice, the Python
+model, the RTL in Icarus or the routed logic. A row held at one corner leaves the other cells
+empty, and ``open`` marks a row listed in ``signoff/pending`` with no figure in that run.
 
 .. include:: results_table.rst
+
+``signoff run signoff/rx.toml --release`` on commit 12b9df2, before the demux's lane-select chain
+was reworked, ended SIGNOFF PASS (exit 0). A release run allows nothing open under the keys that
+signoff reads. It judged every row of the locked table and every row of the project's own that
+``signoff/rx.toml`` held then (vco_drift, ctle_boost_low_rc, ctle_boost_fast_hot,
+sigdet_asserted, sigdet_idle, vwin_low and vwin_high), at the corners each row holds, and the five
+planted slips. The rows of ``signoff/pending`` whose keys have no colon are the project's own open
+items, and a release run does not read them. At 12b9df2 eight stood open (wire_study, trim_step,
+ctle_offset, vmid_crossed, vwin_spread, cp_corners, logic_band_end_low and boost_adaptation), so
+that release verdict says nothing about them. The rows added since (the bias start-up, divider,
+supply-step, vwin seed and pump rows) were not part of that run.
 
 Blocks at tt
 ------------
 
 The figures come from the block runs of ``make blocks`` (``model/blocks.py``, written to
-``tests/cases/blocks_tt.json``) and from the named benches run by hand at tt on the netlists of
-commit 59cf976, and from the hand benches of the first lane for bias, term, demux, clkbuf,
-div32, pfd and bbpd.
+``tests/cases/blocks_tt.json``), from the named benches run by hand at tt on the netlists of commit
+59cf976, and from the hand benches of the first lane for term, pfd and bbpd. The bias, clkbuf,
+div32, demux window, cp, vwin and drift figures come from the benches named in their rows, run on
+the working trees that became commits 3e1aa8c to c51bfb2 and ef95ca4 (``doc/notes.rst`` gives each
+command).
 
 .. list-table::
    :header-rows: 1
@@ -395,9 +418,11 @@ div32, pfd and bbpd.
      - Power
      - Bench
    * - bias
-     - 10.04 uA at each output, vmid 0.3469 V (0.3546 V at slow and fast), starts from 0 V
-     - 94 uW
-     - ``benches/bias_startup.sp``
+     - 10.04 uA at each of its two outputs, vmid 0.3508 V (0.3496 V at slow, 0.3572 V at fast),
+       starts from a 0 V supply ramp on the clean die and 30 seeds at 0 C and 100 C with the
+       start-up device off afterwards (at most 1.8 nA)
+     - 55 uW
+     - ``benches/bias_startup.sp``, ``benches/bias_start.py``
    * - term
      - 50 ohm a side, vcm = 0.7 x vdd
      - 41 uW
@@ -411,28 +436,32 @@ div32, pfd and bbpd.
    * - sampler
      - clock to q 40.9 ps at 10 mV, aperture 15.8 ps after the clock's mid-supply crossing, trim
        -119 to +119 mV at codes +-31, 3.8 mV a code, clock pin 2.4 fF; 19 mV sigma of raw offset
-       with the CTLE, 4.8 mV after trim (worst of 30 seeds)
+       with the CTLE, 4.8 mV after trim and 6.3 mV after a 5 % supply step at the trimmed code
+       (worst of 30 seeds)
      - 50 uW each
      - ``model/blocks.py``, ``benches/sampler.py``
    * - demux
      - outputs valid 459.5 ps of 500, both start-up states in order; div2 changes 36.8 ps after
        lane 3's delayed clock and 24.8 ps before lane 0's (at least 21.6 ps inside at every
-       corner with 0.15 and 0.3 fF of wire)
+       corner with 0.15 and 0.3 fF of wire); ``d0`` to ``d7`` change 248.4 ps after the ``clk2g``
+       rise at the earliest, 10.4 ps beyond the SDC's minimum of 238 ps
      - 48 uW each
-     - ``benches/startup.py``, netlist of commit bc3e312
+     - ``benches/startup.py`` (netlist of commit bc3e312), ``benches/divider.py``
    * - vco
      - 3.09 to 6.01 GHz over the bands at 0.35 V with the lane's clock loads, steps 3.9 to
-       5.5 %, Kvco 11.7 GHz/V on band 6; drift margin 56 mV
+       5.5 %, Kvco 11.7 GHz/V on band 6; drift margin 18.7 mV to the worst seed's vwin trips
      - 0.71 mW
      - ``benches/vco.py``, ``benches/drift.py``
    * - clkbuf
-     - spacing error 0.40 ps, duty 49.8 %, 9 ps edges
-     - 0.19 mW
-     - ``model/blocks.py``
+     - spacing error 0.015 ps and duty 49.3 % with the lane's own cells on the phases, 9 ps
+       edges; gate pairs stand in for the pins that the odd phases and ``ck2`` to ``ck6`` lack
+     - 0.19 mW (with the earlier dummy capacitors)
+     - ``benches/clock_phases.py``, ``model/blocks.py``
    * - div32
-     - ``ck0`` to ``div2`` 52 ps, ``fb`` period 8.000 ns
-     - 38 uW
-     - ``benches/div32_timing.sp``
+     - ``ck0`` to ``div2`` 51.8 ps, ``ck0`` to ``clk2g`` 83.5 ps, ``fb`` period 8.000 ns; the
+       first ``fb`` rise 32 ``ck0`` cycles after the release from every start state
+     - 36 uW
+     - ``benches/div32_timing.sp``, ``benches/divider.py``
    * - pfd
      - no dead zone seen down to +-2 ps, 105 ps reset pulses
      - 1.1 uW
@@ -442,8 +471,8 @@ div32, pfd and bbpd.
      - 60 uW
      - ``benches/bbpd_votes.sp``
    * - cp
-     - 40.8 uA (code 111) and 0.51 uA (code 000) at 0.35 V; up/down mismatch 5.8 % worst of
-       30 seeds (4.9 % at slow, the row's corner)
+     - 40.80 uA (code 111) and 0.511 uA (code 000) at 0.35 V; up/down mismatch 3.39 % worst of
+       30 seeds and 0.30 % (PFD) and 0.10 % (bang-bang) on the clean die, no seed lost at 0 C
      - about 15 uW in BB mode (estimate)
      - ``model/blocks.py``, ``benches/cp.py``
    * - lf
@@ -456,9 +485,22 @@ div32, pfd and bbpd.
      - 19 uW
      - ``benches/sigdet.py``
    * - vwin
-     - vlow below 0.2285 V, vhigh above 0.4655 V (12.7 and 24.8 mV sigma over 30 seeds)
-     - 4.6 uW
+     - ``vlow`` below 0.2285 V with 10 mV of hysteresis, ``vhigh`` above 0.4685 V with none;
+       4.0 and 3.5 mV sigma over 30 seeds, every seed within 0.21 to 0.25 V and 0.45 to 0.49 V
+     - 18.4 uW
      - ``benches/vwin.py``
+
+Channel
+-------
+
+The channel is a switch-board stripline of 324.4 mm, 100 ohm differential, with 14 dB of loss at
+8 GHz (``model/channel.py``). ``benches/channel.sp`` models it as a lossless delay line followed
+by 16 RLGC ladder sections a side, fitted from 10 MHz to 20 GHz, and its ngspice .ac loss is
+13.9 dB at 8 GHz. The plot compares the analytic line with the netlist (``make channel``, which
+writes both). It names no run, since it comes from the model and an .ac of the committed netlist,
+not from a sign-off run.
+
+.. image:: channel_loss.png
 
 Model at each corner
 --------------------
@@ -468,64 +510,20 @@ pulse response of the transmitter, channel, pads, term and CTLE, and runs the RT
 model from reset to lock at +300 and -300 ppm, then tracks at least 100,000 bits at each sign.
 The CTLE is modelled as two Wiener stages, each its measured small-signal response followed by
 its measured DC transfer, because the lane's eye is limited (long runs near +-180 mV and
-transitions near +-320 mV at tt) and a linear pulse would read 9 to 26 % high. The figures come
-from ``signoff run signoff/rx.toml`` in the CI run of commit 21303f3 on a clean clone.
+transitions near +-320 mV at tt) and a linear pulse would read 9 to 26 % high.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - reset to lock at +-300 ppm (us)
-     - 32.05
-     - 32.05
-     - 32.05
-   * - bits tracked, model errors (each sign)
-     - 100,322, 0
-     - 100,321, 0
-     - 100,322, 0
-   * - band picked by the logic, vctrl after tracking
-     - 7, 0.344 V
-     - 12, 0.349 V
-     - 2, 0.358 V
-   * - trim codes found on the clean netlist
-     - -0 -0 -0 -0
-     - -0 -0 -0 -0
-     - -0 -0 -0 -0
-   * - peak-distortion eye height (mV) and width (UI)
-     - 329, 0.80
-     - 360, 0.72
-     - 322, 0.84
-   * - voltage margin above 2 x 20 mV (mV)
-     - 289
-     - 320
-     - 282
-   * - timing margin (UI)
-     - 0.52
-     - 0.46
-     - 0.57
-   * - bang-bang dither, peak to peak (ps)
-     - 4.5
-     - 3.3
-     - 3.5
-   * - pattern eye over the lane's bits (mV)
-     - 357
-     - 387
-     - 343
-   * - CPU seconds of the block runs
-     - 148
-     - 144
-     - 124
+.. include:: model_table.rst
 
 The margins follow the voltage budget of 20 mV per half eye (10 mV residual offset after trim,
 7 sigma of 1 mV noise, 3 mV sensitivity) and a timing budget of 7 ps of random jitter at 1e-12,
 2 ps of phase spacing, 3 ps of aperture, 1 ps of tracking error and the loop model's own dither in
 place of the 3 ps first assumed. The model's error counts are estimates that assume 1 mV rms of
-noise at the sampler, 0.5 ps rms of random jitter and a 10 mV residual offset. The model reads each
-VCO curve through five points with a monotone cubic, since the reworked ring's Kvco halves across
-the middle 60 % of the control range.
+noise at the sampler, 0.5 ps rms of random jitter and a 10 mV residual offset. The block runs
+measure each VCO curve at nine points from 0.20 to 0.50 V (0.20, 0.23, 0.26, 0.305, 0.35, 0.395,
+0.44, 0.47 and 0.50 V), and the model reads them with a monotone cubic, since the reworked ring's
+Kvco halves across the middle 60 % of the control range and flattens again below 0.26 V. The
+window trips near 0.23 and 0.47 V therefore fall on measured points. Kvco and the span of the
+middle 60 % come from the points at 0.26 to 0.44 V only.
 
 .. image:: bathtub.png
 
@@ -571,59 +569,9 @@ band and vctrl of the model's tracking run at +300 ppm and the trim codes that t
 The data are placed from the model: the crossing phase of the model's pattern, half a UI from the
 data samplers' measured sampling instant, on ck0's edges from a start-up run of the ring with the
 lane's clock loads. The error count covers 128 bits at each corner and says nothing of a low
-error rate. The figures come from the same CI run.
+error rate.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - errors in 128 counted bits
-     - 0
-     - 0
-     - 0
-   * - eye height at the sampler input (mV)
-     - 378
-     - 375
-     - 358
-   * - eye width at 0 V (UI)
-     - 0.64
-     - 0.67
-     - 0.72
-   * - model's pattern eye against the lane's (%)
-     - 5.6
-     - 3.3
-     - 4.0
-   * - energy (pJ/bit), whole lane with bias
-     - 0.225
-     - 0.201
-     - 0.281
-   * - start vctrl less the model's (mV)
-     - +0.07
-     - +0.27
-     - -0.41
-   * - start frequency against the far end (ppm)
-     - +357
-     - +156
-     - +846
-   * - ck0 during the counted bits (GHz)
-     - 4.0028
-     - 4.0007
-     - 4.0033
-   * - first 12 ck0 edges against the model's start-up run (ps)
-     - 1.4
-     - 1.0
-     - 2.5
-   * - sig high over the counted bits (%)
-     - 100
-     - 100
-     - 100
-   * - CPU seconds a bit of the lane transient
-     - 2.4
-     - 2.2
-     - 2.5
+.. include:: lane_table.rst
 
 The start frequency is read over ck0's cycles 4 to 12. The lane starts the ring at the vctrl whose
 start-up frequency, from two start-up runs of the loaded ring, meets the far end's rate, since the
@@ -637,8 +585,8 @@ bang-bang loop (about 0.5 % at 0.5 uA through 3.3 kohm) takes up the rest within
 .. image:: eye_fast.png
 
 The eye plots show the CTLE output over the 128 counted bits of the lane bench at each corner in
-the CI run of commit ea2dc41 (``python3 benches/plot_eye.py FOLDER NAME`` on that run's lane
-folders; ``make eye`` plots a lane run by hand). Transitions overshoot long runs by about 170 mV,
+the run named in each title (``make docs``, which runs ``benches/plot_eye.py`` on the sign-off
+run; ``make eye`` plots a lane run by hand). Transitions overshoot long runs by about 170 mV,
 since the CTLE was widened to hold its boost at the crossed corners, and the eye is narrower than
 before (0.81 UI).
 
@@ -757,7 +705,11 @@ ring whose phases are buffered only once.
 
 The runs are ``python3 benches/energy.py --corner C`` for C in tt, slow and fast (``make energy``)
 on the netlists of commit bc3e312, at 0.15 fF of wire. The sampler row is the four data and four
-edge samplers together.
+edge samplers together. The table was not run again after the later changes to the blocks. The
+bias block now draws 55 uW at tt (it lost its four trim reference outputs and the old start-up's
+chain), the vctrl window 18.4 uW, the clock buffers drive gate pairs in place of dummy
+capacitors, and the pump's follower draws about 40 uA more in PFD mode only. The lane's energy
+row in the results table reads the whole supply of the current netlists.
 
 Mismatch runs
 -------------
@@ -766,8 +718,10 @@ The kit has no mismatch models, so the benches that judge matching draw their ow
 adds a threshold offset of ``vt_sigma_fin`` / sqrt(fins) (30 mV for one fin) to every device of
 the bench's copy of the netlist (``model/mismatch.py``), and the product netlists stay clean.
 Every bench runs a fixed list of 30 seeds at every locked corner in CI, and each row takes the
-worst seed. The tables give the runs by hand of ``python3 benches/NAME.py --corner C`` on the
-netlists of commit 59cf976; the CI figures at the locked corners are in the README.
+worst seed. The tables of the data sampler, the signal detect and the vctrl window come from the
+run named above each. The charge pump's table gives the runs named below it, since the results
+generator has no table of the pump. The bias start-up bench (``benches/bias_start.py``, seeds
+1001 to 1030 at 0 C and at 100 C) is described under Bias start-up and vmid.
 
 **Data sampler** (``benches/sampler.py``, seeds 1 to 30, every device of the CTLE and of one
 data sampler). Per seed the bench measures the CTLE's offset in cal mode and the sampler's
@@ -775,48 +729,33 @@ threshold at codes +-0, 16 and 31 on the sign the logic keeps, runs the logic's 
 (``rx_trim_search`` in Icarus under cocotb) on that measured transfer, then measures the residual
 offset on the transistors at the code it found.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Offset after trim, worst (mV)
-     - Raw sigma: both (sampler, CTLE) (mV)
-     - Raw worst (mV)
-     - Step mean (range) (mV)
-     - Smallest reach (mV, sigmas)
-     - Codes at the end (cal_fail)
-   * - tt
-     - 4.83
-     - 19.1 (13.6, 12.8)
-     - 42.4
-     - 3.83 (3.07 to 5.33)
-     - 95.0 (4.98)
-     - 0
-   * - slow
-     - 5.15
-     - 19.0 (14.4, 11.2)
-     - 38.2
-     - 3.81 (3.08 to 4.92)
-     - 95.4 (5.02)
-     - 0
-   * - fast
-     - 5.03
-     - 19.6 (13.6, 13.5)
-     - 44.6
-     - 4.14 (3.27 to 5.68)
-     - 101.3 (5.17)
-     - 0
+.. include:: sampler_table.rst
 
 The trim is a second input pair on the integrating nodes, a copy of the main one with its own
 clocked tail, whose gates take a differential voltage from a resistor divider (116 mV at code
 31). A step is therefore a voltage ratio, and no code can outsteer the main pair. The mean step
-is under 4 mV, but 6 to 8 of the 30 seeds step by up to 5.7 mV, above the 4 mV budget of the
-plan. The reach covers 4.98 sigma or more of the raw offset on every seed.
+is 3.8 to 4.1 mV, but 6 seeds at slow, 8 at tt and 18 at fast step by more than the plan's 4 mV
+(up to 5.7 mV), and ``trim_step`` stays open. The reach covers 4.98 sigma or more of the raw
+offset on every seed.
+
+The divider's taps are a ratio of vdd, so a supply move after the trim moves the correction with
+it. After the search, the bench holds each seed's code and measures the residual offset again
+at 0.95 and 1.05 of vdd, with the bias, term and CTLE operating point and the CTLE's offset read
+at the moved supply (``supply_offset_mv``, row ``sampler_offset_supply``, at most 10 mV). In
+``signoff sim signoff/rx.toml sampler --corner C`` on the working tree before commit bc31f49 the
+worst seed read 6.29, 6.07 and 6.52 mV at tt, slow and fast, against 4.83, 5.15 and 5.03 mV at
+the trim's own supply, and no seed moved by more than 2.63 mV. The seeds need codes of at most
+9, and the move grows with the code, so a die trimmed near code 31 would move about three times
+as far.
 
 **Charge pump** (``benches/cp.py``, seeds 1001 to 1030, every device of the pump and its bias
 block). Each of the four cases (up and down at the PFD code 111 and at the bang-bang code 000)
 runs on its own copy of the seed's die in a DC sweep of vctrl from 0.26 to 0.44 V in 30 mV
-steps. The mismatch at a point is abs(Iup - Idn) / mean(Iup, Idn).
+steps, and finds its operating point from nothing, with no start point, no ``.nodeset`` and no
+shunt resistance on the nodes. A case that loses its sweep from 0.26 V is swept again from
+0.44 V. The mismatch at a point is abs(Iup - Idn) / mean(Iup, Idn). After the corner itself the
+bench runs the 30 seeds again at 0 C with the corner's process, supply and R/C, except at fast,
+which is at 0 C already.
 
 .. list-table::
    :header-rows: 1
@@ -827,97 +766,154 @@ steps. The mismatch at a point is abs(Iup - Idn) / mean(Iup, Idn).
      - BB code (%)
      - Clean die, PFD and BB (%)
      - Currents at 0.35 V (uA)
-   * - slow (the row)
-     - 4.91
-     - 1.49
-     - 4.91
-     - 0.57, 2.00
-     - 44.2, 0.558
+     - Lost at 0 C, worst at 0 C (%)
+   * - slow (the locked row)
+     - 3.18
+     - 2.02
+     - 3.18
+     - 0.26, 0.85
+     - 44.42, 0.563
+     - 0, 4.03
    * - tt
-     - 5.82
-     - 1.50
-     - 5.82
-     - 0.5, 2.12
-     - 40.8, 0.512
+     - 3.39
+     - 1.84
+     - 3.39
+     - 0.30, 0.10
+     - 40.80, 0.511
+     - 0, 3.89
    * - fast
-     - 5.15
-     - 1.54
-     - 5.15
-     - 0.5, 1.97
-     - 45.3, 0.567
+     - 3.76
+     - 2.01
+     - 3.76
+     - 0.36, 0.13
+     - 45.24, 0.567
+     - 0, 3.76 (the corner is at 0 C)
+   * - fast_high_rc
+     - 3.92
+     - 2.00
+     - 3.92
+     - 0.30, 0.14
+     - 32.83, 0.411
+     - 0, 3.92 (at 0 C)
 
-The specification holds the pump at slow, where it meets 5 % with 0.09 % to spare. At tt and fast
-the bang-bang current misses 5 % by 0.8 and 0.15 %, in seed 1017 at 0.44 V. Each source is one
+The rows come from ``signoff sim signoff/rx.toml cp --corner C`` on the working tree before commit
+c51bfb2 (362, 335 and 174 CPU s at slow, tt and fast), and the fast_high_rc row from
+``python3 benches/cp.py --corner fast_high_rc`` by hand on the same tree. The committed pump and
+bench before it gave 4.91, 5.82 and 5.15 % at slow, tt and fast. The results table gives the rows'
+figures in the run that it names. The locked row ``cp_mismatch`` holds the pump at slow, and the
+row of the project's own ``cp_mismatch_tt_fast`` holds it to the same 5 % at tt and fast.
+``cp_cold_operating_point`` allows no seed without an operating point at 0 C. Each source is one
 large sram device over an ideal resistor dropping 0.1 V at slow, and an amplifier drives the PMOS
-gate until a replica source and sink balance at vctrl (``doc/notes.rst``).
+gate until a replica source and sink balance at vctrl. A disabled PFD leg or ``bb0`` is held by a
+1-fin switch from its source node to its core's sum node, and the coded bang-bang legs ``bb1`` and
+``bb2`` switch at the drain, so no node floats and no tie is needed (``doc/notes.rst``). The worst
+die at tt carries 59 % of the nominal bang-bang current, from the bias block's spread over the
+seeds.
 
 **Signal detect** (``benches/sigdet.py``, seeds 1 to 30, every sigdet device). The threshold is
 the differential DC input at which ``sig`` rises, at the CTLE's output common mode. With the far
 end sending, each seed sees the clean CTLE output of a run through the channel, replayed behind
 212 ohm; with the far end idle, its own operating point.
 
+.. include:: sigdet_table.rst
+
+**vctrl window** (``benches/vwin.py``, the clean cell and seeds 1 to 30, every vwin device).
+Each comparator is one input pair against a threshold made as a voltage. A self-biased core
+holds its current at the difference in Vgs between an sram and an slvt NMOS at a 3:1 fin ratio,
+about 0.207 V, which moves by under 2 mV over process, temperature and supply, since the two
+flavours differ only in gate work function. The 8 uA runs through a resistor string whose taps
+are ratios of that step. The high comparator's pair puts vctrl on an sram device against a tap
+on an slvt device, so it trips one work-function step above the tap. The low comparator is a
+PMOS pair against its tap. The low comparator moves its reference to the tap 10 mV above while
+``vlow`` is high, which gives 10 mV of hysteresis (9 mV on the worst seed), above the 1.6 to
+2.0 mV that a run of bang-bang votes moves vctrl at the lane's code and the 6.4 to 8.0 mV at code
+011. ``vhigh`` has no hysteresis, since every way of switching its reference tried (a switched tap
+driven from the output or from the second stage, a switched current on the input side) left the
+lane's operating point unfound at one of tt, slow and fast. The logic's filter of 16 samples keeps
+a ``vhigh`` that chatters with the bang-bang dither from restarting the band search on its own, and
+``vwin_hysteresis`` stands open. vmid only starts the core, which needs it above about 0.25 V, and
+sets no threshold. The block draws 18.4, 16.0 and 22.8 uW at tt, slow and fast. The bench opens the
+hysteresis loop and reads both trips and ``vlow``'s release of each die by DC sweeps of vctrl in
+1 mV steps, with vmid from the bias block for the clean cell and at its clean value for the seeds. A
+sweep that stops at a point beside a trip runs once more moved by half a step, and a second stop
+fails the bench. Rows ``vwin_low`` and ``vwin_high`` hold the clean trips to 0.23 and 0.47 V
+within +-10 mV, and ``vwin_low_seeds`` and ``vwin_high_seeds`` allow no seed outside 0.21 to 0.25 V and
+0.45 to 0.49 V, where a seed that never trips counts as outside.
+
+.. include:: vwin_table.rst
+
+Bias start-up and vmid
+----------------------
+
+The bias block is a PTAT reference whose core current sets the CTLE's tail (``ib_ctle``) and the
+pump's reference (``ib_cp``), about 10 uA each, and which makes ``vmid``. A 2-stack PMOS copy of
+the core current drives 1.5 Mohm, and an inverter on that node drives the start-up device. With
+the core off, the copy carries only leakage and the start-up pulls the core's PMOS gate down.
+Once the core conducts, the inverter holds the start-up's gate at 0 V. The decision lies at 1.7
+to 2.5 % of the clean core current over the corners, so no offset of the copy short of about
+12 sigma can leave the start-up on, and its only static cost is the 0.38 to 0.57 uA in the
+resistor. No deck sets a ``.nodeset`` on the bias.
+
+``benches/bias_start.py`` ramps the supply from 0 V to vdd in 1 us from an operating point at 0 V,
+with no ``.nodeset`` and no ``.ic``, and reads the clean die and seeds 1001 to 1030 at 0 C and at
+100 C (the corner's process, supply and R/C) from 1.8 to 2 us. A die has failed to start when its
+core carries under 1 uA, and its start-up is on when that device carries more than 0.1 uA, 1 % of a
+core branch. Rows ``bias_start_failed`` and ``bias_start_startup_on`` allow no such die. The
+figures come from ``python3 benches/bias_start.py --corner C`` on the working tree before commit
+3e1aa8c, and ``signoff sim signoff/rx.toml bias_start --corner C`` gave the same in 12 to 13 CPU s
+a corner.
+
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Threshold, clean (mV)
-     - Seeds, lowest to highest (mV)
-     - Sigma (mV)
-     - Asserted with data
-     - High when idle
-   * - tt
-     - 117.9
-     - 63.8 to 160.5
-     - 21.0
-     - 30 of 30
-     - 0
-   * - slow
-     - 148.1
-     - 94.6 to 190.5
-     - 21.0
-     - 30 of 30
-     - 0
-   * - fast
-     - 105.2
-     - 50.0 to 147.5
-     - 21.2
-     - 30 of 30
-     - 0
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - seeds that failed to start, seeds with the start-up on
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - core current over the seeds and both temperatures (uA)
+     - 2.76 to 20.1
+     - 2.27 to 16.9
+     - 3.50 to 24.5
+   * - clean core current at 0 C and 100 C (uA)
+     - 9.25, 12.8
+     - 7.82, 10.8
+     - 11.3, 15.6
+   * - largest start-up current once settled (nA)
+     - 1.79
+     - 1.07
+     - 2.73
+   * - slowest start to 90 % of the settled current (us)
+     - 0.907
+     - 0.898
+     - 0.915
+   * - clean vmid at 0 C and 100 C (V)
+     - 0.3491, 0.3563
+     - 0.3426, 0.3496
+     - 0.3572, 0.3649
+   * - vmid over the seeds (V)
+     - 0.298 to 0.407
+     - 0.291 to 0.398
+     - 0.306 to 0.417
 
-**vctrl window** (``benches/vwin.py``, clean thresholds by a DC sweep in 1 mV steps, then seeds 1
-to 30 as information). The thresholds are set at 2/3 and 4/3 of vmid, which cancels the supply.
+The same bench at the crossed corners fast_hot, slow_low_rc and fast_high_rc found no die that
+failed and none with the start-up on, with core currents of 2.33 to 23.6 uA over the seeds.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - vlow trips at (V)
-     - vhigh trips at (V)
-     - Error, low and high (mV)
-     - Seed sigma, low and high (mV)
-     - Seeds whose vhigh never trips
-   * - tt
-     - 0.2285
-     - 0.4655
-     - -1.5, -4.5
-     - 12.7, 24.8
-     - 0
-   * - slow
-     - 0.2328
-     - 0.4705
-     - +2.8, +0.5
-     - 12.2, 16.5
-     - 2
-   * - fast
-     - 0.2345
-     - 0.4765
-     - +4.5, +6.5
-     - 14.7, 26.2
-     - 2
-
-The clean thresholds hold +-10 mV at every locked corner. Under mismatch they spread 12 to 26 mV
-sigma, and 2 of 30 seeds never raise ``vhigh`` below 0.66 V, so the window's spread is listed as
-not met.
+vmid is the sum of a supply divider (18.8 and 13.6 kohm), a 20 uA PTAT copy of the core current,
+and a branch of 9.1 kohm into a diode-connected rvt NMOS of 256 fins, whose Vgs in weak inversion
+falls with temperature as the PTAT share rises. Its source resistance is 4.5 kohm. It reads
+0.3508, 0.3496 and 0.3572 V at tt, slow and fast and 0.3426 to 0.3581 V at the crossed corners
+(``benches/bias_startup.sp`` by hand in a folder from ``python3 -m model.spice CORNER FOLDER``,
+on commit d42d25a at the locked corners and on the working tree before commit 3e1aa8c at the
+crossed ones),
+so each holds 0.35 V +-10 mV. Over the whole box of supply, temperature and RC it spans 0.331 to
+0.381 V, and no sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV there (the
+best is +-17.5 mV). Over the seeds it spans 0.28 to 0.42 V, since the core current spreads 2.3 to
+25 uA, so ``vmid_spread`` stands open. The vctrl window no longer takes its thresholds from
+vmid.
 
 VCO range and drift
 -------------------
@@ -927,43 +923,22 @@ band bit switches both a binary-weighted capacitor on every ring node and a bina
 current leg beside the starving devices. Band 15 runs 1.98 times band 0 at tt, and steps are 4 to
 6.6 %. The drift bench (``benches/drift.py``) runs the logic's band search on the loaded ring at
 0 C and 0.735 V and at 100 C and 0.665 V, keeping the corner's process and passives, then holds
-each extreme's band at the other extreme and finds the vctrl that gives 4.0 GHz.
+each extreme's band at the other extreme and finds the vctrl that gives 4.0 GHz. It then runs
+the vwin bench's 30 seeds at the corner itself, and the margin (row ``vco_drift``) is the smaller
+distance of those two vctrl values from the highest ``vlow`` trip and the lowest ``vhigh`` trip of
+any seed (``window_low_v``, ``window_high_v``), so a held band that would trip the window of some
+die fails the row. In ``signoff sim signoff/rx.toml drift --corner C`` on the working tree before
+commit ef95ca4 the margin was 18.7, 26.9 and 56.9 mV at tt, slow and fast. At tt the cold band
+held at 100 C and 0.665 V needs 0.444 V, against a lowest ``vhigh`` trip of 0.4625 V over the
+seeds and a clean trip of 0.4685 V with 3.5 mV sigma, so it lies about 7 sigma below the mean
+trip, where the old window left it about 0.8 sigma below (one die in five). The hot band held
+cold needs 0.324 V against a highest ``vlow`` trip of 0.2375 to 0.2395 V. The seeds' trips are
+read at the corner's own temperature and supply while the needed vctrl is at the far extreme,
+and the clean trips move by at most 4 mV between a locked corner and its crossed neighbour.
+Since ``vhigh`` has no hysteresis, a die that does drift to its trip sees ``vhigh`` chatter with
+the bang-bang dither until the logic's filter acts.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - picked band, steps to the nearer end
-     - 6, 6
-     - 12, 3
-     - 3, 3
-   * - 4.0 GHz in 0.20 to 0.50 V (%)
-     - 53.3
-     - 49.8
-     - 48.6
-   * - Kvco on the picked band, 0.26 to 0.44 V (GHz/V)
-     - 11.7
-     - 9.1
-     - 12.9
-   * - largest band step (%), middle 60 % in steps
-     - 5.54, 9.7
-     - 4.91, 8.4
-     - 6.63, 8.6
-   * - drift: bands picked cold and hot
-     - 5, 8
-     - 9, 12
-     - 3, 5
-   * - drift: vctrl for 4.0 GHz, cold band held hot and hot band held cold (V)
-     - 0.444, 0.324
-     - 0.439, 0.324
-     - 0.407, 0.325
-   * - drift margin to 0.20 and 0.50 V (mV)
-     - 56.2
-     - 61.4
-     - 93.4
+.. include:: vco_table.rst
 
 At tt, band 6 and 0.35 V the ring runs 12.0 % faster at 0 C and 0.735 V than at 100 C and
 0.665 V (19.5 % for the first ring). Kvco rose from about 5 GHz/V to 9 to 13 GHz/V with the
@@ -1011,7 +986,8 @@ to change. The table compares them, and the reasons follow.
      - R1 3.3 kohm, C1 27 pF, C2 2.7 pF
    * - divider
      - programmable N and M counters
-     - five divide-by-2 stages, the first one also the demultiplexers' divide state
+     - five divide-by-2 stages, all reset together, the first one also the demultiplexers'
+       divide state
 
 The PFD loop was sized with the same second-order relations (equations 3.16 to 3.18). With
 40 uA, 11.9 GHz/V and N = 32 they give a natural frequency of 3.7 MHz and a damping factor of 1.05
@@ -1041,7 +1017,9 @@ The changes and their reasons:
   of frequency per vote at 0.5 uA) as well as the PFD loop's damping, so R1 is small and C1
   large, and C2 is a tenth of C1.
 * Divider. The division is fixed, and the first divide-by-2 is the lane's only divide state,
-  which also clocks the demultiplexers and launches ``clk2g``.
+  which also clocks the demultiplexers and launches ``clk2g``. ``div_rst`` clears the first stage
+  and sets the other four, so ``fb`` first rises 32 VCO cycles after the release and the PFD
+  starts from a known phase.
 
 CTLE boost code
 ---------------
@@ -1088,7 +1066,8 @@ Crossed corners
 
 Beside the three locked corners, every block's shortest bench was run once by hand at four
 crossings of the specification's ranges (``model/spice.py``, ``CROSSED``). Two of them failed a
-row and were mended, and the mended cases are now rows of the project's own.
+row and were mended, and the mended cases are now rows of the project's own. vmid and the vctrl
+window failed at SS cold and were mended later by new designs.
 
 .. list-table::
    :header-rows: 1
@@ -1101,16 +1080,16 @@ row and were mended, and the mended cases are now rows of the project's own.
      - fast_high_rc (FF cold, R +15 %, C +10 %)
      - Bench
    * - bias current (10 uA nominal), start-up
-     - 7.8 uA, starts
-     - 14.7 uA, starts
-     - 15.1 uA, starts
-     - 8.1 uA, starts
-     - ``bias_startup.sp``
+     - 7.8 uA, starts, every seed starts
+     - 14.7 uA, starts, every seed starts
+     - 15.1 uA, starts, every seed starts
+     - 8.1 uA, starts, every seed starts
+     - ``bias_startup.sp``, ``bias_start.py``
    * - vmid (0.35 V +-10 mV)
-     - **0.325 V, fails**
-     - 0.355 V
-     - 0.359 V
-     - 0.353 V
+     - 0.3426 V (0.325 V before)
+     - 0.3427 V
+     - 0.3581 V
+     - 0.3521 V
      - ``bias_startup.sp``
    * - CTLE boost (at least 11 dB)
      - 15.5 dB
@@ -1137,10 +1116,11 @@ row and were mended, and the mended cases are now rows of the project's own.
      - 4.59 mV
      - ``sampler.py``
    * - pump mismatch (at most 5 %)
-     - no operating point, seed 1006
-     - 4.27 %
-     - 4.00 %
-     - no operating point, seed 1029
+     - 4.03 % (the ``cp`` bench's seeds at slow and 0 C), no seed lost; seed 1006 had no
+       operating point before
+     - 4.27 % before the ties were replaced
+     - 4.00 % before the ties were replaced
+     - 3.92 %, no seed lost; seed 1029 had no operating point before
      - ``cp.py``
    * - VCO: band, position, steps to the end
      - 11, 52.8 %, 4
@@ -1148,7 +1128,7 @@ row and were mended, and the mended cases are now rows of the project's own.
      - 12, 49.8 %, 3
      - 3, 48.6 %, 3
      - ``vco.py``
-   * - VCO drift margin (at least 0 mV)
+   * - VCO drift margin to 0.20 and 0.50 V (run before the margin was taken to vwin's trips)
      - 61.4 mV
      - 93.4 mV
      - 61.5 mV
@@ -1160,11 +1140,11 @@ row and were mended, and the mended cases are now rows of the project's own.
      - 150 mV, 30, 0
      - 104 mV, 30, 0
      - ``sigdet.py``
-   * - vwin error, low and high (+-10 mV)
-     - **-15.5, -33.5 mV, fails**
-     - +3.5, -0.5 mV
-     - +5.5, +7.5 mV
-     - +3.5, +3.5 mV
+   * - vwin error, low and high (+-10 mV), seeds outside 0.21 to 0.25 V and 0.45 to 0.49 V
+     - -2.5, -2.5 mV, 0 (-15.5 and -33.5 mV before)
+     - +1.4, +1.5 mV, 0
+     - -2.5, -0.5 mV, 0
+     - +0.5, +0.5 mV, 0
      - ``vwin.py``
    * - PFD reset pulse, dead zone
      - 132 ps, none at +-2 ps
@@ -1185,21 +1165,25 @@ row and were mended, and the mended cases are now rows of the project's own.
      - 125.1 ps
      - ``bbpd_votes.sp``
 
-The bias current goes with T/R, and the locked corners pair hot with high R and cold with low R,
-so they see only 10.0 to 11.2 uA, while the crossings spread it from 7.8 to 15.1 uA. At SS hot with
+The bias current goes with T/R, and the locked corners pair hot with high R and cold with low R, so
+they see only 10.0 to 11.2 uA, while the crossings spread it from 7.8 to 15.1 uA. At SS hot with
 low R the stage-2 tails of the CTLE fell into triode and the boost dropped to 8.2 dB; a wider
-stage-2 pair and a larger Cdegen2 mended it, at the cost of eye width (0.63 UI over the lane's
-bits at slow, 0.80 before). The ``ctle`` bench now prints both crossings as rows
-(``ctle_boost_low_rc`` at slow and ``ctle_boost_fast_hot`` at fast). vmid misses its +-10 mV at SS
-cold, since a supply divider with a PTAT share balances along one line of the box only, and vwin's
-thresholds follow vmid there; both are listed in ``signoff/pending``. Two pump seeds find no
-operating point at 0 C in the bench's DC sweep; the locked corners are not affected. At SS cold the sampler's
-reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. Each row was run by hand on the
-block as committed in 59cf976, but the VCO, drift, sigdet, vwin, PFD, demux, bbpd and eye rows
-were run before the sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF
-and left its input pin unchanged. The demux row also predates the lane-select chain of commit
-bc3e312, which left the valid window at the locked corners within 1 ps (459.5, 444.3 and
-467.7 ps at tt, slow and fast).
+stage-2 pair and a larger Cdegen2 mended it, at the cost of eye width (0.63 UI over the lane's bits
+at slow, 0.80 before). The ``ctle`` bench now prints both crossings as rows (``ctle_boost_low_rc``
+at slow and ``ctle_boost_fast_hot`` at fast). vmid missed its +-10 mV at SS cold, since a supply
+divider with a PTAT share balances along one line of the box only. Its new section with a diode
+branch holds every crossing (Bias start-up and vmid), and the start-up bench starts every seed at
+each crossing. The vctrl window was rebuilt on a reference of its own, and its row above comes from
+``python3 benches/vwin.py --corner C`` on the new cell (working tree before commit ef95ca4). The
+pump's fast_hot and slow_low_rc figures come from the pump with 100 Mohm ties and a bench with
+start points. Its slow_cold figure is the ``cp`` bench's second run of the seeds at slow and 0 C,
+and its fast_high_rc figure a run by hand of the new bench, both on the pump with switches. At SS
+cold the sampler's reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. The CTLE,
+eye, sampler, VCO, drift, sigdet, PFD, demux and bbpd rows were run by hand on the blocks as
+committed in 59cf976, and the VCO, drift, sigdet, PFD, demux, bbpd and eye rows before the
+sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF and left its input
+pin unchanged. The demux row also predates the lane-select chain of commit bc3e312, which left the
+valid window at the locked corners within 1 ps (459.5, 444.3 and 467.7 ps at tt, slow and fast).
 
 Doubled wire loads
 ------------------
@@ -1255,42 +1239,84 @@ flow's own RCX parasitics, one corner loaded at a time, with the constraints of
      - 4 ns
      - ``fb_i``, declared as an 8 GHz ring over 32
 
-The three groups (ref, clk2g with its word clocks, fb) are asynchronous, since every crossing
-between them is a Gray count, a two-flop synchroniser, the request and acknowledge snapshot or the
-toggle pulse synchroniser. ``d_i`` is budgeted from the demux timing (changes 250 ps after each
-clk2g rise, settled within 100 ps). ``word_o`` has 1 ns of setup and 1 ns of hold into the word
-clock (a multicycle of 2 for setup and 3 for hold from clk2g), and at the pins it must be valid
-250 ps either side of the ``word_clk_o`` rise. Register and lane-control ports have half the ref
-period outside, except ``sel_bb_o`` and ``icp_o``, which change on the falling ref edge and get
-2 ns before the next rising edge. ``sig_i``, ``vlow_i``, ``vhigh_i`` and ``rst_ni`` are
-asynchronous.
+The three groups (ref, clk2g with its word clocks, fb) are unrelated, and every path between them
+is bounded as a data path without clock latency and without a hold check. A Gray count, the ones
+count and the error snapshot are bounded by one period of their source clock, and the first stage
+of each synchroniser by one period of its own clock, so a sample never mixes codes more than one
+step apart and a bus read after its handshake has long settled.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Slow
-     - Fast
-   * - worst setup slack (ns)
-     - +0.105
-     - +0.148
-   * - worst hold slack (ns)
-     - +0.045
-     - +0.019
+   * - Crossing
+     - From, to
+     - Bound
+     - Endpoints
+   * - ``fb`` Gray count
+     - fb, first synchroniser stage on ref
+     - 4000 ps, source period
+     - 12
+   * - word Gray count
+     - word, first synchroniser stage on ref
+     - 2000 ps, source period
+     - 16
+   * - ones count bus
+     - word, trim search registers on ref
+     - 2000 ps, source period
+     - 28
+   * - error snapshot
+     - word, register read data on ref
+     - 2000 ps, source period
+     - 16
+   * - done toggle, acknowledge, PRBS in-sync
+     - word, first stage on ref
+     - 8000 ps, destination period
+     - 3
+   * - start toggle, clear toggle, request
+     - ref, first stage on word
+     - 2000 ps, destination period
+     - 3
+   * - ``sig_i``, ``vlow_i``, ``vhigh_i``
+     - ports, first stage on ref
+     - 8000 ps, destination period
+     - 3
 
-The router ends with 0 violations. The slacks above come from the flow bench in the CI run named
-in the results table, and runs by hand with 3 and with 8 cores gave the same figures. The block
-has 4358 cells (674 flip-flops, 680 tie cells for the flip-flops' unused set inputs, 63 clock
-buffers), without 5489 fill and 298 tap cells, on a die of 36.3 x 36.3 um at 56 % utilisation.
-A whole run takes about 10 minutes of wall time and 1350 s of CPU time beside the other benches
-of the sign-off, about 900 s of it in the detailed router.
+``d_i`` changes 250 ps after each clk2g rise and settles within 100 ps, so its maximum input delay
+is 350 ps. Its minimum is 238 ps, the earliest change that the ``divider`` bench measures (248.4
+to 248.5 ps at tt, slow and fast) less 10 ps, and that bench's row ``demux_window`` fails when the
+measured window no longer covers the SDC's delays. ``word_o`` has 1 ns of setup and 1 ns of hold
+into the word clock (a multicycle of 2 for setup and 3 for hold from clk2g), and at the pins it
+must be valid 250 ps either side of the ``word_clk_o`` rise. Register and lane-control ports have
+half the ref period outside, except ``sel_bb_o`` and ``icp_o``, which change on the falling ref
+edge and get 2 ns before the next rising edge. ``sig_i``, ``vlow_i`` and ``vhigh_i`` enter on ref
+with no input delay and are bounded as above. ``rst_ni`` keeps a false path, since it only
+asserts resets asynchronously and each domain releases through its own reset synchroniser.
+
+Both corners use the kit's one typical RC set. The flow extracts a single SPEF with its RCX rules
+for asap7, and the slow and fast timing read that same SPEF under the SDC's 5 % early and late
+derate.
+
+.. include:: routed_table.rst
+
+The router ends with 0 violations. The slacks come from the flow bench of the run named above the
+table. The bench also fails when a loaded net has no parasitics, when a data endpoint has no
+check, or when a path between two domains is timed as synchronous, at either corner. In the flow
+bench's run on the working tree before commit 6910fcb (``python3 benches/flow.py``) the 78
+crossing endpoints kept 1.53 ns or more inside their bounds at slow, with 0 unannotated nets, 0
+unconstrained data endpoints and 0 crossings timed as synchronous. The 115 drivers without
+parasitics drive nothing (unused adder outputs, ``pwdata_i[31:24]`` and the clock tree's dummy
+loads), and the one unconstrained output is the forwarded clock ``word_clk_o``. That run placed
+4478 cells. An earlier run, before the sequencer's window filters and longer timer, had 4358
+cells (674 flip-flops, 680 tie cells for the flip-flops' unused set inputs, 63 clock buffers),
+without 5489 fill and 298 tap cells, on a die of 36.3 x 36.3 um at 56 % utilisation. Three
+runs of the flow on the working tree before commit 6910fcb, on 4 cores of a shared machine, took
+7 to 13 minutes of wall time and 1050 to 1300 s of CPU time.
 
 .. image:: routed_logic.png
 
-The picture shows the routing layers M3 (blue) to M7 of the flow bench's run in the CI run of
-commit ea2dc41 (``benches/plot_layout.py`` with the klayout module; ``make layout`` draws a run by
-hand), the power straps on M5 and M6 among them.
-M1 and M2 are left out, since they fill the rows at this scale.
+The picture shows the routing layers above M2 of the flow bench's run named in its title, with a
+key of the layers drawn (``make docs``; ``make layout`` draws a flow run by hand). M1 and M2 are
+left out, since they fill the rows at this scale.
 
 Testbenches
 -----------
@@ -1321,27 +1347,36 @@ Testbenches
      - ``python3 benches/vco.py --corner fast``
      - ``band_pos_pct``, ``band``, ``kvco_ghz_per_v``, ``span_to_step``
    * - ``drift`` (``benches/drift.py``)
-     - the band picked at one extreme of temperature and supply, held at the other
+     - the band picked at one extreme of temperature and supply, held at the other, against
+       the worst trips of vwin's 30 seeds
      - ``python3 benches/drift.py --corner tt``
-     - ``margin_mv``, ``vctrl_high_v``, ``vctrl_low_v``, ``band_cold``, ``band_hot``
+     - ``margin_mv``, ``vctrl_high_v``, ``vctrl_low_v``, ``window_low_v``, ``window_high_v``,
+       ``band_cold``, ``band_hot``
    * - ``sampler`` (``benches/sampler.py``)
-     - 30 seeds of CTLE and data sampler, the logic's trim search, residual offset
+     - 30 seeds of CTLE and data sampler, the logic's trim search, residual offset at the
+       corner's supply and at 0.95 and 1.05 of it with the code held
      - ``python3 benches/sampler.py --corner tt``
-     - ``offset_mv``, ``raw_sigma_mv``, ``raw_worst_mv``, ``lsb_mv``, ``range_mv``, ``cal_fail``
+     - ``offset_mv``, ``supply_offset_mv``, ``supply_shift_mv``, ``raw_sigma_mv``,
+       ``raw_worst_mv``, ``lsb_mv``, ``range_mv``, ``cal_fail``
    * - ``cp`` (``benches/cp.py``)
-     - 30 seeds of the pump and its bias, up and down currents over 0.26 to 0.44 V
+     - 30 seeds of the pump and its bias, up and down currents over 0.26 to 0.44 V, then the
+       seeds again at 0 C
      - ``python3 benches/cp.py --corner slow``
-     - ``mismatch_pct``, ``mismatch_pfd_pct``, ``mismatch_bb_pct``, ``pfd_ua``, ``bb_ua``
+     - ``mismatch_pct``, ``mismatch_pfd_pct``, ``mismatch_bb_pct``, ``pfd_ua``, ``bb_ua``,
+       ``cold_lost_seeds``, ``cold_mismatch_pct``, ``reversed_sweeps``
    * - ``sigdet`` (``benches/sigdet.py``)
      - the far end sending and idle through the channel and CTLE, 30 seeds of sigdet
      - ``python3 benches/sigdet.py --corner tt``
      - ``threshold_mv``, ``asserted``, ``idle_high``, spread
    * - ``vwin`` (``benches/vwin.py``)
-     - vlow and vhigh thresholds by a DC sweep, 30 seeds as information
+     - trips of ``vlow`` and ``vhigh`` and the release of ``vlow`` by DC sweeps with the
+       hysteresis loop opened, clean and 30 seeds
      - ``python3 benches/vwin.py --corner tt``
-     - ``low_error_mv``, ``high_error_mv``, spread
+     - ``low_error_mv``, ``high_error_mv``, ``low_outside``, ``high_outside``, hysteresis,
+       spread
    * - ``logic`` (``benches/logic.py``)
-     - 19 closed-loop cases of the RTL on the model, from ``tests/cases/blocks_*.json``
+     - 30 cases from ``tests/cases/blocks_*.json``: 28 of the RTL closed around the loop model
+       and 2 of the sequencer alone
      - ``make logic``
      - ``cases``, ``failures``, ``listed_misses``
    * - ``reset`` (``benches/reset.py``)
@@ -1352,7 +1387,23 @@ Testbenches
      - the logic through the stock OpenROAD flow, then OpenSTA on the routed design at slow and
        fast
      - ``make flow``
-     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``
+     - ``route_violations``, ``setup_slack_ns``, ``hold_slack_ns``, ``cells``,
+       ``crossing_endpoints``, ``crossing_slack_ns``, ``unannotated_nets``,
+       ``unconstrained_endpoints``, ``synchronous_crossings``
+   * - ``bias_start`` (``benches/bias_start.py``)
+     - the bias from a 0 V supply ramp, clean and 30 seeds, at 0 C and 100 C
+     - ``python3 benches/bias_start.py --corner tt``
+     - ``failed_seeds``, ``startup_on_seeds``, core current, start-up current, start time, vmid
+   * - ``divider`` (``benches/divider.py``)
+     - div32's first ``fb`` rise after ``div_rst`` from every flop at 0 and at 1; div32 and four
+       demuxes on PRBS7, the ``d0`` to ``d7`` window around ``clk2g`` against the SDC and the
+       word order
+     - ``python3 benches/divider.py --corner tt``
+     - ``first_fb_cycles``, ``window_margin_ps``, ``setup_ps``, ``hold_ps``, ``order_errors``
+   * - ``clock_phases.py`` (by hand)
+     - phase spacing and duty of the loaded ring with the lane's own cells on every phase
+     - ``python3 benches/clock_phases.py --corner tt``
+     - ``spacing_error_ps``, ``duty_error_pct``
    * - ``energy.py`` (by hand)
      - the lane with an ammeter in each block's supply, 48 counted bits
      - ``make energy``
@@ -1374,19 +1425,26 @@ keeping the farther neighbour (``logic``), the boost switches driven from the wr
 (``ctle``), the ring taking the band code before its drivers (``vco``), the bang-bang votes crossed
 at the pump, which leaves ``locked`` asserted and gives the model's tracking run bit errors
 (``model``, row ``track_errors``), and the demux outputs' latest arrival typed as 3500 ps instead of
-350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns). The logic bench's case
-``band_end_low`` fails and stays in as a listed miss (``logic/bench/misses.txt``), which the
-bench prints apart from its failures.
+350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns). The logic bench
+prints its listed misses (``logic/bench/misses.txt``) apart from its failures, and the list is
+empty.
 
 Not met yet
 -----------
 
-Every row of the specification is met, also with doubled wire loads. Each of these is in
-``signoff/pending``. The logic does not adapt the CTLE boost, since the one statistic it can see ties every
-code. Against the plan's budgets, not the specification's rows: the trim step exceeds 4 mV on 6 to
-8 of 30 seeds (up to 5.7 mV), the CTLE's stage-1 offset is 11 to 14 mV sigma at the samplers
-against 2 mV, vmid falls to 0.325 V at SS cold against 0.35 V +-10 mV, vwin's thresholds follow it
-there (15.5 and 33.5 mV low) and spread 12 to 26 mV sigma under mismatch with two seeds whose vhigh
-never trips, and the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the specification
-does not hold it. Two pump seeds find no operating point at 0 C in the bench's DC sweep. The logic
-bench's case ``band_end_low`` is a listed miss.
+Every row of the specification was met in the last recorded CI run (commit ea2dc41) and with
+doubled wire loads in the runs of ``make wires``. Each item below is in ``signoff/pending``, and
+none is a row of the specification. The logic does not adapt the CTLE boost, since the one
+statistic it can see ties every code. Against the plan's budgets, the trim step exceeds 4 mV on 6
+(slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV, and the CTLE's stage-1 offset is 11.2 to
+13.5 mV sigma at the samplers against 2 mV, which the trim covers. vmid holds 0.35 V +-8 mV at the
+locked and crossed corners, but spans 0.331 to 0.381 V over the whole box of supply, temperature
+and RC and 0.28 to 0.42 V over the 30 seeds of the bias, whose core current spreads 2.3 to 25 uA.
+``vhigh`` has no hysteresis, since each way of switching its reference that was tried left the
+lane's operating point unfound at one corner, and the logic's filter of 16 samples stands in for
+it. In the loop model, a pump whose bang-bang up and down currents match within 0.1 % (as the
+pump's block run gives them without the 1 Gohm shunt that every block run sets) parked the fast
+corner at +300 ppm at the bang-bang detector's unstable point, where the four ORed voting pairs
+fire both up and down, and it slipped through the whole run. The block runs keep the shunt, with
+which that case tracks with 0 errors, and the hazard stays open until the model has decision noise
+and the circuit's charge per vote.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any block was designed, by reviewers who read only the
 specification and the plan and worked concrete cases through it. A second reading of the plan
-added three cases later. Each finding below is stated as its failing case, with the fix now in
+added three cases later, and the built receiver was reviewed once its rows were met. Each finding
+below is stated as its failing case, with the fix now in
 the design and the test or run that covers it. Every run named here was made on the
 schematic. The logic bench and the model bench are the ``logic`` and ``model`` benches of
 ``signoff/rx.toml``.
@@ -48,7 +49,10 @@ First review
      - The PFD is held in reset and the pump is off while ``hold_mid`` is asserted.
      - ``benches/pfd_tran.sp`` (PFD outputs stay below 2.2 uV under ``hold_mid``) and
        ``benches/cp_hold.sp`` (``vctrl`` within 0.8 mV of ``vmid`` with the reference running),
-       both at tt, run by hand.
+       both at tt, run by hand on the netlists of that time. Run by hand at tt on the netlists
+       of commit 82f0c94 and on the working tree before commit c51bfb2, ``cp_hold.sp`` stops
+       with "timestep too small" at the release of ``hold_mid`` (a hold error of -0.22 mV up to
+       there on the latter), so this row rests on the older run.
    * - 4
      - The binary band search can stop one band away, leaving 4.0 GHz at 0.447 V, outside the
        middle 60 % of the control range.
@@ -75,9 +79,10 @@ First review
        ``vctrl`` away, with no way out of the locked or error state.
      - serious
      - A loss-of-lock monitor returns to PFD mode and hands over again when data returns.
-     - Logic-bench cases ``data_lost_and_restored`` and ``vco_walk_off_after_lock`` (the lane
-       drops to PFD mode with the VCO held and locks again 9.1 us after the data returns), and
-       the model's hold case in ``tests/test_loop.py``.
+     - Logic-bench cases ``data_lost_and_restored`` (the lane drops to PFD mode with the VCO
+       held and locks again 9.1 us after the data returns, in an earlier run of the bench) and
+       ``vco_walk_outside_fast_window``, which replaced ``vco_walk_off_after_lock``, and the
+       model's hold case in ``tests/test_loop.py``.
    * - 7
      - With Kvco at 1.0 GHz/V and 5 % band steps, 4.0 GHz can fall at 18 % on one band and 83 %
        on the next.
@@ -134,9 +139,9 @@ Second review
      - The vctrl window (``vwin``) restarts the band search when ``vctrl`` leaves 0.23 to
        0.47 V. The drift row of the ring itself is still open.
      - Logic-bench cases ``band_end_high`` and ``band_end_low`` with ``vwin``'s measured
-       thresholds; ``band_end_low`` is a listed miss, since the reworked ring cannot drift to
-       0.23 V. The reworked VCO holds the row ``vco_drift`` (``benches/drift.py``) and ``vwin`` is a
-       transistor block with its own rows.
+       thresholds (``band_end_low`` was a listed miss until its ramp was made steep enough to
+       reach ``vlow``, finding 26 below). The reworked VCO holds the row ``vco_drift``
+       (``benches/drift.py``) and ``vwin`` is a transistor block with its own rows.
    * - 3
      - The trim code's encoding and polarity were open, and nothing joined the logic to the real
        DAC, so a two's complement search against a sign and magnitude DAC could pass every row.
@@ -179,8 +184,11 @@ through it by hand.
      - serious
      - The word clock is counted over 1024 reference cycles (244 ppm a count, +-4 counts), with
        a fast window of 128 cycles at +-1 %.
-     - Logic-bench cases ``lock_*_plus_300``, ``lock_*_minus_300``, ``vco_off_at_handover``
-       and ``vco_walk_off_after_lock`` (lock dropped 1.02 us after a 2 % kick).
+     - Logic-bench cases ``lock_*_plus_300``, ``lock_*_minus_300``, ``vco_off_at_handover``,
+       ``vco_walk_outside_fast_window`` (a 1.5 % step just after a lock window drops lock within
+       two fast windows) and ``vco_walk_inside_fast_window`` (a 0.8 % step is left to the lock
+       window, which drops lock 1,025 cycles later). They replaced ``vco_walk_off_after_lock``
+       (lock dropped 1.02 us after a 2 % kick).
    * - 3
      - Far end idle. The trimmed samplers give transitions on noise, lock came on noise and the
        untrimmed edge samplers walked ``vctrl`` away.
@@ -197,9 +205,10 @@ through it by hand.
        errors.
      - serious
      - A vctrl window comparator (``vwin``, 0.23 and 0.47 V) restarts the band search.
-     - Logic-bench cases ``band_end_high`` and ``band_end_low`` (a listed miss since the ring
-       was reworked), the ``vwin`` bench (``vwin_low`` and ``vwin_high``) and the ``drift``
-       bench (``vco_drift``, at least 56 mV from either end of the range).
+     - Logic-bench cases ``band_end_high`` and ``band_end_low`` (both pass, findings 26 and 34
+       below), the ``vwin`` bench (``vwin_low``, ``vwin_high``, ``vwin_low_seeds`` and
+       ``vwin_high_seeds``) and the ``drift`` bench (``vco_drift``, now against the worst seed's
+       window trips rather than the ends of the range).
    * - 5
      - Five magnitude bits at 4 mV give +-124 mV, while 4.5 sigma of the 38.8 mV raw offset is
        175 mV.
@@ -261,7 +270,8 @@ sequencer's RTL and worked cases through the change.
      - minor
      - Those time-outs count into the same retries as the data-lock time-out.
      - An Icarus run of the sequencer, by hand: a PFD that never locks ends in the error state at
-       108 us after two retries, and so does a trim that never finishes.
+       108 us after two retries, and so does a trim that never finishes. The logic-bench cases
+       ``pfd_timeouts_give_up`` and ``trim_timeouts_give_up`` now check both on every run.
 
 Checked and found sound by the reviewer: the time from reset to lock at +-300 ppm (30 to 32 us,
 96 us with one data-lock failure), the window counts at both signs of 300 ppm, the release of
@@ -269,3 +279,249 @@ Checked and found sound by the reviewer: the time from reset to lock at +-300 pp
 far end, traffic that is not PRBS7, data lost for 1 us, 10 us and 1 ms, reset and a cleared
 ``start`` in the middle of each step, the hand-over on the falling edge, the counter widths and
 the retry sequence.
+
+Review of the built receiver
+----------------------------
+
+Once every row of the specification was met, four reviewers read the landed design at commit
+82f0c94 side by side, each one part of it (the netlists, the model and lane bench, the logic and
+flow, the documents), and ran small decks and model runs of their own. A clean-clone sign-off run
+of the same commit had passed every item. The findings are numbered 16 to 32, after the fifteen
+findings of the first review and the review of the changed plan. Findings 16 to 20, 30 and 31
+concern noise, jitter, the loop's detector and the adaptation of the CTLE boost. The next pieces
+of work cover them: noise and jitter measured at each corner with the loop judged on them, and
+adaptation of the boost. The others are fixed in the design, and the last column names the bench
+and row that cover each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Random jitter, noise, sensitivity, aperture and phase spacing are constants in the model.
+       With the ring's phase noise at a plausible level the loop leaves about 2.1 ps rms at the
+       sampler and the tt timing margin falls from 0.52 to about 0.16 UI, and 10 dB worse the
+       loop slips.
+     - serious
+     - Measure the ring's phase noise, R1's noise, the CTLE's and the sampler's noise, aperture
+       and spacing at each corner, feed them to the model, and budget 1.0 ps rms of jitter at
+       the sampler.
+     - The next piece of work, noise and jitter measured with the loop judged on them.
+   * - 17
+     - The model counts a sample as wrong only where a fixed peak-distortion mask is closed, so
+       0 errors in 100,000 bits holds unless the loop slips, and the RTL's error count is the
+       model's own.
+     - serious
+     - Draw each decision from its sampled level plus seeded noise, and give a rate estimate
+       from recorded positions, called an estimate.
+     - The next piece of work, noise and jitter.
+   * - 18
+     - The loop's edge samplers are ideal, while on the project channel the crossings spread 13
+       to 21 ps with the data and the edge samplers carry about 19 mV sigma of offset.
+     - serious
+     - Per-pattern crossing offsets from the pulse response and per-sampler edge offsets in the
+       loop model.
+     - The next piece of work, noise and jitter.
+   * - 19
+     - ``bbpd`` ORs four staggered windows, so a vote is high about 187 ps a cycle on random
+       data against the model's one 125 ps pulse.
+     - moderate
+     - Measure the charge per one to four voting pairs through ``bbpd`` and ``cp`` and let the
+       model read it.
+     - The next piece of work, noise and jitter.
+   * - 20
+     - No jitter tolerance or transfer is judged, and the loop peaks +7.8 dB at 50 MHz, which a
+       retimer passes on.
+     - serious
+     - Tolerance and transfer from the model as rows of the project's own, with the loop retuned
+       (finding 33).
+     - The next piece of work, noise and jitter.
+   * - 21
+     - ``div32`` reset only its first divide-by-2, so ``fb`` restarted at any of 32 phases after
+       ``div_rst``, while the sequencer, the loop model and the logic harness each assumed
+       another start. Every lock case read the same lock time, a best case.
+     - moderate
+     - Every stage is reset, the first cleared and the other four set, so ``fb`` first rises 32
+       ``ck0`` cycles after the release from any state. The loop model and the harness start the
+       divider as the circuit does.
+     - ``divider`` bench at tt, slow and fast, both start states, row ``divider_first_fb`` (32
+       cycles). Logic-bench lock cases with the true start (32.048 us, held to 35 us).
+   * - 22
+     - The bias start-up's pull-up sank 4.9 to 7.4 uA, so an offset of about 2 sigma of the sense
+       device left the start-up device on while the core ran. The lane and pump decks needed a
+       ``.nodeset`` on the bias.
+     - serious
+     - A start-up that senses the core's own current through a PMOS copy into 1.5 Mohm and an
+       inverter, and no ``.nodeset`` on the bias in any deck.
+     - ``bias_start`` bench at tt, slow and fast, a supply ramp from 0 V over the clean die and 30
+       seeds at 0 C and 100 C, rows ``bias_start_failed`` and ``bias_start_startup_on`` (0 and 0,
+       where the old block left the start-up on in 4 to 10 dies). The ``lane`` and ``cp`` benches
+       run without a start point on the bias.
+   * - 23
+     - ``vwin``'s high comparator summed two input pairs into one mirror, so 1 mV of mirror
+       offset moved its trip by 2.5 mV (24.8 mV sigma), and two of 30 seeds never tripped. At
+       tt the held band needed 0.444 V against a 0.4655 V trip, so about one die in five would
+       restart the band search in ordinary drift and drop the link.
+     - serious
+     - Each comparator is one input pair against a threshold made as a voltage, from a reference
+       of the block's own whose step is the difference in work function of two device flavours.
+       ``vlow`` has 10 mV of hysteresis. ``vhigh`` has none, since every way of switching its
+       reference that was tried left the lane's operating point unfound at one corner, and the
+       logic's filter of 16 samples stands in (``vwin_hysteresis`` stands open). Drift is
+       budgeted against the trips (finding 34).
+     - ``vwin`` bench at tt, slow and fast over 30 seeds, rows ``vwin_low``, ``vwin_high``,
+       ``vwin_low_seeds`` and ``vwin_high_seeds`` (no seed outside 0.21 to 0.25 V and 0.45 to
+       0.49 V, 3.5 to 4.0 mV sigma, on the working tree before commit ef95ca4). The same at the
+       four crossed corners, by hand.
+   * - 24
+     - One sample of ``vlow`` or ``vhigh`` restarted the band search, and restarts never counted
+       as retries, so a stuck or chattering comparator cycled through steps 1 to 5 for ever.
+     - moderate
+     - ``vlow`` and ``vhigh`` filtered over 16 samples, window restarts counted as retries, the
+       window ignored in step 3, and the retry count cleared only after 1 ms of tracking.
+     - Logic-bench cases ``stuck_vhigh_gives_up``, ``window_filter_and_mask``,
+       ``window_restarts_give_up`` and ``retries_clear_after_tracking`` (row
+       ``logic_failures``).
+   * - 25
+     - Four slips planted together in the logic (lock window doubled, ``vlow`` dropped, data-lock
+       time-out removed, hand-over on the rising edge) passed all 19 cases of the logic bench. No
+       case reached a time-out, a retry, the error state or the back-off, and the bounds were
+       several band steps and 100 us wide.
+     - serious
+     - 30 cases: each time-out with its retries, the error state and the back-off, the far end
+       at +-800 and -1500 ppm, both sides of the fast window, and a check that the pump's
+       controls change only on a falling reference edge. Lock cases held to 35 us, the band
+       within half a step of 4.0 GHz and vctrl within half a band step of vmid.
+     - Logic bench (row ``logic_failures``), cases ``pfd_timeouts_give_up``,
+       ``trim_timeouts_give_up``, ``data_lock_timeouts_back_off``, ``no_lock_tt_minus_1500``,
+       ``lock_tt_plus_800``, ``lock_tt_minus_800``, ``vco_walk_outside_fast_window``,
+       ``vco_walk_inside_fast_window`` and the lock cases. Each slip, planted alone in a copy of
+       the RTL and run by hand, fails at least one case.
+   * - 26
+     - The listed miss ``band_end_low`` was the bench's ramp, not the design, and while it was
+       listed nothing exercised ``vlow``.
+     - moderate
+     - A ramp of 0.6 %/us, at which ``vlow`` trips and the lane relocks. The listed miss and its
+       pending row are removed.
+     - Logic-bench case ``band_end_low``. ``logic/bench/misses.txt`` is empty, and the bench
+       prints ``listed_misses`` beside ``failures``.
+   * - 27
+     - The SDC's asynchronous groups left the Gray, ones-count and snapshot buses without a
+       bound. The flow bench read neither the annotation report nor the unconstrained endpoints,
+       and the ``d_i`` window had no margin (248 to 250 ps measured against 250 ps in the SDC).
+     - moderate
+     - A ``set_max_delay`` bound on every crossing (one source period for a bus, one destination
+       period for a synchroniser's first stage). The flow bench fails on a loaded net without
+       parasitics, an unconstrained data endpoint or a crossing timed as synchronous. ``d_i``'s
+       minimum input delay comes from a sign-off bench with margin. No hold-side slip is planted,
+       since it would run the whole flow again in CI.
+     - ``flow`` bench, which counts 78 crossing endpoints and fails when
+       ``unannotated_nets``, ``unconstrained_endpoints`` or ``synchronous_crossings`` is above 0
+       (each 0 in the run on the working tree before commit 6910fcb). ``divider`` bench rows ``demux_window`` (10.4 ps of hold margin over 238 ps at every
+       corner) and ``demux_order``.
+   * - 28
+     - Twelve 100 Mohm ties in the pump held the disabled legs' source nodes only so that the
+       operating point converged, a simulator aid written into the circuit.
+     - moderate
+     - 1-fin hold switches from each disabled PFD leg and ``bb0`` to its core's sum node, drain
+       switches on ``bb1`` and ``bb2``, and a 40 uA tail for the replica's follower in PFD mode.
+       The pump bench runs with no ``.nodeset``, no start point and no shunt resistance, and runs
+       the seeds again at 0 C.
+     - ``cp`` bench at tt, slow and fast over 30 seeds, rows ``cp_mismatch`` (3.18 % at slow),
+       ``cp_mismatch_tt_fast`` (3.39 and 3.76 % at tt and fast) and ``cp_cold_operating_point``
+       (no seed lost at 0 C), on the working tree before commit c51bfb2.
+   * - 29
+     - The sampler's trim DAC is a ratio of vdd, so a 5 % supply move after the trim shifts a
+       code-15 correction by about 2.9 mV. Its trim pair doubles the sampler's noise power, and
+       its lower switches measure 43 to 79 kohm against a comment of a tenth of a step.
+     - moderate
+     - The residual offset after a +-5 % supply step at the held code as a row, and the comment
+       mended with the measured resistances. A capacitive trim was not tried, and the trim
+       pair's noise goes with the noise work.
+     - ``sampler`` bench row ``sampler_offset_supply`` (6.29, 6.07 and 6.52 mV at tt, slow and
+       fast against 10 mV, in ``signoff sim`` runs on the working tree before commit bc31f49).
+   * - 30
+     - The ring moves 4.4 GHz/V with its supply, half of it through floor and ceiling devices
+       gated from the rails, and every deck has an ideal supply.
+     - moderate
+     - Print the supply pushing and its jitter, run a lane with a supply network, and drive
+       floor and ceiling from the bias if it matters.
+     - The next piece of work, noise and jitter.
+   * - 31
+     - The four boost codes over-equalise every channel below about 22 dB, and the statistic the
+       logic can see ties every code.
+     - serious (adaptation)
+     - Eight codes down to at most 6 dB, edge demuxes, and the edge statistic that compares runs
+       against alternations.
+     - The next piece of work, adaptation of the CTLE boost.
+   * - 32
+     - The datasheet's model and lane tables came from an older run than its results table, the
+       results table named its run only in an RST comment, the release claim did not say what
+       the release run judged and what stood open, the logic bench's 0 failures stood beside a
+       failing listed case, and the risk of finding 23 was not stated.
+     - moderate
+     - Every generated table and plot from one sign-off run, each under a visible line naming
+       the run and its verdict. Plain statements of what the release run judged and of what
+       stood open. Listed misses printed beside failures.
+     - ``benches/results_table.py``, ``benches/plot_eye.py`` and ``benches/plot_layout.py``
+       (``make docs``), with ``tests/test_results_table.py`` and ``tests/test_plots.py``. The
+       Results sections of ``README.md`` and ``doc/datasheet.rst``.
+
+Review of the plan's changes after it
+-------------------------------------
+
+One fresh reviewer read the specification and the plan's changes for the work beyond the
+specification, with small numpy models of the bang-bang loop and the PFD re-acquisition. Finding
+34 is fixed in the design. Findings 33 and 35 to 37 concern the loop's tracking bandwidth, the
+training of the boost and the ring's power, and the next pieces of work cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - In tracking, the filter's R1 C2 pole sits below the bang-bang loop's crossover, so the
+       loop peaks +1.3 to +7 dB against a 1 dB target.
+     - serious
+     - C2 switched down about ten times in tracking, or a vote path of its own, and the
+       bang-bang current set from the measured Kvco.
+     - The next piece of work, noise and jitter with the loop judged on tolerance and peaking.
+   * - 34
+     - ``vwin`` could trip inside the allowed drift (at 1.9 GHz/V a 3 % drift from a 0.405 V pick
+       reaches 0.468 V), and a return to PFD mode with a large phase error kicks vctrl by +0.2 V
+       for 34 to 77 ns, which an unmasked ``vwin`` turned into a band search.
+     - serious
+     - Drift budgeted in millivolts against the worst seed's trips. ``vlow`` and ``vhigh``
+       filtered over 16 samples and ignored in step 3 until the PFD locks.
+     - ``drift`` bench row ``vco_drift``, now against the highest ``vlow`` and lowest ``vhigh``
+       trip of ``vwin``'s 30 seeds at the corner (18.7, 26.9 and 56.9 mV at tt, slow and fast, on
+       the working tree before commit ef95ca4). Logic-bench case ``window_filter_and_mask``
+       (``vhigh`` for 64 samples after a return to PFD mode restarts nothing).
+   * - 35
+     - Training the boost at 1024 reference cycles a code, walking from code 0, can take the
+       sequence past 100 us, and a pattern without alternations never decides.
+     - serious
+     - 256 cycles a code from the middle code, the code held when a class has too few
+       transitions, and the step bounded in the sequence.
+     - The next piece of work, adaptation of the CTLE boost.
+   * - 36
+     - Closing 1.0 ps rms with the ring's power alone needs about 7 mW of ring.
+     - moderate
+     - The loop first, the ring's power second.
+     - The next piece of work, noise and jitter, with the energy row.
+   * - 37
+     - An edge lane retimed from one phase straight to the next gets half the data lanes'
+       window, and at some corner it comes up a 4 GHz cycle off.
+     - moderate
+     - Retime along hops of at least 93.75 ps, and check each edge bit's slot at every corner.
+     - The next piece of work, the edge demuxes that adaptation needs.

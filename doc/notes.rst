@@ -81,6 +81,36 @@ Flow on one core under signoff
    650 s on four), because signoff sets ``OMP_NUM_THREADS`` to 1 for every bench and ``nproc``
    follows it. ``logic/flow/run.sh`` now asks for 4 cores unless ``NUM_CORES`` is set.
 
+Tables from different runs
+   The datasheet's model and lane tables came from the CI run of commit 21303f3 and its results
+   table from a later one, so the two disagreed, and the results table named its run only in an
+   RST comment. ``signoff`` writes no commit into ``report.json`` and keeps only the worst value
+   of each row. ``benches/results_table.py`` now reads the benches' own figures from each
+   ``command.log`` of one run folder, checks every judged value against them, and takes the
+   commit from ``build/ci/record.json`` when that record holds the hash of the same report
+   (``.ci/run`` writes it), otherwise from HEAD, marked ``-dirty`` where an input differs.
+   ``make docs`` writes every table and plot that a run can give, each under a visible line
+   naming the run.
+
+Flow bench blind to parasitics and unchecked endpoints
+   The flow bench read the slacks and the route's violations, but neither the annotation report nor
+   OpenSTA's unconstrained endpoints, so a net without parasitics or a data endpoint without a
+   check passed unseen. ``sta.tcl`` now prints both between marks with their counts, and every path
+   end between two clock domains. The bench fails on a loaded net without parasitics, an
+   unconstrained data endpoint or a crossing timed as synchronous, at either corner. A driver with
+   no load has no wire to annotate and is only counted, and so is the forwarded clock
+   ``word_clk_o``. On the routed design the 115 such drivers are unused adder outputs,
+   ``pwdata_i[31:24]`` and the clock tree's dummy loads. On the routed database of a flow run,
+   OpenSTA with one synchroniser's bound taken out of the SDC gave one crossing timed as
+   synchronous, and the old SDC with asynchronous groups gave three unconstrained endpoints. The
+   bench failed on both.
+
+Planted slip out of context
+   ``tests/faults/flow_demux_delay.patch`` carried the ``d_i`` minimum input delay as context,
+   so it stopped applying when that line moved to 238 ps (Divider and demultiplexer). It was made
+   again against the new lines, and ``git apply --check`` takes every patch in
+   ``tests/faults/`` on the working tree.
+
 Model and logic
 ---------------
 
@@ -107,6 +137,88 @@ Signal detect with no filter
    lost lock, and a ``sig`` that dropped once every 8 us kept the lane from locking, with no
    time-out ever firing. Lock is now dropped only after 16 low reference cycles in a row.
 
+Window alarm taken from one sample
+   ``vlow`` and ``vhigh`` restarted the band search on one sample, the restart counted no retry,
+   and the alarm was read in step 3 as well, where a return to PFD mode can kick vctrl by 0.2 V
+   for tens of nanoseconds. A stuck or chattering comparator cycled through steps 1 to 5 for
+   ever without reaching the error state. ``vlow`` and ``vhigh`` now pass the same filter of 16
+   samples in a row as ``sig`` (``logic/rx_level_filter.sv``), the alarm is ignored in step 3 and
+   acted on from the trim on, and a window restart counts as a retry, as a time-out does. The
+   logic-bench case ``stuck_vhigh_gives_up`` ends in the error state after three attempts.
+
+Retries cleared at every lock
+   The retry count cleared on entering tracking, so a window that trips right after each relock
+   never reached the error state. It now clears after 125,000 reference cycles (1 ms) of
+   unbroken tracking, so a few drift restarts over a die's life do not add up, while a
+   comparator that trips after each relock does. The sequencer's timer grew from 15 to 18 bits
+   to count the millisecond.
+
+Logic bench blind to failure handling
+   Four slips planted together in a copy of the RTL (lock window doubled, ``vlow`` dropped from
+   the window alarm, data-lock time-out removed, hand-over on the rising reference edge) passed
+   all 19 cases of the logic bench. No case reached a time-out, a retry, the error state or the
+   back-off, and the bounds were several band steps and 100 us wide. The bench now has 30 cases:
+   every time-out, retries and the error state with its back-off, the far end at +-800 and
+   -1500 ppm, both sides of the fast window, a stuck ``vhigh``, the window filter and mask, the
+   1 ms retry clear, and a check that ``sel_bb`` and ``icp`` change only on a falling reference
+   edge. Every lock case holds 35 us, no retry, the picked band within half a step of 4.0 GHz at
+   vmid and vctrl within half a band step of vmid. Each slip planted alone fails at least one
+   case (the lock window doubled in length fails ten, ``vlow`` dropped fails ``band_end_low``).
+   The 28 closed-loop cases run in two Icarus processes and the two sequencer cases as a third
+   job, in 145 s of wall time and 285 CPU s (``python3 benches/logic.py`` on the working tree
+   before commit e2a3585, on a shared machine).
+
+``band_end_low`` was the bench's ramp
+   The case was listed as a miss because vctrl never reached ``vlow``. At 0.3 %/us the ring had
+   drifted 57.6 % after 192 us with vctrl at 0.252 V. At 0.6 %/us ``vlow`` trips, and the lane
+   relocks on band 0. The ramp goes on after the first trip, since vctrl dithers across the trip
+   at first and the filter needs 16 samples in a row. The case is off ``logic/bench/misses.txt``,
+   which is empty, and its pending row is gone.
+
+Lock time of live traffic read late
+   ``traffic_from_start`` reported 41.8 us, read after 1,200 cycles of tracking and a register
+   access. The lane locks on PRBS15 in 32.048 us like the lock cases, and the case now holds it
+   to 35 us.
+
+Divider started at the wrong phase in the model
+   The loop model gave the first ``fb`` edge 32 VCO cycles after the reference edge that released
+   ``div_rst``, with no ripple delay, and the logic harness cleared a five-bit counter whose top
+   bit first rose after 16 VCO cycles, while the circuit's ripple stages kept any state (Divider
+   and demultiplexer). The model now starts the divider at the next ``ck0`` rise after the release
+   plus the ripple delay (180 ps at tt) and gives the first ``fb`` rise 32 VCO cycles later, and
+   the harness passes ``div_rst`` through two synchroniser flops and holds its count at 17, as the
+   circuit does. Every lock case still reads 32.048 us, since the sequencer judges the PFD over
+   fixed windows of 256 reference cycles and the loop settles within them from either start.
+
+Loop parked at the bang-bang detector's unstable point
+   When the block files were regenerated with the pump's block run measured without the 1 Gohm
+   shunt, its bang-bang up and down currents matched within 0.1 %. With them the model at fast
+   and +300 ppm locked in 32.048 us and then made an error on every one of 20,358 bits
+   (``python3 -m model.train tests/cases/blocks_fast.json 300 FOLDER --bits 20000``). The
+   hand-over left the edge samplers 28 ps from the crossing, the loop first pulled in, then
+   walked to the point where the edge samplers sit at the data centre and stayed there. -300 ppm,
+   tt and slow were clean. Swapping one part of the file at a time showed the pump currents
+   alone as the cause, scaling them by 0.3 to 2 % did not mend it, and the old currents (down
+   1.4 % above up) did. Near that point the four ORed voting pairs fire both up and down in
+   nearly every cycle, so the detector's gain collapses, and nothing in the noiseless model pushes
+   the phase away. The circuit's ``bbpd`` ORs the same way, so the hazard may be real. The block
+   run keeps the shunt, as every block run does, and with the files regenerated on it the same
+   case tracks with 0 errors and 3.6 ps of dither. Open as ``bb_unstable_point``, for the work
+   that gives the model decision noise and the circuit's charge per vote.
+
+Clock crossings left unbounded
+   The SDC declared ref, fb and the clk2g family as asynchronous groups, so the Gray counts, the
+   ones count and the error snapshot crossing between them had no bound at all. Every path
+   between the groups now carries a ``set_max_delay -ignore_clock_latency`` and a
+   ``set_false_path -hold`` from one procedure, so the two can't drift apart. A bus is bounded by
+   one period of its source clock, and the first stage of a synchroniser by one period of its
+   own. Synthesis merges the top Gray bit with the binary count's, so the Gray bounds run from
+   the source clock to the first synchroniser stage. ``sig_i``, ``vlow_i`` and ``vhigh_i``
+   needed ``set_input_delay -clock ref 0`` as well, since with a bound alone OpenSTA still listed
+   their first stages as unconstrained. A pattern that matches no register stops the SDC. In the
+   flow bench's run on the working tree before commit 6910fcb (``python3 benches/flow.py``) the
+   78 crossing endpoints kept at least 1.53 ns inside their bounds at slow.
+
 Time-outs that never ended
    PFD and trim time-outs went back to step 1 without counting a retry, so a lane whose PFD could
    not lock looped forever. They now count into the same two retries as the data-lock time-out,
@@ -118,18 +230,26 @@ Dither above its budget
    the model's figure. The margin stays above 0.5 UI.
 
 Block runs over their time
-   The plan gave the block runs about 2 CPU minutes a corner. They took 267 to 316 CPU s, of
-   which the sampler threshold search at 14 codes took about 140 s and the ring about 110 s. The
-   search now measures eight codes in short windows that read the threshold after a 0 and after
-   a 1 in four cycles, and interpolates the other six, in 15 to 20 s. With five points on each
-   VCO curve the block runs take 124 to 148 CPU s in the CI run of commit 21303f3.
+   The plan gave the block runs about 2 CPU minutes a corner. They took 267 to 316 CPU s, of which
+   the sampler threshold search at 14 codes took about 140 s and the ring about 110 s. The search
+   now measures eight codes in short windows that read the threshold after a 0 and after a 1 in
+   four cycles, and interpolates the other six, in 15 to 20 s. With five points on each VCO curve
+   the block runs took 124 to 148 CPU s in the CI run of commit 21303f3. Nine points (see below)
+   add 30 s of ring runs at tt and 46 to 48 s at slow and fast (the ring runs of the block runs
+   timed alone, five against nine points, on the working tree before commit c23baef), about 370 CPU
+   s over the model, lane and vco benches of a CI run.
 
 Whole-lane operating point lost at tt
    Under signoff's header at tt, the lane deck's operating point failed: gmin stepping, source
    stepping and the transient start all gave up, with the bias core, the pump's disabled legs
    and a vwin node named in the log, while the same deck converged at slow and fast and by hand
    at tt. A ``.nodeset`` near the bias core's operating point (nb 0.27 V, pb 0.38 V), as the
-   pump's block runs already had, brings it in at all three corners.
+   pump's block runs already had, brought it in at all three corners. Both ``.nodeset`` lines
+   were later removed with the bias start-up that senses the core's own current (Bias, PFD,
+   charge pump and loop filter). Without them the lane deck's operating point was found at tt,
+   slow and fast by hand, with the start-up off. Under signoff at tt it came from source stepping
+   after gmin stepping failed, and that failure came from the vctrl window of the working tree
+   at the time (with the committed window, gmin stepping completed at tt and fast).
 
 Straight segments on a bent VCO curve
    The reworked ring's curve bends strongly: on band 7 at tt its slope is 15.8 GHz/V from 0.26
@@ -138,6 +258,20 @@ Straight segments on a bent VCO curve
    at -300 ppm the model's loop sat on the kink and slipped through every bit at tt. The curves
    now have five points (0.26 to 0.44 V in 45 mV steps), read through a monotone cubic, and the
    lane at tt starts 250 ppm off with 0 errors.
+
+   Beyond 0.26 and 0.44 V the model extended each curve along its end slopes, and the vctrl
+   window trips near 0.23 and 0.47 V, so both band-end cases of the logic bench ran on the
+   extension. Below 0.26 V the ring's curve flattens rather than steepening. On band 6 at tt the
+   extension read 7.2 % slow at 0.23 V and 22.1 % slow at 0.20 V, with a Kvco of 15.1 GHz/V,
+   where the ring gives 6.5 GHz/V at 0.23 V and 2.5 GHz/V at 0.20 V. The block runs now measure
+   nine points, 0.20, 0.23, 0.26, 0.305, 0.35, 0.395, 0.44, 0.47 and 0.50 V, so the straight ends
+   serve only outside the control range. Kvco and the middle-60 % figures still come from 0.26
+   to 0.44 V only. Each band's points are measured outward from vmid, upward first, since a ring
+   run sizes its window from the slowest point of the same band so far. In rising order the
+   0.20 V point was sized from vmid, found too few edges and ran again, and every later point
+   then carried a long window. A cheaper order that starts each new vctrl from the nearest
+   point's node voltages moved points by up to 440 ppm toward that point (against 135 ppm between
+   two cold runs), so it was not used.
 
 Start-up frequency of the reworked ring
    Started from its operating point, as the lane starts it, the reworked ring ran up to 0.2 %
@@ -234,7 +368,9 @@ Stage-1 offset
    Stage 1 has about 10 mV sigma of input offset (30 seeds at tt), against 2 mV in the plan.
    The split tails dominate: a tail mismatch dI appears as dI times Rs/2 at the input, and the
    tails sit near weak inversion. Doubling every tail only moved 12.6 to 11.7 mV at the output.
-   Not fixed yet.
+   Not fixed yet. At the samplers it is 11.2 to 13.5 mV sigma over tt, slow and fast in the
+   ``sampler`` bench, and the trim covers it together with the sampler's own offset, so it stays
+   in ``signoff/pending`` as ``ctle_offset`` against the plan's 2 mV.
 
 Sampler and bang-bang detector
 ------------------------------
@@ -288,6 +424,14 @@ Switch resistance at code 0
    +0 and -0 differ. With 4-fin PMOS switches at 0.5 uA the split was 7.2 mV. The divider now
    runs at 0.25 uA with 8-fin transmission gates, and the split is about 3.5 mV, one step.
 
+   The comment beside the divider said the lower switches are a tenth of a step. Measured from
+   the segment drops at codes +0 to +31 with the clock low, the upper PMOS switches are 2.3 to
+   2.4 kohm, the magnitude gates 1.1 to 1.3 kohm and the lower NMOS switches 18 to 94 kohm at
+   tt (12 to 94 kohm over the three corners), since they sit 0.43 to 0.52 V above ground with
+   vdd on their gates. At code +1 the lower switch is 94 kohm across a 7.5 kohm segment, so it
+   shorts its segment only in part. The comment now says so. The DAC was left as it is, since
+   its transfer is what the sampler bench measures and the logic trims against.
+
 Kick onto the DAC nodes
    With 10 fF on the trim gates the integrating nodes kicked them through the pair's gate-drain
    capacitance, leaving up to 5 mV of memory at large codes and code 16 above code 15 at the
@@ -297,7 +441,28 @@ Trim step over the seeds
    The step runs from 3.1 to 5.7 mV over the 30 seeds at each corner (mean 3.8 to 4.1 mV), so 6
    to 8 seeds exceed the plan's 4 mV. The nominal transfer is linear, so the spread comes from
    mismatch, which device was not found. A smaller full scale would take the weakest seed's
-   reach under 4.5 sigma. Not fixed.
+   reach under 4.5 sigma. Not fixed. Run again with the supply-step change of the sampler
+   bench, the step exceeds 4 mV on 6 seeds at slow, 8 at tt and 18 at fast, so the count of 6 to
+   8 held at slow and tt only. The row ``trim_step`` stays in ``signoff/pending``.
+
+Trim moved by the supply
+   The DAC's taps are a ratio of vdd, so a supply move after the trim moves every correction with
+   it. The review estimated 2.9 mV for a code-15 correction at 5 % of supply. The ``sampler`` bench
+   now holds each seed's code after the trim and measures the residual offset again at 0.95 and
+   1.05 of vdd, with the bias, term and CTLE operating point and the CTLE offsets read at the moved
+   supply (row ``sampler_offset_supply``, at most 10 mV). The worst seed moves from 4.83 to 6.29 mV
+   at tt, 5.15 to 6.07 mV at slow and 5.03 to 6.52 mV at fast, and the largest move of any seed is
+   2.0 to 2.6 mV (``signoff sim signoff/rx.toml sampler --corner C`` on the working tree before
+   commit bc31f49). The 30 seeds need codes of at most 9, and the move grows with the DAC's share,
+   so a die trimmed near code 31 would move about three times as far. The two supply steps add 72
+   to 130 CPU s a corner. A capacitive trim, which the review suggested, was not tried.
+
+Reference input that the trim never used
+   Each sampler had an ``ib`` port with a diode on it, fed from one of four trim reference
+   outputs of the bias block, and the trim DAC never used it. The four outputs drew 4 x 10 uA,
+   28 uW. They are removed with the sampler's ``ib`` port, from every instance in
+   ``rx_lane.sp``, the benches and the model's decks, and a test checks each instance against its
+   cell's port count.
 
 Aperture with the trim pair
    The trim pair's drains load the integrating nodes, and the aperture grew by 3 to 4 ps
@@ -319,6 +484,19 @@ Band drift from rails at the supply
    not hold 4.0 GHz hot (``benches/drift.py``). The ring now takes its current from vctrl through
    128-fin starving devices, with floor and ceiling cut to 16 fins. The same extremes now move the
    ring by 12.0 %, and the held band needs 0.32 to 0.44 V at every corner.
+
+Drift margin against the wrong limits
+   The drift row measured the held band's vctrl against the ends of the control range, 0.20 and
+   0.50 V, while the lane restarts its band search where ``vwin`` trips. At tt the cold band held
+   hot needs 0.444 V, and the old ``vhigh`` tripped at 0.4655 V clean with 24.8 mV sigma, so about
+   one die in five would have restarted the band search in ordinary drift. ``benches/drift.py``
+   now runs the vwin bench's 30 seeds at its own corner and takes the margin against the highest
+   ``vlow`` trip and the lowest ``vhigh`` trip of any seed. The margin is 18.7, 26.9 and 56.9 mV at
+   tt, slow and fast (``signoff sim signoff/rx.toml drift --corner C``, working tree before commit
+   ef95ca4), and at tt 0.444 V lies about 7 sigma below the new window's mean ``vhigh`` trip. The
+   seeds add about 38 CPU s at tt. They are read at the corner's own temperature and supply while
+   the needed vctrl is at the far extreme, and the clean trips move by at most 4 mV between a
+   locked corner and its crossed neighbour.
 
 Ring stuck with a weak latch
    With the cross-coupled latch at 14 fins against 40 in the main inverters, the ring started in
@@ -363,6 +541,18 @@ Phase skew from unequal loads
    One inverter per phase skewed the phases by 1.3 to 2.6 ps under unequal loads. Two-stage
    buffers and dummy capacitors that match each output to ck0 bring it to 0.07 ps.
 
+   The dummies were ideal capacitors of 2 fF and 1 fF times cscale, while the pins they stand for
+   are gates. At slow cscale grows while gate loads shrink, so the odd phases were overloaded by
+   0.53 fF at tt and 0.9 fF at slow, and the spacing error with the lane's loads reached 1.27 ps
+   at slow. Three gate dummies were tried. Inverter copies loaded by the pins' fanout matched the
+   charge within 0.3 % and the timing exactly, but drew 54 uW at tt. Gate pairs matched on charge
+   left the odd phases 0.22 to 0.31 ps late, since a pair with its drains on the rails takes
+   49.5 % of its charge before mid supply and the demux, bbpd and div32 pins 38.5 to 43 %. Gate
+   pairs sized on timing, 12 NMOS and 12 PMOS fins on each odd phase and 5 and 6 fins on ``ck2``
+   to ``ck6``, were kept. They draw no supply current and leave the spacing within 0.02 ps and the
+   duty within 50 +- 1 % at tt, slow and fast with the lane's own cells on the phases
+   (``benches/clock_phases.py``, a hand bench, 126 CPU s at tt).
+
 Divider and demultiplexer
 -------------------------
 
@@ -385,6 +575,31 @@ Lane-select chain slowed by wire load
    with the corner, both sides cannot stay at 31 ps. Eight variants were compared (1-fin stages
    with 2-fin dummies, 2-fin stages with 4- to 8-fin dummies, five to nine stages); 6-fin dummies
    left 16.6 ps and 8-fin ones 19.8 ps on the worst side. The dummies cost about 7 uW a demux.
+
+Only the first divide stage was reset
+   ``div_rst`` cleared the first divide-by-2 alone, and the four ripple stages kept whatever they
+   held, so after a reset ``fb`` came up at any of 32 phases. The ripple stages are positive-edge
+   flops clocked by the stage before, so the count runs down, and cleared to all zeros the first
+   toggle wraps it to 31 and ``fb`` rises at once. The ripple stages are now a settable flop,
+   ``div32_set_dff``, whose master inverter is a NOR with set and whose slave output inverter is a
+   NAND with its complement. The synchronised ``div_rst`` clears the first stage and sets the other
+   four. The count starts at 30, so ``fb`` falls 16 and first rises 32 ``ck0`` cycles after the
+   first ``ck0`` rise that sees ``div_rst`` low, the two synchroniser cycles included. Set forces
+   the state whatever the clock does, and nothing ratioed fights. The ``divider`` bench starts
+   every flop at 0 and at 1 and counts 32 in both cases at tt, slow and fast (row
+   ``divider_first_fb``). The demux window moved by 0.03 ps with the new stages.
+
+Demux window without margin
+   The demux outputs' window was measured only by hand (``benches/startup.py``, changes 248 to
+   250 ps after the ``clk2g`` rise) against a minimum input delay of 250 ps on ``d_i`` in the SDC, so
+   the logic's hold check had no margin. The ``divider`` bench now measures the window under
+   signoff from both divider start states, reads the ``clk2g`` period and both ``d_i`` delays from
+   ``logic/flow/constraint.sdc``, and checks three captured words against the PRBS7 stream. The
+   earliest change is 248.4 to 248.5 ps at tt, slow and fast, and the SDC's minimum is now 238 ps,
+   10 ps under it. The hold margin is 10.4 to 10.5 ps and the setup margin 99.6 to 100.0 ps
+   (``signoff sim signoff/rx.toml divider --corner C``, working tree before commit 7b26bd7).
+   Against the old 250 ps the hold margin was -1.5 to -1.6 ps. The window decks use a 2 ps step,
+   since 3 ps moved the window by up to 0.35 ps, and the count decks 5 ps.
 
 Bias, PFD, charge pump and loop filter
 --------------------------------------
@@ -424,14 +639,68 @@ Mismatch of the pump
    3     try 1 at nfin=32, 16-fin servo inputs                       30     7.36      3.15
    4     try 3 with the enables on the drain side                    4      13.4      3.1
    5     try 3 with 100 Mohm on disabled legs, smaller PFD switches  30     5.72      1.55
-   6     try 5 at half the density (the netlist now)                 30     4.91      1.49
+   6     try 5 at half the density                                   30     4.91      1.49
    ====  ==========================================================  =====  ========  ========
+
+   Those figures came from a bench that started every seed from the clean die's node voltages,
+   with a ``.nodeset`` on the bias and 1 Gohm from every node to ground (``rshunt``). The shunt
+   alone moved the clean die's bang-bang mismatch at tt from +0.53 % to -2.12 % at 0.44 V, and
+   10 Gohm still moved it by 0.4 %. The bench now runs with none of the three, and each case finds
+   its operating point from nothing. With the ties replaced by switches (below), the clean die's
+   bang-bang mismatch at tt is -0.04, -0.06 and -0.10 % at 0.26, 0.35 and 0.44 V. The worst of
+   the 30 seeds, over both currents and 0.26 to 0.44 V, is 3.39 % at tt, 3.18 % at slow and
+   3.76 % at fast, always at the bang-bang current, and 3.92 % at fast_high_rc
+   (``signoff sim signoff/rx.toml cp --corner C`` on the working tree before commit c51bfb2, and
+   ``python3 benches/cp.py --corner fast_high_rc`` by hand). The committed pump and bench had
+   given 4.91, 5.82 and 5.15 % at slow, tt and fast. The worst die at tt, seed 1018, carries 59 %
+   of the nominal bang-bang current, since the bias block's reference spreads widely over the
+   seeds, and the resistor drop that damps the threshold offsets shrinks with the current.
+   Attempts on the new bench, worst of 30 seeds at tt over 0.26 to 0.44 V:
+
+   ===  ================================================  =======  ===========  ==========
+   try  pump and bench                                    worst %  lost at 0 C  clean BB %
+   ===  ================================================  =======  ===========  ==========
+   0    as committed, old bench                           5.82     not run      2.12
+   1    every leg held at its rails (2 seeds)             4.55     not run      2.92
+   2    every leg held to its sum node, new bench         2.97     7            0.82
+   3    try 2 on the bias with the new vmid section       4.92     7            0.82
+   4    try 3 with a 25 uA follower tail in PFD mode      4.92     0            0.83
+   5    try 3 with 10 Gohm of rshunt in the bench         5.63     1            1.26
+   6    try 3, 45 uA tail, wider follower pair and loads  4.92     0            0.83
+   7    try 6 with drain switches on bb1 and bb2          3.38     0            0.10
+   8    try 7, follower pair and loads as before (now)    3.39     0            0.10
+   ===  ================================================  =======  ===========  ==========
+
+   Tries 2 and 3 differ only in the bias block, whose vmid section moves every later random draw
+   of a die. The clean figures of tries 0 and 1 carry the old bench's 1 Gohm shunt. Try 4
+   converged but left the replica's dummy at 0.04 to 0.08 V for a lone up, so the tail went to
+   45 uA (40 uA of boost on the 5 uA tail). The wider follower pair and loads of try 6 held the
+   dummy somewhat closer but slowed the follower in bang-bang mode, and the charge of a single
+   62.5 ps vote at 0.35 V grew from 80 to 129 aC up and from 19 to 61 aC down
+   (``benches/cp_bb_charge.sp`` at tt), so try 8 keeps their old size (78 and 16 aC, against 86
+   and 24 aC on the committed pump).
 
 Disabled legs must not float
    The first runs of ``benches/cp.py`` lost the DC sweep near 0.32 V at tt, fast and 0 C
    ("timestep too small"), because the source nodes of the disabled legs floated behind their off
    enables. 100 Mohm (x rscale) from each enable's node to vdd holds them and cuts a disabled sink
    off. Tied to vss instead, a disabled sink drew 5 nA from the bang-bang sum.
+
+   The twelve ties were a simulator aid written into the circuit, and not a harmless one. At tt
+   each let 2.5 to 3.7 nA into its leg, and the bang-bang ones reached the sum nodes through the
+   disabled devices. They are gone. On the PFD legs and ``bb0`` a 1-fin lvt hold switch ties a
+   disabled leg's source node to its core's sum node. It is driven by the enable of the other
+   polarity, which every leg already had, so the disabled device sits at zero drain-source
+   voltage and nothing floats. ``bb1`` and ``bb2``, off in the lane's code 000 beside ``bb0``,
+   still leaked through their junctions on the sum nodes with hold switches, 24 to 38 pA per
+   64-fin unit at 0.44 V and 3.7 nA on the sink side. The replica has no such devices, so the
+   servo could not see it, and it gave the clean die's bang-bang mismatch a slope of -0.07 % at
+   0.26 V to -0.83 % at 0.44 V. These two legs now switch at the drain (2-fin lvt, as the
+   bang-bang steering switches) and keep their source enables on, so the leg's series drop still
+   matches the replica's, and an open leg pulls its drain to its own rail. Held at the rails
+   instead, the disabled legs drew about 2 nA backwards out of the sum nodes, since a device whose
+   source sits at the far rail conducts from the sum-node side once its gate is near that node.
+   None of the switches draws static current.
 
 Operating point with very large multipliers
    With nfin=4 and m of 3200 or more, ngspice found no operating point. The same fins written as
@@ -452,6 +721,34 @@ No operating point for two seeds when cold
    from a transient start. The trouble sits in the bias core, which converges on its own. Not
    fixed; the locked corners are not affected.
 
+   The bias was not the cause. On the bench without start points, 7 of 30 dies at tt and 0 C
+   found no operating point in the PFD up case, and so did the same deck with an ideal current
+   in place of the bias. A lone PFD up steers the sink core's 40 uA into the replica's dummy, and
+   the follower could carry only its 5 uA tail, so the dummy fell to 12 mV and the idle core went
+   deep into triode. A 40 uA boost tail, enabled in PFD mode and built at the PFD legs' density so
+   that it follows the PFD current, lets every die at 0 C converge. It costs 40 to 60 uA of supply
+   current in PFD mode at tt (207 uA against 146 uA with up alone at 0.35 V, bias included) and
+   nothing in bang-bang mode. Newton now gets 200 iterations a sweep point, since at 50 dies at
+   0 C fell back to gmin stepping between two points and lost the sweep, and a case that loses
+   its sweep from 0.26 V is swept again from 0.44 V (seed 1025 at slow and 0 C needed it in an
+   earlier try, none of the final runs did). The ``cp`` bench runs the 30 seeds again at 0 C with
+   the corner's process, supply and R/C (row ``cp_cold_operating_point``). No die was lost at
+   tt, slow or fast, and the worst at 0 C was 3.89 % at tt and 4.03 % at slow (fast is at 0 C
+   already).
+
+   Still open, the follower does not hold the dummy at vctrl for a lone PFD pulse. On the clean
+   die at tt the dummy sits at 0.05, 0.13 and 0.29 V with up alone and at 0.40, 0.47 and 0.56 V
+   with down alone, for vctrl at 0.26, 0.35 and 0.44 V. The DC mismatch is not affected, but the
+   idle core leaves saturation during a lone pulse and must recover at the next. A follower able
+   to carry the PFD current would mend it.
+
+Hand pump decks stop early
+   ``benches/cp_hold.sp`` stops with "timestep too small" at the release of ``hold_mid`` (1.506 us)
+   and ``benches/cp_bb_charge.sp`` at 24.5 ns, by hand at tt on the working tree before commit
+   c51bfb2 and on the committed pump and bias before it alike, with Gear as well. Up to the stop
+   ``cp_hold.sp`` reads a hold error of -0.22 mV and ``cp_bb_charge.sp`` 78 aC and 16 aC for a
+   single 62.5 ps up and down vote at 0.35 V. Not mended. ``benches/cp_iv.sp`` was not run again.
+
 PFD bench operating point when cold
    ``benches/pfd_tran.sp`` failed its operating point at SS, 0.665 V and 0 C, since gmin and
    source stepping gave up at the bias block. The deck now sets rshunt=1e9, as the lane decks do.
@@ -461,6 +758,51 @@ Bias start-up threshold
    fixed 9 uA at which ``benches/bias_startup.sp`` read the start-up time. It now reads 90 % of
    the settled current. Over the crossed corners the current spans 7.8 to 15.1 uA, while the
    locked corners, which pair hot with high R and cold with low R, see only 10.0 to 11.2 uA.
+   Under mismatch the core current spreads much further (below), so ``benches/bias_start.py``
+   takes a die as started when its core carries more than 1 uA, a tenth of nominal, at the end of
+   a supply ramp. A die that started reads 2.3 uA or more and one that never started reads
+   leakage.
+
+Start-up left on by an offset
+   The start-up gate was pulled up by a chain of six 1-fin PMOS with their gates at vss and
+   pulled down by an 8-fin copy of the core's reference device. The chain sank 4.9 uA at tt and
+   7.4 uA at fast against the 10 uA that the copy carries, so an offset of about 2 sigma of the
+   copy (10.6 mV sigma, in weak inversion) took the margin away, and the start-up device pushed
+   current into the core while it ran. Over 30 seeds at 0 C and 100 C it stayed on in 8 dies at
+   tt, 4 at slow and 10 at fast, with up to 4.9 uA at fast (the start-up bench below, run on the
+   old block with the trim outputs cut out). Now a 2-stack PMOS copy of the core current drives
+   1.5 Mohm into an inverter that drives the start-up device. With the core off the copy carries
+   only leakage and the start-up pulls the PMOS gate down. Once the core conducts, the copy lifts
+   its node to within a few mV of vdd and the inverter holds the start-up's gate at 0 V. The trip
+   lies at 0.19 to 0.28 uA of copy current, 1.7 to 2.5 % of the clean core current over the five
+   corners, so the start-up would stay on only if the copy fell about 40 times below the core, an
+   offset of about 12 sigma of the mirror pair. The copy mirrors the diode branch, which carries
+   the start-up current too, so the loop also senses the start-up's own kick. The static cost is
+   the 0.38 to 0.57 uA in the resistor, against 4.9 to 7.4 uA before.
+
+   ``benches/bias_start.py`` ramps the supply from 0 V to vdd in 1 us from an operating point at 0
+   V, with no .nodeset or .ic, and reads the clean die and seeds 1001 to 1030 at 0 C and 100 C
+   after 1.8 us. No die fails to start and none keeps its start-up on at tt, slow and fast (rows
+   ``bias_start_failed`` and ``bias_start_startup_on``), nor at the crossed corners fast_hot,
+   slow_low_rc and fast_high_rc. The largest start-up current is 1.1 to 2.8 nA and the slowest
+   start takes 0.92 us to 90 % of the settled current
+   (``python3 benches/bias_start.py --corner C``, working tree before commit 3e1aa8c). The bench
+   takes 12 to 13 CPU s a corner under signoff.
+   With the start-up device removed, the core still starts from a dead state at all five corners,
+   from leakage and its loop gain of 8 at low current, so the start-up is kept for slow supply
+   ramps and for the operating point of large decks.
+
+Start points on the bias in the decks
+   The lane deck and the pump's block runs carried a ``.nodeset`` on the bias core, since their
+   operating points failed without it (Model and logic). With the new start-up both are gone.
+   The pump's block runs find their operating point at tt, slow and fast, at tt and slow at 0 C
+   and at fast at 100 C, and so does the lane deck at tt, slow and fast with the start-up off.
+
+Unused outputs of the bias
+   Four of the bias block's six outputs fed the samplers' ``ib`` ports, which nothing used
+   (Sampler and bang-bang detector). With them and the old start-up's chain gone, the block draws
+   55 uW at tt, 53 uW at slow and 67 uW at fast with a diode on each of its two outputs, against
+   94 uW at tt before.
 
 vmid over the supply and temperature box
    vmid is 0.325 V at SS, 0.665 V and 0 C, 25 mV below 0.35 V (``benches/bias_startup.sp``). A
@@ -469,6 +811,43 @@ vmid over the supply and temperature box
    bandgap-style sum. The band search still places 4.0 GHz near vmid, well inside the middle
    60 %, but vwin's thresholds follow vmid (below).
 
+   vmid now keeps the 20 uA PTAT copy and a divider to vdd and vss (18.8 and 13.6 kohm), and adds
+   9.1 kohm into a diode-connected rvt NMOS of 256 fins. The diode's Vgs, deep in weak inversion,
+   falls with temperature as the PTAT share rises, and the supply share drops from 0.37 to about
+   0.25. Its source resistance stays at 4.5 kohm. vmid reads 0.3508, 0.3496 and 0.3572 V at tt,
+   slow and fast, and 0.3426 to 0.3581 V at the four crossed corners, so every one holds
+   +-10 mV (``benches/bias_startup.sp`` by hand with each corner's header, on commit d42d25a at
+   the locked corners and on the working tree before commit 3e1aa8c at the crossed ones). Three
+   attempts led there:
+
+   1. The core's own nb as the falling term. The Vgs of the 8-fin lvt at its PTAT current falls
+      only 0.17 to 0.2 mV/K and differs by 19 mV between SS and FF at 100 C. slow and fast_hot
+      share supply and temperature, so any weight on nb turns that 19 mV into error.
+   2. A separate diode branch, searched over flavour, 4 to 1024 fins, a PTAT copy of one to four
+      times and the three resistors (Nelder-Mead on the circuit at the seven corners). rvt at 256
+      to 512 fins with a double copy gave +-7.7 mV, and the rounded values +-8.1 mV. The limit is
+      the pair fast_hot and slow_low_rc, which differ only by process and R, so the diode's
+      process spread is what is left. Adopted.
+   3. A linear programme over the whole box (tt, SS, FF and the two RC crossings, each at 0.665,
+      0.7 and 0.735 V and 0, 25 and 100 C) with the supply share, the PTAT current and the
+      diode's Vgs as terms. No weighting does better than +-17.5 mV, and vdd/2 alone reaches that.
+      The adopted design spans 0.331 to 0.381 V over the box (the old one 0.323 to 0.390 V), worst
+      at SS, R -15 %, 0.735 V and 100 C.
+
+   Over the 30 seeds vmid spreads 0.28 to 0.42 V, from the core current below. The row
+   ``vmid_crossed`` is gone from ``signoff/pending`` and ``vmid_spread`` stands in its place,
+   since neither the box nor the seeds hold +-10 mV.
+
+Reference current spread over the seeds
+   Over seeds 1001 to 1030 at 0 C and 100 C the core current runs from 2.3 to 25 uA at every
+   corner, about 30 % sigma. The 1:8 pair gives only about 64 mV of Vgs difference at 0 C against
+   11 mV sigma of offset between its two devices, and the weak-inversion PMOS mirrors turn their
+   offsets straight into current ratio errors. Every block biased from the core sees the spread,
+   among them the CTLE's tails, the pump's currents and vmid. A trial with every core and mirror
+   device four times wider and Rref unchanged gave 4.7 to 17.0 uA and vmid 0.313 to 0.382 V over
+   the seeds at tt. It was not adopted, since it changes the core's sizes. Open, under
+   ``vmid_spread``.
+
 Signal detect and vctrl window
 ------------------------------
 
@@ -476,7 +855,9 @@ Clocked window comparator
    A four-input StrongARM on ref met both vwin thresholds at tt, but decks of 33 mismatch copies
    stopped with "timestep too small" near the ref edges. An output flip-flop on ref, static or
    TSPC, made the operating point fail. vlow and vhigh are now continuous, and the logic's
-   two-flop synchronisers sample them on ref, as they do sig.
+   two-flop synchronisers sample them on ref, as they do sig. The rebuilt window below is
+   continuous too, and the logic now also takes either alarm only after 16 samples in a row
+   (Model and logic).
 
 Window spread under mismatch
    With 7-fin mirror loads the low threshold spread 27 mV sigma. Pairs and mirrors of 48 and 64
@@ -486,9 +867,82 @@ Window spread under mismatch
    a degenerated mirror spread wider. Not fixed; the high side needs its mirror and tails out of
    weak inversion, or a trim.
 
+   The cause was the high comparator's two input pairs summed into one mirror. Pair b weighed
+   (tap - vmid) by 4/3 against pair a, so the trip was 4/3 of vmid, but the mirror carried both
+   pairs' currents and its offset reached the input multiplied by the summed transconductance
+   over pair a's, about 2.5. The window was rebuilt (next entry).
+
+Window comparator rebuilt
+   Each comparator is now one input pair against a threshold made as a voltage. A self-biased
+   core holds its current at VGS(sram) - VGS(slvt) of two NMOS devices at a 3:1 fin ratio. The
+   kit's flavours differ only in gate work function, so the step is about 0.207 V at equal
+   density and moves by under 2 mV over process, 0 to 100 C and supply, and three times the sram
+   fins take nVt ln 3 off it, which cancels its remaining rise with temperature. The core runs
+   8 uA through 1024 slvt and 3072 sram fins, with 256-fin PMOS mirror devices in 2-stacks over
+   0.1 V of degeneration, and the current runs through a 32.4 kohm string whose taps (0.257,
+   0.238 and 0.228 V at tt) are ratios of the step, so rscale drops out. The high comparator's
+   pair puts vctrl on an sram device against the top tap on an slvt device, 512 fins a side, so
+   it trips one work-function step above the tap. The low comparator is an lvt PMOS pair against
+   the bottom tap. Both have lvt mirrors with degeneration and lvt second stages. A 1-fin sram
+   device from vmid starts the core, and vmid sets nothing else.
+
+   Over seeds 1 to 30 the trips spread 3.9 to 4.0 mV sigma for ``vlow`` and 3.5 to 3.6 mV for
+   ``vhigh`` at tt, slow and fast, against 12 to 26 mV before, and every seed trips inside 0.21
+   to 0.25 V and 0.45 to 0.49 V at the three locked and the four crossed corners. The clean trips
+   lie within 2.5 mV of 0.23 and 0.47 V (``signoff sim signoff/rx.toml vwin --corner C`` and
+   ``python3 benches/vwin.py --corner C`` for the crossed corners, working tree before commit
+   ef95ca4). New rows ``vwin_low_seeds`` and ``vwin_high_seeds`` allow no seed outside. The block
+   draws 18.4 uW at tt against 4.6 uW before. Attempts:
+
+   1. Core at equal sram and slvt density with single PMOS mirror devices. The taps moved
+      12.5 mV over five corners, 9 mV high when hot, since the mirror's drains sat up to 0.17 V
+      apart and the step itself rose with temperature at that density. A resistor now sets the
+      copy's drain near the diode's, and the 3:1 ratio cancels the rise (3 mV over five corners).
+   2. Start-up by a 4 Mohm pull-up and a sense device, hysteresis by full transmission gates on
+      both sides. The block's operating point failed at some corners and vctrl values in the
+      transient fallback. The start-up now comes from vmid through one sram device, and the bench
+      opens the hysteresis loop.
+   3. 256-fin pairs, 64-fin core mirror devices and a 2 uA core gave 6.2 and 6.4 mV sigma at tt.
+      Mismatch on one group of devices at a time showed the core's PMOS mirror giving 4.7 mV of
+      the top tap's 6.2 mV. Doubling the pairs and loads alone changed nothing, and the core at
+      four times the fins and the current (the same densities, so the same temperature
+      behaviour) took the tap's sigma to 3.1 mV.
+   4. slvt loads and second stages. At slow 4 of 30 seeds tripped ``vhigh`` below 0.45 V
+      (0.4236 V worst), since an slvt PMOS at SS and 100 C conducts with VSG near zero and the
+      second stage switched while the mirror load was still in triode. lvt loads and second
+      stages on both sides mended it (that seed now trips at 0.4655 V).
+   5. Hysteresis on ``vhigh`` (next entry).
+
+No hysteresis on ``vhigh``
+   The low comparator switches its reference to the tap 10 mV above while ``vlow`` is high, which
+   gives 10 mV at every corner (9 mV on the worst seed). The same on ``vhigh`` broke the lane's
+   operating point (a transient start of the lane deck at vctrl 0.35 V, "timestep too small"),
+   at one locked corner or another:
+
+   ==========================================================  =========  =========  =========
+   vhigh hysteresis                                            tt         slow       fast
+   ==========================================================  =========  =========  =========
+   reference tap switched by vhigh and its complement          converged  failed     converged
+   the same, pass gates driven from the second stage           converged  converged  failed
+   mirror swapped so that one inverter drives vhigh            failed     failed     failed
+   vhigh's loop alone, vlow's loop opened                      failed     converged  failed
+   none, vlow's loop only (the netlist now)                    converged  converged  converged
+   ==========================================================  =========  =========  =========
+
+   A switched 0.7 uA on the input side gave 9 to 17 mV, rising with absolute temperature and 3 to
+   10 mV over the seeds, and left the block's own operating point unfound at tt with vctrl at 0.25
+   and 0.30 V. ``vhigh`` is left without hysteresis. The logic takes it only after 16 samples in a
+   row, so chatter within one bang-bang step does not restart the band search on its own, and
+   ``vwin_hysteresis`` stands open in ``signoff/pending``. The bench's DC sweeps can stop at a
+   point beside a trip and fall through to a transient operating point, which fails on this kit,
+   so such a deck runs once more moved by half a step (seed 28 at slow_cold needed it once).
+
 Window following vmid
    The thresholds are 2/3 and 4/3 of vmid, which cancels the supply share, so at SS, 0.665 V and
-   0 C, where vmid is 0.325 V, they fall 15.5 and 33.5 mV low. Not fixed with vmid.
+   0 C, where vmid is 0.325 V, they fall 15.5 and 33.5 mV low. Not fixed with vmid. The rebuilt
+   window takes its thresholds from its own reference, and at slow_cold they lie 2.5 mV low on
+   both sides. vmid still starts its core, which needs vmid above about 0.25 V, and the bias
+   block's seeds give 0.28 V or more.
 
 Signal detect spread
    A 16-fin comparator pair and mirror gave 41 mV sigma of the trip amplitude, and one or two of

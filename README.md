@@ -26,11 +26,21 @@ oscillator.
 
 ## Results
 
-The last clean-clone CI run (commit ea2dc41, 8 cores) ended **SIGNOFF PASS**: every row of the
-specification and every row of the project's own is met at every corner it holds, and the five
-planted slips are caught. `make test` took 1429 s of wall time. `signoff run signoff/rx.toml
---release` on commit 12b9df2, before the demux's lane-select chain was reworked, ended SIGNOFF PASS
-as well (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one core there, see doc/notes.rst).
+The last clean-clone CI run recorded here (commit ea2dc41, 8 cores) ended **SIGNOFF PASS**: every
+row of the specification and every row of the project's own that `signoff/rx.toml` held then is
+met at every corner it holds, and the five planted slips are caught. `make test` took 1429 s of
+wall time. That run predates the rows added since (bias start-up, divider and demux window,
+sampler offset after a supply step, vwin seeds, pump mismatch at tt and fast and at 0 C), so the
+table below says nothing about them until it is generated again.
+
+`signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
+reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
+core there, see doc/notes.rst). A release run allows nothing open under the keys that signoff
+reads. It judged every row of the locked table and the project's own rows that `signoff/rx.toml`
+held then, at the corners each row holds, and the planted slips. The rows of `signoff/pending`
+whose keys have no colon are the project's own open items, and a release run does not read them.
+Eight stood open at 12b9df2 (wire_study, trim_step, ctle_offset, vmid_crossed, vwin_spread,
+cp_corners, logic_band_end_low and boost_adaptation), so that verdict says nothing about them.
 
 "Schematic" means the transistor netlists in ngspice (no analog block is laid out), "model" the
 Python model with block parameters measured at the same corner, "RTL" the SystemVerilog logic in
@@ -78,22 +88,8 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit ea2dc41.
 | vwin_high | vhigh threshold less 0.47 V | -10 to 10 mV | -4.5 | 0.5 | 6.5 | transistors (schematic) |
 <!-- end of results table -->
 
-Other figures of the same run:
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| band picked by the logic, vctrl after tracking | 7, 0.344 V | 12, 0.349 V | 2, 0.358 V |
-| trim codes found by the logic at +300 ppm (clean netlist) | -0 -0 -0 -0 | -0 -0 -0 -0 | -0 -0 -0 -0 |
-| lane eye height and width at the sampler input | 378 mV, 0.64 UI | 375 mV, 0.67 UI | 357 mV, 0.72 UI |
-| peak-distortion eye height and width (model) | 329 mV, 0.80 UI | 360 mV, 0.72 UI | 322 mV, 0.84 UI |
-| model's pattern eye against the lane's eye | 357 / 378 mV | 387 / 375 mV | 343 / 357 mV |
-| bang-bang dither, peak to peak (model) | 4.2 ps | 4.2 ps | 4.0 ps |
-| lane energy | 0.227 pJ/bit | 0.203 pJ/bit | 0.284 pJ/bit |
-| sampler raw offset, sampler and CTLE together (30 seeds) | 19.1 mV sigma | 19.0 mV sigma | 19.6 mV sigma |
-| sigdet threshold (clean, and over 30 seeds) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
-| lane's start frequency against the far end | +373 ppm | +154 ppm | +685 ppm |
-| CPU seconds of the block runs (model) | 203 | 194 | 191 |
-| CPU seconds a bit of the lane transient | 2.9 | 2.6 | 3.0 |
+<!-- other figures: written by benches/results_table.py -->
+<!-- end of other figures -->
 
 Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every row
 met at every corner, and most margins move by a few mV or less (doc/datasheet.rst, "Doubled wire
@@ -102,17 +98,16 @@ loads").
 ## What stands open
 
 Each item is in `signoff/pending`, which CI prints after the sign-off. None is a row of the
-specification.
+specification, and their keys have no colon, so `signoff run --release` does not read them.
 
 | item | reason |
 |---|---|
-| `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 to 8 of 30 seeds (up to 5.7 mV); the mean is 3.8 to 4.1 mV |
-| `ctle_offset` | the CTLE's stage-1 offset is 11 to 14 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
-| `vmid_crossed` | vmid is 0.325 V at SS, 0.665 V and 0 C against 0.35 V +-10 mV; its divider with a PTAT share balances along one line only |
-| `vwin_spread` | vwin's thresholds spread 12 to 26 mV sigma under mismatch, two of 30 seeds never trip vhigh, and they follow vmid at SS cold |
-| `cp_corners` | the pump's mismatch is 5.8 % at tt and 5.2 % at fast, where the row does not hold it, and two seeds find no operating point at 0 C |
-| `logic_band_end_low` | the logic bench's case band_end_low fails and is listed in logic/bench/misses.txt: with the reworked ring vctrl can't drift to 0.23 V |
+| `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV; the mean is 3.8 to 4.1 mV |
+| `ctle_offset` | the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
+| `vmid_spread` | vmid holds 0.35 V +-8 mV at the locked and crossed corners, but it spans 0.331 to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds, where the core current spreads 2.3 to 25 uA. No sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV over the box (best +-17.5 mV) |
+| `vwin_hysteresis` | vhigh has no hysteresis (vlow has 10 mV): a switched 10 mV reference tap, the same tap switched from the second stage, and a switched 0.7 uA on the input side each left the lane's operating point unfound at one of tt, slow and fast; the logic filters vhigh over 16 samples |
 | `boost_adaptation` | the logic does not adapt the CTLE boost: the one statistic it can see (ones lost at a data sampler raised by its trim) ties every code, since every one lies above the trim reach of 119 to 129 mV |
+| `bb_unstable_point` | the loop model can park at the bang-bang detector's unstable point: with the pump's block run measured without rshunt (up and down matched within 0.1 %), the fast corner at +300 ppm handed over 28 ps from the crossing, walked to the unstable point and slipped for the whole run (20358 errors in 20358 bits), since four ORed voting pairs fire both up and down there and the model has no decision noise; the block run keeps rshunt = 1e9 as every block run does, with which it tracks clean |
 
 ## Commands
 
@@ -123,9 +118,11 @@ make test      # the tests: pytest, then the same sign-off, then signoff/pending
 
 The project needs the machine's ngspice (45, with OSDI), the ASAP7 PDK under `$PDK_ROOT`,
 OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang), Icarus Verilog 13,
-Python 3.11 with the packages of `requirements.txt` (cocotb 2.1 among them) and the sign-off
-command `signoff`. Benches run by hand write into `build/`, and `CORNER=slow` picks another
-corner:
+Python 3.11 with pip, and the sign-off command `signoff`. `make signoff`, `make test` and
+`make pytest` first install the packages of `requirements.txt` with pip (numpy, scipy, pytest,
+matplotlib and cocotb 2.1), so Python needs nothing else. A Python whose pip refuses to install
+into it (an externally managed system Python) needs a venv first. Benches run by hand write into
+`build/`, and `CORNER=slow` picks another corner:
 
 | target | runs |
 |---|---|
@@ -136,9 +133,11 @@ corner:
 | `make energy` | the lane with an ammeter in every block's supply, at every corner |
 | `make eye`, `make bathtub`, `make training`, `make channel` | the plots in `doc/` |
 | `make blocks` | the block parameters that the logic bench reads (`tests/cases/blocks_<corner>.json`) |
+| `make docs` | every generated table of `doc/` and README and the eye and routed-logic pictures, from the sign-off run in `build/signoff/rx` (`SIGNOFF_RUN=` another), each naming that run |
 
 The bench scripts also take the crossed corners of `model/spice.py` by hand
-(`python3 benches/ctle.py --corner slow_low_rc`).
+(`python3 benches/ctle.py --corner slow_low_rc`). `benches/clock_phases.py --corner C` is a bench
+by hand only, for the phase spacing with the lane's own cells on the clock.
 
 ## Sign-off
 
@@ -147,9 +146,15 @@ repository. `signoff run signoff/rx.toml` runs every bench of `signoff/rx.toml` 
 corners and holds each figure to the locked table in `signoff/rx.limits.toml` and to the rows of
 the project's own. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
+`signoff run signoff/rx.toml --release` judges the same checks and rows and allows nothing open
+under the keys that signoff reads. It does not read the project's own open items of
+`signoff/pending` (keys without a colon), so a release verdict is quoted with the items that
+stood open.
 
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
-`requirements.txt` and runs `make test`. In the CI run of commit ea2dc41 on 8 cores,
+`requirements.txt`, runs `make test` and records the commit it ran beside the hash of the
+sign-off report in `build/ci/record.json`, from which `make docs` names the run. In the CI run of
+commit ea2dc41 on 8 cores,
 `make test` took 1429 s of wall time: pytest 16 s (339 tests), the benches 886 s and the five
 planted faults 525 s. The lane benches (about 12 CPU minutes a corner, block runs included) and the
 OpenROAD flow (about 9 minutes on 4 cores) set the pace of the benches, and the flow's planted slip,
@@ -162,7 +167,7 @@ faults 574 s), which shows how much the wall time moves from run to run.
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; `rx_lane.sp` is the top and includes no leaf |
-| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `drift.py`, `sampler.py`, `cp.py`, `sigdet.py`, `vwin.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `energy.py` and the plot and table generators run by hand |
+| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `drift.py`, `sampler.py`, `cp.py`, `sigdet.py`, `vwin.py`, `bias_start.py`, `divider.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `energy.py`, `clock_phases.py`, `startup.py` and the plot and table generators run by hand |
 | model/ | Python model: `spice.py` runs ngspice, `blocks.py` the block runs, `frontend.py`, `pda.py` and `pattern.py` the eye, `loop.py` and `train.py` the loop with the RTL on it, `detect.py` the sigdet and vwin runs, `mismatch.py` the seeded threshold offsets, `adapt.py` the boost-code study; `channel.py` writes `benches/channel.sp` |
 | logic/ | SystemVerilog logic, one module a file; `bench/` holds the cocotb closed-loop bench and the reset test, `flow/` the OpenROAD flow's script, configuration and constraints |
 | signoff/ | `rx.toml`, the locked `rx.limits.toml` and `pending` |
