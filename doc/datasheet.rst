@@ -1432,8 +1432,9 @@ empty.
 Not met yet
 -----------
 
-Every row of the specification was met in the last recorded CI run (commit ea2dc41) and with
-doubled wire loads in the runs of ``make wires``. Each item below is in ``signoff/pending``, and
+Every row of the specification and of the project's own was met in the last recorded CI run
+(commit d42d25a). Doubled wire loads were last run with ``make wires`` before this work
+(doc/wires_table.rst names that run). Each item below is in ``signoff/pending``, and
 none is a row of the specification. The logic does not adapt the CTLE boost, since the one
 statistic it can see ties every code. Against the plan's budgets, the trim step exceeds 4 mV on 6
 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV, and the CTLE's stage-1 offset is 11.2 to

@@ -26,12 +26,11 @@ oscillator.
 
 ## Results
 
-The last clean-clone CI run recorded here (commit ea2dc41, 8 cores) ended **SIGNOFF PASS**: every
-row of the specification and every row of the project's own that `signoff/rx.toml` held then is
-met at every corner it holds, and the five planted slips are caught. `make test` took 1429 s of
-wall time. That run predates the rows added since (bias start-up, divider and demux window,
-sampler offset after a supply step, vwin seeds, pump mismatch at tt and fast and at 0 C), so the
-table below says nothing about them until it is generated again.
+The last clean-clone CI run (commit d42d25a, 8 cores) ended **SIGNOFF PASS**: every row of the
+specification and every row of the project's own in `signoff/rx.toml` is met at every corner it
+holds, and the five planted slips are caught. `make test` took 1779 s of wall time. The commits
+after d42d25a change documents, the generated tables and plots, the table generator's sampler row
+and the hand start-up bench, none of which the sign-off runs.
 
 `signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
 reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
@@ -53,42 +52,69 @@ threshold offset on every device of their copy of the netlist from a fixed list 
 take the worst seed.
 
 <!-- results table: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit ea2dc41.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which ended SIGNOFF PASS.
 
 | row | what | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | prbs_errors | PRBS7 errors at 16 Gb/s through pads and channel, bits compared with those sent | at most 0 bits | 0 | 0 | 0 | transistors (schematic) |
 | prbs_errors_tt | PRBS7 errors at the typical corner alone | at most 0 bits | 0 |  |  | transistors (schematic) |
 | prbs_bits | bits counted, at least one full PRBS7 period | at least 127 bits | 128 | 128 | 128 | transistors (schematic) |
-| eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.7 |  | transistors (schematic) |
+| eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.5 |  | transistors (schematic) |
 | eye_width | eye width at 0 V at the sampler input | at least 0.35 UI |  | 0.67 |  | transistors (schematic) |
-| model_eye | eye height difference | at most 20 % | 5.6 | 3.3 | 4.0 | model against transistors (schematic) |
+| model_eye | eye height difference | at most 20 % | 5.6 | 3.3 | 4.3 | model against transistors (schematic) |
 | energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.227 |  |  | transistors (schematic) |
 | energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.227 |  |  | transistors (schematic) |
 | ctle_boost | CTLE gain at 8 GHz over its gain at DC, loaded by the samplers | at least 11 dB |  | 13.29 |  | transistors (schematic) |
 | vco_band | where 4.0 GHz falls in the control range (0.20 to 0.50 V) on the best band | 20 to 80 % | 52.3 | 49.7 | 48.5 | transistors (schematic) |
-| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 4.9 |  | transistors (schematic) |
-| sampler_offset | data sampler input offset after trim, worst seed of the mismatch run | at most 10 mV | 4.8 | 5.1 | 5.0 | transistors (schematic) |
+| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 3.2 |  | transistors (schematic) |
+| sampler_offset | data sampler input offset after trim, worst seed of the mismatch run | at most 10 mV | 4.8 | 5.2 | 5.0 | transistors (schematic) |
 | lock_time | reset to lock (band search, frequency loop, hand-over, data lock) at each sign of tx_ppm | at most 100 us | 32.05 | 32.05 | 32.05 | model |
 | track_errors | bit errors while tracking each sign of tx_ppm after lock | at most 0 bits | 0 | 0 | 0 | model |
 | track_bits | bits tracked after lock at each sign of tx_ppm | at least 100,000 bits | 100,322 | 100,321 | 100,322 | model |
-| voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 288.6 | 320.1 | 281.7 | model |
-| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.53 | 0.44 | 0.57 | model |
+| voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 288.6 | 320.0 | 281.7 | model |
+| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.53 | 0.46 | 0.57 | model |
 | logic_failures | self-checking cases that failed, a calibration that can't succeed among them | at most 0 cases | 0 |  |  | RTL |
 | reset_unknowns | outputs unknown after reset, in Icarus | at most 0 outputs | 0 |  |  | RTL |
 | route_violations | detailed-route violations of the stock flow | at most 0 markers | 0 |  |  | routed logic |
-| setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.105 |  |  | routed logic |
-| hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.019 |  |  | routed logic |
-| vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside 0.20 to 0.50 V; the smaller distance to either end | at least 0 mV | 56.2 | 61.4 | 93.4 | transistors (schematic) |
+| setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.111 |  |  | routed logic |
+| hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.018 |  |  | routed logic |
+| vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside vwin's window; the smaller distance to the highest vlow trip or the lowest vhigh trip of vwin's 30 mismatch seeds, which the bench measures at the corner itself | at least 0 mV | 18.7 | 26.9 | 56.9 | transistors (schematic) |
 | ctle_boost_low_rc | CTLE boost at 8 GHz with the slow process and R -15 %, C -10 % | at least 11 dB |  | 11.41 |  | transistors (schematic) |
 | ctle_boost_fast_hot | CTLE boost at 8 GHz with the fast process at 100 C and 0.665 V | at least 11 dB |  |  | 13.45 | transistors (schematic) |
+| cp_mismatch_tt_fast | up/down current mismatch over the middle 60 % of the control range at the PFD and bang-bang currents, worst seed | at most 5 % | 3.4 |  | 3.8 | transistors (schematic) |
+| cp_cold_operating_point | seeds of 30 whose pump finds no operating point at 0 C, with the corner's process, supply and R/C | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
 | sigdet_asserted | seeds of 30 whose signal detect holds high with the far end at 600 mVppd through the channel | at least 30 seeds | 30 | 30 | 30 | transistors (schematic) |
 | sigdet_idle | seeds of 30 whose signal detect is high with the far end idle at VCM | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
-| vwin_low | vlow threshold less 0.23 V | -10 to 10 mV | -1.5 | 2.8 | 4.5 | transistors (schematic) |
-| vwin_high | vhigh threshold less 0.47 V | -10 to 10 mV | -4.5 | 0.5 | 6.5 | transistors (schematic) |
+| vwin_low | vlow threshold less 0.23 V | -10 to 10 mV | -1.5 | -0.5 | 0.5 | transistors (schematic) |
+| vwin_high | vhigh threshold less 0.47 V | -10 to 10 mV | -1.5 | 1.5 | 0.5 | transistors (schematic) |
+| vwin_low_seeds | seeds of 30 whose vlow trips outside 0.21 to 0.25 V or never trips | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
+| vwin_high_seeds | seeds of 30 whose vhigh trips outside 0.45 to 0.49 V or never trips | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
+| sampler_offset_supply | data sampler input offset with the trim code held and the supply then moved to 0.95 and 1.05 of vdd, worst seed and step of the mismatch run | at most 10 mV | 6.3 | 6.1 | 6.5 | transistors (schematic) |
+| bias_start_failed | seeds of 30 whose reference carries under 1 uA of core current after a 0 to vdd supply ramp in 1 us, at 0 C or 100 C, with no .nodeset or .ic | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
+| bias_start_startup_on | seeds of 30 whose start-up device carries over 0.1 uA (1 % of a core branch) once the ramp has settled, at 0 C or 100 C | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
+| divider_first_fb | ck0 cycles from the first ck0 rise after div_rst falls to the one that makes fb's first rise, every divider flop started at 0 and at 1 | 32 to 32 cycles | 32 | 32 | 32 | transistors (schematic) |
+| demux_window | how far the d0..d7 window around the clk2g rise reaches beyond the d_i input delays of logic/flow/constraint.sdc, the narrower side, from both divider start states | at least 0 ps | 10.3709 | 10.4215 | 10.4814 | transistors (schematic) |
+| demux_order | words captured on clk2g out of PRBS7 order, or with d0 off a lane 0 bit, from both divider start states | at most 0 words | 0 | 0 | 0 | transistors (schematic) |
 <!-- end of results table -->
 
 <!-- other figures: written by benches/results_table.py -->
+Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which ended SIGNOFF PASS.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band picked by the logic, vctrl after tracking | 6, 0.357 V | 12, 0.349 V | 2, 0.358 V |
+| trim codes found by the logic at +300 ppm (clean netlist) | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
+| lane eye height and width at the sampler input | 378 mV, 0.64 UI | 375 mV, 0.67 UI | 358 mV, 0.72 UI |
+| peak-distortion eye height and width (model) | 329 mV, 0.80 UI | 360 mV, 0.72 UI | 322 mV, 0.84 UI |
+| model's pattern eye against the lane's eye | 357 / 378 mV | 387 / 375 mV | 343 / 358 mV |
+| bang-bang dither, peak to peak (model) | 3.9 ps | 3.0 ps | 3.8 ps |
+| lane energy | 0.227 pJ/bit | 0.201 pJ/bit | 0.282 pJ/bit |
+| sampler raw offset, sampler and CTLE together | 19.1 mV sigma, 30 seeds | 19.0 mV sigma, 30 seeds | 19.6 mV sigma, 30 seeds |
+| sigdet threshold (clean, and lowest to highest seed) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
+| lane's start frequency against the far end | +233 ppm | +139 ppm | +523 ppm |
+| CPU seconds of the block runs (model) | 164 | 200 | 196 |
+| CPU seconds a bit of the lane transient | 2.5 | 2.3 | 2.6 |
+| logic bench cases, failures, listed misses (failing cases not counted as failures) | 30, 0, 0 |  |  |
 <!-- end of other figures -->
 
 Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every row
@@ -154,13 +180,14 @@ stood open.
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
 `requirements.txt`, runs `make test` and records the commit it ran beside the hash of the
 sign-off report in `build/ci/record.json`, from which `make docs` names the run. In the CI run of
-commit ea2dc41 on 8 cores,
-`make test` took 1429 s of wall time: pytest 16 s (339 tests), the benches 886 s and the five
-planted faults 525 s. The lane benches (about 12 CPU minutes a corner, block runs included) and the
-OpenROAD flow (about 9 minutes on 4 cores) set the pace of the benches, and the flow's planted slip,
-which runs the whole flow again, sets the pace of the faults. A second clean-clone run, of commit
-4bc438b (documents only since ea2dc41), also ended SIGNOFF PASS and took 1574 s (benches 981 s,
-faults 574 s), which shows how much the wall time moves from run to run.
+commit d42d25a on 8 cores, `make test` took 1779 s of wall time: pytest 17 s (477 tests), the
+benches 1088 s and the five planted faults 672 s. That is just inside the 30 minutes CI aims at.
+The lane benches (about 12 CPU minutes a corner, block runs included), the pump bench (about
+6 CPU minutes a corner with its seeds run again at 0 C), the sampler bench with its supply step
+and the OpenROAD flow (about 7 to 12 minutes on 4 cores) set the pace of the benches, and the
+flow's planted slip, which runs the whole flow again, sets the pace of the faults. Earlier
+clean-clone runs of the same configuration before this work took 1429 to 1574 s, which shows how
+much the wall time moves from run to run.
 
 ## Layout of the repository
 
