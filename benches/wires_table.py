@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from benches.results_table import limit_text  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-BENCHES = ("lane", "ctle", "vco", "drift", "sampler", "cp", "sigdet", "vwin")
+BENCHES = ("lane", "ctle", "vco", "drift", "sampler", "cp", "sigdet", "vwin", "bias_start", "divider")
 # the lane bench runs the model first and prints its figures too
 SOURCE = {"model": "lane"}
 # figures with no row of their own
