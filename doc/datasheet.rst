@@ -1197,13 +1197,17 @@ the clean-clone sign-off run of the same circuits. The lane bench runs the model
 model's figures in both columns come from the lane bench.
 
 Every row still holds at 0.3 fF, and most margins hardly move. The eye loses under 1 mV, the
-sampler offset after trim grows by about 0.1 mV, energy rises by about 2 %, and the drift margin
-shrinks by 2 to 5 mV. At tt the VCO bench picks band 7 instead of 6, which moves 4.0 GHz from 52
-to 48 % of the control range. The signal-detect and vctrl-window thresholds are DC figures and do
-not change. The first run of the study, on commit b663323, found one failure: the lane at slow made
-19 errors in 128 bits with a 374 mV eye, all on demux 3, whose lane-select chain slowed with the
-wire until div2 changed 7 ps outside its window. The chain now takes most of its delay from dummy
-gates (commit bc3e312, ``doc/notes.rst``), and the runs below, on that netlist, make no errors.
+sampler offset after trim and after the supply step grows by under 0.13 mV, energy rises by about
+2 %, and the drift margin shrinks by 2 to 5 mV (14.3 mV left at tt). At tt the VCO bench picks
+band 7 instead of 6, which moves 4.0 GHz from 52 to 48 % of the control range. The pump, the
+signal-detect and vctrl-window thresholds and the bias start-up counts are DC or start-up figures
+and do not change. The bias start-up and divider benches run in the study since this work, and
+their rows hold too. The demux outputs change earlier with the heavier wire, so the window's
+margin over the SDC's ``d_i`` hold delay falls from about 10.4 ps to 4.2, 1.7 and 5.9 ps at tt,
+slow and fast. It is the smallest margin left at 0.3 fF. The first run of the study, on commit b663323, found one failure: the lane at
+slow made 19 errors in 128 bits with a 374 mV eye, all on demux 3, whose lane-select chain slowed
+with the wire until div2 changed 7 ps outside its window. The chain now takes most of its delay
+from dummy gates (commit bc3e312, ``doc/notes.rst``), and the runs below make no errors.
 
 .. include:: wires_table.rst
 
@@ -1433,8 +1437,7 @@ Not met yet
 -----------
 
 Every row of the specification and of the project's own was met in the last recorded CI run
-(commit d42d25a). Doubled wire loads were last run with ``make wires`` before this work
-(doc/wires_table.rst names that run). Each item below is in ``signoff/pending``, and
+(commit d42d25a), and with doubled wire loads in ``make wires`` on the same circuits. Each item below is in ``signoff/pending``, and
 none is a row of the specification. The logic does not adapt the CTLE boost, since the one
 statistic it can see ties every code. Against the plan's budgets, the trim step exceeds 4 mV on 6
 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV, and the CTLE's stage-1 offset is 11.2 to

@@ -117,8 +117,9 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which 
 | logic bench cases, failures, listed misses (failing cases not counted as failures) | 30, 0, 0 |  |  |
 <!-- end of other figures -->
 
-Doubled wire loads (`make wires`, 0.3 fF on every local net in place of 0.15 fF) leave every row
-met at every corner, and most margins move by a few mV or less (doc/datasheet.rst, "Doubled wire
+Doubled wire loads (`make wires` on commit 4228932, the circuits of d42d25a, 0.3 fF on every local
+net in place of 0.15 fF) leave every row met at every corner, and most margins move by a few mV or
+less (doc/datasheet.rst, "Doubled wire
 loads").
 
 ## What stands open
