@@ -188,7 +188,9 @@ The lane benches (about 12 CPU minutes a corner, block runs included), the pump 
 and the OpenROAD flow (about 7 to 12 minutes on 4 cores) set the pace of the benches, and the
 flow's planted slip, which runs the whole flow again, sets the pace of the faults. Earlier
 clean-clone runs of the same configuration before this work took 1429 to 1574 s, which shows how
-much the wall time moves from run to run.
+much the wall time moves from run to run. A second clean-clone run, of commit b0e62ca (the tables,
+plots, wire-load study and documents on top of d42d25a), also ended SIGNOFF PASS and took 1640 s
+(benches 948 s, faults 673 s).
 
 ## Layout of the repository
 
