@@ -17,7 +17,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.results_table import limit_text  # noqa: E402
+from benches.results_table import TableError, limit_text  # noqa: E402
+from benches.results_table import parse_log as parse_figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 BENCHES = ("lane", "ctle", "vco", "drift", "sampler", "cp", "sigdet", "vwin", "bias_start", "divider")
@@ -26,12 +27,7 @@ SOURCE = {"model": "lane"}
 # figures with no row of their own
 EXTRA = (("sigdet.threshold_mv", "mV"), ("sigdet.threshold_min_mv", "mV"),
          ("sigdet.threshold_max_mv", "mV"))
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 FAILED = re.compile(r"^\w+: failed: (.*)$|^(Error|ERROR|Fatal|Traceback)")
-
-
-class TableError(RuntimeError):
-    pass
 
 
 # rows
@@ -74,25 +70,16 @@ def expected_benches(rows):
 
 def parse_log(text):
     """Figures of a bench's command.log and the reason it failed (None if it did not)."""
-    figures = {}
+    figures = parse_figures(text)
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise TableError(f"figure that is not a number: {name} = {number}")
     reason = None
     for line in text.splitlines():
         failed = FAILED.match(line)
-        if failed and reason is None:
+        if failed:
             reason = (failed.group(1) or line).strip()
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise TableError(f"garbled figure line: {line.strip()}") from None
-        if not math.isfinite(number):
-            raise TableError(f"figure that is not a number: {line.strip()}")
-        if name in figures and figures[name] != number:
-            raise TableError(f"{name} printed twice with different values")
-        figures[name] = number
+            break
     if reason is None and not figures:
         reason = "no figures in the log"
     return figures, reason
