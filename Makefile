@@ -38,13 +38,22 @@ layout:
 eye:
 	$(PYTHON) benches/plot_eye.py build/lane/$(CORNER)
 
-# opening and estimated error rate against phase, from the committed block parameters, into doc/
+# the loop model's bathtub, tolerance and transfer at each corner of a sign-off run, into doc/
+JITTER_FILES = $(foreach corner,tt slow fast,$(SIGNOFF_RUN)/spec/model/$(corner)/jitter.json)
+RUN_NAME = $(shell $(PYTHON) benches/results_table.py --commit $(SIGNOFF_RUN))
 bathtub:
-	$(PYTHON) benches/plot_bathtub.py
+	$(PYTHON) benches/plot_bathtub.py --run "model bench of the sign-off run at $(RUN_NAME)" $(JITTER_FILES)
+	$(PYTHON) benches/plot_jitter.py --run "model bench of the sign-off run at $(RUN_NAME)" $(JITTER_FILES)
 
 # one training run at tt, +300 ppm, traced into build/training, and its plot in doc/
 training:
 	$(PYTHON) benches/plot_training.py
+
+# the jitter tolerance from 100 kHz to 100 MHz at CORNER, from the block runs and training of the
+# last `make model` there, into build/model/CORNER/jitter_full.json
+.PHONY: jtol
+jtol:
+	$(PYTHON) -m model.jitter build/model/$(CORNER) --full
 
 # the channel netlist and its plot, from the model
 channel:
@@ -74,6 +83,7 @@ docs:
 	$(PYTHON) benches/results_table.py $(SIGNOFF_RUN)
 	$(PYTHON) benches/plot_eye.py $(SIGNOFF_RUN)
 	$(PYTHON) benches/plot_layout.py --klayout $(PYTHON_EXE) $(SIGNOFF_RUN)
+	$(MAKE) --no-print-directory bathtub SIGNOFF_RUN=$(SIGNOFF_RUN)
 
 pending:
 	@echo "signoff/pending:"
@@ -105,6 +115,15 @@ energy:
 	for corner in tt slow fast; do \
 	  $(PYTHON) benches/energy.py --corner $$corner || exit 1; \
 	done
+
+# the lane at tt started a quarter UI off the model's sampling phase, into build/pullin
+.PHONY: pullin supply
+pullin:
+	$(PYTHON) benches/pullin.py
+
+# the lane at tt through bumps and an on-die decap beside the ideal supply, into build/supply
+supply:
+	$(PYTHON) benches/supply.py
 
 clean:
 	rm -rf build

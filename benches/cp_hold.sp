@@ -26,11 +26,11 @@ Cup up vss {cwire*10}
 Cdn dn vss {cwire*10}
 * PFD mode, code 111
 Xcp up dn vss vss vss hold_mid vdd vdd vdd ib1 vctrl vdd vss cp
-Xlf vctrl hold_mid vmid vdd vss lf
+Xlf vctrl hold_mid vss vmid vdd vss lf
 * VCO control input
 Cvco vctrl vss 20f
 
-.ic v(vctrl)=0 v(xlf.zero)=0
+.ic v(vctrl)=0 v(xlf.zero)=0 v(xlf.c2b)=0
 .tran 0.5n 1.8u
 .control
 run

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from model import measure  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 SDC = ROOT / "logic" / "flow" / "constraint.sdc"

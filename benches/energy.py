@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, rx  # noqa: E402
-from model import run as model_run  # noqa: E402
+from benches import rx  # noqa: E402
+from model import measure, run as model_run  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 LANE = ROOT / "circuits" / "rx_lane.sp"

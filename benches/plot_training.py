@@ -7,6 +7,7 @@ rx_logic is trained once on the loop model at tt, +300 ppm, with its trace in bu
 import argparse
 import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,8 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.plot_bathtub import git  # noqa: E402
-from model import blocks, run, train  # noqa: E402
+from model import blocks, train  # noqa: E402
 
 SEQUENCER = ROOT / "logic" / "rx_sequencer.sv"
 OUT = ROOT / "doc" / "training.png"
@@ -26,6 +26,13 @@ COLUMNS = ("cycle", "state", "band", "hold_mid", "sel_bb", "cal", "div_rst", "vc
 
 class TraceError(ValueError):
     pass
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"git {' '.join(arguments)}: {result.stderr.strip()}")
+    return result.stdout.strip()
 
 
 def state_names(path=SEQUENCER):
@@ -78,9 +85,7 @@ def training(parameters, tx_ppm, folder):
     data, code = provenance(parameters)
     folder.mkdir(parents=True, exist_ok=True)
     values = blocks.read(parameters)
-    _, eye, _ = run.eye_figures(values["ctle"], tx_ppm)
-    eye.save(folder / "eye.json")
-    result = train.train(parameters, tx_ppm, folder, eye=folder / "eye.json", trace=folder / "trace.json")
+    result = train.train(parameters, tx_ppm, folder, trace=folder / "trace.json")
     (folder / "run.json").write_text(json.dumps({"parameters": str(parameters), "corner": values["corner"],
                                                  "data_commit": data, "code_commit": code,
                                                  "result": result}, indent=1) + "\n")

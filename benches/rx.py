@@ -13,8 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
-from model import blocks, detect, run as model_run  # noqa: E402
+from model import blocks, detect, measure, run as model_run  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, rising_edges, report  # noqa: E402
 
 UI = 62.5e-12
@@ -26,6 +25,7 @@ VCO_KICK = "ph0"
 BB_CODE = (0, 0, 0)     # icp0, icp1, icp2: 0.5 uA, the bang-bang current
 START_CYCLES = (4, 12)  # ck0 cycles over which the start frequency is read
 DETECT_OUTPUTS = ("sig", "vlow", "vhigh")
+DATA_CLOCKS = ("ck0", "ck2", "ck4", "ck6")
 
 
 class LaneError(RuntimeError):
@@ -98,6 +98,54 @@ def transmitter(vcm, unit, bits, start):
     ])
 
 
+# sampling instant
+
+def sampling_track(edges, aperture, centre, unit):
+    """One data sampler's decision instants from the first bit on, and their offsets from the
+    nearest bit centre.
+
+    Bit n is centred at centre + n unit. The offsets are unwrapped, so a drift past half a UI
+    stays a drift and does not fold back. The ring's start-up edges ahead of the first bit move by
+    more than half a UI a cycle, so they are left out, or the unwrap would take a whole UI from
+    them."""
+    instants = np.asarray(edges, dtype=float) + aperture
+    instants = instants[instants >= centre - unit / 2]
+    if len(instants) == 0:
+        raise measure.MeasureError("a data sampler's clock never rises after the first bit")
+    raw = instants - centre - unit * np.round((instants - centre) / unit)
+    return instants, unit / (2 * np.pi) * np.unwrap(raw * 2 * np.pi / unit)
+
+
+def sampling_drift(tracks, start, stop):
+    """Common slope (s/s) of the samplers' offsets over [start, stop], and each offset at stop.
+
+    Each sampler keeps an intercept of its own, so the phase spacing of the clocks stays out of
+    the slope."""
+    rows, values = [], []
+    for index, (instants, offsets) in enumerate(tracks):
+        keep = (instants >= start) & (instants <= stop)
+        if keep.sum() < 2:
+            raise measure.MeasureError(f"data sampler {index} has {keep.sum()} decisions in the "
+                                       "window")
+        for instant, offset in zip(instants[keep], offsets[keep]):
+            row = np.zeros(1 + len(tracks))
+            row[0] = instant - stop
+            row[1 + index] = 1.0
+            rows.append(row)
+            values.append(offset)
+    solution = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)[0]
+    return float(solution[0]), solution[1:]
+
+
+def period_jitter(edges, start, stop):
+    """rms and peak-to-peak of the clock's periods that end inside [start, stop] (s)."""
+    edges = np.asarray(edges, dtype=float)
+    periods = np.diff(edges)[(edges[1:] >= start) & (edges[1:] <= stop)]
+    if len(periods) < 4:
+        raise measure.MeasureError(f"{len(periods)} clock periods in the window")
+    return float(np.std(periods)), float(np.ptp(periods))
+
+
 # the lane
 
 def start_frequency(edges):
@@ -124,11 +172,15 @@ def start_control(runner, found, f_target, nudge=2e-3):
     return vctrl + (f_target - here) / slope
 
 
-def run_lane(runner, found, more_waves=None, more_figures=None):
+def run_lane(runner, found, more_waves=None, more_figures=None, shift=0.0, supply=None,
+             against_model=True):
     """The whole transistor lane from the model's start point; returns the lane's figures.
 
     more_waves adds vectors to the run, and more_figures(data, span) adds figures read from them
-    over the counted bits."""
+    over the counted bits. shift moves the far end's bits later by that time against the model's
+    sampling phase. supply replaces the ideal supply with a network that feeds vdd through a
+    source named vsupply. against_model=False leaves out the model's eye, for bits other than the
+    ones the model folded."""
     corner = runner.corner
     unit = UI / (1 + corner.tx_ppm * 1e-6)
     f_target = 1 / (4 * unit)
@@ -144,18 +196,19 @@ def run_lane(runner, found, more_waves=None, more_figures=None):
     # place the bits so that the model's sampling phase meets the data samplers' instants
     clock_edge = edges[-1] + found["aperture_s"]
     sample_at = found["sample_at_s"]
-    start = unit + (clock_edge - sample_at) % unit
+    start = unit + (clock_edge - sample_at) % unit + shift
     arrival = start + sample_at
     stop = arrival + total * unit + 0.2e-9
     log(f"band {band}, vctrl {vctrl:.4f} V (model {found['vctrl_v']:.4f} V), trims "
         f"{found['codes']['trim']}, first bit at {start * 1e12:.1f} ps")
 
     waves = {"op": "v(xlane.op)", "on": "v(xlane.on)", "clk2g": "v(clk2g)",
-             "current": "i(vsupply)", "ck0": "v(xlane.ck0)", "vctrl": "v(xlane.vctrl)"}
+             "current": "i(vsupply)", "vctrl": "v(xlane.vctrl)"}
+    waves.update({clock: f"v(xlane.{clock})" for clock in DATA_CLOCKS})
     waves.update({f"d{k}": f"v(d{k})" for k in range(8)})
     waves.update({name: f"v({name})" for name in DETECT_OUTPUTS})
     waves.update(more_waves or {})
-    body = "\n".join([f".include {CHANNEL}", "vsupply vdd 0 {vdd}",
+    body = "\n".join([f".include {CHANNEL}", supply or "vsupply vdd 0 {vdd}",
                       transmitter(found["vcm_v"], unit, bits, start),
                       lane_instance(found["codes"], vctrl)])
     before = runner.cpu
@@ -186,9 +239,19 @@ def run_lane(runner, found, more_waves=None, more_figures=None):
     span = (arrival + (first_counted - 0.5) * unit,
             arrival + (first_counted + window["counted"] - 0.5) * unit)
     differential = data["op"] - data["on"]
-    _, opening, low, high = measure.fold_eye(data["time"], differential, bits, arrival, unit, *span)
+    phase, opening, low, high = measure.fold_eye(data["time"], differential, bits, arrival, unit,
+                                                 *span)
     energy = measure.energy_per_bit(data["time"], data["current"], corner.vdd, unit, *span)
     height = measure.eye_height(opening)
+
+    # sampling instant against the far end's bit grid
+    tracks = {clock: sampling_track(rising_edges(data["time"], data[clock], corner.vdd / 2),
+                                    found["aperture_s"], arrival, unit)
+              for clock in DATA_CLOCKS}
+    drift, offsets_at_end = sampling_drift(list(tracks.values()), *span)
+    distances = [measure.eye_edges(phase, low, high, offset / unit) for offset in offsets_at_end]
+    left, right = measure.eye_edges(phase, low, high, float(np.mean(offsets_at_end)) / unit)
+    jitter_rms, jitter_pp = period_jitter(lane_edges, *span)
 
     figures = {
         "errors": errors,
@@ -196,9 +259,13 @@ def run_lane(runner, found, more_waves=None, more_figures=None):
         "bits_simulated": total,
         "eye_height_mv": height * 1e3,
         "eye_width_ui": measure.eye_width(low, high),
+        "lane_eye_width_ui": max(left + right, 0.0),
+        "sampling_drift_ps_per_ns": drift * 1e3,
+        "sampling_offset_ps": float(np.mean(offsets_at_end)) * 1e12,
+        "sampling_edge_ps": min(min(pair) for pair in distances) * unit * 1e12,
+        "ck0_jitter_rms_ps": jitter_rms * 1e12,
+        "ck0_jitter_pp_ps": jitter_pp * 1e12,
         "energy_pj": energy * 1e12,
-        "model_eye_mv": found["pattern_eye_v"] * 1e3,
-        "model_error_pct": abs(found["pattern_eye_v"] - height) / height * 100,
         "start_error_ppm": (1 / start_period / f_target - 1) * 1e6,
         "start_shift_mv": (vctrl - found["vctrl_v"]) * 1e3,
         "lane_ghz": 1 / period / 1e9,
@@ -209,11 +276,20 @@ def run_lane(runner, found, more_waves=None, more_figures=None):
         "lane_cpu_s": lane_cpu,
         "lane_cpu_s_per_bit": lane_cpu / total,
     }
+    if against_model:
+        model_eye = model_run.model_eye(found, first_counted)
+        figures.update({
+            "model_eye_mv": model_eye["model_eye_mv"],
+            "model_eye_width_ui": model_eye["model_eye_width_ui"],
+            "model_error_pct": abs(model_eye["model_eye_mv"] * 1e-3 - height) / height * 100,
+        })
     if more_figures is not None:
         figures.update(more_figures(data, span))
     (corner.folder / "lane.json").write_text(json.dumps({
         "corner": corner.name, "figures": figures, "centre": arrival, "unit": unit,
-        "window": span, "bits": [int(b) for b in bits], "waves": list(waves)}, indent=1))
+        "window": span, "bits": [int(b) for b in bits], "waves": list(waves),
+        "sampling": {clock: [instants.tolist(), offsets.tolist()]
+                     for clock, (instants, offsets) in tracks.items()}}, indent=1))
     return figures
 
 
@@ -226,7 +302,9 @@ def main():
     def work():
         corner = Corner.for_bench(args.stage, args.corner)
         runner = Runner(corner)
-        figures, found = model_run.at_corner(runner)
+        # the lane needs only its start point, so its run of the model leaves out the tolerance,
+        # transfer and bathtub, which the model bench gives
+        figures, found = model_run.at_corner(runner, jitter_runs=args.stage == "model")
         if args.stage == "lane":
             if found is None:
                 raise LaneError("the logic did not lock on the model, so the lane has no start point")

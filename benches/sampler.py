@@ -22,7 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.loop import SAMPLER_NOISE  # noqa: E402
+from model import samplernoise  # noqa: E402
 from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
 
 SEEDS = list(range(1, 31))
@@ -41,7 +41,7 @@ SUPPLY_STEPS = (0.95, 1.05)
 LOGIC = ROOT / "logic"
 HARNESS = LOGIC / "bench"
 SEARCH_MODULE = "trim_search_cases"
-NOISE = SAMPLER_NOISE    # behind the ones count, as the loop model takes it
+NOISE = samplernoise.MEASURED_TOTAL_NOISE    # behind the ones count
 
 
 class BenchError(RuntimeError):
@@ -77,19 +77,7 @@ def mismatch_copies(netlist, sigma):
 
 def ctle_offsets(runner, copies, name="sampler_ctle"):
     """v(op) - v(on) of each seed's CTLE with cal set, input held at VCM by the term."""
-    lines = [f"* CTLE offset in calibration, corner {runner.corner.name}", runner.includes(),
-             f".include {copies.name}", "vsupply vdd 0 {vdd}"]
-    for seed in SEEDS:
-        lines += [f"xbias{seed} ib{seed} cp{seed} mid{seed} vdd 0 bias",
-                  f"xterm{seed} inp{seed} inn{seed} vcm{seed} vdd 0 term",
-                  f"xctle{seed} inp{seed} inn{seed} vcm{seed} ib{seed} vdd vdd vdd op{seed} on{seed} vdd 0 "
-                  f"ctle_s{seed}"]
-    lines += [".options rshunt=1e9", ".control", "op"]
-    for seed in SEEDS:
-        lines += [f"let ctle_offset_{seed} = v(op{seed}) - v(on{seed})", f"print ctle_offset_{seed}"]
-    lines += [".endc", ".end", ""]
-    figures = runner.figures(name, "\n".join(lines))
-    return np.array([blocks.required(figures, f"ctle_offset_{seed}", name) for seed in SEEDS])
+    return samplernoise.ctle_offsets(runner, f".include {copies.name}", SEEDS, cal=True, name=name)
 
 
 # thresholds

@@ -18,7 +18,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches import measure  # noqa: E402
+from model import measure  # noqa: E402
 from benches.divider import BENCH_CELLS, flop_states  # noqa: E402
 from model.spice import Corner, Runner, SpiceError  # noqa: E402
 

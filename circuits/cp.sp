@@ -119,7 +119,8 @@ Rnbias ns_bias nr_bias {8k*rscale}
 Nnbias_en nr_bias vdd vss vss nmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
 
 * replica: the servo sets vbp so that its up and down currents agree at vctrl
-* Replica switches run at the bang-bang legs' density, so both see the same drain voltage.
+* Replica switches stand for the steering switches' drop; the bang-bang legs' cascodes take their
+* gates from rep, so those legs' drains keep a fixed distance from the replica's.
 Nprep prep vbp ps_rep vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rprep pr_rep ps_rep {8k*rscale}
 Nprep_en pr_rep hold_mid vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
@@ -144,8 +145,8 @@ Cvbp vbp vdd {2p*cscale}
 * PFD core: 10 uA units, BB core: 0.5 uA units, all at the replica's density
 * A disabled leg's hold switch ties its source node to the core's sum node, so the device sits at
 * zero drain-source voltage and no node floats behind the off enable. Held at a rail instead, the
-* disabled bang-bang sources drew 2 nA backwards out of psum_bb at 0.44 V and the sinks let 2 nA
-* into nsum_bb from vdd at 0.26 V (bench cp, tt). One fin carries only the enable's off leakage.
+* disabled bang-bang sources drew 2 nA backwards out of pcore_bb at 0.44 V and the sinks let 2 nA
+* into ncore_bb from vdd at 0.26 V (bench cp, tt). One fin carries only the enable's off leakage.
 Nppfd0 psum_pfd vbp ps_pfd0 vdd pmos_sram l=21n nfin=64 m=400 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rppfd0 pr_pfd0 ps_pfd0 {8k*rscale}
 Nppfd0_en pr_pfd0 off_pfd vdd vdd pmos_rvt l=21n nfin=20 asej=1.836e-14 adej=1.836e-14 psej=2.44e-06 pdej=2.44e-06
@@ -170,34 +171,46 @@ Nnpfd2 nsum_pfd ib ns_pfd2 vss nmos_sram l=21n nfin=64 m=800 asej=5.875e-14 adej
 Rnpfd2 ns_pfd2 nr_pfd2 {4k*rscale}
 Nnpfd2_en nr_pfd2 en_pfd2 vss vss nmos_rvt l=21n nfin=40 asej=3.672e-14 adej=3.672e-14 psej=4.88e-06 pdej=4.88e-06
 Nnpfd2_hold nsum_pfd enb_pfd2 ns_pfd2 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npbb0 psum_bb vbp ps_bb0 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb0 pcore_bb vbp ps_bb0 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rpbb0 pr_bb0 ps_bb0 {160k*rscale}
 Npbb0_en pr_bb0 off_bb vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npbb0_hold psum_bb on_bb ps_bb0 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnbb0 nsum_bb ib ns_bb0 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Npbb0_hold pcore_bb on_bb ps_bb0 vdd pmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnbb0 ncore_bb ib ns_bb0 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnbb0 ns_bb0 nr_bb0 {160k*rscale}
 Nnbb0_en nr_bb0 on_bb vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnbb0_hold nsum_bb off_bb ns_bb0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnbb0_hold ncore_bb off_bb ns_bb0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 * Coded bang-bang legs switch at the drain (2 fins, as the steering switches), their enables held
 * on to match the replica. Open, a leg pulls its drain to its own rail and its junctions leak
-* nothing into the sum node. With hold switches on nsum_bb instead, their junctions took 3.7 nA
+* nothing into the sum node. With hold switches on ncore_bb instead, their junctions took 3.7 nA
 * at 0.44 V, 0.7 % of the lane's bang-bang current (bench cp, tt).
 Npbb1 pd_bb1 vbp ps_bb1 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Npbb1_sw psum_bb enb_bb1 pd_bb1 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Npbb1_sw pcore_bb enb_bb1 pd_bb1 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb1 pr_bb1 ps_bb1 {160k*rscale}
 Npbb1_en pr_bb1 vss vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnbb1 nd_bb1 ib ns_bb1 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Nnbb1_sw nsum_bb en_bb1 nd_bb1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nnbb1_sw ncore_bb en_bb1 nd_bb1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb1 ns_bb1 nr_bb1 {160k*rscale}
 Nnbb1_en nr_bb1 vdd vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npbb2 pd_bb2 vbp ps_bb2 vdd pmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Npbb2_sw psum_bb enb_bb2 pd_bb2 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Npbb2_sw pcore_bb enb_bb2 pd_bb2 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb2 pr_bb2 ps_bb2 {80k*rscale}
 Npbb2_en pr_bb2 vss vdd vdd pmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Nnbb2 nd_bb2 ib ns_bb2 vss nmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Nnbb2_sw nsum_bb en_bb2 nd_bb2 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nnbb2_sw ncore_bb en_bb2 nd_bb2 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb2 ns_bb2 nr_bb2 {80k*rscale}
 Nnbb2_en nr_bb2 vdd vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+
+* bang-bang cascodes
+* The cascodes keep each 1280-fin leg's drain, about 70 fF, off the switched sum node. Without them
+* a vote moved that node between the dummy and vctrl, and each one put the offset between the two
+* on the filter whichever way it voted: +154 aC up and +17 aC down against 63 aC nominal (block
+* run bb_votes, tt). Their gates sit on rep, so the legs' drains move with the replica's and the
+* servo's offset cancels. On the bang-bang dummy instead, its follower's offset moved one die's
+* mismatch by 1.5 % across the whole control range (bench cp, slow, 0 C).
+* 192 and 96 fins leave the legs their headroom at the ends of the range: at 64 and 48 fins a
+* die at 0 C reached 11 % at 0.44 V (bench cp, slow)
+Npcas_bb psum_bb rep pcore_bb vdd pmos_slvt l=21n nfin=192 asej=1.763e-13 adej=1.763e-13 psej=2.342e-05 pdej=2.342e-05
+Nncas_bb nsum_bb rep ncore_bb vss nmos_slvt l=21n nfin=96 asej=8.813e-14 adej=8.813e-14 psej=1.171e-05 pdej=1.171e-05
 
 * steering switches
 * PFD switches: 48 and 32 fins keep the drop small at 40 uA; larger ones leaked 2 nA off vctrl in BB mode
@@ -205,10 +218,12 @@ Nsup_out_pfd vctrl upxb_pfd psum_pfd vdd pmos_slvt l=21n nfin=48 asej=4.406e-14 
 Nsup_dum_pfd dummy upx_pfd psum_pfd vdd pmos_slvt l=21n nfin=48 asej=4.406e-14 adej=4.406e-14 psej=5.856e-06 pdej=5.856e-06
 Nsdn_out_pfd vctrl dnx_pfd nsum_pfd vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
 Nsdn_dum_pfd dummy dnxb_pfd nsum_pfd vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
-Nsup_out_bb vctrl upxb_bb psum_bb vdd pmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
-Nsup_dum_bb dummy upx_bb psum_bb vdd pmos_slvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07
+* bang-bang up switches of 2 fins, as the sinks: at 4 fins an up vote put 8 aC more on the
+* filter than a down vote took (block run bb_votes, tt)
+Nsup_out_bb vctrl upxb_bb psum_bb vdd pmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nsup_dum_bb dummy_bb upx_bb psum_bb vdd pmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Nsdn_out_bb vctrl dnx_bb nsum_bb vss nmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
-Nsdn_dum_bb dummy dnxb_bb nsum_bb vss nmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nsdn_dum_bb dummy_bb dnxb_bb nsum_bb vss nmos_slvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
 * replica amplifier holding the dummy branch at vctrl
 * slvt input pair so that the follower still works with vctrl down at 0.26 V
@@ -228,6 +243,28 @@ Nnamp_boost amp_t ib ns_amp_boost vss nmos_sram l=21n nfin=64 m=1600 asej=5.875e
 Rnamp_boost ns_amp_boost nr_amp_boost {2k*rscale}
 Nnamp_boost_en nr_amp_boost on_pfd vss vss nmos_rvt l=21n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=9.76e-06 pdej=9.76e-06
 Cdummy dummy vss {1p*cscale}
+
+* bang-bang dummy follower
+* The bang-bang dummy has a follower of its own, since a vote carries the dummy's offset from vctrl
+* through the sum nodes. Pair and loads are each stacked under a wider device on the same gate,
+* which raises the gain about five times, and the dummy stays within 1.3 mV of vctrl from 0.26
+* to 0.44 V at tt (3.7 mV at vmid on the shared follower, block run bb_votes).
+Namp_bb_in amp_bb_in_mid vctrl amp_bb_t vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
+Namp_bb_in_top amp_bb_m vctrl amp_bb_in_mid vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
+Namp_bb_fb amp_bb_fb_mid dummy_bb amp_bb_t vss nmos_slvt l=21n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=9.76e-07 pdej=9.76e-07
+Namp_bb_fb_top dummy_bb dummy_bb amp_bb_fb_mid vss nmos_slvt l=21n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=3.904e-06 pdej=3.904e-06
+* 2-fin loads centre the remaining offset on the control range
+Namp_bb_ld1 amp_bb_ld1_mid amp_bb_m vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Namp_bb_ld1_top amp_bb_m amp_bb_m amp_bb_ld1_mid vdd pmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06
+Namp_bb_ld2 amp_bb_ld2_mid amp_bb_m vdd vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Namp_bb_ld2_top dummy_bb amp_bb_m amp_bb_ld2_mid vdd pmos_lvt l=21n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=1.952e-06 pdej=1.952e-06
+Nnamp_bb_tail amp_bb_t ib ns_amp_bb_tail vss nmos_sram l=21n nfin=64 m=200 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
+Rnamp_bb_tail ns_amp_bb_tail nr_amp_bb_tail {16k*rscale}
+Nnamp_bb_tail_en nr_amp_bb_tail run vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=1.22e-06 pdej=1.22e-06
+* A lone vote leaves the follower 0.5 uA to carry. With 1 pF here the dummy sagged after a run of
+* four like votes and moved the next vote's charge by up to 22 %, with 4 pF by up to 11 % (block
+* run bb_votes with runs of votes added, tt and fast)
+Cdummy_bb dummy_bb vss {4p*cscale}
 
 * wire loads
 Cw_run run vss {cwire}
@@ -310,6 +347,8 @@ Cw_pr_pfd2 pr_pfd2 vss {cwire}
 Cw_ns_pfd2 ns_pfd2 vss {cwire}
 Cw_nr_pfd2 nr_pfd2 vss {cwire}
 Cw_psum_bb psum_bb vss {cwire}
+Cw_pcore_bb pcore_bb vss {cwire}
+Cw_ncore_bb ncore_bb vss {cwire}
 Cw_ps_bb0 ps_bb0 vss {cwire}
 Cw_pr_bb0 pr_bb0 vss {cwire}
 Cw_nsum_bb nsum_bb vss {cwire}
@@ -334,4 +373,13 @@ Cw_ns_amp_tail ns_amp_tail vss {cwire}
 Cw_nr_amp_tail nr_amp_tail vss {cwire}
 Cw_ns_amp_boost ns_amp_boost vss {cwire}
 Cw_nr_amp_boost nr_amp_boost vss {cwire}
+Cw_dummy_bb dummy_bb vss {cwire}
+Cw_amp_bb_in_mid amp_bb_in_mid vss {cwire}
+Cw_amp_bb_fb_mid amp_bb_fb_mid vss {cwire}
+Cw_amp_bb_m amp_bb_m vss {cwire}
+Cw_amp_bb_ld1_mid amp_bb_ld1_mid vss {cwire}
+Cw_amp_bb_ld2_mid amp_bb_ld2_mid vss {cwire}
+Cw_amp_bb_t amp_bb_t vss {cwire}
+Cw_ns_amp_bb_tail ns_amp_bb_tail vss {cwire}
+Cw_nr_amp_bb_tail nr_amp_bb_tail vss {cwire}
 .ends cp

@@ -38,7 +38,7 @@ xdiv32 ck0 div_rst div2 clk2g fb vdd vss div32
 xpfd ref fb hold_mid up dn vdd vss pfd
 xbbpd q0 q1 q2 q3 e0 e1 e2 e3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 bup bdn vdd vss bbpd
 xcp up dn bup bdn sel_bb hold_mid icp0 icp1 icp2 ib_cp vctrl vdd vss cp
-xlf vctrl hold_mid vmid vdd vss lf
+xlf vctrl hold_mid sel_bb vmid vdd vss lf
 
 * signal detect and vctrl window, read by the logic on ref
 xsigdet op on sig vdd vss sigdet

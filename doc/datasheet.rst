@@ -476,7 +476,7 @@ command).
      - about 15 uW in BB mode (estimate)
      - ``model/blocks.py``, ``benches/cp.py``
    * - lf
-     - R1 3.3 kohm, C1 27 pF, C2 2.7 pF
+     - R1 3.3 kohm, C1 27 pF, C2 0.27 pF, and 2.43 pF more on vctrl in PFD mode
      - 0
      - 
    * - sigdet
@@ -514,51 +514,128 @@ transitions near +-320 mV at tt) and a linear pulse would read 9 to 26 % high.
 
 .. include:: model_table.rst
 
-The margins follow the voltage budget of 20 mV per half eye (10 mV residual offset after trim,
-7 sigma of 1 mV noise, 3 mV sensitivity) and a timing budget of 7 ps of random jitter at 1e-12,
-2 ps of phase spacing, 3 ps of aperture, 1 ps of tracking error and the loop model's own dither in
-place of the 3 ps first assumed. The model's error counts are estimates that assume 1 mV rms of
-noise at the sampler, 0.5 ps rms of random jitter and a 10 mV residual offset. The block runs
-measure each VCO curve at nine points from 0.20 to 0.50 V (0.20, 0.23, 0.26, 0.305, 0.35, 0.395,
-0.44, 0.47 and 0.50 V), and the model reads them with a monotone cubic, since the reworked ring's
-Kvco halves across the middle 60 % of the control range and flattens again below 0.26 V. The
-window trips near 0.23 and 0.47 V therefore fall on measured points. Kvco and the span of the
+The margins take measured budgets. The voltage budget per half eye is the residual offset after
+trim, 7 sigma of the noise at the samplers and the sampler's sensitivity; the timing budget is
+14.1 times the random jitter at the sampler, the phase spacing, the bang-bang dither with the
+random sources off, the sampler's aperture width and the tracking error at the far end's rate.
+Every term but one is measured at the corner (noise, sensitivity, aperture width and spacing in the
+block runs, the random jitter, dither and tracking error by the loop model), and the table under
+"Noise and jitter" gives each. The residual offset after trim stays the trim's allowance of 10 mV,
+the locked ``sampler_offset`` row's limit, since the block runs draw no mismatch (the sampler bench
+measures 4.8 to 5.2 mV over its 30 seeds). The peak-distortion width already takes the worst
+pattern at every phase, so the crossings' data-dependent jitter has no term of its own. The block
+runs measure each VCO curve at nine points from 0.20 to 0.50 V (0.20, 0.23, 0.26, 0.305, 0.35,
+0.395, 0.44, 0.47 and 0.50 V), and the model reads them with a monotone cubic, since the reworked
+ring's Kvco halves across the middle 60 % of the control range and flattens again below 0.26 V.
+The window trips near 0.23 and 0.47 V therefore fall on measured points. Kvco and the span of the
 middle 60 % come from the points at 0.26 to 0.44 V only.
+
+Noise and jitter
+----------------
+
+Every impairment behind the margins and the loop is measured at each corner in the block runs of
+the model and lane benches, and the loop model carries it. The table gives the figures of the
+sign-off run named above it, and the methods follow.
+
+.. include:: noise_table.rst
+
+Ring phase noise
+   A transient of the loaded ring (the lane's clock loads, the picked band, vctrl from a source at
+   4.0 GHz) with ten seeded PWL current sources, one on each ring node and one on each starved
+   rail, each sized from ``.noise`` of the devices it stands for at their operating point: a
+   stage held at its switching point for the nodes, the rails' devices at their running voltages.
+   Stationary sources sized at the switching point overstate the nodes' cyclostationary noise, so
+   the figure is on the safe side. The same deck with the sources at zero is the reference, and
+   every crossing of ck0 to ck7 is taken against it, which removes the simulator's step error.
+   The period jitter comes from one period, the diffusion c from the slope of the accumulated
+   jitter against delay up to two periods, and L(1 MHz) = 10 log10(f0^2 c / (1 MHz)^2). The run
+   holds 31 cycles, so the period jitter is good to about 13 % and c to about 25 % (seven noise
+   seeds at tt spread 1.5 dB in L(1 MHz)). A known-answer deck drives the same generator's 4kT/R
+   into R parallel 50 fF in every block run and fails it beyond 10 % in variance (kT/C) or 25 % in
+   density. Flicker noise is not injected: the kit's model cards carry no noise parameters, the
+   default flicker corner lies near 110 kHz on a ring node and 0.8 to 1.3 MHz on the rails, and
+   the bang-bang loop's bandwidth of tens of MHz removes it; it would add about 4 % to the tracked
+   jitter's variance. The rails carry about 70 % of c.
+
+Supply pushing and ripple
+   The ring's frequency with vdd moved 10 mV either way gives the pushing, and a run with 1 mV of
+   ripple at 125 and at 500 MHz on the supply of the ring and its buffers gives the clock's
+   peak-to-peak deviation, open loop. At 125 MHz it follows the pushing within 4 %; at 500 MHz it
+   reads 18 to 38 % above it, since the header's capacitor and the buffers' delay follow the
+   supply there. Holding the floor and ceiling devices' gates off the rails in a bench copy lowered
+   the pushing by only 14 % at tt: most of it comes through the header's mirror, so the VCO is
+   unchanged.
+
+CTLE and sampler noise
+   The CTLE's output noise is ``.noise`` of the front end as the lane has it (pads, termination,
+   the bench transmitter's 50 ohm sources, the CTLE on boost code 11 loaded by its eight
+   samplers), differential at the sampler inputs and integrated from 1 MHz to 100 GHz. The
+   sampler's noise comes from decision S-curves: a copy of the sampler (its trim DAC replaced by
+   sources at its code +0 outputs) takes a swept differential input and a step swept in time,
+   with seeded noise currents on its integrating nodes sized from ``.noise`` of the input and trim
+   pairs during integration. A Gaussian fit of P(one) against the level gives the offset and the
+   input-referred sigma; the joint fit with the time steps gives the aperture width, the 10 to
+   90 % width of the sampling window. The sensitivity is half the decision memory plus the input
+   that just resolves in the 220 ps before the read, without the noise, which the budget counts
+   once in its own term. The four edge samplers' offsets are the S-curve means of mismatch seeds
+   1 to 4 at code +0; the CTLE's own offset is not in them and is listed apart.
+
+Vote charge, PFD reset and hold
+   bbpd and cp run together with vctrl held at vmid by a source whose current is integrated, the
+   clocks from the eight phases with real edges, data and edge samples set so that one to four
+   voting pairs vote up or down in a cycle among quiet ones. The table gives the loop's charge per
+   vote, half the difference of up and down. The PFD's reset width is the time that up and dn are
+   both high with ref and fb together, and the hold and switch resistances come from small
+   operating-point runs of the filter. The capacitance on vctrl in each mode is read from the
+   filter's admittance at 100 MHz, and the loop model takes it in place of the netlist's C2 and
+   C2b.
+
+The loop model
+~~~~~~~~~~~~~~
+
+The loop model (``model/loop.py``) steps the lane's loops 32 times a reference cycle. Every data
+and edge sampler reads the level of the far end's pattern through the front end at its own
+instant, with the ring's phase walking at the measured diffusion, R1's thermal noise in the
+filter's state equations, the phase spacing and aperture position of the block runs, and the far
+end's sinusoidal and random jitter; it adds its trimmed threshold (data samplers) or measured
+offset (edge samplers) and seeded noise of the measured total, and decides. The crossings'
+data-dependent jitter and the edge offsets come from the levels themselves, and the model's error
+count is the count of its decisions that differ from the bits sent. A vote puts on the filter the
+measured charge of its number of voting pairs. What remains assumed is listed by the model bench
+(``assumed_*`` figures): the far end's random jitter of 0.3 ps rms, the bench transmitter's figure
+that the specification does not give; the CTLE's own offset left out of the levels, since the
+trim takes it out of the data samplers; flicker noise; and the switches taken as noiseless.
+
+Jitter tolerance, transfer and bathtub
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/jitter.py`` tracks from the +300 ppm training run's locked state without the RTL. The
+random jitter at the sampler is the rms of the sampling instants against the far end's bits that
+the random sources add, from runs with them on and off (a variance difference), with a Gaussian fit
+of the position tails printed beside it. The error rate is an estimate: each counted decision's
+Q(margin / sqrt(sigma_v^2 + (slope x sigma_t)^2)) averaged, with sigma_v the measured noise and
+sigma_t the larger of the two random-jitter figures, so the random jitter the run itself carries
+is counted about twice. The tolerance is the largest sinusoidal jitter of the far end whose
+estimate stays at most 1e-12, bisected in six steps up to four times the mask (3.84 UIpp at 1 MHz,
+1.28 at 3 MHz, 0.4 at and above 9.6 MHz), so a figure at that cap is a lower bound. The transfer
+is the recovered clock's phase against the far end's sinusoidal jitter at 11 frequencies from 1
+to 400 MHz, at 0.02 and 0.1 UI peak, each less a run of the same seed without jitter. The bathtub
+moves every recorded position by -0.5 to 0.5 UI and reads the level again. ``make jtol`` gives the
+whole tolerance curve from 100 kHz at one corner from the last ``make model`` there.
+
+.. include:: jitter_table.rst
+
+.. image:: jitter_tolerance.png
+
+.. image:: jitter_transfer.png
 
 .. image:: bathtub.png
 
-The bathtub plot (``make bathtub``, ``benches/plot_bathtub.py``) gives the peak-distortion
-opening at the sampler input against the sampling instant, and the error rate estimated from it,
-at each corner, from the committed block parameters (``tests/cases/blocks_<corner>.json``). Time
-zero is where the bang-bang loop samples, half a UI from the mean data crossing. The estimate
-takes the worst-case pattern on every bit, with the model's assumed 1 mV rms of noise, 10 mV of
-residual offset, 3 mV of sensitivity and 0.5 ps rms of random jitter, so it is pessimistic and
-says nothing of what the model leaves out.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - peak-distortion height (mV)
-     - 329
-     - 360
-     - 322
-   * - opening at the loop's sampling instant (mV)
-     - 307
-     - 312
-     - 322
-   * - width at an estimated 1e-12 (UI)
-     - 0.70
-     - 0.62
-     - 0.74
-
-Note that the opening peaks 0.26 UI (16 ps) before the loop's sampling instant at tt and 0.16 UI
-before it at slow, while at fast the two agree. An Alexander detector centres the data samples
-between crossings, and the channel's pulse peaks early in the UI. The opening is flat enough
-there that the loop's instant loses only 22 mV at tt and 48 mV at slow.
+The plots come from the model bench's ``jitter.json`` at each corner of the sign-off run named in
+their titles (``make docs``). The loop's filter in tracking is R1 with C2 of 0.27 pF on vctrl; C2b
+(2.43 pF) joins it only in PFD mode, so the PFD loop keeps its 2.7 pF. With the whole 2.7 pF in
+tracking the transfer peaked 4.6 dB at tt, since the R1 C2 pole sat below the bang-bang loop's
+crossover.
 
 Lane at each corner
 -------------------
@@ -983,7 +1060,7 @@ to change. The table compares them, and the reasons follow.
      - 40 uA for frequency lock, 0.5 uA for bang-bang tracking
    * - filter
      - R 1.74 Mohm, C1 6.1 pF
-     - R1 3.3 kohm, C1 27 pF, C2 2.7 pF
+     - R1 3.3 kohm, C1 27 pF, C2 0.27 pF, and 2.43 pF more on vctrl in PFD mode
    * - divider
      - programmable N and M counters
      - five divide-by-2 stages, all reset together, the first one also the demultiplexers'
@@ -992,7 +1069,7 @@ to change. The table compares them, and the reasons follow.
 The PFD loop was sized with the same second-order relations (equations 3.16 to 3.18). With
 40 uA, 11.9 GHz/V and N = 32 they give a natural frequency of 3.7 MHz and a damping factor of 1.05
 at tt (0.91 to 1.09 over the Kvco range of the corners), about a thirtieth of the reference
-frequency, and a 1 % settling time of about 0.2 us. C2 adds a pole at 20 MHz. The PFD lock step
+frequency, and a 1 % settling time of about 0.2 us. C2 and C2b together add a pole at 20 MHz. The PFD lock step
 of the sequencer takes 4 to 6 us in the model, most of it the two count windows of 256 reference
 cycles that confirm the lock.
 
@@ -1015,7 +1092,9 @@ The changes and their reasons:
   under a replica servo to keep up and down within 5 % across the control range.
 * Filter. With a Kvco near 12 GHz/V, R1 sets the bang-bang loop's proportional step (about 0.5 %
   of frequency per vote at 0.5 uA) as well as the PFD loop's damping, so R1 is small and C1
-  large, and C2 is a tenth of C1.
+  large. In PFD mode C2 and C2b make a tenth of C1; in tracking only C2, a tenth of that, stays
+  on vctrl, so the R1 C2 pole sits above the bang-bang loop's crossover and the jitter transfer
+  does not peak.
 * Divider. The division is fixed, and the first divide-by-2 is the lane's only divide state,
   which also clocks the demultiplexers and launches ``clk2g``. ``div_rst`` clears the first stage
   and sets the other four, so ``fb`` first rises 32 VCO cycles after the release and the PFD

@@ -954,3 +954,122 @@ Signal detect too slow near its threshold
    near its threshold the detector takes several ns. The replica ratio went from 8 to 6 (about
    10 mV lower threshold), the comparator tail from 2.5 to 10 uA, and the bench replays the data
    three times and judges sig over the last 2 ns: 30 of 30.
+
+Noise, jitter and the tracking loop
+-----------------------------------
+
+Figures here come from the block runs of ``model/blocks.py`` and the model bench run by hand on
+the working tree between commits 4484e32 and the commit that carries this section, at the corner
+named. The sign-off run named in the datasheet gives the figures that stand.
+
+Vote charge of the pump
+   The first block run of the vote charge (``model/pumpcharge.py``, bbpd and cp together, vctrl
+   held at vmid) found that a lone bang-bang vote put positive charge on the filter whichever way
+   it voted: +154 aC up and +17 aC down at tt for one voting pair, +66 to +88 aC for every down
+   vote at fast, against about 63 aC nominal. A loop model fed these charges ran vctrl to vhigh,
+   and 21 of the 30 closed-loop cases failed. The cause was the shared replica follower, which held
+   the dummy 3.7 mV above vctrl at vmid (7.8 mV at 0.26 V). Each bang-bang sum node carries about
+   70 fF, mostly the drain of its 1280-fin leg, so every vote moved that node from the dummy's
+   level to vctrl's and put the difference on the filter, and the node took about 1.4 cycles to
+   recover, so a vote's charge also depended on the votes before it. Slvt cascodes between each
+   bang-bang leg and its switches (gates on the replica node, so the legs' drains follow the
+   replica's), a follower of its own for the bang-bang dummy with about five times the gain, 4 pF
+   on that dummy and up switches of 2 fins give 63 / -66 aC at tt, 70 / -70 at slow and 73 / -71
+   at fast for one pair, a vote after a run of four within 8 % (tt) to 11 % (fast) of a lone one.
+   The cascodes cost headroom at the ends of the control range: the pump's worst-seed mismatch
+   went from 3.18 to 3.89 % at slow and from 3.76 to 4.17 % at fast (``benches/cp.py``). The two-pair
+   vote at fast stays 10.9 % asymmetric. The follower's own random offset was not simulated.
+
+C2 in tracking
+   With the shared filter's 2.7 pF on vctrl the bang-bang loop's jitter transfer peaked 4.6 dB at
+   tt in the model, as finding 33 of the review expected. C2 is now 0.27 pF on vctrl in both modes,
+   and C2b (2.43 pF) joins it through a 40-fin transmission gate in PFD mode only, so the PFD loop
+   keeps 2.7 pF. The peaking fell to 0.44 dB at tt. The model takes the capacitance on vctrl in
+   each mode from the block run (0.285 and 2.62 pF at tt), so a switch that never opens shows in
+   the peaking row (fault ``lf_track_switch``).
+
+Random jitter at the sampler
+   R1's thermal noise dominates the tracked jitter: at tt, C2 0.27 pF and code 000 it leaves
+   0.81 ps rms at the sampler alone, against 0.34 ps from the ring's walk and 0.23 ps from the far
+   end. Its tracked variance goes as Kvco over the bang-bang current, so only more vote current
+   lowers it, and R1 must fall with it to keep the proportional step, the dither and the peaking.
+   Attempts, each on the measured block files of the time (model bench or ``model/jitter.py``,
+   seed 1):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - rj at tt / slow / fast (ps)
+        - Peaking (dB)
+        - Result
+      * - 1. C2 2.7 pF in tracking, code 000 (as first built)
+        - about 1.1 at tt
+        - 4.6 at tt
+        - peaking row missed
+      * - 2. C2 0.27 pF, code 000 (kept)
+        - 1.16 / 0.85 / 1.01 on the first pump, 1.03 / 0.82 / 0.87 on the mended one
+        - 0.44 / 0.33 / 0.40, then 0.39 / 0.40 / 0.38
+        - rj missed at tt (``signoff sim`` of the model bench on the tree of this commit)
+      * - 3. code 001 alone
+        - under 1.0
+        - 2.34 at slow
+        - peaking missed at slow
+      * - 4. code 001, C2 0.135 pF
+        - under 1.0
+        - under 1
+        - dither doubled at slow (10.8 ps), 100 MHz tolerance 0.094 UIpp, bathtub 0.125 UI
+      * - 5. R1 halved in tracking (R1b switched), code 001
+        - 0.79 / 0.70 / 0.74
+        - 0.55 / 0.44 / 0.77
+        - every model row met and the tt lane clean, but the pump's mismatch at code 001 reached
+          4.72 % at tt and 5.01 % at fast (``benches/cp.py``), over ``cp_mismatch_tt_fast``
+
+   Attempt 5 was built (``R1b`` and its switch in ``circuits/lf.sp``, the logic's tracking code
+   001) and taken out again, since a row once met may not be lost: at twice the current the
+   cascoded bang-bang legs run short of headroom at the ends of the control range. The row
+   ``sampler_rj`` stands open in ``signoff/pending`` with the design as built. The next lever is a
+   pump whose 1 uA code keeps its legs in saturation from 0.26 to 0.44 V, then attempt 5 again.
+
+Decisions drawn from levels
+   The loop model once counted an error only where a fixed peak-distortion mask called the eye
+   closed. Each data and edge sampler now reads the level of the far end's pattern through the
+   front end at its own instant, adds its threshold or offset and seeded noise, and decides. Three
+   faults showed on the way. The ring's walk carried the phase back over a sample, which was taken
+   twice (five votes in a cycle), and over an fb edge, which was given twice or never, so the PFD
+   slipped a cycle every 80 cycles; samples and fb edges are now counted on from the last one
+   taken. The noise covariance of a whole hold cycle overflowed Van Loan's exponential through the
+   C2b switch's pole, so every band search picked a band 17 % off; the covariance is now built over
+   a short step and doubled up. At slow the harness read the far end's bit count at data sampler
+   0's clock edge, which sat on a bit boundary, and turned the flicker into 293 false slips; it
+   reads at the decision instant now.
+
+Closed-loop cases with the stronger loop
+   With C2 switched down the bang-bang loop pulls a 0.8 % step of the VCO back within about 100
+   reference cycles, so ``vco_walk_inside_fast_window`` no longer makes a walk for the lock window
+   to catch. It stays in, listed in ``logic/bench/misses.txt`` with that reason, and
+   ``far_end_walk_inside_fast_window`` moves the far end by 0.8 % instead, which the loop follows
+   and the lock window drops. The idle cases read the VCO's rate as its mean over 64 reference
+   cycles, since with R1's noise and the ring's walk one reading moves about 100 ppm.
+
+Ring noise injection
+   PWL noise sources at a 2 ps sample took 2.3 times the CPU of 8 ps samples, since every
+   breakpoint cuts the step, so they sample every 8 ps and the roll-off is stated. A noisy run came
+   out 0.1 % faster than a clean run without sources, 22 ps apart after 20 ns, because the
+   breakpoints change the step pattern and the ring's period moves with the step; the clean run
+   carries the same sources at zero. The known-answer check (4kT/R into R parallel 50 fF) reads
+   its density up to three RC corners with the roll-off divided out.
+
+Sampler noise decks
+   PWL sources cut the time step at every breakpoint (355 steps a cycle against 145), so the
+   S-curve decks use B-source tables, which set none; ngspice searches such a table from its start
+   at every step, so a deck holds 14 counted cycles, and every table ends level, since a B-source
+   pwl goes on along its last segment. The S-curve copies of the sampler drop the trim DAC for ideal
+   sources at its code +0 outputs, which made the decks 2.5 times faster and gave the same decision
+   as the whole sampler in all 324 noisy cycles at tt.
+
+Lane pull-in
+   A 400-bit pull-in run first counted its window from bit 134, since PRBS7 repeats every 127 bits
+   and the alignment search took the earliest of two equal fits; the pull-in bits now go into the
+   warm-up. Decisions before the first bit made two samplers' phases jump a whole UI in the unwrap,
+   and are dropped.

@@ -19,6 +19,7 @@ from scipy.optimize import brentq
 from scipy.special import erfc
 
 from model import channel, frontend, loop, pattern, pda
+from model.samplernoise import MEASURED_TOTAL_NOISE
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -92,7 +93,7 @@ def sampled_levels(front_end, unit=pda.UI, periods=PERIODS):
     return levels[ones], levels[~ones]
 
 
-def ones_lost(ones, threshold, noise=loop.SAMPLER_NOISE, window=WINDOW_ONES):
+def ones_lost(ones, threshold, noise=MEASURED_TOTAL_NOISE, window=WINDOW_ONES):
     """Expected ones read as zeros in a window at a threshold, with the sampler's noise."""
     ones = np.asarray(ones, dtype=float)
     if ones.ndim != 1 or len(ones) == 0 or not np.all(np.isfinite(ones)):
@@ -101,7 +102,7 @@ def ones_lost(ones, threshold, noise=loop.SAMPLER_NOISE, window=WINDOW_ONES):
     return float(below.mean() * window)
 
 
-def seen_top(ones, limit, noise=loop.SAMPLER_NOISE):
+def seen_top(ones, limit, noise=MEASURED_TOTAL_NOISE):
     """Threshold at which LOST_COUNT ones a window go missing, or None beyond the trim's reach."""
     def excess(threshold):
         return ones_lost(ones, threshold, noise) - LOST_COUNT
@@ -113,7 +114,7 @@ def seen_top(ones, limit, noise=loop.SAMPLER_NOISE):
     return float(brentq(excess, 0.0, limit, xtol=1e-5))
 
 
-def statistic(front_end, limit, unit=pda.UI, noise=loop.SAMPLER_NOISE):
+def statistic(front_end, limit, unit=pda.UI, noise=MEASURED_TOTAL_NOISE):
     """The figures of one code on one channel (volts)."""
     ones, zeros = sampled_levels(front_end, unit)
     time, response, _ = pda.pulse_response(front_end, unit)

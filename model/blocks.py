@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import ringnoise
 from model.loop import Curve
 from model.spice import Corner, Runner, SpiceError, parse_figures, rising_edges
 
@@ -65,6 +66,16 @@ STAND_INS = {"sigdet": {"threshold_mv": 100, "source": "stand-in"},
              "vwin": {"low_v": 0.23, "high_v": 0.47, "source": "stand-in"}}
 
 GENERATED = "written by model/blocks.py (make blocks); do not edit"
+
+# two inverters between a bench source and a sampler input, for real edges
+DRIVER = [
+    ".subckt bench_driver a y vdd vss",
+    "Nn1 m a vss vss nmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07",
+    "Np1 m a vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
+    "Nn2 y m vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
+    "Np2 y m vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
+    "Cm m vss {cwire}",
+    ".ends bench_driver"]
 
 
 def log(text):
@@ -180,7 +191,7 @@ def ring_body(band, loads, vctrl, vmid=None, snapshot=None):
     if vmid is None:
         lines.append(f"vctrl vctrl 0 {vctrl:.6g}")
     else:
-        lines += [f"vmid vmid 0 {vmid:.6g}", "xlf vctrl 0 vmid vdd 0 lf"]
+        lines += [f"vmid vmid 0 {vmid:.6g}", "xlf vctrl 0 vdd vmid vdd 0 lf"]
         initial += [f"v(vctrl)={vctrl:.6g}", f"v(xlf.zero)={vctrl:.6g}"]
     lines.append(".ic " + " ".join(initial))
     return "\n".join(lines)
@@ -400,7 +411,6 @@ def pump_currents(runner, vmid):
                      "vsupply vdd 0 {vdd}", f"vctrl vc 0 {vmid:.6g}",
                      "xbias ib_ctle ib_cp vmid vdd 0 bias",
                      "vm vc out 0", f"xcp {pins} {sel} 0 {icp} ib_cp out vdd 0 cp",
-                     ".options rshunt=1e9",
                      ".control", f"dc vctrl {PUMP_VOLTS[0]} {PUMP_VOLTS[-1] + step / 10:.4g} {step:.4g}"]
             sign = "-" if direction == "up" else ""
             for index in range(len(PUMP_VOLTS)):
@@ -456,13 +466,7 @@ def threshold_deck(cases, cm):
     lines = ["vsupply vdd 0 {vdd}",
              f"vclock clock 0 pulse(0 {{vdd}} {delay:.6g} 15p 15p {SAMPLER_PERIOD / 2 - 15e-12:.6g} "
              f"{SAMPLER_PERIOD:.6g})",
-             ".subckt bench_driver a y vdd vss",
-             "Nn1 m a vss vss nmos_lvt l=21n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=3.66e-07 pdej=3.66e-07",
-             "Np1 m a vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-             "Nn2 y m vss vss nmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-             "Np2 y m vdd vdd pmos_lvt l=21n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=4.88e-07 pdej=4.88e-07",
-             "Cm m vss {cwire}",
-             ".ends bench_driver"]
+             *DRIVER]
     waves = {"ck0": "v(ck0)"}
     for i, (code, levels, *name) in enumerate(cases):
         subckt = name[0] if name else "sampler"
@@ -706,6 +710,8 @@ def measure(corner, runner):
     vco = vco_figures(ring, target)
     picked = ring.run(vco["band"], VMID_NOMINAL)
     spacing, duty = clock_figures(picked["data"], corner.vdd, picked["settle"])
+    snapshot = {node: float(picked["data"][waves_key(node)][-1]) for node in SNAPSHOT}
+    ring_noise = ringnoise.measure(runner, vco["band"], vco["vctrl_v"], loads, snapshot=snapshot)
     log(f"ring runs {runner.cpu:.1f} CPU s so far")
 
     cp = pump_currents(runner, point["vmid_v"])
@@ -722,6 +728,7 @@ def measure(corner, runner):
         "pick": {"band": vco["band"], "vctrl_v": vco["vctrl_v"], "band_pos_pct": vco["band_pos_pct"],
                  "target_hz": target},
         "clock": {"spacing_error_s": spacing, "duty": duty, "loads_f": loads},
+        "ring": ring_noise,
         "cp": cp,
         "sampler": {"codes": list(SAMPLER_CODES), "threshold_v": thresholds, "aperture_s": aperture,
                     "clock_to_q_s": ckq, "memory_v": memory, "unresolved": unresolved,
@@ -729,6 +736,10 @@ def measure(corner, runner):
     }
     from model import detect
     result.update(detect.measure(runner, point["sampler_cm_v"]))
+    from model import pumpcharge
+    result.update(pumpcharge.measure(runner, point))
+    from model import samplernoise
+    result["noise"] = samplernoise.measure(runner, point, aperture)
     try:
         from model import frontend
     except ImportError:
@@ -814,11 +825,30 @@ def check(data):
     for block, keys in (("sigdet", ("threshold_mv",)), ("vwin", ("low_v", "high_v"))):
         for key in keys:
             _number(_get(_get(data, block, "parameters"), key, block), f"{block}.{key}")
+    ring = _get(data, "ring", "parameters")
+    for key in ("period_jitter_s", "diffusion_s", "phase_noise_1mhz_dbc", "run_s", "cycles",
+                "pushing_hz_per_v"):
+        _number(_get(ring, key, "ring"), f"ring.{key}")
+    if not isinstance(_get(ring, "flicker", "ring"), bool):
+        raise ValueError("ring.flicker: not true or false")
+    for key in ringnoise.RIPPLE_HZ:
+        _number(_get(_get(ring, "ripple_jitter_s", "ring"), key, "ring.ripple_jitter_s"),
+                f"ring.ripple_jitter_s.{key}")
+    if not (ring["period_jitter_s"] > 0 and ring["diffusion_s"] > 0 and ring["cycles"] > 0):
+        raise ValueError("ring: jitter, diffusion and cycle count must be positive")
+
     ctle = _get(data, "ctle", "parameters")
     for key in ("freq_hz", "h_re", "h_im"):
         _numbers(_get(ctle, key, "ctle"), f"ctle.{key}")
     for key in ("boost_db", "dc_gain_db", "output_cm_v"):
         _number(_get(ctle, key, "ctle"), f"ctle.{key}")
+    from model import pumpcharge
+    pumpcharge.check(data, _number)
+    noise = _get(data, "noise", "parameters")
+    for key in ("ctle_rms_v", "sampler_rms_v", "total_rms_v", "sensitivity_v", "aperture_width_s"):
+        if not _number(_get(noise, key, "noise"), f"noise.{key}") >= 0:
+            raise ValueError(f"noise.{key}: negative")
+    _numbers(_get(noise, "edge_offsets_v", "noise"), "noise.edge_offsets_v", 4)
     return data
 
 

@@ -1,8 +1,7 @@
 """Pattern eye of the model over the lane's own bits and counted window."""
 import numpy as np
 
-from benches import measure
-from model import frontend, pda
+from model import frontend, measure
 
 # the lane's pattern
 PRBS_SEED = 0x5B
@@ -10,6 +9,10 @@ WARMUP_BITS = 16
 COUNTED_BITS = 128
 MARGIN_BITS = 24
 STEP = 0.25e-12
+
+# The lane aligns its received bits to the sent ones before it counts, so its first counted bit
+# is any from the end of the warm-up to where the window meets the last sent bit.
+FIRST_COUNTED = range(WARMUP_BITS, WARMUP_BITS + MARGIN_BITS + 1)
 
 
 class PatternError(measure.MeasureError):
@@ -78,44 +81,39 @@ def sampling_centre(crossing, best, unit):
 
 
 def eye(time, wave, bits, unit, centre, first_counted=WARMUP_BITS, counted=COUNTED_BITS):
-    """Fold over the counted bits as the lane folds its eye; returns (height, width in UI).
+    """Fold over the counted bits as the lane folds its eye.
 
     Bit n is centred at centre + n T and the window runs over bits first_counted to
-    first_counted + counted - 1."""
+    first_counted + counted - 1. Returns the height (V), the longest open run of bins (UI) and
+    the width at 0 V about the sampling instant, the fold's phase 0 (UI)."""
+    if first_counted < 0 or first_counted + counted > len(bits):
+        raise PatternError(f"bits {first_counted} to {first_counted + counted - 1} are not all sent")
     window = (centre + (first_counted - 0.5) * unit,
               centre + (first_counted + counted - 0.5) * unit)
     if window[1] > time[-1]:
         raise PatternError("the counted window runs past the rebuilt waveform")
     try:
-        _, opening, low, high = measure.fold_eye(time, wave, bits, centre, unit, *window)
+        phase, opening, low, high = measure.fold_eye(time, wave, bits, centre, unit, *window)
+        left, right = measure.eye_edges(phase, low, high, 0.0)
     except measure.MeasureError as problem:
         raise PatternError(str(problem)) from None
-    return measure.eye_height(opening), measure.eye_width(low, high)
+    return {"height_v": measure.eye_height(opening), "width_ui": measure.eye_width(low, high),
+            "instant_width_ui": left + right}
 
 
-def pattern_eye(front_end, unit, best, bits=None, start=0.0):
-    """The model's eye over the lane's bits: height (V), width (UI), crossing phase (s)."""
+def pattern_eye(front_end, unit, best, bits=None, start=0.0, firsts=(WARMUP_BITS,)):
+    """The model's eye over the lane's bits, folded about the lane's sampling instant.
+
+    Returns the crossing phase and the sampling instant after a bit's start (s), and under
+    "counted" the figures of eye() from each first counted bit in firsts. The figures from the
+    first of firsts are given at the top level as well."""
     bits = lane_bits() if bits is None else np.asarray(bits)
+    if len(firsts) == 0:
+        raise PatternError("no first counted bit to fold from")
     time, wave = rebuild(front_end, bits, unit, start)
     crossing = wave_crossing_phase(time, wave, unit, start)
     centre = start + sampling_centre(crossing, best, unit)
-    height, width = eye(time, wave, bits, unit, centre)
-    return {"height_v": height, "width_ui": width, "crossing_s": crossing,
-            "centre_s": centre - start}
-
-
-def figures(ctle, tx_ppm):
-    """The front end's eye figures from the block parameters' "ctle" entry."""
-    front_end = frontend.FrontEnd(ctle)
-    unit = pda.unit_interval(tx_ppm)
-    time, response, idle = pda.pulse_response(front_end, unit)
-    peak = pda.eye(time, response, unit)
-    result = {"pda_height_mv": peak["height_v"] * 1e3, "pda_width_ps": peak["width_s"] * 1e12,
-              "pda_best_ps": peak["best_s"] * 1e12}
-    result.update(pda.margins(peak["height_v"], peak["width_s"], unit))
-    eye_figures = pattern_eye(front_end, unit, peak["best_s"])
-    result.update({"pattern_eye_mv": eye_figures["height_v"] * 1e3,
-                   "pattern_width_ui": eye_figures["width_ui"],
-                   "crossing_ps": eye_figures["crossing_s"] * 1e12,
-                   "sample_ps": eye_figures["centre_s"] * 1e12})
+    counted = {int(first): eye(time, wave, bits, unit, centre, first) for first in firsts}
+    result = {"crossing_s": crossing, "centre_s": centre - start, "counted": counted}
+    result.update(counted[int(firsts[0])])
     return result

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from model import blocks, frontend, loop, pattern, pda, train
+from model import blocks, frontend, jitter, loop, pattern, pda, pumpcharge, ringnoise, samplernoise, train
 
 WINDOW = {"warmup": pattern.WARMUP_BITS, "counted": pattern.COUNTED_BITS,
           "margin": pattern.MARGIN_BITS}
@@ -21,22 +21,65 @@ def log(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
 
 
-def eye_figures(ctle, tx_ppm):
-    """Peak-distortion eye and the pattern eye over the lane's bits."""
+def eye_figures(ctle, tx_ppm, level=None):
+    """Peak-distortion eye, with its width at level where one is given, and the pattern eye over
+    the lane's bits from every first counted bit the lane can take."""
     front_end = frontend.FrontEnd(ctle)
     unit = pda.unit_interval(tx_ppm)
     time, response, _ = pda.pulse_response(front_end, unit)
-    peak = pda.eye(time, response, unit)
-    folded = pattern.pattern_eye(front_end, unit, peak["best_s"])
+    peak = pda.eye(time, response, unit, level)
+    folded = pattern.pattern_eye(front_end, unit, peak["best_s"], firsts=pattern.FIRST_COUNTED)
     eye = loop.Eye.from_phases(peak["phase_s"], peak["opening_v"], folded["crossing_s"], unit)
-    figures = {"pda_height_mv": peak["height_v"] * 1e3, "pda_width_ui": peak["width_s"] / unit}
+    figures = {"pda_height_mv": peak["height_v"] * 1e3}
+    if level is not None:
+        middle = ((peak["low_s"] + peak["high_s"]) / 2 - folded["crossing_s"]) / unit % 1.0
+        figures.update({"pda_width_ui": peak["width_s"] / unit, "pda_middle_ui": middle})
     figures.update({"pattern_eye_mv": folded["height_v"] * 1e3,
                     "pattern_width_ui": folded["width_ui"]})
     return figures, eye, folded
 
 
-def at_corner(runner):
-    """Everything the model bench prints, and the lane's start point."""
+def model_eye(found, first_counted):
+    """The model's eye over the bits that the lane counted, from its first counted bit: height,
+    and width at 0 V about the sampling instant."""
+    try:
+        eye = found["model_eye"][str(int(first_counted))]
+        return {"model_eye_mv": float(eye["height_v"]) * 1e3,
+                "model_eye_width_ui": float(eye["instant_width_ui"])}
+    except (KeyError, TypeError, ValueError):
+        raise ModelError(f"the model folded no eye from bit {first_counted}") from None
+
+
+def margin_figures(figures, budget, runs, unit):
+    """Margins with the loop's terms: random jitter at the sampler (rj_ps), the dither of the
+    tracking run without random sources (dither_quiet_ps), and twice the worse training run's mean
+    sampling position off the middle of the peak-distortion span.
+
+    The dither is taken without the random sources because rj_ps already holds them. The tracking
+    term is taken against the span's middle (pda_middle_ui, from the crossing), since the width W
+    is that span, and its tallest point is not where a bang-bang loop settles."""
+    for name in ("rj_ps", "dither_quiet_ps"):
+        if name not in figures:
+            raise ModelError(f"no {name} for the timing budget")
+    try:
+        positions = [float(run["sampling_position_ui"]) for run in runs.values()]
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("a training run gave no sampling position for the timing budget") from None
+    if not positions or not np.all(np.isfinite(positions)):
+        raise ModelError("a training run gave no sampling position for the timing budget")
+    middle = figures["pda_middle_ui"]
+    tracking = 2 * max(abs((position - middle + 0.5) % 1.0 - 0.5) for position in positions) * unit
+    dither = figures["dither_quiet_ps"] * 1e-12
+    try:
+        budget = budget.with_loop(figures["rj_ps"] * 1e-12, dither, tracking)
+        return pda.margins(figures["pda_height_mv"] * 1e-3, figures["pda_width_ui"] * unit, unit, budget)
+    except pda.PdaError as problem:
+        raise ModelError(str(problem)) from None
+
+
+def at_corner(runner, jitter_runs=True):
+    """Everything the model bench prints, and the lane's start point; without jitter_runs the
+    tolerance, transfer and bathtub are left out and only the random jitter runs."""
     corner = runner.corner
     folder = corner.folder
     parameters = blocks.measure(corner, runner)
@@ -45,14 +88,21 @@ def at_corner(runner):
     blocks.write(folder / "blocks.json", parameters)
     log(f"block runs {runner.cpu:.0f} CPU s")
 
-    figures, eye, folded = eye_figures(parameters["ctle"], corner.tx_ppm)
+    try:
+        budget = pda.Budget.measured(parameters)
+    except pda.PdaError as problem:
+        raise ModelError(str(problem)) from None
+    figures, eye, folded = eye_figures(parameters["ctle"], corner.tx_ppm, 2 * budget.voltage_v)
     eye.save(folder / "eye.json")
+
+    # block figures behind the loop and the budgets
+    for block in (ringnoise, samplernoise, pumpcharge):
+        figures.update(block.figures(parameters))
 
     runs = {}
     for name, sign in SIGNS:
         try:
-            runs[name] = train.train(folder / "blocks.json", sign * corner.tx_ppm,
-                                     folder / f"train_{name}", eye=folder / "eye.json")
+            runs[name] = train.train(folder / "blocks.json", sign * corner.tx_ppm, folder / f"train_{name}")
         except train.TrainError as problem:
             raise ModelError(f"training at {sign * corner.tx_ppm:+.0f} ppm: {problem}") from None
         result = runs[name]
@@ -70,11 +120,14 @@ def at_corner(runner):
         if run["locked"] and not run["still_locked"]:
             log(f"{name}: lost lock while tracking")
 
-    # the timing budget takes its dither from the loop model
+    # jitter tolerance, transfer and random jitter, tracked from the +tx_ppm run's locked state
+    try:
+        figures.update(jitter.at_corner(folder, runs["plus"], only_random=not jitter_runs, log=log))
+    except jitter.JitterError as problem:
+        raise ModelError(f"jitter: {problem}") from None
+
     dither = max(run["dither_ps"] for run in runs.values()) * 1e-12
-    unit = pda.unit_interval(corner.tx_ppm)
-    figures.update(pda.margins(figures["pda_height_mv"] * 1e-3, figures["pda_width_ui"] * unit, unit,
-                               dither=dither))
+    figures.update(margin_figures(figures, budget, runs, pda.unit_interval(corner.tx_ppm)))
 
     plus = runs["plus"]
     figures.update({
@@ -94,8 +147,9 @@ def at_corner(runner):
     })
     for lane, code in enumerate(plus["trim"]):
         figures[f"trim{lane}"] = int(code)
-    # the noise and jitter behind the error estimates
-    figures.update({f"assumed_{name}": value for name, value in loop.assumptions().items()})
+    # what the loop model still assumes
+    figures.update({f"assumed_{name}": value for name, (value, _) in loop.assumptions().items()
+                    if value is not None})
     if not (plus["locked"] and plus["still_locked"]):
         return figures, None
 
@@ -112,7 +166,7 @@ def at_corner(runner):
         "vcm_v": parameters["vcm_v"],
         "aperture_s": parameters["sampler"]["aperture_s"],
         "sample_at_s": folded["centre_s"],
-        "pattern_eye_v": folded["height_v"],
+        "model_eye": {str(first): eye for first, eye in folded["counted"].items()},
         "bits": pattern.lane_bits(),
         "window": WINDOW,
         "other_cpu_s": figures["train_cpu_s"],

@@ -1,6 +1,6 @@
 """The real logic trained on the loop model: cocotb on Icarus, from reset to lock and tracking.
 
-Usage: python3 -m model.train PARAMETERS.json {+300|-300} FOLDER [--eye EYE.json] [--trace TRACE.json]
+Usage: python3 -m model.train PARAMETERS.json {+300|-300} FOLDER [--bits N] [--trace TRACE.json]
 """
 import argparse
 import json
@@ -76,18 +76,17 @@ def simulate(folder, test_module, settings, testcase=None, rtl=LOGIC):
     return tests, failed, results
 
 
-def train(parameters, tx_ppm, folder, eye=None, track_bits=100_000, seed=1, rtl=LOGIC, trace=None):
+def train(parameters, tx_ppm, folder, track_bits=100_000, seed=1, rtl=LOGIC, trace=None):
     """Train and track once at one corner's block parameters and a far end at tx_ppm.
 
     Returns a dict with lock_time_us, bits, errors (the model's), rtl_errors (the PRBS7 checker's),
-    band, band_error_ppm, start_error_ppm, vctrl_v, trim, cal_fail, sampling_phase_ps, dither_ps,
-    the assumed noise and jitter, and cpu_s. With trace, the run also writes one row a reference
-    cycle to that file (logic/bench/closed_loop.py TRACE_COLUMNS).
+    band, band_error_ppm, icp, start_error_ppm, vctrl_v, trim, cal_fail, sampling_phase_ps,
+    sampling_position_ui, sampling_rms_ps, dither_ps, the model's numeric assumptions, and cpu_s.
+    With trace, the run also writes one row a reference cycle to that file
+    (logic/bench/closed_loop.py TRACE_COLUMNS).
     """
     try:
         loop.load(parameters)
-        if eye is not None:
-            loop.Eye.load(eye)
     except loop.ParameterError as problem:
         raise TrainError(str(problem)) from None
     folder = Path(folder).resolve()
@@ -96,8 +95,7 @@ def train(parameters, tx_ppm, folder, eye=None, track_bits=100_000, seed=1, rtl=
     if result_file.exists():
         result_file.unlink()
     settings = {"parameters": str(Path(parameters).resolve()), "tx_ppm": float(tx_ppm),
-                "eye": None if eye is None else str(Path(eye).resolve()), "track_bits": int(track_bits),
-                "seed": int(seed), "result": str(result_file)}
+                "track_bits": int(track_bits), "seed": int(seed), "result": str(result_file)}
     environment = {"LOOP_TRAIN": settings}
     if trace is not None:
         trace = Path(trace).resolve()
@@ -120,13 +118,12 @@ def main():
     parser.add_argument("parameters")
     parser.add_argument("tx_ppm", type=float)
     parser.add_argument("folder")
-    parser.add_argument("--eye")
     parser.add_argument("--bits", type=int, default=100_000)
     parser.add_argument("--trace", help="write a trace of the run, one row a reference cycle")
     arguments = parser.parse_args()
     try:
-        result = train(arguments.parameters, arguments.tx_ppm, arguments.folder, eye=arguments.eye,
-                       track_bits=arguments.bits, trace=arguments.trace)
+        result = train(arguments.parameters, arguments.tx_ppm, arguments.folder, track_bits=arguments.bits,
+                       trace=arguments.trace)
     except TrainError as problem:
         print(f"train failed: {problem}", file=sys.stderr)
         return 1

@@ -88,7 +88,7 @@ def test_ones_lost_counts_ones_below_the_threshold():
 def test_seen_top_sits_below_the_lowest_ones():
     ones = [0.05] * 4 + [0.2] * 60
     # 16 of a window's 256 ones are low, so two lost is an eighth of them, 1.15 sigma below
-    assert adapt.seen_top(ones, 0.12) == pytest.approx(0.05 - 1.150 * loop.SAMPLER_NOISE, abs=5e-5)
+    assert adapt.seen_top(ones, 0.12) == pytest.approx(0.05 - 1.150 * adapt.MEASURED_TOTAL_NOISE, abs=5e-5)
     assert adapt.seen_top(ones, 0.04) is None
     assert adapt.seen_top([-0.01] * 8, 0.12) == 0.0
 

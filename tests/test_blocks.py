@@ -297,13 +297,24 @@ def valid():
                 "curves": {"6": {"vctrl_v": VOLTS, "freq_hz": FREQS}},
                 "kvco_hz_per_v": {"6": 2.8e9}},
         "clock": {"spacing_error_s": [0.0] * 8, "duty": [0.5] * 8},
+        "ring": {"period_jitter_s": 107e-15, "diffusion_s": 5.0e-17, "phase_noise_1mhz_dbc": -90.9,
+                 "run_s": 8e-9, "cycles": 31, "flicker": False, "pushing_hz_per_v": 4.7e9,
+                 "ripple_jitter_s": {"125e6": 3.0e-12, "500e6": 0.9e-12}},
         "cp": {"pfd": {"code": "111", "vctrl_v": VOLTS, "up_a": [40e-6] * 3, "dn_a": [40e-6] * 3},
                "bb": {"code": "000", "vctrl_v": VOLTS, "up_a": [0.5e-6] * 3, "dn_a": [0.5e-6] * 3}},
+        "bb": {"charge_c": {"up": [154e-18, 273e-18, 329e-18, 353e-18],
+                            "down": [17e-18, 19e-18, 2e-18, -11e-18]},
+               "code": "000", "idle_charge_c": 0.0},
+        "pfd": {"reset_s": 106e-12},
+        "lf": {"hold_ohm": 5.9e3, "switch_ohm": 182.0, "track_c_f": 0.28e-12, "pfd_c_f": 2.6e-12},
         "sampler": {"codes": list(blocks.SAMPLER_CODES), "threshold_v": [0.0] * 14,
                     "aperture_s": 9e-12, "clock_to_q_s": 45e-12},
         "ctle": {"freq_hz": [1e6, 8e9], "h_re": [1.0, 3.0], "h_im": [0.0, 1.0], "boost_db": 14.0,
                  "dc_gain_db": -0.3, "output_cm_v": 0.51},
         "sigdet": dict(blocks.STAND_INS["sigdet"]), "vwin": dict(blocks.STAND_INS["vwin"]),
+        "noise": {"ctle_rms_v": 3.0e-3, "sampler_rms_v": 1.37e-3, "total_rms_v": 3.3e-3,
+                  "sensitivity_v": 6e-6, "aperture_width_s": 12.3e-12,
+                  "edge_offsets_v": [8.1e-3, 25.9e-3, 17.6e-3, -16.5e-3]},
         "cpu_s": 120.0,
     }
 
@@ -326,7 +337,10 @@ def test_curve_over_the_whole_control_range_round_trips(tmp_path):
 
 @pytest.mark.parametrize("where", [("vco", "bands_hz"), ("cp", "bb"), ("sampler", "aperture_s"),
                                    ("clock", "duty"), ("vmid_v",), ("ctle", "boost_db"),
-                                   ("vwin", "low_v"), ("generated",)])
+                                   ("vwin", "low_v"), ("generated",), ("ring", "diffusion_s"),
+                                   ("ring", "flicker"), ("ring", "ripple_jitter_s", "500e6"),
+                                   ("bb", "charge_c", "down"), ("pfd", "reset_s"), ("lf", "track_c_f"),
+                                   ("noise", "aperture_width_s"), ("noise", "edge_offsets_v")])
 def test_missing_key_is_refused(tmp_path, where):
     data = valid()
     table = data
@@ -354,6 +368,9 @@ def test_missing_key_is_refused(tmp_path, where):
     lambda d: d["vco"]["curves"]["6"]["freq_hz"].reverse(),
     lambda d: d["vco"]["curves"]["6"].__setitem__("vctrl_v", [0.20, 0.35, 0.50]),
     lambda d: d.__setitem__("vdd", "0.7"),
+    lambda d: d["noise"]["edge_offsets_v"].pop(),
+    lambda d: d["noise"].__setitem__("total_rms_v", -3.3e-3),
+    lambda d: d["noise"].__setitem__("ctle_rms_v", math.inf),
 ])
 def test_garbled_value_is_refused(change):
     data = copy.deepcopy(valid())

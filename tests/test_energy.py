@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import energy, measure
+from benches import energy
+from model import measure
 
 LANE = """* lane
 .subckt rx_lane a b vdd vss

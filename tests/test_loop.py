@@ -1,4 +1,5 @@
 import copy
+from pathlib import Path
 import json
 import math
 
@@ -13,6 +14,12 @@ CODES = ["-31", "-16", "-8", "-4", "-2", "-1", "-0", "+0", "1", "2", "4", "8", "
 KVCO = 5e9
 PFD = Controls(band=5, hold_mid=False, div_rst=False)
 BB = Controls(band=5, hold_mid=False, div_rst=False, sel_bb=True, icp=0)
+
+
+SQUARE = 0.15
+CHARGES = [0.5e-6 * (125e-12 + (n - 1) * 62.5e-12) for n in range(1, 5)]
+DOWN = [-q for q in CHARGES]
+FILTER = loop.Filter(r1=3.3e3, c1=27e-12, c2=0.27e-12, c2b=2.43e-12)
 
 
 def block_table():
@@ -31,12 +38,25 @@ def block_table():
                    "bb": {"code": "000", "vctrl_v": pump_volts, "up_a": [0.5e-6] * 3, "dn_a": [0.5e-6] * 3}},
             "sampler": {"codes": CODES, "threshold_v": [0.15e-3 - 2.5e-3 * int(c) for c in CODES],
                         "aperture_s": 3e-12, "clock_to_q_s": 30e-12},
-            "vwin": {"low_v": 0.23, "high_v": 0.47, "source": "stand-in"}}
+            "vwin": {"low_v": 0.23, "high_v": 0.47, "source": "stand-in"},
+            "ring": {"diffusion_s": 5e-16},
+            "noise": {"total_rms_v": 1e-3, "edge_offsets_v": [0.0] * 4},
+            "bb": {"charge_c": {"up": CHARGES, "down": DOWN}, "code": "000", "idle_charge_c": 0.0},
+            "pfd": {"reset_s": 50e-12},
+            "lf": {"hold_ohm": 2.5e3, "switch_ohm": 280.0, "track_c_f": 0.285e-12, "pfd_c_f": 2.62e-12},
+            "ctle": {}}
 
 
-def make_loop(table=None, tx_ppm=300, seed=3):
-    blocks = loop.Blocks.from_dict(table or block_table())
-    return loop.Loop(blocks, loop.triangle_eye(), tx_ppm, seed=seed)
+def square(bits=loop.PRBS7, one=SQUARE, zero=-SQUARE):
+    return {"prbs7": loop.Waveform.from_levels(bits, one, zero)}
+
+
+def make_loop(table=None, tx_ppm=300, seed=3, quiet=True):
+    blocks = loop.Blocks.from_dict(table or block_table(), FILTER)
+    model = loop.Loop(blocks, tx_ppm, seed=seed, waveforms=square())
+    if quiet:
+        model.noise = set()
+    return model
 
 
 def run(model, controls, cycles):
@@ -59,7 +79,7 @@ def test_pfd_settles_at_32_times_ref():
 
 def linear_response(current, kvco, time, step):
     """Frequency error after a step of the VCO's own frequency, of the linear PFD loop."""
-    r1, c1, c2 = loop.R1, loop.C1, loop.C2
+    r1, c1, c2 = FILTER.r1, FILTER.c1, FILTER.c2 + FILTER.c2b
     # G(s) = Icp Kvco (1 + s R1 C1) / (N s^2 (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
     gain = current * kvco / (loop.DIVIDE * (c1 + c2))
     pole = r1 * c1 * c2 / (c1 + c2)
@@ -88,7 +108,7 @@ def test_pfd_settling_follows_the_loop_bandwidth():
 
 def test_hold_keeps_vctrl_at_vmid_with_the_divider_stopped():
     model = make_loop()
-    model.vctrl = model.vzero = 0.45
+    model.vctrl = model.vzero = model.vc2b = 0.45
     last = run(model, Controls(band=5, hold_mid=True, div_rst=True), 400)[-1]
     assert last.vctrl == pytest.approx(0.347, abs=1e-3)
 
@@ -110,11 +130,15 @@ def test_bb_tracks_the_far_end(ppm):
     assert abs(model.sampling_phase()) < 3e-12
 
 
-def test_swapped_bb_pump_loses_the_data():
-    table = block_table()
-    bb = table["cp"]["bb"]
-    bb["up_a"], bb["dn_a"] = [-x for x in bb["up_a"]], [-x for x in bb["dn_a"]]
-    model = make_loop(table)
+def test_swapped_votes_lose_the_data():
+    model = make_loop()
+    measured = model.blocks.votes
+
+    def swapped(up, down):
+        ups, downs, idle = measured(up, down)
+        return [-q for q in ups], [-q for q in downs], -idle
+
+    model.blocks.votes = swapped
     run(model, Controls(band=5), 50)
     run(model, PFD, 1000)
     run(model, BB, 600)
@@ -126,7 +150,7 @@ def test_swapped_bb_pump_loses_the_data():
 
 # sampler in cal
 def test_one_probability_at_zero_and_both_signs():
-    blocks = loop.Blocks.from_dict(block_table())
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
     normal = lambda x: 0.5 * math.erfc(-x / math.sqrt(2))
     assert blocks.one_probability(0b000000) == pytest.approx(normal(-0.15), abs=1e-4)
     assert blocks.one_probability(0b000001) == pytest.approx(normal(2.35), abs=1e-4)
@@ -138,7 +162,7 @@ def test_one_probability_at_zero_and_both_signs():
 def test_swapped_trim_sign_shows():
     table = block_table()
     table["sampler"]["threshold_v"] = [0.15e-3 + 2.5e-3 * int(c) for c in CODES]
-    blocks = loop.Blocks.from_dict(table)
+    blocks = loop.Blocks.from_dict(table, FILTER)
     assert blocks.one_probability(0b000001) < 0.01
     assert blocks.one_probability(0b100001) > 0.99
 
@@ -161,10 +185,10 @@ def test_window_and_signal_stand_ins():
     for pump in table["cp"].values():
         pump["up_a"] = pump["dn_a"] = [0.0] * 3
     model = make_loop(table)
-    model.vctrl = model.vzero = 0.48
+    model.vctrl = model.vzero = model.vc2b = 0.48
     cycle = model.step(Controls(band=5, hold_mid=False, div_rst=True))
     assert cycle.vhigh and not cycle.vlow and cycle.sig
-    model.vctrl = model.vzero = 0.22
+    model.vctrl = model.vzero = model.vc2b = 0.22
     model.far_end = "idle"
     cycle = model.step(Controls(band=5, hold_mid=False, div_rst=True))
     assert cycle.vlow and not cycle.vhigh and not cycle.sig
@@ -194,12 +218,29 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda t: t["vco"]["curves"]["5"]["freq_hz"].reverse(),
     lambda t: t["vco"]["curves"]["5"]["freq_hz"].__setitem__(1, 4.5e9),
     lambda t: t["params"].pop("rscale"),
+    lambda t: t.pop("ring"),
+    lambda t: t["ring"].pop("diffusion_s"),
+    lambda t: t["noise"].pop("total_rms_v"),
+    lambda t: t["noise"]["edge_offsets_v"].pop(),
+    lambda t: t["bb"]["charge_c"]["up"].pop(),
+    lambda t: t["bb"]["charge_c"].update(up=DOWN, down=CHARGES),
+    lambda t: t["bb"]["charge_c"]["down"].__setitem__(2, 2e-16),
+    lambda t: t["lf"].__setitem__("pfd_c_f", 0.285e-12),
+    lambda t: t["lf"].__setitem__("pfd_c_f", 0.2e-12),
+    lambda t: t["lf"].pop("track_c_f"),
+    lambda t: t["bb"].pop("idle_charge_c"),
+    lambda t: t["bb"].__setitem__("code", "011"),
+    lambda t: t["pfd"].pop("reset_s"),
+    lambda t: t["lf"].pop("hold_ohm"),
+    lambda t: t["lf"].__setitem__("switch_ohm", 0.0),
+    lambda t: t.pop("ctle"),
+    lambda t: t.pop("temp"),
 ])
 def test_incomplete_parameters_fail(spoil):
     table = copy.deepcopy(block_table())
     spoil(table)
     with pytest.raises(ParameterError):
-        loop.Blocks.from_dict(table)
+        loop.Blocks.from_dict(table, FILTER)
 
 
 # vco curve
@@ -246,7 +287,7 @@ def test_nine_point_curve_is_read_without_extension():
     table = block_table()
     bands = table["vco"]["bands_hz"]
     table["vco"]["curves"] = {"5": {"vctrl_v": NINE, "freq_hz": [bent(v) * bands[5] / 4e9 for v in NINE]}}
-    blocks = loop.Blocks.from_dict(table)
+    blocks = loop.Blocks.from_dict(table, FILTER)
     assert blocks.vco_frequency(5, 0.23) == pytest.approx(bent(0.23) * bands[5] / 4e9)
     assert blocks.vco_frequency(6, 0.47) == pytest.approx(bent(0.47) * bands[6] / 4e9)
 
@@ -275,6 +316,365 @@ def test_eye_folds_from_the_crossing(tmp_path):
     eye.save(tmp_path / "eye.json")
     again = loop.Eye.load(tmp_path / "eye.json")
     assert again.centre == pytest.approx(eye.centre)
-    # 150 mV a half at the top, and 15 mV a half 18 ps away, under the 20 mV budget
-    assert eye.margin(35 / 62.5) == pytest.approx(0.15 - 0.02)
-    assert eye.margin(35 / 62.5 + 18 / 62.5) < 0
+
+
+# loop filter from the netlist
+NETLIST = """* filter
+.subckt lf vctrl hold_mid sel_bb vmid vdd vss
+R1 vctrl zero {3.3k*rscale}
+C1 zero vss {27p*cscale}
+C2 vctrl vss {0.27p*cscale}
+C2b c2b vss {2.43p*cscale}
+Cw_zero zero vss {cwire}
+.ends lf
+"""
+
+
+def test_filter_is_read_from_the_netlist():
+    values = loop.Filter.from_netlist(NETLIST)
+    assert values == loop.Filter(r1=3.3e3, c1=27e-12, c2=0.27e-12, c2b=2.43e-12)
+    assert loop.Filter.from_netlist(NETLIST.replace("{27p*", "{2.7e-11*")).c1 == pytest.approx(27e-12)
+
+
+def test_project_filter_splits_c2():
+    values = loop.Filter.read()
+    assert values.c2 + values.c2b == pytest.approx(2.7e-12)
+    assert values.c2 < values.c2b
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda text: text.replace("C2b c2b vss {2.43p*cscale}\n", ""),
+    lambda text: text.replace("{0.27p*cscale}", "{0.27p*rscale}"),
+    lambda text: text.replace("{3.3k*rscale}", "{three*rscale}"),
+    lambda text: text.replace("R1 vctrl zero", "R1 vctrl vss"),
+    lambda text: text.replace("C1 zero vss {27p*cscale}", "C1 zero vss {27p*cscale}\nC1 zero vss {1p*cscale}"),
+    lambda text: text.replace(".subckt lf", ".subckt filter"),
+    lambda text: text.replace("{27p*cscale}", "{0p*cscale}"),
+])
+def test_wrong_or_missing_filter_value_fails(spoil):
+    with pytest.raises(ParameterError):
+        loop.Filter.from_netlist(spoil(NETLIST))
+
+
+def test_missing_filter_netlist_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        loop.Filter.read(tmp_path / "lf.sp")
+
+
+# ring phase walk
+def walk_increments(diffusion, cycles, lag, sources=("ring",)):
+    table = block_table()
+    table["ring"]["diffusion_s"] = diffusion
+    for pump in table["cp"].values():
+        pump["up_a"] = pump["dn_a"] = [0.0] * 3
+    model = make_loop(table)
+    model.noise = set(sources)
+    frequency = model.frequency(5)
+    phases = []
+    for _ in range(cycles):
+        model.step(Controls(band=5, hold_mid=False, div_rst=True))
+        phases.append(model.phase)
+    drift = np.array(phases) / frequency - (np.arange(cycles) + 1) * loop.REFERENCE_PERIOD
+    return drift[lag:] - drift[:-lag]
+
+
+@pytest.mark.parametrize("lag", [1, 8])
+def test_phase_walk_variance_grows_as_c_t(lag):
+    diffusion = 1e-15
+    steps = walk_increments(diffusion, 3000, lag)[::lag]
+    expected = diffusion * lag * loop.REFERENCE_PERIOD
+    assert np.var(steps) == pytest.approx(expected, rel=0.25 if lag > 1 else 0.1)
+
+
+def test_phase_walk_stops_without_its_source():
+    assert np.ptp(walk_increments(1e-15, 50, 1, sources=())) < 1e-18
+
+
+# R1 noise
+def resistor_variance(joined, substeps=40_000, dt=loop.REFERENCE_PERIOD / loop.SUBSTEPS):
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    model = make_loop()
+    step = blocks.filter_steps(dt)[joined, False]
+    draws = np.random.default_rng(5).standard_normal((substeps, 3)).tolist()
+    voltages = []
+    for draw in draws:
+        model.filter(0.0, step, draw)
+        voltages.append(model.vctrl)
+    return np.var(voltages[1000:])
+
+
+def test_resistor_noise_matches_4ktr_through_the_filter():
+    # 4kTR1 through R1 between C1 and C2 leaves kT C1 / (C2 (C1 + C2)) on vctrl
+    kt = loop.BOLTZMANN * (25 + 273.15)
+    c1, c2 = FILTER.c1, FILTER.c2
+    expected = kt * c1 / (c2 * (c1 + c2))
+    assert resistor_variance(False) == pytest.approx(expected, rel=0.1)
+    assert resistor_variance(False, substeps=20_000, dt=1e-9) == pytest.approx(expected, rel=0.1)
+
+
+def test_resistor_noise_falls_with_c2b_joined():
+    kt = loop.BOLTZMANN * (25 + 273.15)
+    tracking = kt * FILTER.c1 / (FILTER.c2 * (FILTER.c1 + FILTER.c2))
+    assert resistor_variance(True) < 0.3 * tracking
+
+
+# votes
+# charges small enough to leave vctrl alone, that tell the pair counts apart
+TINY = 1e-24
+COUNTS_UP = [TINY * n for n in range(5)]
+COUNTS_DOWN = [-10 * TINY * n for n in range(5)]
+
+
+def cycle_counts(charges):
+    """The charge of each 4 GHz cycle after the first reference cycle, in TINY, from the substeps
+    that ended one; with the far end at 4.0 GHz a cycle ends within each substep or on its edge."""
+    counted = np.round(np.array(charges[loop.SUBSTEPS:]) / TINY)
+    return counted[counted != 0]
+
+
+def voted_charge(bits, position, cycles=20, idle=0.0):
+    """Charge the votes put on the filter, with the data samplers at a position within the bit."""
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    model = loop.Loop.tracking(blocks, 0.0, 5, waveforms=square(bits))
+    model.noise = set()
+    model.tx_start = model.sample_offsets[0] - position * model.unit_tx
+    charges = []
+    measured = model.bang_bang
+
+    def counted(*arguments):
+        charge, errors = measured(*arguments)
+        charges.append(charge)
+        return charge, errors
+
+    model.bang_bang = counted
+    blocks.votes = lambda up, down: (COUNTS_UP, COUNTS_DOWN, idle)
+    model.run(cycles)
+    return cycle_counts(charges)
+
+
+def test_votes_count_pairs_and_pick_the_charge():
+    clock = [1, 0] * 64
+    # samplers late: each edge sample already holds the next bit, four up votes a cycle
+    late = voted_charge(clock, 0.7)
+    assert len(late) > 500 and np.all(late == 4)
+    # samplers early: four down votes a cycle
+    assert np.all(voted_charge(clock, 0.3) == -40)
+    # two transitions a 4 GHz cycle, late
+    assert np.all(voted_charge([1, 1, 0, 0] * 32, 0.7) == 2)
+    # the pump's charge in every cycle, votes or none
+    assert np.all(voted_charge([1, 1, 0, 0] * 32, 0.7, idle=100 * TINY) == 102)
+
+
+def test_vote_charge_follows_the_pump_code():
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    up, down, idle = blocks.votes(*blocks.pump(0, blocks.vmid))
+    assert up == pytest.approx([0.0] + CHARGES) and down == pytest.approx([0.0] + DOWN) and idle == 0.0
+    up, down, _ = blocks.votes(*blocks.pump(7, blocks.vmid))
+    assert up[2] == pytest.approx(80 * CHARGES[1])
+    assert down[3] == pytest.approx(80 * DOWN[2])
+    up, down, _ = blocks.votes(*blocks.pump(1, blocks.vmid))
+    assert up[4] == pytest.approx(2 * CHARGES[3])
+
+
+def test_unmeasured_pump_codes_scale_by_their_legs():
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    assert blocks.pump(1, 0.35) == pytest.approx((1.0e-6, 1.0e-6))
+    assert blocks.pump(3, 0.35) == pytest.approx((2.0e-6, 2.0e-6))
+    assert blocks.pump(4, 0.35) == pytest.approx((10e-6, 10e-6))
+    assert blocks.pump(6, 0.35) == pytest.approx((30e-6, 30e-6))
+
+
+def test_sampling_position_is_a_circular_mean():
+    model = make_loop()
+    model.data_record = [(0.0, position, 0.1, 0.0, 1, 1, 0, 0) for position in (0.98, 0.04, 0.96, 0.02)]
+    assert (model.sampling_position() + 0.5) % 1.0 - 0.5 == pytest.approx(0.0, abs=1e-9)
+    model.data_record = [(0.0, position, 0.1, 0.0, 1, 1, 0, 0) for position in (0.45, 0.55)]
+    assert model.sampling_position() == pytest.approx(0.5)
+
+
+# decisions
+def decision_errors(threshold_offsets, level, noise, cycles=300):
+    table = block_table()
+    table["noise"]["total_rms_v"] = noise
+    table["sampler"]["threshold_v"] = [0.0] * len(CODES)
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    model = loop.Loop.tracking(blocks, 300, 5, offsets=threshold_offsets,
+                               waveforms=square(one=level, zero=-level))
+    model.noise = {"decision"}
+    model.counting = True
+    model.run(cycles)
+    return model.records()
+
+
+def test_decisions_against_a_known_level_and_noise():
+    normal = lambda x: 0.5 * math.erfc(-x / math.sqrt(2))
+    records = decision_errors((0.5e-3, -0.5e-3, 0.0, 0.0), 1e-3, 1e-3)
+    wrong = records["sent"] != records["decided"]
+    ones = records["sent"] == 1
+    for sampler, offset in ((0, 0.5e-3), (1, -0.5e-3), (2, 0.0)):
+        mine = records["sampler"] == sampler
+        # a one errs below the threshold, a zero above it
+        assert wrong[mine & ones].mean() == pytest.approx(normal((offset - 1e-3) / 1e-3), abs=0.012)
+        assert wrong[mine & ~ones].mean() == pytest.approx(normal((-1e-3 - offset) / 1e-3), abs=0.012)
+    assert np.all(records["level_v"] == pytest.approx(1e-3))
+    assert np.all(records["margin_v"][records["sampler"] == 0] == pytest.approx(
+        np.where(ones, 0.5e-3, 1.5e-3)[records["sampler"] == 0]))
+
+
+def test_decisions_without_noise_are_right():
+    records = decision_errors((0.0,) * 4, 1e-3, 1e-3, cycles=50)
+    assert np.any(records["sent"] != records["decided"])
+    table = block_table()
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    model = loop.Loop.tracking(blocks, 300, 5, waveforms=square(one=1e-3, zero=-1e-3))
+    model.noise = set()
+    model.counting = True
+    model.run(50)
+    assert model.errors == 0 and model.bits > 6000
+
+
+def test_edge_offset_moves_the_edge_decision():
+    # all ones at 1 mV: an edge sampler at threshold 1.5 mV reads zero, so every pair votes both ways
+    table = block_table()
+    table["noise"]["edge_offsets_v"] = [1.5e-3, -1.5e-3, -1.5e-3, -1.5e-3]
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    model = loop.Loop.tracking(blocks, 0.0, 5, waveforms=square([1] * 127, one=1e-3, zero=-1e-3))
+    model.noise = set()
+    charges = []
+    measured = model.bang_bang
+
+    def counted(*arguments):
+        charges.append(measured(*arguments)[0])
+        return charges[-1], 0
+
+    model.bang_bang = counted
+    blocks.votes = lambda up, down: (COUNTS_UP, COUNTS_DOWN, 0.0)
+    model.run(5)
+    # edge sampler 0 alone reads zero: one up and one down vote a cycle
+    counts = cycle_counts(charges)
+    assert len(counts) > 100 and np.all(counts == 1 - 10)
+
+
+# far-end jitter and records
+def test_clock_follows_far_end_sinusoidal_jitter():
+    model = loop.Loop.tracking(loop.Blocks.from_dict(block_table(), FILTER), 300, 5, waveforms=square())
+    model.noise = set()
+    model.run(100)
+    model.set_far_end_jitter(sj_ui_pp=0.2, sj_hz=1e6)
+    model.counting = True
+    model.run(500)
+    records = model.records()
+    clock = records["clock_phase_ui"] - records["clock_phase_ui"].mean()
+    sj = records["sj_phase_ui"]
+    assert np.ptp(sj) == pytest.approx(0.2, rel=0.01)
+    gain = np.dot(clock, sj) / np.dot(sj, sj)
+    assert gain == pytest.approx(1.0, abs=0.15)
+    # the data samplers stay in the eye although the far end moves 0.2 UI
+    assert model.errors == 0
+    assert np.ptp(records["position_ui"]) < 0.3
+
+
+def test_far_end_random_jitter_spreads_the_positions():
+    spreads = {}
+    for rj in (0.0, 2e-12):
+        model = loop.Loop.tracking(loop.Blocks.from_dict(block_table(), FILTER), 300, 5, waveforms=square())
+        model.noise = {"far_end"}
+        model.set_far_end_jitter(rj_s=rj)
+        model.run(50)
+        model.counting = True
+        model.run(100)
+        spreads[rj] = np.std(model.records()["position_ui"]) * loop.UNIT
+    assert spreads[2e-12] == pytest.approx(math.hypot(2e-12, spreads[0.0]), rel=0.15)
+
+
+def test_tracking_start_holds_lock_on_the_rate():
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    model = loop.Loop.tracking(blocks, -300, 5, waveforms=square())
+    model.counting = True
+    cycles = model.run(200)
+    assert sum(abs(c.slips) for c in cycles) == 0
+    assert model.errors == 0
+    assert abs(model.sampling_phase()) < 0.1 * loop.UNIT
+
+
+def test_no_slips_with_the_clock_edge_on_a_bit_boundary():
+    # an aperture of nearly half a UI puts the data clock's edge on the far end's bit boundary
+    table = block_table()
+    table["sampler"]["aperture_s"] = 0.47 * loop.UNIT
+    model = loop.Loop.tracking(loop.Blocks.from_dict(table, FILTER), 300, 5, waveforms=square())
+    cycles = model.run(200)
+    assert sum(abs(c.slips) for c in cycles) == 0
+
+
+def test_records_are_empty_before_counting():
+    model = make_loop()
+    run(model, BB, 5)
+    records = model.records()
+    assert len(records["time_s"]) == 0 and len(records["clock_phase_ui"]) == 0
+
+
+# waveform through the front end
+def test_waveform_lines_up_with_its_bits():
+    table = json.loads((Path(__file__).parent / "cases" / "blocks_tt.json").read_text())
+    wave = loop.waveform(table["ctle"], "prbs7")
+    middle = wave.level(np.arange(127), wave.centre)
+    assert np.all((middle > 0) == (loop.PRBS7 == 1))
+    assert 0.3 < wave.centre < 0.7
+
+
+def unflatten(step):
+    step = np.array(step)
+    return step[:9].reshape(3, 3), step[9:15].reshape(3, 2), step[15:].reshape(3, 3)
+
+
+def test_noise_over_a_cycle_matches_its_substeps():
+    # the hold steps a whole reference cycle at once, across the switch's fast pole
+    blocks = loop.Blocks.from_dict(block_table(), FILTER)
+    whole = unflatten(blocks.filter_steps(loop.REFERENCE_PERIOD)[True, True])
+    part = unflatten(blocks.filter_steps(loop.REFERENCE_PERIOD / loop.SUBSTEPS)[True, True])
+    exact, root = part[0], part[2]
+    covariance, step = root @ root.T, exact
+    for _ in range(loop.SUBSTEPS - 1):
+        covariance = exact @ covariance @ exact.T + root @ root.T
+        step = exact @ step
+    assert whole[0] == pytest.approx(step, abs=1e-9)
+    assert whole[2] @ whole[2].T == pytest.approx(covariance, rel=1e-6, abs=1e-16)
+
+
+def test_pfd_holds_the_rate_with_the_ring_walking():
+    # a walk back over an fb edge, or past one at a substep's boundary, once slipped a cycle
+    table = block_table()
+    table["ring"]["diffusion_s"] = 4e-15
+    model = make_loop(table, quiet=False)
+    run(model, Controls(band=5), 50)
+    run(model, PFD, 700)
+    errors = np.array([frequency_error(c) for c in run(model, PFD, 700)])
+    assert np.abs(errors).max() < 3e-3
+    assert abs(errors.mean()) < 50e-6
+
+
+# filter poles from the block run's capacitance on vctrl
+
+def filter_rates(blocks, joined, dt=10e-12):
+    """Decay rates of the filter's states, slowest first, from the exact step with the hold open."""
+    step = np.array(blocks.filter_steps(dt)[joined, False])
+    return np.sort(-np.log(np.abs(np.linalg.eigvals(step[:9].reshape(3, 3))))) / dt
+
+
+def zero_pole(resistor, c1, c2):
+    return (c1 + c2) / (resistor * c1 * c2)
+
+
+def test_tracking_pole_takes_the_measured_capacitance():
+    table = block_table()
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    tracking = table["lf"]["track_c_f"]
+    assert filter_rates(blocks, joined=False)[-1] == pytest.approx(zero_pole(3.3e3, FILTER.c1, tracking), rel=1e-3)
+
+
+def test_a_c2b_switch_that_never_opens_slows_the_tracking_pole():
+    table = block_table()
+    table["lf"]["track_c_f"] = 2.6e-12
+    table["lf"]["pfd_c_f"] = 2.62e-12
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    assert filter_rates(blocks, joined=False)[-1] == pytest.approx(zero_pole(3.3e3, FILTER.c1, 2.6e-12), rel=1e-3)

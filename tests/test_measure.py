@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import measure
-from benches.measure import MeasureError
+from model import measure
+from model.measure import MeasureError
 
 UNIT = 62.5e-12
 VDD = 0.7
@@ -141,3 +141,24 @@ def test_capture_words_reads_levels_and_marks_undecided():
     assert words[0] == [0, 1, 0, None, 0, 1, 0, 1]
 
 
+
+
+def test_edges_about_the_sampling_position():
+    # margin 0.1 - 0.5 |phase|: open from -0.2 to 0.2 UI
+    phase = (np.arange(64) + 0.5) / 64 - 0.5
+    margin = 0.1 - 0.5 * np.abs(phase)
+    left, right = measure.eye_edges(phase, margin, -margin, 0.05)
+    assert (left, right) == (pytest.approx(0.25, abs=1e-9), pytest.approx(0.15, abs=1e-9))
+    left, right = measure.eye_edges(phase, margin, -margin, -0.05)
+    assert (left, right) == (pytest.approx(0.15, abs=1e-9), pytest.approx(0.25, abs=1e-9))
+    # outside the eye, minus the distance to the nearer edge
+    assert measure.eye_edges(phase, margin, -margin, 0.3) == (pytest.approx(-0.1), pytest.approx(-0.1))
+
+
+def test_edges_of_an_open_or_garbled_eye():
+    phase = (np.arange(64) + 0.5) / 64 - 0.5
+    assert measure.eye_edges(phase, np.ones(64), -np.ones(64), 0.0) == (0.5, 0.5)
+    with pytest.raises(MeasureError):
+        measure.eye_edges(phase, np.full(64, np.nan), -np.ones(64), 0.0)
+    with pytest.raises(MeasureError):
+        measure.eye_edges(phase[:10], np.ones(64), -np.ones(64), 0.0)

@@ -1,9 +1,8 @@
 import numpy as np
 import pytest
 
-from benches import measure
 from front_ends import LinearFrontEnd
-from model import frontend, pda, pattern
+from model import frontend, measure, pda, pattern, run
 
 UNIT = 62.5e-12
 
@@ -99,18 +98,74 @@ def test_pattern_eye_against_direct_superposition():
     direct = pattern.superpose(time, response, bits, UNIT, idle, grid)
     crossing = pattern.wave_crossing_phase(grid, direct, UNIT)
     centre = pattern.sampling_centre(crossing, best, UNIT)
-    height, width = pattern.eye(grid, direct, bits, UNIT, centre)
+    folded = pattern.eye(grid, direct, bits, UNIT, centre)
     assert crossing == pytest.approx(model["crossing_s"], abs=0.05e-12)
-    assert model["height_v"] == pytest.approx(height, abs=0.5e-3)
-    assert model["width_ui"] == pytest.approx(width, abs=1 / 64)
-    # a smaller gain shrinks the eye in proportion
+    assert model["height_v"] == pytest.approx(folded["height_v"], abs=0.5e-3)
+    assert model["width_ui"] == pytest.approx(folded["width_ui"], abs=1 / 64)
+    assert model["instant_width_ui"] == pytest.approx(folded["instant_width_ui"], abs=0.005)
+    assert 0.5 < model["instant_width_ui"] < 1
+    # a smaller gain shrinks the eye in proportion and leaves its width
     half = pattern.pattern_eye(LinearFrontEnd(gain=0.125), UNIT, best)
-    assert half["height_v"] == pytest.approx(height / 2, abs=0.5e-3)
+    assert half["height_v"] == pytest.approx(folded["height_v"] / 2, abs=0.5e-3)
+    assert half["instant_width_ui"] == pytest.approx(model["instant_width_ui"], abs=0.005)
 
 
-def test_window_past_the_waveform_fails():
-    time, wave = pattern.rebuild(GainFrontEnd(1.0), pattern.lane_bits()[:40], UNIT)
+class DentFrontEnd(GainFrontEnd):
+    """A gain that halves the output over one bit's span in the fold, which runs from a crossing
+    (12.5 ps into a bit) to the next."""
+
+    def __init__(self, gain, bit):
+        super().__init__(gain)
+        self.bit = bit
+
+    def output(self, source, step):
+        wave = super().output(source, step)
+        time = np.arange(len(wave)) * step
+        start = self.bit * UNIT + 12.5e-12
+        wave[(time >= start) & (time < start + UNIT)] *= 0.5
+        return wave
+
+
+def test_the_fold_starts_at_the_first_counted_bit():
+    # A one dented to half of 0.3 V opens the eye 0.45 V, not 0.6, when it is counted.
+    bits = pattern.lane_bits()
+    early = next(n for n in range(16, 40) if bits[n])
+    late = next(n for n in range(144, 168) if bits[n])
+    for dent, heights in ((early, (0.45, 0.6)), (late, (0.6, 0.45))):
+        result = pattern.pattern_eye(DentFrontEnd(0.5, dent), UNIT, best=UNIT / 2, firsts=(16, 40))
+        assert result["counted"][16]["height_v"] == pytest.approx(heights[0], abs=1e-6)
+        assert result["counted"][40]["height_v"] == pytest.approx(heights[1], abs=1e-6)
+        assert result["height_v"] == result["counted"][16]["height_v"]
+
+
+def test_every_first_counted_bit_the_lane_can_take_is_folded():
+    assert list(pattern.FIRST_COUNTED) == list(range(16, 41))
+    result = pattern.pattern_eye(GainFrontEnd(0.5), UNIT, best=UNIT / 2, firsts=pattern.FIRST_COUNTED)
+    assert sorted(result["counted"]) == list(range(16, 41))
     with pytest.raises(pattern.PatternError):
+        pattern.pattern_eye(GainFrontEnd(0.5), UNIT, best=UNIT / 2, firsts=(41,))
+    with pytest.raises(pattern.PatternError):
+        pattern.pattern_eye(GainFrontEnd(0.5), UNIT, best=UNIT / 2, firsts=())
+
+
+def test_the_lane_reads_the_model_eye_of_its_own_first_bit():
+    found = {"model_eye": {"16": {"height_v": 0.30, "width_ui": 0.72, "instant_width_ui": 0.70},
+                           "23": {"height_v": 0.25, "width_ui": 0.66, "instant_width_ui": 0.65}}}
+    assert run.model_eye(found, 23) == {"model_eye_mv": pytest.approx(250.0), "model_eye_width_ui": 0.65}
+    assert run.model_eye(found, 16)["model_eye_mv"] == pytest.approx(300.0)
+    with pytest.raises(run.ModelError):
+        run.model_eye(found, 24)
+    with pytest.raises(run.ModelError):
+        run.model_eye({}, 16)
+    with pytest.raises(run.ModelError):
+        run.model_eye({"model_eye": {"16": {"height_v": 0.3}}}, 16)
+
+
+def test_window_past_the_waveform_or_the_bits_fails():
+    time, wave = pattern.rebuild(GainFrontEnd(1.0), pattern.lane_bits()[:40], UNIT)
+    with pytest.raises(pattern.PatternError, match="waveform"):
+        pattern.eye(time, wave, pattern.lane_bits(), UNIT, UNIT / 2)
+    with pytest.raises(pattern.PatternError, match="not all sent"):
         pattern.eye(time, wave, pattern.lane_bits()[:40], UNIT, UNIT / 2)
 
 
@@ -180,12 +235,14 @@ def test_front_end_rejects_missing_or_garbled_parameters():
         frontend.FrontEnd(broken)
 
 
-def test_figures_hang_together():
-    result = pattern.figures(flat_ctle((0.25, 1.2), (0.4, 0.8)), 300)
+def test_eye_figures_hang_together():
+    ctle = flat_ctle((0.25, 1.2), (0.4, 0.8))
+    figures, eye, folded = run.eye_figures(ctle, 300, level=0.01)
     unit = pda.unit_interval(300)
-    assert result["voltage_margin_mv"] == pytest.approx(result["pda_height_mv"] - 40)
-    assert result["timing_margin_ui"] == pytest.approx((result["pda_width_ps"] - 16) * 1e-12 / unit)
-    assert 0 < result["crossing_ps"] < unit * 1e12
-    assert result["sample_ps"] % (unit * 1e12) == pytest.approx(
-        (result["crossing_ps"] + unit * 1e12 / 2) % (unit * 1e12), abs=1e-6)
-    assert abs(result["sample_ps"] - result["pda_best_ps"]) <= unit * 1e12 / 2
+    assert 0 < figures["pda_width_ui"] <= 1
+    assert 0 <= figures["pda_middle_ui"] < 1
+    # the lane samples half a UI from the crossing, inside the span
+    assert abs(figures["pda_middle_ui"] - 0.5) < figures["pda_width_ui"] / 2
+    assert folded["centre_s"] % unit == pytest.approx((folded["crossing_s"] + unit / 2) % unit, abs=1e-15)
+    assert sorted(folded["counted"]) == list(pattern.FIRST_COUNTED)
+    assert "pda_width_ui" not in run.eye_figures(ctle, 300)[0]

@@ -1,11 +1,15 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from front_ends import LinearFrontEnd
-from model import frontend, pda
+from model import frontend, pda, run
 
 UNIT = 62.5e-12
 PEAK = 500e-12
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def cursor_pulse(main, first, second, unit=UNIT):
@@ -17,9 +21,72 @@ def cursor_pulse(main, first, second, unit=UNIT):
     return time, response
 
 
+def block_parameters(**changes):
+    """Block figures of a made-up corner: 1.5 mV rms noise, 2.5 mV sensitivity, 4 ps aperture."""
+    spacing = [0.0, 0.1e-12, -0.5e-12, 0.1e-12, 0.1e-12, 0.1e-12, 0.2e-12, 0.1e-12]
+    parameters = {"noise": {"total_rms_v": 1.5e-3, "sensitivity_v": 2.5e-3, "aperture_width_s": 4e-12},
+                  "clock": {"spacing_error_s": spacing, "duty": [0.49] * 8}}
+    for key, value in changes.items():
+        block, name = key.split("__")
+        if value is None:
+            del parameters[block][name]
+        else:
+            parameters[block][name] = value
+    return parameters
+
+
+def known_budget():
+    return pda.Budget.measured(block_parameters()).with_loop(0.6e-12, 3e-12, 1e-12)
+
+
 def test_budgets_add_up():
-    assert pda.VOLTAGE_BUDGET == pytest.approx(20e-3)
-    assert pda.TIMING_BUDGET == pytest.approx(16e-12)
+    # 10 + 7 x 1.5 + 2.5 mV; 14.1 x 0.6 + 1.2 (data phase 2 at -0.5 ps, edges at +0.1 ps)
+    # + 3 + 4 + 1 ps
+    budget = known_budget()
+    assert budget.voltage_v == pytest.approx(23e-3)
+    assert budget.spacing_s == pytest.approx(1.2e-12)
+    assert budget.timing_s == pytest.approx(17.66e-12)
+    terms = budget.figures()
+    assert terms["budget_noise_mv"] == pytest.approx(10.5)
+    assert terms["budget_rj_ps"] == pytest.approx(8.46)
+    assert terms["budget_offset_mv"] + terms["budget_noise_mv"] + terms["budget_sensitivity_mv"] \
+        == pytest.approx(terms["budget_voltage_mv"])
+    assert sum(terms[f"budget_{name}_ps"] for name in ("rj", "spacing", "dither", "aperture", "tracking")) \
+        == pytest.approx(terms["budget_timing_ps"])
+
+
+def test_spacing_takes_the_worst_data_phase_against_the_edge_phases():
+    # data phases 0, -0.5, 0.1, 0.2 ps against edges at 0.1 ps: worst 0.6 ps, twice
+    errors = [0.0, 0.1e-12, -0.5e-12, 0.1e-12, 0.1e-12, 0.1e-12, 0.2e-12, 0.1e-12]
+    assert pda.phase_spacing(errors) == pytest.approx(1.2e-12)
+    late = [0.0, 0.1e-12, 0.1e-12, 0.1e-12, -0.5e-12, 0.1e-12, 0.2e-12, 0.1e-12]
+    assert pda.phase_spacing(late) == pytest.approx(1.2e-12)
+    # the same errors on the edge phases instead hardly move the data samplers against each other
+    swapped = [0.1e-12, 0.0, 0.1e-12, -0.5e-12, 0.1e-12, 0.1e-12, 0.1e-12, 0.2e-12]
+    assert pda.phase_spacing(swapped) == pytest.approx(0.3e-12)
+    with pytest.raises(pda.PdaError):
+        pda.phase_spacing(errors[:7])
+
+
+@pytest.mark.parametrize("change", [
+    {"noise__total_rms_v": None}, {"noise__sensitivity_v": None}, {"noise__aperture_width_s": None},
+    {"clock__spacing_error_s": None}, {"noise__total_rms_v": float("nan")}, {"noise__total_rms_v": "1e-3"},
+    {"noise__total_rms_v": True}, {"noise__sensitivity_v": -1e-3}, {"noise__aperture_width_s": 0.0},
+    {"clock__spacing_error_s": [0.0, float("inf")] * 4}, {"clock__spacing_error_s": []}])
+def test_missing_or_garbled_block_figures_fail(change):
+    with pytest.raises(pda.PdaError):
+        pda.Budget.measured(block_parameters(**change))
+
+
+def test_margins_need_the_loop_terms():
+    budget = pda.Budget.measured(block_parameters())
+    assert budget.voltage_v == pytest.approx(23e-3)
+    with pytest.raises(pda.PdaError):
+        pda.margins(0.1, 40e-12, UNIT, budget)
+    with pytest.raises(pda.PdaError):
+        budget.with_loop(float("nan"), 3e-12, 1e-12)
+    with pytest.raises(pda.PdaError):
+        budget.with_loop(0.6e-12, -3e-12, 1e-12)
 
 
 def test_unit_interval_at_the_offset():
@@ -33,7 +100,7 @@ def test_height_and_width_of_known_cursors():
     # h = 0.04 at s = 0.40476. A fraction s early, h = 0.21 - 0.48 s up to s = 1/3 where the
     # second post-cursor changes sign, then h = 0.27 - 0.66 s, and h = 0.04 at s = 0.34848.
     time, response = cursor_pulse(0.3, 0.06, -0.03)
-    eye = pda.eye(time, response, UNIT)
+    eye = pda.eye(time, response, UNIT, level=0.04)
     assert eye["height_v"] == pytest.approx(0.21, abs=1e-6)
     assert eye["best_s"] == pytest.approx(PEAK, abs=0.2e-12)
     assert eye["width_s"] == pytest.approx((0.40476 + 0.34848) * UNIT, abs=0.1e-12)
@@ -43,7 +110,7 @@ def test_a_swapped_cursor_sign_shows_in_the_width():
     # -0.06 instead of 0.06: late h = 0.21 - 0.6 s, 0.04 at s = 0.28333; early h stays 0.21
     # to s = 1/6, then 0.33 - 0.72 s, 0.04 at s = 0.40278.
     time, response = cursor_pulse(0.3, -0.06, -0.03)
-    eye = pda.eye(time, response, UNIT)
+    eye = pda.eye(time, response, UNIT, level=0.04)
     assert eye["height_v"] == pytest.approx(0.21, abs=1e-6)
     assert eye["width_s"] == pytest.approx((0.28333 + 0.40278) * UNIT, abs=0.1e-12)
 
@@ -64,28 +131,83 @@ def test_worst_cursor_counts_in_either_order():
 
 def test_shut_eye_has_no_width():
     time, response = cursor_pulse(0.1, 0.07, -0.02)
-    eye = pda.eye(time, response, UNIT)
+    eye = pda.eye(time, response, UNIT, level=0.04)
     assert eye["height_v"] == pytest.approx(0.01, abs=1e-6)
     assert eye["width_s"] == 0
 
 
+def test_width_is_taken_at_the_given_level():
+    time, response = cursor_pulse(0.3, 0.06, -0.03)
+    assert "width_s" not in pda.eye(time, response, UNIT)
+    # h = 0.21 - 0.42 s late and 0.21 - 0.48 s early (to s = 1/3): 0.1 V at s = 0.26190 and 0.22917
+    assert pda.eye(time, response, UNIT, level=0.1)["width_s"] == pytest.approx(
+        (0.26190 + 0.22917) * UNIT, abs=0.1e-12)
+
+
 def test_margins_of_known_eyes():
     time, response = cursor_pulse(0.3, 0.06, -0.03)
-    eye = pda.eye(time, response, UNIT)
-    margins = pda.margins(eye["height_v"], eye["width_s"], UNIT)
-    assert margins["voltage_margin_mv"] == pytest.approx(170.0, abs=1e-3)
-    assert margins["timing_margin_ui"] == pytest.approx(0.75324 - 16 / 62.5, abs=0.002)
-    low = pda.margins(0.030, 10e-12, UNIT)
-    assert low["voltage_margin_mv"] == pytest.approx(-10.0)
-    assert low["timing_margin_ui"] == pytest.approx(-6 / 62.5)
+    budget = known_budget()
+    eye = pda.eye(time, response, UNIT, level=2 * budget.voltage_v)
+    margins = pda.margins(eye["height_v"], eye["width_s"], UNIT, budget)
+    # h = 0.046 at s = 0.39048 late and 0.34848 + 0.006 / 0.66 early
+    assert margins["voltage_margin_mv"] == pytest.approx(164.0, abs=1e-3)
+    assert margins["timing_margin_ui"] == pytest.approx(
+        0.39048 + 0.33939 - 17.66 / 62.5, abs=0.002)
+    assert margins["budget_timing_ps"] == pytest.approx(17.66)
+    low = pda.margins(0.030, 10e-12, UNIT, budget)
+    assert low["voltage_margin_mv"] == pytest.approx(-16.0)
+    assert low["timing_margin_ui"] == pytest.approx(-7.66 / 62.5)
 
 
-def test_the_loop_dither_replaces_the_budgeted_one():
-    wide = pda.margins(0.1, 40e-12, UNIT, dither=1e-12)
-    narrow = pda.margins(0.1, 40e-12, UNIT, dither=5e-12)
-    assert wide["timing_margin_ui"] == pytest.approx(26 / 62.5)
-    assert narrow["timing_margin_ui"] == pytest.approx(22 / 62.5)
-    assert wide["voltage_margin_mv"] == narrow["voltage_margin_mv"]
+def test_each_loop_term_comes_off_the_width():
+    budget = pda.Budget.measured(block_parameters())
+    base = pda.margins(0.1, 40e-12, UNIT, budget.with_loop(0.0, 0.0, 0.0))["timing_margin_ui"]
+    for terms, cost in (((1e-12, 0, 0), 14.1e-12), ((0, 1e-12, 0), 1e-12), ((0, 0, 1e-12), 1e-12)):
+        margin = pda.margins(0.1, 40e-12, UNIT, budget.with_loop(*terms))["timing_margin_ui"]
+        assert margin == pytest.approx(base - cost / UNIT)
+    assert base == pytest.approx((40e-12 - 5.2e-12) / UNIT)
+
+
+def test_the_model_bench_takes_the_loop_terms_from_its_runs():
+    budget = pda.Budget.measured(block_parameters())
+    figures = {"pda_height_mv": 100.0, "pda_width_ui": 0.64, "pda_middle_ui": 0.5, "rj_ps": 0.5,
+               "dither_quiet_ps": 3.0}
+    for plus, minus in ((-0.4, 0.3), (0.3, -0.4)):
+        runs = {"plus": {"dither_ps": 9.0, "sampling_position_ui": 0.5 + plus / 62.5},
+                "minus": {"dither_ps": 8.0, "sampling_position_ui": 0.5 + minus / 62.5}}
+        result = run.margin_figures(figures, budget, runs, UNIT)
+        assert result["budget_dither_ps"] == pytest.approx(3.0)
+        assert result["budget_tracking_ps"] == pytest.approx(0.8)
+        assert result["budget_rj_ps"] == pytest.approx(7.05)
+        assert result["voltage_margin_mv"] == pytest.approx(54.0)
+        assert result["timing_margin_ui"] == pytest.approx(0.64 - (7.05 + 1.2 + 3 + 4 + 0.8) / 62.5)
+    # a position across the UI's end from the middle is near it
+    wrapped = dict(figures, pda_middle_ui=0.98)
+    for position in (0.02, 0.94):
+        runs = {"plus": {"sampling_position_ui": position}, "minus": {"sampling_position_ui": 0.98}}
+        assert run.margin_figures(wrapped, budget, runs, UNIT)["budget_tracking_ps"] == pytest.approx(5.0)
+    for name in ("rj_ps", "dither_quiet_ps"):
+        without = {key: value for key, value in figures.items() if key != name}
+        with pytest.raises(run.ModelError, match=name):
+            run.margin_figures(without, budget, runs, UNIT)
+    with pytest.raises(run.ModelError):
+        run.margin_figures(dict(figures, dither_quiet_ps=float("nan")), budget, runs, UNIT)
+    for name, value in (("plus", float("nan")), ("minus", float("nan")), ("plus", None)):
+        broken = {run_name: dict(values) for run_name, values in runs.items()}
+        broken[name]["sampling_position_ui"] = value
+        with pytest.raises(run.ModelError):
+            run.margin_figures(figures, budget, broken, UNIT)
+    del broken["plus"]["sampling_position_ui"]
+    with pytest.raises(run.ModelError):
+        run.margin_figures(figures, budget, broken, UNIT)
+
+
+def test_the_span_ends_sit_around_the_peak():
+    time, response = cursor_pulse(0.3, 0.06, -0.03)
+    eye = pda.eye(time, response, UNIT, level=0.04)
+    # 0.34848 UI before the peak to 0.40476 after it
+    assert eye["low_s"] == pytest.approx(PEAK - 0.34848 * UNIT, abs=0.1e-12)
+    assert eye["high_s"] == pytest.approx(PEAK + 0.40476 * UNIT, abs=0.1e-12)
 
 
 def test_pulse_of_a_known_front_end():
@@ -218,3 +340,12 @@ def test_probe_needs_the_ctle_and_its_stage_nodes():
         frontend.probe_subckt(good.replace("ctle", "ctl2"))
     with pytest.raises(frontend.SpiceError):
         frontend.probe_subckt(good.replace("mid_n", "mid_x"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_block_parameters_give_the_budgets(corner):
+    parameters = json.loads((CASES / f"blocks_{corner}.json").read_text())
+    budget = pda.Budget.measured(parameters)
+    assert 20e-3 < budget.voltage_v < 60e-3
+    assert 0 < budget.spacing_s < 5e-12
+    assert 1e-12 < budget.aperture_s < 40e-12

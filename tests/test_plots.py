@@ -12,56 +12,48 @@ from benches import plot_bathtub, plot_eye, plot_layout, plot_training, results_
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "logic" / "bench"))
 import closed_loop  # noqa: E402
 
-ASSUMED = {"residual_offset_mv": 10.0, "noise_rms_mv": 1.0, "sensitivity_mv": 3.0, "random_jitter_ps": 0.5}
-PHASES = np.linspace(-40e-12, 40e-12, 801)
+def jitter_file(tmp_path, corner="tt", offsets=(-0.5, -0.25, 0.0, 0.25, 0.5), rates=(0.5, 1e-6, 1e-20, 1e-14, 0.5)):
+    path = tmp_path / f"jitter_{corner}.json"
+    path.write_text(json.dumps({"corner": corner, "bathtub": {"offset_ui": list(offsets), "rate": list(rates)},
+                                "assumed": {"noise_rms_v": 3.3e-3, "random_jitter_s": 1e-12}}))
+    return path
 
 
-def q(x):
-    return 0.5 * math.erfc(x / math.sqrt(2))
+# bathtub
+
+def test_bathtub_width_at_the_target_rate():
+    offsets = np.linspace(-0.5, 0.5, 65)
+    rates = np.where(np.abs(offsets) <= 0.2, 1e-15, 1e-3)
+    assert plot_bathtub.width(offsets, rates) == pytest.approx(0.375, abs=1e-9)
+    assert plot_bathtub.width(offsets, np.full_like(offsets, 1e-3)) == 0.0
 
 
-# bathtub estimate
-
-def test_flat_opening_gives_the_noise_tail_of_the_half_eye():
-    # 40 mV open: 20 mV half eye less 13 mV leaves 7 sigma
-    rate = plot_bathtub.error_rate(PHASES, np.full_like(PHASES, 40e-3), [0.0], ASSUMED)
-    assert rate[0] == pytest.approx(q(7), rel=1e-3)
-
-
-def test_jitter_spreads_a_wall_by_its_sigma():
-    # wide open inside +-10 ps, shut outside; 1.5 ps from a wall is 3 jitter sigmas
-    phases = np.linspace(-40e-12, 40e-12, 80001)
-    opening = np.where(np.abs(phases) <= 10e-12, 0.3, -0.3)
-    rate = plot_bathtub.error_rate(phases, opening, [8.5e-12, -8.5e-12, 0.0], ASSUMED)
-    assert rate[0] == pytest.approx(q(3), rel=0.05)
-    assert rate[1] == pytest.approx(q(3), rel=0.05)
-    assert rate[2] < 1e-20
+def test_bathtub_width_is_taken_about_offset_zero():
+    offsets = np.linspace(-0.5, 0.5, 65)
+    rates = np.where(offsets > 0.1, 1e-15, 1e-3)
+    assert plot_bathtub.width(offsets, rates) == 0.0
+    assert plot_bathtub.width(offsets, rates[::-1]) == 0.0
 
 
-def test_the_open_side_has_the_lower_rate():
-    opening = np.clip(0.2 - 0.02 * np.abs(PHASES) / 1e-12, -0.3, None)
-    late = np.where(PHASES > 0, 0.1, 0.0)
-    for tilted in (opening + late, opening - late):
-        early, after = plot_bathtub.error_rate(PHASES, tilted, [-8e-12, 8e-12], ASSUMED)
-        assert (early > after) == (tilted[PHASES > 0].mean() > tilted[PHASES < 0].mean())
+def test_bathtub_reads_a_jitter_file(tmp_path):
+    curve = plot_bathtub.read(jitter_file(tmp_path))
+    assert curve["corner"] == "tt" and curve["noise_v"] == 3.3e-3 and len(curve["rate"]) == 5
 
 
-def test_width_at_the_target_rate():
-    at = np.linspace(-30e-12, 30e-12, 601)
-    rate = np.where(np.abs(at) <= 12e-12, 1e-15, 1e-3)
-    assert plot_bathtub.opening_width(at, rate, 0.0) == pytest.approx(24e-12, abs=0.2e-12)
-    assert plot_bathtub.opening_width(at, np.full_like(at, 1e-3), 0.0) == 0.0
-
-
-@pytest.mark.parametrize("phases, opening, at", [
-    (PHASES[::-1], np.zeros_like(PHASES), [0.0]),
-    (PHASES, np.full_like(PHASES, np.nan), [0.0]),
-    (PHASES, np.zeros(5), [0.0]),
-    (PHASES, np.zeros_like(PHASES), [60e-12]),
+@pytest.mark.parametrize("offsets, rates", [
+    ((0.5, 0.0, -0.5), (0.5, 1e-20, 0.5)),
+    ((-0.5, 0.0, 0.5), (0.5, float("nan"), 0.5)),
+    ((-0.5, 0.0, 0.5), (0.5, 2.0, 0.5)),
+    ((-0.5, 0.5), (0.5, 0.5)),
 ])
-def test_garbled_openings_fail(phases, opening, at):
+def test_garbled_bathtubs_fail(tmp_path, offsets, rates):
     with pytest.raises(plot_bathtub.BathtubError):
-        plot_bathtub.error_rate(phases, opening, at, ASSUMED)
+        plot_bathtub.read(jitter_file(tmp_path, offsets=offsets, rates=rates))
+
+
+def test_a_missing_jitter_file_fails(tmp_path):
+    with pytest.raises(plot_bathtub.BathtubError):
+        plot_bathtub.read(tmp_path / "none.json")
 
 
 # training trace

@@ -81,15 +81,16 @@ def test_threshold_at_interpolates_within_the_sign():
 
 def test_ones_count_follows_the_threshold():
     assert sampler.ones_count(0.0, 0.0, 512) == 256
-    assert sampler.ones_count(5e-3, 0.0, 512) == 0
-    assert sampler.ones_count(-5e-3, 0.0, 512) == 512
-    assert sampler.ones_count(1e-3, 0.0, 512) == 81
+    assert sampler.ones_count(5e-3, 0.0, 512, noise=1e-3) == 0
+    assert sampler.ones_count(-5e-3, 0.0, 512, noise=1e-3) == 512
+    assert sampler.ones_count(1e-3, 0.0, 512, noise=1e-3) == 81
+    assert sampler.ones_count(sampler.NOISE, 0.0, 512) == 81
     with pytest.raises(sampler.BenchError):
         sampler.ones_count(0.0, 0.0, 512, noise=0.0)
 
 
 def test_count_tables_use_the_ctle_offset():
-    tables = sampler.count_tables([linear_row(0.0, 2e-3)], [0.010], 512)
+    tables = sampler.count_tables([linear_row(0.0, 6e-3)], [0.030], 512)
     assert tables[0][0] == 512 and tables[0][0x20] == 512
     assert tables[0][0x20 | 8] == 0 and tables[0][4] == 512
 
@@ -155,7 +156,7 @@ def one_sided(offset, step, sign):
 
 
 def test_unmeasured_sign_is_never_counted():
-    row = one_sided(0.010, 2e-3, "+")
+    row = one_sided(0.030, 6e-3, "+")
     tables = sampler.count_tables([row], [0.0], 512)
     assert tables[0][0x20 | 3] == -1 and tables[0][8] == 512 and tables[0][0] == 0 and tables[0][0x20] == -1
     with pytest.raises(sampler.BenchError):

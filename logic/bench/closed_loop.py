@@ -12,6 +12,7 @@ from model import loop
 FAR_END = {"prbs7": 0, "traffic": 1, "idle": 2}
 VCO_PERIOD_FS = 250_000
 REFERENCE_PERIOD_PS = 8_000
+AVERAGE_CYCLES = 64
 TRACE_COLUMNS = ("cycle", "state", "band", "hold_mid", "sel_bb", "cal", "div_rst", "vctrl_v",
                  "frequency_error_ppm", "pfd_error_ps", "edge_error_ps")
 
@@ -46,23 +47,19 @@ def applied(handle):
     return value.to_signed() if value.is_resolvable else 0
 
 
-def eye_of(path):
-    """The eye from a file, or the assumed triangle (0.8 UI wide, 300 mV tall) without one."""
-    return loop.triangle_eye() if path is None else loop.Eye.load(path)
-
-
 class Bench:
     """Steps the loop model on every rising ref edge under the logic's outputs and drives the lane's signals."""
 
-    def __init__(self, dut, blocks, eye, tx_ppm, seed=1, offsets=(0.0, 0.0, 0.0, 0.0)):
+    def __init__(self, dut, blocks, tx_ppm, seed=1, offsets=(0.0, 0.0, 0.0, 0.0)):
         self.dut = dut
-        self.model = loop.Loop(blocks, eye, tx_ppm, seed=seed, offsets=offsets)
+        self.model = loop.Loop(blocks, tx_ppm, seed=seed, offsets=offsets)
         self.cycle = 0
         self.reset_cycle = 0
         # The harness keeps its slip and error counts from one test to the next.
         self.slip_total = applied(dut.slip_applied_q)
         self.flip_total = applied(dut.flip_applied_q)
         self.last = None
+        self.periods = []
         self.controls = loop.Controls()
         self.locked = False
         self.handover = None
@@ -105,6 +102,7 @@ class Bench:
         edges = len(self.model.edge_phases)
         result = self.model.step(controls)
         self.last = result
+        self.periods = self.periods[-(AVERAGE_CYCLES - 1):] + [result.vco_period]
         if self.trace is not None:
             self.record(controls, edges)
         # Far off frequency the bits mean nothing, so the harness need not catch up every slip.
@@ -239,6 +237,16 @@ class Bench:
         far_end = 1 / (4 * self.model.unit_tx)
         return (self.model.frequency(self.controls.band) / far_end - 1) * 1e6
 
+    def mean_vco_error(self):
+        """VCO against 4.0 GHz over the last reference cycles, in ppm.
+
+        The ring's walk moves the frequency a few hundred ppm from one cycle to the next, so a
+        frequency read from vctrl at one instant says little about the rate the PFD holds."""
+        if not self.periods:
+            return float("nan")
+        cycles = sum(1 / period for period in self.periods) / len(self.periods)
+        return (cycles / loop.TARGET_HZ - 1) * 1e6
+
     def band_error(self, band):
         """Picked band at vmid against 4.0 GHz, in ppm."""
         blocks = self.model.blocks
@@ -272,15 +280,17 @@ async def train(bench, track_bits=100_000, lock_cycles=12_500):
     band = bench.controls.band
     result.update({
         "bits": model.bits, "errors": model.errors,
-        "band": band, "band_error_ppm": bench.band_error(band),
+        "band": band, "band_error_ppm": bench.band_error(band), "icp": bench.controls.icp,
         "start_error_ppm": bench.handover,
         "vctrl_v": model.vctrl,
         "trim": bench.trim_codes(),
         "cal_fail": bench.dut.cal_fail_o.value.to_unsigned(),
         "sampling_phase_ps": model.sampling_phase() * 1e12,
+        "sampling_position_ui": model.sampling_position(),
+        "sampling_rms_ps": model.sampling_spread() * 1e12,
         "dither_ps": model.dither() * 1e12,
         "tx_ppm": model.tx_ppm,
-        "assumed": loop.assumptions(),
+        "assumed": {name: value for name, (value, _) in loop.assumptions().items() if value is not None},
     })
     if trace is not None:
         bench.write_trace(trace)

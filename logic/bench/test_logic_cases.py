@@ -41,8 +41,7 @@ def blocks_of(corner, change=None):
 
 def new_bench(dut, corner="tt", tx_ppm=300, blocks=None, offsets=(0.0, 0.0, 0.0, 0.0), seed=1):
     blocks = blocks or blocks_of(corner)
-    return closed_loop.Bench(dut, blocks, closed_loop.eye_of(settings().get("eye")), tx_ppm, seed=seed,
-                             offsets=offsets)
+    return closed_loop.Bench(dut, blocks, tx_ppm, seed=seed, offsets=offsets)
 
 
 def report(dut, **figures):
@@ -65,7 +64,7 @@ async def stays_locked(bench, cycles):
 
 
 def vco_ppm(bench):
-    return (bench.model.frequency(bench.controls.band) / loop.TARGET_HZ - 1) * 1e6
+    return bench.mean_vco_error()
 
 
 def band_bounds(blocks, band, drift=0.0):
@@ -375,13 +374,17 @@ async def vco_off_at_handover(dut):
     assert not locked, "locked with the VCO 2 % off"
 
 
-async def walk_off(bench, fraction):
-    """Lock, then move the VCO by a fraction just after a lock window ends; cycles until the drop."""
+async def walk_off(bench, fraction, far_end=False):
+    """Lock, then move the VCO by a fraction just after a lock window ends, or the far end's rate,
+    which the BB loop takes the VCO to; cycles until the drop."""
     await bench.reset()
     await lock(bench)
     ended = await bench.run(1_100, until=lambda b: bool(b.dut.u_rx_logic.slow_valid.value))
     assert ended, "no lock window ended"
-    bench.model.kick(bench.controls.band, fraction)
+    if far_end:
+        bench.model.set_far_end_rate(bench.model.tx_ppm + fraction * 1e6)
+    else:
+        bench.model.kick(bench.controls.band, fraction)
     start = bench.cycle
     await bench.run(1_100, until=lambda b: not b.locked)
     return bench.cycle - start
@@ -408,6 +411,17 @@ async def vco_walk_inside_fast_window(dut):
     report(dut, drop_us=microseconds(cycles), vco_ppm=vco_ppm(bench))
     assert cycles > 2 * 128 + 4, "a 0.8 % walk-off trips the fast window"
     assert cycles <= 1024 + 4, "a 0.8 % walk-off outlives the lock window"
+
+
+@cocotb.test()
+async def far_end_walk_inside_fast_window(dut):
+    # The far end moves 0.8 % and the BB loop takes the VCO with it: inside the fast window's 1 %,
+    # so the lock window, which ends 1024 cycles on, drops the lock.
+    bench = new_bench(dut)
+    cycles = await walk_off(bench, 0.008, far_end=True)
+    report(dut, drop_us=microseconds(cycles), vco_ppm=vco_ppm(bench))
+    assert cycles > 2 * 128 + 4, "a 0.8 % far-end walk trips the fast window"
+    assert cycles <= 1024 + 4, "a 0.8 % far-end walk outlives the lock window"
 
 
 # vctrl toward a band end

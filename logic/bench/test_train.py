@@ -13,8 +13,7 @@ from model import loop
 async def train(dut):
     settings = closed_loop.setting("LOOP_TRAIN")
     blocks = loop.load(settings["parameters"])
-    bench = closed_loop.Bench(dut, blocks, closed_loop.eye_of(settings.get("eye")), settings["tx_ppm"],
-                              seed=settings.get("seed", 1))
+    bench = closed_loop.Bench(dut, blocks, settings["tx_ppm"], seed=settings.get("seed", 1))
     result = await closed_loop.train(bench, track_bits=settings.get("track_bits", 100_000))
     result["parameters"] = str(settings["parameters"])
     Path(settings["result"]).write_text(json.dumps(result, indent=1) + "\n")

@@ -1,4 +1,4 @@
-"""Measurements of the lane bench: PRBS7 errors, eye and energy."""
+"""PRBS7 errors, folded eye and energy of a lane's waveforms."""
 import numpy as np
 
 from model.spice import rising_edges
@@ -10,8 +10,6 @@ WORD_ORDER = (0, 2, 4, 6, 1, 3, 5, 7)
 class MeasureError(RuntimeError):
     pass
 
-
-# waveforms
 
 # PRBS7
 
@@ -98,12 +96,10 @@ def fold_eye(time, differential, bits, first_time, unit, start, stop, bins=64):
     valid = (index >= 0) & (index < len(bits))
     ones_low = np.full(bins, np.inf)
     zeros_high = np.full(bins, -np.inf)
-    bit_values = np.asarray(bits)[index[valid]]
-    for value, bit, slot in zip(values[valid], bit_values, phase_bin[valid]):
-        if bit:
-            ones_low[slot] = min(ones_low[slot], value)
-        else:
-            zeros_high[slot] = max(zeros_high[slot], value)
+    one = np.asarray(bits)[index[valid]] == 1
+    values, phase_bin = values[valid], phase_bin[valid]
+    np.minimum.at(ones_low, phase_bin[one], values[one])
+    np.maximum.at(zeros_high, phase_bin[~one], values[~one])
     if np.any(~np.isfinite(ones_low)) or np.any(~np.isfinite(zeros_high)):
         raise MeasureError("a phase bin saw only ones or only zeros")
     phase = (np.arange(bins) + 0.5) / bins - 0.5
@@ -126,6 +122,40 @@ def eye_width(ones_low, zeros_high):
         run = run + 1 if flag else 0
         longest = max(longest, run)
     return min(longest, bins) / bins
+
+
+def eye_edges(phase, ones_low, zeros_high, position):
+    """Distances (UI) from a sampling position back to the eye's left edge and on to its right.
+
+    The eye's margin at 0 V is the smaller of the lowest one and the negated highest zero,
+    linear between bin centres and taken round the UI. Outside the eye both distances are minus
+    the distance to the nearest edge."""
+    phase = np.asarray(phase, dtype=float)
+    margin = np.minimum(np.asarray(ones_low, dtype=float), -np.asarray(zeros_high, dtype=float))
+    bins = len(margin)
+    if bins < 2 or len(phase) != bins or not np.all(np.isfinite(margin)):
+        raise MeasureError("the folded eye is empty or garbled")
+    step = 1.0 / bins
+    position = (position + 0.5) % 1.0 - 0.5
+
+    rising, falling = [], []
+    for i in range(bins):
+        a, b = margin[i], margin[(i + 1) % bins]
+        if (a > 0) != (b > 0):
+            crossing = phase[i] + step * a / (a - b)
+            (rising if b > 0 else falling).append(crossing)
+    if not rising:
+        return (0.5, 0.5) if margin[0] > 0 else (-0.5, -0.5)
+
+    below = int(np.floor((position - phase[0]) / step)) % bins
+    fraction = ((position - phase[below]) % 1.0) / step
+    here = margin[below] + fraction * (margin[(below + 1) % bins] - margin[below])
+    if here > 0:
+        left = min((position - x) % 1.0 for x in rising)
+        right = min((x - position) % 1.0 for x in falling)
+        return left, right
+    nearest = min(min((position - x) % 1.0, (x - position) % 1.0) for x in rising + falling)
+    return -nearest, -nearest
 
 
 # energy

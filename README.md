@@ -158,7 +158,9 @@ into it (an externally managed system Python) needs a venv first. Benches run by
 | `make flow`, `make layout` | the logic through the stock OpenROAD flow into `build/flow`, and `doc/routed_logic.png` from it |
 | `make wires` | the block benches, model and lane at 0.3 fF at every corner, then `doc/wires_table.rst` |
 | `make energy` | the lane with an ammeter in every block's supply, at every corner |
-| `make eye`, `make bathtub`, `make training`, `make channel` | the plots in `doc/` |
+| `make jtol` | the loop model's jitter tolerance from 100 kHz to 100 MHz at `CORNER`, from the last `make model` there |
+| `make pullin`, `make supply` | the transistor lane at tt started a quarter UI from the model's sampling phase, and fed through bumps and an on-die decap |
+| `make eye`, `make bathtub`, `make training`, `make channel` | the plots in `doc/`; `make bathtub` also draws the jitter tolerance and transfer, from the sign-off run |
 | `make blocks` | the block parameters that the logic bench reads (`tests/cases/blocks_<corner>.json`) |
 | `make docs` | every generated table of `doc/` and README and the eye and routed-logic pictures, from the sign-off run in `build/signoff/rx` (`SIGNOFF_RUN=` another), each naming that run |
 
@@ -197,8 +199,8 @@ plots, wire-load study and documents on top of d42d25a), also ended SIGNOFF PASS
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; `rx_lane.sp` is the top and includes no leaf |
-| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `drift.py`, `sampler.py`, `cp.py`, `sigdet.py`, `vwin.py`, `bias_start.py`, `divider.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `energy.py`, `clock_phases.py`, `startup.py` and the plot and table generators run by hand |
-| model/ | Python model: `spice.py` runs ngspice, `blocks.py` the block runs, `frontend.py`, `pda.py` and `pattern.py` the eye, `loop.py` and `train.py` the loop with the RTL on it, `detect.py` the sigdet and vwin runs, `mismatch.py` the seeded threshold offsets, `adapt.py` the boost-code study; `channel.py` writes `benches/channel.sp` |
+| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `drift.py`, `sampler.py`, `cp.py`, `sigdet.py`, `vwin.py`, `bias_start.py`, `divider.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `energy.py`, `clock_phases.py`, `startup.py`, `pullin.py`, `supply.py` and the plot and table generators run by hand |
+| model/ | Python model: `spice.py` runs ngspice, `blocks.py` the block runs, `frontend.py`, `pda.py` and `pattern.py` the eye, `loop.py` and `train.py` the loop with the RTL on it, `jitter.py` its tolerance, transfer and bathtub, `ringnoise.py`, `samplernoise.py` and `pumpcharge.py` the noise and vote-charge block runs, `measure.py` the lane's errors and eye, `detect.py` the sigdet and vwin runs, `mismatch.py` the seeded threshold offsets, `adapt.py` the boost-code study; `channel.py` writes `benches/channel.sp` |
 | logic/ | SystemVerilog logic, one module a file; `bench/` holds the cocotb closed-loop bench and the reset test, `flow/` the OpenROAD flow's script, configuration and constraints |
 | signoff/ | `rx.toml`, the locked `rx.limits.toml` and `pending` |
 | tests/ | pytest; `cases/` written here (the block parameters among them) and `faults/` the planted patches; nothing is taken from elsewhere |
