@@ -1413,18 +1413,24 @@ Testbenches
      - By hand
      - Prints
    * - ``model`` (``benches/rx.py``)
-     - block runs, eye and margins, RTL trained on the loop model at +-300 ppm
+     - block runs (the noise, vote-charge and ring-noise runs among them), eye and margins, RTL
+       trained on the loop model at +-300 ppm, then jitter tolerance, transfer, random jitter and
+       bathtub from the locked loop
      - ``make model CORNER=tt``
-     - ``lock_time_us``, ``track_errors``, ``track_bits``, margins, codes
+     - ``lock_time_us``, ``track_errors``, ``track_bits``, margins and each budget term, codes,
+       ``rj_ps``, ``jtol_*_uipp``, ``peaking_db``, the block figures of the noise table
    * - ``lane`` (``benches/rx.py``)
-     - all of ``model``, then the transistor lane from its start point
+     - all of ``model`` but the tolerance, transfer and bathtub, then the transistor lane from its
+       start point
      - ``make lane CORNER=tt``
-     - ``errors``, ``bits``, eye, ``energy_pj``, ``model_error_pct``, ``start_error_ppm``
+     - ``errors``, ``bits``, eye, ``energy_pj``, ``model_error_pct``, ``start_error_ppm``,
+       ``sampling_drift_ps_per_ns``, ``sampling_edge_ps``, ``lane_eye_width_ui``
    * - ``ctle`` (``benches/ctle.py``)
-     - CTLE .ac with the bias block, term, eight samplers and sigdet
+     - CTLE .ac with the bias block, term, eight samplers and sigdet, and the input's
+       differential return loss from the same run
      - ``python3 benches/ctle.py --corner slow``
-     - ``boost_db``, ``dc_gain_db``, ``output_cm_v``, and at slow and fast the crossed
-       ``boost_low_rc_db`` and ``boost_fast_hot_db``
+     - ``boost_db``, ``dc_gain_db``, ``output_cm_v``, ``return_loss_db``, and at slow and fast the
+       crossed ``boost_low_rc_db`` and ``boost_fast_hot_db``
    * - ``vco`` (``benches/vco.py``)
      - band table on the loaded ring, the logic's band pick
      - ``python3 benches/vco.py --corner fast``
@@ -1458,7 +1464,7 @@ Testbenches
      - ``low_error_mv``, ``high_error_mv``, ``low_outside``, ``high_outside``, hysteresis,
        spread
    * - ``logic`` (``benches/logic.py``)
-     - 30 cases from ``tests/cases/blocks_*.json``: 28 of the RTL closed around the loop model
+     - 31 cases from ``tests/cases/blocks_*.json``: 29 of the RTL closed around the loop model
        and 2 of the sequencer alone
      - ``make logic``
      - ``cases``, ``failures``, ``listed_misses``
@@ -1491,6 +1497,15 @@ Testbenches
      - the lane with an ammeter in each block's supply, 48 counted bits
      - ``make energy``
      - ``BLOCK_uw``, ``BLOCK_pj``, ``supply_pj``, ``disagreement_pct``
+   * - ``pullin.py``, ``supply.py`` (by hand)
+     - the tt lane started a quarter UI from the model's sampling phase over 400 bits; the tt
+       lane on bumps and an on-die decap beside the same lane on an ideal supply
+     - ``make pullin``, ``make supply``
+     - sampling phase against time, errors after pull-in; eye, ck0's period jitter, errors
+   * - ``make jtol`` (by hand)
+     - the loop model's tolerance from 100 kHz to 100 MHz at one corner
+     - ``make jtol CORNER=tt``
+     - the tolerance curve
    * - ``make wires`` (by hand)
      - the block benches, model and lane at 0.3 fF, then ``doc/wires_table.rst``
      - ``make wires``
@@ -1502,32 +1517,35 @@ Testbenches
      - as each prints
 
 Each sign-off bench runs under ``signoff run signoff/rx.toml`` at the locked corners its rows
-need, except ``logic``, ``reset`` and ``flow``, which set their own clocks and corners. Five planted
+need, except ``logic``, ``reset`` and ``flow``, which set their own clocks and corners. Six planted
 slips in ``tests/faults/`` are caught in the CI run named in the results table: the band search
 keeping the farther neighbour (``logic``), the boost switches driven from the wrong polarity
 (``ctle``), the ring taking the band code before its drivers (``vco``), the bang-bang votes crossed
 at the pump, which leaves ``locked`` asserted and gives the model's tracking run bit errors
 (``model``, row ``track_errors``), and the demux outputs' latest arrival typed as 3500 ps instead of
-350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns). The logic bench
-prints its listed misses (``logic/bench/misses.txt``) apart from its failures, and the list is
-empty.
+350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns), and the loop filter's
+C2b switch tied on, so that the whole 2.7 pF stays on vctrl in tracking (``model``, row
+``jitter_peaking``). The logic bench prints its listed misses (``logic/bench/misses.txt``) apart
+from its failures. One case is listed: ``vco_walk_inside_fast_window``, whose 0.8 % step of the
+VCO the bang-bang loop now pulls back within about 100 reference cycles, so no walk is left for
+the lock window; ``far_end_walk_inside_fast_window`` moves the far end instead.
 
 Not met yet
 -----------
 
-Every row of the specification and of the project's own was met in the last recorded CI run
-(commit d42d25a), and with doubled wire loads in ``make wires`` on the same circuits. Each item below is in ``signoff/pending``, and
-none is a row of the specification. The logic does not adapt the CTLE boost, since the one
-statistic it can see ties every code. Against the plan's budgets, the trim step exceeds 4 mV on 6
-(slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV, and the CTLE's stage-1 offset is 11.2 to
-13.5 mV sigma at the samplers against 2 mV, which the trim covers. vmid holds 0.35 V +-8 mV at the
-locked and crossed corners, but spans 0.331 to 0.381 V over the whole box of supply, temperature
-and RC and 0.28 to 0.42 V over the 30 seeds of the bias, whose core current spreads 2.3 to 25 uA.
-``vhigh`` has no hysteresis, since each way of switching its reference that was tried left the
-lane's operating point unfound at one corner, and the logic's filter of 16 samples stands in for
-it. In the loop model, a pump whose bang-bang up and down currents match within 0.1 % (as the
-pump's block run gives them without the 1 Gohm shunt that every block run sets) parked the fast
-corner at +300 ppm at the bang-bang detector's unstable point, where the four ORed voting pairs
-fire both up and down, and it slipped through the whole run. The block runs keep the shunt, with
-which that case tracks with 0 errors, and the hazard stays open until the model has decision noise
-and the circuit's charge per vote.
+Every row of the specification is met in the CI run named in the results table. Of the
+project's own rows, ``sampler_rj`` stands open: the random jitter at the sampler is 1.03 ps rms at
+tt against 1.0 ps (0.82 and 0.87 ps at slow and fast), with five attempts recorded in
+``doc/notes.rst``. R1's thermal noise sets it, and it falls only with more vote current; R1 halved
+in tracking under twice the current met the row at every corner but took the pump's up/down
+mismatch at that current to 5.01 % at fast. Each item below is in ``signoff/pending``. The logic
+does not adapt the CTLE boost, since the one statistic it can see ties every code. Against the
+plan's budgets, the trim step exceeds 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to
+5.7 mV, and the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against 2 mV,
+which the trim covers. vmid holds 0.35 V +-8 mV at the locked and crossed corners, but spans 0.331
+to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds of
+the bias, whose core current spreads 2.3 to 25 uA. ``vhigh`` has no hysteresis, since each way of
+switching its reference that was tried left the lane's operating point unfound at one corner, and
+the logic's filter of 16 samples stands in for it. The loop model no longer parks at the bang-bang
+detector's unstable point: with decision noise, real edge decisions and the mended pump measured
+without a shunt, the fast corner tracks at +300 ppm with 0 errors.

@@ -287,10 +287,10 @@ Once every row of the specification was met, four reviewers read the landed desi
 82f0c94 side by side, each one part of it (the netlists, the model and lane bench, the logic and
 flow, the documents), and ran small decks and model runs of their own. A clean-clone sign-off run
 of the same commit had passed every item. The findings are numbered 16 to 32, after the fifteen
-findings of the first review and the review of the changed plan. Findings 16 to 20, 30 and 31
-concern noise, jitter, the loop's detector and the adaptation of the CTLE boost. The next pieces
-of work cover them: noise and jitter measured at each corner with the loop judged on them, and
-adaptation of the boost. The others are fixed in the design, and the last column names the bench
+findings of the first review and the review of the changed plan. Findings 16 to 20 and 30
+concern noise, jitter and the loop's detector, and the work that measured noise and jitter at each
+corner and judged the loop on them covers them. Finding 31, the adaptation of the CTLE boost, is
+the next piece of work. The others are fixed in the design, and the last column names the bench
 and row that cover each.
 
 .. list-table::
@@ -311,7 +311,12 @@ and row that cover each.
      - Measure the ring's phase noise, R1's noise, the CTLE's and the sampler's noise, aperture
        and spacing at each corner, feed them to the model, and budget 1.0 ps rms of jitter at
        the sampler.
-     - The next piece of work, noise and jitter measured with the loop judged on them.
+     - Block runs of the ``model`` bench (``model/ringnoise.py``, ``model/samplernoise.py``,
+       ``model/pumpcharge.py``) and the margins, which now take every measured term. In the CI run of commit 7c6403a:
+       noise at the samplers 3.3 mV rms at every corner, aperture width 12.3, 19.7 and 7.9 ps
+       at tt, slow and fast, random jitter at the sampler 1.03, 0.82 and 0.87 ps rms (row
+       ``sampler_rj``, open at tt with five recorded attempts), timing margin 0.20, 0.09 and
+       0.30 UI.
    * - 17
      - The model counts a sample as wrong only where a fixed peak-distortion mask is closed, so
        0 errors in 100,000 bits holds unless the loop slips, and the RTL's error count is the
@@ -319,28 +324,39 @@ and row that cover each.
      - serious
      - Draw each decision from its sampled level plus seeded noise, and give a rate estimate
        from recorded positions, called an estimate.
-     - The next piece of work, noise and jitter.
+     - ``model`` bench: every decision is drawn from the sampled level plus noise, and
+       ``track_errors`` counts the decisions that differ from the bits sent (0 at each sign and
+       corner in the CI run of commit 7c6403a); ``model/jitter.py`` gives the error-rate estimate and the bathtub,
+       called an estimate, with the noise and jitter it assumes.
    * - 18
      - The loop's edge samplers are ideal, while on the project channel the crossings spread 13
        to 21 ps with the data and the edge samplers carry about 19 mV sigma of offset.
      - serious
      - Per-pattern crossing offsets from the pulse response and per-sampler edge offsets in the
        loop model.
-     - The next piece of work, noise and jitter.
+     - ``model`` bench: the edge samplers read the pattern's level at their instants, so the
+       crossings' data-dependent jitter comes from the levels, with the offsets of four mismatch
+       seeds from S-curves (up to 25.9, 25.7 and 27.8 mV at tt, slow and fast in the CI run of commit 7c6403a).
    * - 19
      - ``bbpd`` ORs four staggered windows, so a vote is high about 187 ps a cycle on random
        data against the model's one 125 ps pulse.
      - moderate
      - Measure the charge per one to four voting pairs through ``bbpd`` and ``cp`` and let the
        model read it.
-     - The next piece of work, noise and jitter.
+     - Block run of the vote charge (``model/pumpcharge.py``), which the loop model reads: 64,
+       116, 150 and 167 aC for one to four pairs at tt in the CI run of commit 7c6403a. It found that a lone vote of
+       either sign added positive charge (+154 and +17 aC at tt), and the pump's bang-bang path was
+       mended (cascodes and a dummy follower of its own, ``doc/notes.rst``).
    * - 20
      - No jitter tolerance or transfer is judged, and the loop peaks +7.8 dB at 50 MHz, which a
        retimer passes on.
      - serious
      - Tolerance and transfer from the model as rows of the project's own, with the loop retuned
        (finding 33).
-     - The next piece of work, noise and jitter.
+     - ``model`` bench rows ``jtol_1mhz``, ``jtol_9p6mhz``, ``jtol_30mhz``, ``jtol_100mhz`` and
+       ``jitter_peaking``: in the CI run of commit 7c6403a the tolerance reaches the search's cap of four times the mask
+       up to 30 MHz and 0.19, 0.25 and 0.33 UIpp at 100 MHz, and the transfer peaks 0.39, 0.40
+       and 0.38 dB at tt, slow and fast.
    * - 21
      - ``div32`` reset only its first divide-by-2, so ``fb`` restarted at any of 32 phases after
        ``div_rst``, while the sequencer, the loop model and the logic harness each assumed
@@ -451,7 +467,12 @@ and row that cover each.
      - moderate
      - Print the supply pushing and its jitter, run a lane with a supply network, and drive
        floor and ceiling from the bias if it matters.
-     - The next piece of work, noise and jitter.
+     - Block runs of the ``model`` bench: pushing 4.67, 6.14 and 3.23 GHz/V and 3.05, 3.96 and
+       2.13 ps peak to peak of clock deviation for 1 mV of ripple at 125 MHz at tt, slow and fast
+       in the CI run of commit 7c6403a. Holding the floor and ceiling off the rails cut the pushing by only 14 % at tt,
+       so they stay. ``make supply`` ran the tt lane on bumps and 200 pF of decap once: 0 errors,
+       ck0's period jitter 0.32 ps rms against 0.31 on the ideal supply (datasheet, "Supply
+       network").
    * - 31
      - The four boost codes over-equalise every channel below about 22 dB, and the statistic the
        logic can see ties every code.
@@ -476,9 +497,9 @@ Review of the plan's changes after it
 -------------------------------------
 
 One fresh reviewer read the specification and the plan's changes for the work beyond the
-specification, with small numpy models of the bang-bang loop and the PFD re-acquisition. Finding
-34 is fixed in the design. Findings 33 and 35 to 37 concern the loop's tracking bandwidth, the
-training of the boost and the ring's power, and the next pieces of work cover them.
+specification, with small numpy models of the bang-bang loop and the PFD re-acquisition.
+Findings 33, 34 and 36 are fixed in the design. Findings 35 and 37 concern the training of the
+boost and the edge demultiplexers, and the next piece of work covers them.
 
 .. list-table::
    :header-rows: 1
@@ -495,7 +516,11 @@ training of the boost and the ring's power, and the next pieces of work cover th
      - serious
      - C2 switched down about ten times in tracking, or a vote path of its own, and the
        bang-bang current set from the measured Kvco.
-     - The next piece of work, noise and jitter with the loop judged on tolerance and peaking.
+     - C2 is 0.27 pF on vctrl in tracking, with C2b (2.43 pF) joined only in PFD mode
+       (``circuits/lf.sp``): the peaking fell from 4.6 dB to 0.39 dB at tt (row
+       ``jitter_peaking``, the CI run of commit 7c6403a), and the planted fault ``lf_track_switch`` that ties the switch
+       on is caught by that row. The bang-bang current stays 0.5 uA: twice the current with R1
+       halved met the random-jitter row too but took the pump's mismatch over its row.
    * - 34
      - ``vwin`` could trip inside the allowed drift (at 1.9 GHz/V a 3 % drift from a 0.405 V pick
        reaches 0.468 V), and a return to PFD mode with a large phase error kicks vctrl by +0.2 V
@@ -518,7 +543,11 @@ training of the boost and the ring's power, and the next pieces of work cover th
      - Closing 1.0 ps rms with the ring's power alone needs about 7 mW of ring.
      - moderate
      - The loop first, the ring's power second.
-     - The next piece of work, noise and jitter, with the energy row.
+     - ``model`` bench: with the measured ring (L(1 MHz) of -89.4 dBc/Hz at tt, a figure of merit
+       of -160 to -163 dB) the ring's walk left about 0.34 ps of the random jitter at the
+       sampler and R1's noise about 0.81 ps (runs by hand of ``model/jitter.py`` at tt, one source
+       at a time, before the pump's vote was mended), so the loop, not the ring's power, sets it,
+       and the ring keeps its power (energy row, the CI run of commit 7c6403a).
    * - 37
      - An edge lane retimed from one phase straight to the next gets half the data lanes'
        window, and at some corner it comes up a 4 GHz cycle off.

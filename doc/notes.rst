@@ -203,8 +203,11 @@ Loop parked at the bang-bang detector's unstable point
    nearly every cycle, so the detector's gain collapses, and nothing in the noiseless model pushes
    the phase away. The circuit's ``bbpd`` ORs the same way, so the hazard may be real. The block
    run keeps the shunt, as every block run does, and with the files regenerated on it the same
-   case tracks with 0 errors and 3.6 ps of dither. Open as ``bb_unstable_point``, for the work
-   that gives the model decision noise and the circuit's charge per vote.
+   case tracks with 0 errors and 3.6 ps of dither. It stood open as ``bb_unstable_point`` until
+   the model drew its decisions with noise and took the circuit's charge per vote: the pump's
+   block run now goes without the shunt, and a loop started right on the unstable point leaves it
+   within 100 cycles on every seed, even with all noise off, and the fast corner tracks at
+   +300 ppm with 0 errors (model bench).
 
 Clock crossings left unbounded
    The SDC declared ref, fb and the clk2g family as asynchronous groups, so the Gray counts, the

@@ -390,10 +390,8 @@ class Blocks:
         charges = _key(bb, "charge_c", "bb")
         vote_charges = {direction: _series(_key(charges, direction, "bb.charge_c"), f"bb.charge_c.{direction}", 4)
                         for direction in ("up", "down")}
-        # Both lists are charge into the filter. A down vote may still add charge, since a lone
-        # pulse leaves the pump's core out of saturation, but it must add less than an up vote.
-        if np.any(vote_charges["up"] <= vote_charges["down"]):
-            raise ParameterError("bb.charge_c: an up vote puts no more charge on the filter than a down vote")
+        # Both lists are charge into the filter, as measured. A pump whose votes are crossed is
+        # simulated as it is, so that its loop shows it in its errors.
         idle_charge = _number(_key(bb, "idle_charge_c", "bb"), "bb.idle_charge_c")
         bb_code = _code(_key(bb, "code", "bb"), "bb.code")
         if bb_code not in pumps:
@@ -407,9 +405,10 @@ class Blocks:
         # junctions and a C2b switch that does not open; R1 and C1 are the netlist's.
         tracking = _positive(_key(lf, "track_c_f", "lf"), "lf.track_c_f")
         joined = _positive(_key(lf, "pfd_c_f", "lf"), "lf.pfd_c_f")
-        if joined <= tracking:
-            raise ParameterError("lf.pfd_c_f: no more capacitance on vctrl in PFD mode than in tracking")
-        values = replace(values, c2=tracking / cscale, c2b=(joined - tracking) / cscale)
+        # A C2b switch that never opens leaves nothing to join in PFD mode; a thousandth of the
+        # tracking capacitance keeps C2b's state equation regular there.
+        values = replace(values, c2=tracking / cscale,
+                         c2b=max(joined - tracking, 1e-3 * tracking) / cscale)
         ctle = _key(data, "ctle", "parameters")
         if not isinstance(ctle, dict):
             raise ParameterError("ctle: expected a table")

@@ -358,8 +358,6 @@ def check(data, number):
             raise ValueError(f"bb.charge_c.{direction}: not four numbers")
         for value in values:
             number(value, f"bb.charge_c.{direction}")
-    if any(up <= down for up, down in zip(charge["up"], charge["down"])):
-        raise ValueError("bb.charge_c: an up vote puts no more charge on the filter than a down vote")
     number(get(bb, "idle_charge_c", "bb"), "bb.idle_charge_c")
     if number(get(get(data, "pfd", "parameters"), "reset_s", "pfd"), "pfd.reset_s") <= 0:
         raise ValueError("pfd.reset_s: not a positive width")

@@ -120,16 +120,21 @@ def at_corner(runner, jitter_runs=True):
         if run["locked"] and not run["still_locked"]:
             log(f"{name}: lost lock while tracking")
 
-    # jitter tolerance, transfer and random jitter, tracked from the +tx_ppm run's locked state
-    try:
-        figures.update(jitter.at_corner(folder, runs["plus"], only_random=not jitter_runs, log=log))
-    except jitter.JitterError as problem:
-        raise ModelError(f"jitter: {problem}") from None
+    # jitter tolerance, transfer and random jitter, tracked from the +tx_ppm run's locked state;
+    # without one they and the margins are left unprinted, so that their rows fail, and the
+    # tracking figures below still show what went wrong
+    plus = runs["plus"]
+    tracking = plus["locked"] and plus["still_locked"]
+    if tracking:
+        try:
+            figures.update(jitter.at_corner(folder, plus, only_random=not jitter_runs, log=log))
+        except jitter.JitterError as problem:
+            raise ModelError(f"jitter: {problem}") from None
+        figures.update(margin_figures(figures, budget, runs, pda.unit_interval(corner.tx_ppm)))
+    else:
+        log("no locked loop at +tx_ppm to run the jitter analysis and the margins from")
 
     dither = max(run["dither_ps"] for run in runs.values()) * 1e-12
-    figures.update(margin_figures(figures, budget, runs, pda.unit_interval(corner.tx_ppm)))
-
-    plus = runs["plus"]
     figures.update({
         "lock_time_us": max(lock_times),
         "track_errors": sum(run["errors"] for run in runs.values()),
@@ -150,7 +155,7 @@ def at_corner(runner, jitter_runs=True):
     # what the loop model still assumes
     figures.update({f"assumed_{name}": value for name, (value, _) in loop.assumptions().items()
                     if value is not None})
-    if not (plus["locked"] and plus["still_locked"]):
+    if not tracking:
         return figures, None
 
     # the lane's start point: the logic's codes and the loop's vctrl at +tx_ppm

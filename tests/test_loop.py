@@ -223,10 +223,7 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda t: t["noise"].pop("total_rms_v"),
     lambda t: t["noise"]["edge_offsets_v"].pop(),
     lambda t: t["bb"]["charge_c"]["up"].pop(),
-    lambda t: t["bb"]["charge_c"].update(up=DOWN, down=CHARGES),
-    lambda t: t["bb"]["charge_c"]["down"].__setitem__(2, 2e-16),
-    lambda t: t["lf"].__setitem__("pfd_c_f", 0.285e-12),
-    lambda t: t["lf"].__setitem__("pfd_c_f", 0.2e-12),
+    lambda t: t["lf"].__setitem__("pfd_c_f", -0.2e-12),
     lambda t: t["lf"].pop("track_c_f"),
     lambda t: t["bb"].pop("idle_charge_c"),
     lambda t: t["bb"].__setitem__("code", "011"),
@@ -678,3 +675,19 @@ def test_a_c2b_switch_that_never_opens_slows_the_tracking_pole():
     table["lf"]["pfd_c_f"] = 2.62e-12
     blocks = loop.Blocks.from_dict(table, FILTER)
     assert filter_rates(blocks, joined=False)[-1] == pytest.approx(zero_pole(3.3e3, FILTER.c1, 2.6e-12), rel=1e-3)
+
+
+def test_crossed_votes_are_simulated_as_measured():
+    table = block_table()
+    table["bb"]["charge_c"].update(up=list(DOWN), down=list(CHARGES))
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    assert blocks.filter.c2 > 0
+
+
+def test_a_switch_that_never_opens_keeps_c2b_regular():
+    table = block_table()
+    table["lf"]["track_c_f"] = 2.62e-12
+    table["lf"]["pfd_c_f"] = 2.62e-12
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    assert blocks.filter.c2 == pytest.approx(2.62e-12) and blocks.filter.c2b == pytest.approx(2.62e-15)
+    assert np.all(np.isfinite(np.array(blocks.filter_steps(10e-12)[True, False])))

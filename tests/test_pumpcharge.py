@@ -217,7 +217,7 @@ def test_check_refuses_a_missing_key(path):
         pumpcharge.check(data, _number)
 
 
-@pytest.mark.parametrize("change", ["three", "nan", "swapped", "code", "negative_ohm", "zero_width"])
+@pytest.mark.parametrize("change", ["three", "nan", "code", "negative_ohm", "zero_width"])
 def test_check_refuses_garbled_values(change):
     data = copy.deepcopy(parameters())
     charge = data["bb"]["charge_c"]
@@ -225,8 +225,6 @@ def test_check_refuses_garbled_values(change):
         charge["up"] = charge["up"][:3]
     elif change == "nan":
         charge["down"][2] = float("nan")
-    elif change == "swapped":
-        charge["up"], charge["down"] = charge["down"], charge["up"]
     elif change == "code":
         data["bb"]["code"] = "111"
     elif change == "negative_ohm":
@@ -235,6 +233,14 @@ def test_check_refuses_garbled_values(change):
         data["pfd"]["reset_s"] = 0.0
     with pytest.raises(ValueError):
         pumpcharge.check(data, _number)
+
+
+def test_crossed_votes_are_kept_as_measured():
+    data = copy.deepcopy(parameters())
+    charge = data["bb"]["charge_c"]
+    charge["up"], charge["down"] = charge["down"], charge["up"]
+    pumpcharge.check(data, _number)
+    assert pumpcharge.figures(data)["bb_charge_1_fc"] < 0
 
 
 def test_figures_known_answer():

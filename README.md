@@ -52,27 +52,27 @@ threshold offset on every device of their copy of the netlist from a fixed list 
 take the worst seed.
 
 <!-- results table: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which ended SIGNOFF PASS.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which ended SIGNOFF FAIL.
 
 | row | what | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
 | prbs_errors | PRBS7 errors at 16 Gb/s through pads and channel, bits compared with those sent | at most 0 bits | 0 | 0 | 0 | transistors (schematic) |
 | prbs_errors_tt | PRBS7 errors at the typical corner alone | at most 0 bits | 0 |  |  | transistors (schematic) |
 | prbs_bits | bits counted, at least one full PRBS7 period | at least 127 bits | 128 | 128 | 128 | transistors (schematic) |
-| eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.5 |  | transistors (schematic) |
+| eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.3 |  | transistors (schematic) |
 | eye_width | eye width at 0 V at the sampler input | at least 0.35 UI |  | 0.67 |  | transistors (schematic) |
-| model_eye | eye height difference | at most 20 % | 5.6 | 3.3 | 4.3 | model against transistors (schematic) |
-| energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.227 |  |  | transistors (schematic) |
-| energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.227 |  |  | transistors (schematic) |
+| model_eye | eye height difference | at most 20 % | 6.1 | 3.4 | 4.4 | model against transistors (schematic) |
+| energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.228 |  |  | transistors (schematic) |
+| energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.228 |  |  | transistors (schematic) |
 | ctle_boost | CTLE gain at 8 GHz over its gain at DC, loaded by the samplers | at least 11 dB |  | 13.29 |  | transistors (schematic) |
 | vco_band | where 4.0 GHz falls in the control range (0.20 to 0.50 V) on the best band | 20 to 80 % | 52.3 | 49.7 | 48.5 | transistors (schematic) |
-| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 3.2 |  | transistors (schematic) |
+| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 3.9 |  | transistors (schematic) |
 | sampler_offset | data sampler input offset after trim, worst seed of the mismatch run | at most 10 mV | 4.8 | 5.2 | 5.0 | transistors (schematic) |
 | lock_time | reset to lock (band search, frequency loop, hand-over, data lock) at each sign of tx_ppm | at most 100 us | 32.05 | 32.05 | 32.05 | model |
 | track_errors | bit errors while tracking each sign of tx_ppm after lock | at most 0 bits | 0 | 0 | 0 | model |
 | track_bits | bits tracked after lock at each sign of tx_ppm | at least 100,000 bits | 100,322 | 100,321 | 100,322 | model |
-| voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 288.6 | 320.0 | 281.7 | model |
-| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.53 | 0.46 | 0.57 | model |
+| voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 262.3 | 293.6 | 255.5 | model |
+| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.20 | 0.09 | 0.30 | model |
 | logic_failures | self-checking cases that failed, a calibration that can't succeed among them | at most 0 cases | 0 |  |  | RTL |
 | reset_unknowns | outputs unknown after reset, in Icarus | at most 0 outputs | 0 |  |  | RTL |
 | route_violations | detailed-route violations of the stock flow | at most 0 markers | 0 |  |  | routed logic |
@@ -81,7 +81,8 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which 
 | vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside vwin's window; the smaller distance to the highest vlow trip or the lowest vhigh trip of vwin's 30 mismatch seeds, which the bench measures at the corner itself | at least 0 mV | 18.7 | 26.9 | 56.9 | transistors (schematic) |
 | ctle_boost_low_rc | CTLE boost at 8 GHz with the slow process and R -15 %, C -10 % | at least 11 dB |  | 11.41 |  | transistors (schematic) |
 | ctle_boost_fast_hot | CTLE boost at 8 GHz with the fast process at 100 C and 0.665 V | at least 11 dB |  |  | 13.45 | transistors (schematic) |
-| cp_mismatch_tt_fast | up/down current mismatch over the middle 60 % of the control range at the PFD and bang-bang currents, worst seed | at most 5 % | 3.4 |  | 3.8 | transistors (schematic) |
+| return_loss | the input's differential S11 against 100 ohm up to 4 GHz, worst point, with 200 fF pads, the termination and the CTLE's input from the CTLE bench's .ac; S11 at 8 GHz is printed beside it | at most -10 dB | -17.36 | -15.94 | -16.55 | transistors (schematic) |
+| cp_mismatch_tt_fast | up/down current mismatch over the middle 60 % of the control range at the PFD and bang-bang currents, worst seed | at most 5 % | 3.4 |  | 4.2 | transistors (schematic) |
 | cp_cold_operating_point | seeds of 30 whose pump finds no operating point at 0 C, with the corner's process, supply and R/C | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
 | sigdet_asserted | seeds of 30 whose signal detect holds high with the far end at 600 mVppd through the channel | at least 30 seeds | 30 | 30 | 30 | transistors (schematic) |
 | sigdet_idle | seeds of 30 whose signal detect is high with the far end idle at VCM | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
@@ -95,26 +96,36 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which 
 | divider_first_fb | ck0 cycles from the first ck0 rise after div_rst falls to the one that makes fb's first rise, every divider flop started at 0 and at 1 | 32 to 32 cycles | 32 | 32 | 32 | transistors (schematic) |
 | demux_window | how far the d0..d7 window around the clk2g rise reaches beyond the d_i input delays of logic/flow/constraint.sdc, the narrower side, from both divider start states | at least 0 ps | 10.3709 | 10.4215 | 10.4814 | transistors (schematic) |
 | demux_order | words captured on clk2g out of PRBS7 order, or with d0 off a lane 0 bit, from both divider start states | at most 0 words | 0 | 0 | 0 | transistors (schematic) |
+| jtol_1mhz | the largest sinusoidal jitter of the far end at 1 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 1 UIpp | 3.84 | 3.84 | 3.84 | model |
+| jtol_1mhz_stretch | the stretch goal for the jitter tolerance at 1 MHz, twice the mask | at least 2 UIpp (stretch) | 3.84 | 3.84 | 3.84 | model |
+| jtol_9p6mhz | the largest sinusoidal jitter of the far end at 9.6 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.4 | 0.4 | 0.4 | model |
+| jtol_9p6mhz_stretch | the stretch goal for the jitter tolerance at 9.6 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.4 | 0.4 | 0.4 | model |
+| jtol_30mhz | the largest sinusoidal jitter of the far end at 30 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.4 | 0.4 | 0.4 | model |
+| jtol_30mhz_stretch | the stretch goal for the jitter tolerance at 30 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.4 | 0.4 | 0.4 | model |
+| jtol_100mhz | the largest sinusoidal jitter of the far end at 100 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.19375 | 0.25 | 0.33125 | model |
+| jtol_100mhz_stretch | the stretch goal for the jitter tolerance at 100 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.19375 (missed) | 0.25 | 0.33125 | model |
+| jitter_peaking | the larger peak of the jitter transfer (recovered clock against the far end's sinusoidal jitter, 1 to 200 MHz) at 0.02 and 0.1 UI peak | at most 1 dB | 0.39 | 0.40 | 0.38 | model |
+| sampler_rj | rms sampling-instant jitter against the far end's bits that the ring's walk, R1's noise, the far end's random jitter and the decision noise add, from the position variance of runs with and without them | at most 1 ps | 1.02985 (missed) | 0.821413 | 0.866301 | model |
 <!-- end of results table -->
 
 <!-- other figures: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit d42d25a, which ended SIGNOFF PASS.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which ended SIGNOFF FAIL.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| band picked by the logic, vctrl after tracking | 6, 0.357 V | 12, 0.349 V | 2, 0.358 V |
+| band picked by the logic, vctrl after tracking | 6, 0.357 V | 12, 0.349 V | 2, 0.357 V |
 | trim codes found by the logic at +300 ppm (clean netlist) | 0 0 0 0 | 0 0 0 0 | 0 0 0 0 |
-| lane eye height and width at the sampler input | 378 mV, 0.64 UI | 375 mV, 0.67 UI | 358 mV, 0.72 UI |
-| peak-distortion eye height and width (model) | 329 mV, 0.80 UI | 360 mV, 0.72 UI | 322 mV, 0.84 UI |
-| model's pattern eye against the lane's eye | 357 / 378 mV | 387 / 375 mV | 343 / 358 mV |
-| bang-bang dither, peak to peak (model) | 3.9 ps | 3.0 ps | 3.8 ps |
-| lane energy | 0.227 pJ/bit | 0.201 pJ/bit | 0.282 pJ/bit |
+| lane eye height and width at the sampler input | 380 mV, 0.64 UI | 374 mV, 0.67 UI | 359 mV, 0.72 UI |
+| peak-distortion eye height and width (model) | 329 mV, 0.78 UI | 360 mV, 0.69 UI | 322 mV, 0.81 UI |
+| model's pattern eye against the lane's eye | 357 / 380 mV | 387 / 374 mV | 343 / 359 mV |
+| bang-bang dither, peak to peak (model) | 8.7 ps | 6.1 ps | 7.7 ps |
+| lane energy | 0.228 pJ/bit | 0.201 pJ/bit | 0.283 pJ/bit |
 | sampler raw offset, sampler and CTLE together | 19.1 mV sigma, 30 seeds | 19.0 mV sigma, 30 seeds | 19.6 mV sigma, 30 seeds |
 | sigdet threshold (clean, and lowest to highest seed) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
-| lane's start frequency against the far end | +233 ppm | +139 ppm | +523 ppm |
-| CPU seconds of the block runs (model) | 164 | 200 | 196 |
-| CPU seconds a bit of the lane transient | 2.5 | 2.3 | 2.6 |
-| logic bench cases, failures, listed misses (failing cases not counted as failures) | 30, 0, 0 |  |  |
+| lane's start frequency against the far end | -234 ppm | -66 ppm | +48 ppm |
+| CPU seconds of the block runs (model) | 358 | 399 | 384 |
+| CPU seconds a bit of the lane transient | 3.0 | 2.6 | 3.0 |
+| logic bench cases, failures, listed misses (failing cases not counted as failures) | 31, 0, 1 |  |  |
 <!-- end of other figures -->
 
 Doubled wire loads (`make wires` on commit 4228932, the circuits of d42d25a, 0.3 fF on every local
@@ -125,16 +136,17 @@ loads").
 ## What stands open
 
 Each item is in `signoff/pending`, which CI prints after the sign-off. None is a row of the
-specification, and their keys have no colon, so `signoff run --release` does not read them.
+specification. `sampler_rj` is a row of the project's own that `signoff` judges and reports open;
+the others have keys without a colon, so `signoff run --release` does not read them.
 
 | item | reason |
 |---|---|
+| `sampler_rj` | random jitter at the sampler is 1.03 ps rms at tt against 1.0 (0.82 at slow, 0.87 at fast) in the model; R1's thermal noise dominates and falls only with more vote current, and R1 halved in tracking under twice the current met the row at every corner (0.70 to 0.79 ps) but took the pump's mismatch at that current to 5.01 % at fast, over `cp_mismatch_tt_fast`; five attempts in doc/notes.rst |
 | `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV; the mean is 3.8 to 4.1 mV |
 | `ctle_offset` | the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
 | `vmid_spread` | vmid holds 0.35 V +-8 mV at the locked and crossed corners, but it spans 0.331 to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds, where the core current spreads 2.3 to 25 uA. No sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV over the box (best +-17.5 mV) |
 | `vwin_hysteresis` | vhigh has no hysteresis (vlow has 10 mV): a switched 10 mV reference tap, the same tap switched from the second stage, and a switched 0.7 uA on the input side each left the lane's operating point unfound at one of tt, slow and fast; the logic filters vhigh over 16 samples |
 | `boost_adaptation` | the logic does not adapt the CTLE boost: the one statistic it can see (ones lost at a data sampler raised by its trim) ties every code, since every one lies above the trim reach of 119 to 129 mV |
-| `bb_unstable_point` | the loop model can park at the bang-bang detector's unstable point: with the pump's block run measured without rshunt (up and down matched within 0.1 %), the fast corner at +300 ppm handed over 28 ps from the crossing, walked to the unstable point and slipped for the whole run (20358 errors in 20358 bits), since four ORed voting pairs fire both up and down there and the model has no decision noise; the block run keeps rshunt = 1e9 as every block run does, with which it tracks clean |
 
 ## Commands
 
