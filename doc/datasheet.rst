@@ -408,7 +408,7 @@ The figures come from the block runs of ``make blocks`` (``model/blocks.py``, wr
 59cf976, and from the hand benches of the first lane for term, pfd and bbpd. The bias, clkbuf,
 div32, demux window, cp, vwin and drift figures come from the benches named in their rows, run on
 the working trees that became commits 3e1aa8c to c51bfb2 and ef95ca4 (``doc/notes.rst`` gives each
-command).
+command). The cp and lf rows come from the CI run of commit 7c6403a (cp bench and block runs at tt).
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +471,14 @@ command).
      - 60 uW
      - ``benches/bbpd_votes.sp``
    * - cp
-     - 40.80 uA (code 111) and 0.511 uA (code 000) at 0.35 V; up/down mismatch 3.39 % worst of
-       30 seeds and 0.30 % (PFD) and 0.10 % (bang-bang) on the clean die, no seed lost at 0 C
-     - about 15 uW in BB mode (estimate)
+     - 40.80 uA (code 111) and 0.507 uA (code 000) at 0.35 V; up/down mismatch 3.36 % worst of
+       30 seeds and 0.30 % (PFD) and 0.52 % (bang-bang) on the clean die, no seed lost at 0 C; a
+       lone bang-bang vote puts 64 aC on the filter (one voting pair)
+     - about 19 uW in BB mode (estimate, with the bang-bang dummy's own 5 uA follower)
      - ``model/blocks.py``, ``benches/cp.py``
    * - lf
-     - R1 3.3 kohm, C1 27 pF, C2 0.27 pF, and 2.43 pF more on vctrl in PFD mode
+     - R1 3.3 kohm, C1 27 pF, C2 0.27 pF, and C2b 2.43 pF joined through a 40-fin switch in
+       PFD mode only (0.285 and 2.62 pF on vctrl measured)
      - 0
      - 
    * - sigdet
@@ -580,6 +582,12 @@ CTLE and sampler noise
    once in its own term. The four edge samplers' offsets are the S-curve means of mismatch seeds
    1 to 4 at code +0; the CTLE's own offset is not in them and is listed apart.
 
+Return loss
+   The CTLE bench's .ac run gives the input's differential S11 against 100 ohm with the 200 fF
+   pads, the termination and the CTLE's input. In the CI run of commit 7c6403a the worst point up to
+   4 GHz is -17.4, -15.9 and -16.6 dB at tt, slow and fast (row ``return_loss``, at most -10 dB),
+   and S11 at 8 GHz is -11.6, -10.9 and -11.8 dB.
+
 Vote charge, PFD reset and hold
    bbpd and cp run together with vctrl held at vmid by a source whose current is integrated, the
    clocks from the eight phases with real edges, data and edge samples set so that one to four
@@ -666,6 +674,32 @@ the run named in each title (``make docs``, which runs ``benches/plot_eye.py`` o
 run; ``make eye`` plots a lane run by hand). Transitions overshoot long runs by about 170 mV,
 since the CTLE was widened to hold its boost at the crossed corners, and the eye is narrower than
 before (0.81 UI).
+
+Pull-in on transistors
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make pullin`` runs the tt lane once started a quarter UI (15.8 ps) away from the model's sampling
+phase, over 400 bits, with the bang-bang loop closed on transistors, and records the data samplers'
+sampling offset against time and the errors over the last 128 bits. On commit 7c6403a (run by hand
+from the CI run's tt start point) the offset reached its final value within 2 ps after 131 bits
+(8.2 ns) and stayed there, ending 7.2 ps late of the eye's middle, 14.6 ps from the eye's nearer
+edge, with 0 errors in 128 counted bits and a drift of +0.10 ps/ns over them. A vote moves the
+phase by roughly 0.5 ps at tt, and PRBS7 gives a vote in about half the cycles. The lane bench
+itself prints the same drift and distance over its counted bits (the lane table above).
+
+Supply network
+~~~~~~~~~~~~~~
+
+``make supply`` runs the tt lane once on a supply network, one vdd and one vss bump lumped at
+50 mohm and 100 pH with 200 pF of on-die decap (0.1 ohm in series, about 0.02 mm2 at an assumed
+10 fF/um2, resonant near 1.1 GHz), beside the same lane on the ideal source. On commit 7c6403a
+(run by hand from the CI run's tt start point) both made 0 errors in 128 bits; the eye was
+380.4 mV against 380.3 mV and 0.65 UI about the sampling instant in both; ck0's period jitter over
+the counted bits was 0.28 ps rms and 0.97 ps peak to peak against 0.26 and 0.98 ps; the die's
+supply rippled 0.30 mV peak to peak around 0.6997 V; and the sampling instant ended 11.1 ps from
+the eye's edge against 13.3 ps. The lane draws about 5.2 mA. With the pushing of the noise table,
+a millivolt of ripple at 125 MHz would move the clock about 3 ps peak to peak, so the decap and a
+quiet supply matter more than the ring's own noise.
 
 Energy by block
 ~~~~~~~~~~~~~~~

@@ -1076,3 +1076,24 @@ Lane pull-in
    and the alignment search took the earliest of two equal fits; the pull-in bits now go into the
    warm-up. Decisions before the first bit made two samplers' phases jump a whole UI in the unwrap,
    and are dropped.
+
+Faults caught by a refusal
+   In the CI run of commit 7c6403a two planted faults were not caught. With the bang-bang votes
+   crossed at the pump, the block run measured up votes that take charge off the filter, and the
+   loop model refused the file; with the C2b switch tied on, the model refused a filter whose PFD
+   mode holds no more capacitance than tracking. ``signoff`` counts a fault as caught only when a
+   row's figure goes from pass to fail, and a bench that exits with an error gives no figure. The
+   loop now simulates whatever the block runs measured (a C2b that never leaves is kept at a
+   thousandth of C2 for a regular state equation), and the model bench prints its tracking figures
+   when the loop does not lock. Run by hand at tt under each patch, the crossed votes give 47,118
+   errors in the tracking run and the tied switch 4.06 dB of peaking.
+
+CI time
+   The clean-clone CI run of commit 7c6403a took 2621 s against the 30 minutes CI aims at: the
+   benches 1364 s (1088 s before this work) and the planted faults 1227 s (672 s). The block runs
+   grew from about 190 to 340 to 450 CPU s a corner with the ring-noise, sampler-noise and
+   vote-charge runs, and they run in the model and lane benches at three corners and again in the
+   two planted faults aimed at the model bench, whose corners run one after another, so those two
+   faults set the pace of the faults stage. Not mended yet. The levers are the block runs' own
+   decks run side by side (they are independent but for the ring's chained curves), and a lane
+   bench that needs only its start point and so could leave the noise runs to the model bench.

@@ -26,11 +26,14 @@ oscillator.
 
 ## Results
 
-The last clean-clone CI run (commit d42d25a, 8 cores) ended **SIGNOFF PASS**: every row of the
-specification and every row of the project's own in `signoff/rx.toml` is met at every corner it
-holds, and the five planted slips are caught. `make test` took 1779 s of wall time. The commits
-after d42d25a change documents, the generated tables and plots, the table generator's sampler row
-and the hand start-up bench, none of which the sign-off runs.
+The clean-clone CI run of commit 7c6403a (8 cores) met every row of the specification at every
+corner it holds, and every row of the project's own but one: `sampler_rj`, the random jitter at
+the sampler, reads 1.03 ps rms at tt against 1.0 ps and stands open in `signoff/pending`. Two of
+its six planted slips went uncaught there, since the loop model refused the faulty block files
+instead of giving a failing figure, so that run ended SIGNOFF FAIL; commit e08bd05 mends that (the
+next paragraph gives its run). `make test` took 2621 s of wall time, over the 30 minutes CI aims
+at (`ci_time` in `signoff/pending`). Every table and plot in this file and in doc/ comes from the
+run of 7c6403a, whose figures e08bd05 does not change.
 
 `signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
 reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
@@ -128,6 +131,20 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which 
 | logic bench cases, failures, listed misses (failing cases not counted as failures) | 31, 0, 1 |  |  |
 <!-- end of other figures -->
 
+### Jitter tolerance and transfer
+
+The loop model, with every noise and jitter source measured at its corner in the block runs
+(doc/datasheet.rst, "Noise and jitter"), tolerates at least 0.4 UIpp of sinusoidal jitter from 9.6
+to 30 MHz at an estimated 1e-12 at every corner (the search stops there, at four times the mask)
+and 0.19 to 0.33 UIpp at 100 MHz, against 0.1 UIpp. Its jitter transfer peaks 0.32 to 0.40 dB
+against 1 dB, since C2 is switched down to 0.27 pF in tracking. The random jitter at the sampler
+is 1.03 ps rms at tt, over the 1.0 ps row, and 0.82 and 0.87 ps at slow and fast. Each plot names
+the run that made it.
+
+![jitter tolerance](doc/jitter_tolerance.png)
+
+![jitter transfer](doc/jitter_transfer.png)
+
 Doubled wire loads (`make wires` on commit 4228932, the circuits of d42d25a, 0.3 fF on every local
 net in place of 0.15 fF) leave every row met at every corner, and most margins move by a few mV or
 less (doc/datasheet.rst, "Doubled wire
@@ -142,6 +159,7 @@ the others have keys without a colon, so `signoff run --release` does not read t
 | item | reason |
 |---|---|
 | `sampler_rj` | random jitter at the sampler is 1.03 ps rms at tt against 1.0 (0.82 at slow, 0.87 at fast) in the model; R1's thermal noise dominates and falls only with more vote current, and R1 halved in tracking under twice the current met the row at every corner (0.70 to 0.79 ps) but took the pump's mismatch at that current to 5.01 % at fast, over `cp_mismatch_tt_fast`; five attempts in doc/notes.rst |
+| `ci_time` | the clean-clone CI run of commit 7c6403a took 2621 s against the 30 minutes CI aims at (benches 1364 s, planted faults 1227 s): the noise and vote-charge block runs doubled the block runs' CPU, and the two faults aimed at the model bench run its corners one after another |
 | `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV; the mean is 3.8 to 4.1 mV |
 | `ctle_offset` | the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
 | `vmid_spread` | vmid holds 0.35 V +-8 mV at the locked and crossed corners, but it spans 0.331 to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds, where the core current spreads 2.3 to 25 uA. No sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV over the box (best +-17.5 mV) |
@@ -195,16 +213,12 @@ stood open.
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
 `requirements.txt`, runs `make test` and records the commit it ran beside the hash of the
 sign-off report in `build/ci/record.json`, from which `make docs` names the run. In the CI run of
-commit d42d25a on 8 cores, `make test` took 1779 s of wall time: pytest 17 s (477 tests), the
-benches 1088 s and the five planted faults 672 s. That is just inside the 30 minutes CI aims at.
-The lane benches (about 12 CPU minutes a corner, block runs included), the pump bench (about
-6 CPU minutes a corner with its seeds run again at 0 C), the sampler bench with its supply step
-and the OpenROAD flow (about 7 to 12 minutes on 4 cores) set the pace of the benches, and the
-flow's planted slip, which runs the whole flow again, sets the pace of the faults. Earlier
-clean-clone runs of the same configuration before this work took 1429 to 1574 s, which shows how
-much the wall time moves from run to run. A second clean-clone run, of commit b0e62ca (the tables,
-plots, wire-load study and documents on top of d42d25a), also ended SIGNOFF PASS and took 1640 s
-(benches 948 s, faults 673 s).
+commit 7c6403a on 8 cores, `make test` took 2621 s of wall time: pytest 26 s (734 tests), the
+benches 1364 s and the six planted faults 1227 s, against 1779 s (1088 s and 672 s) before the
+noise and jitter work. The block runs, now 340 to 450 CPU s a corner with the ring-noise,
+sampler-noise and vote-charge runs, run in the model and lane benches at three corners and again
+in the two faults aimed at the model bench, whose corners run one after another; those two faults
+set the pace of the faults stage.
 
 ## Layout of the repository
 
