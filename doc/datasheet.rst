@@ -408,7 +408,7 @@ The figures come from the block runs of ``make blocks`` (``model/blocks.py``, wr
 59cf976, and from the hand benches of the first lane for term, pfd and bbpd. The bias, clkbuf,
 div32, demux window, cp, vwin and drift figures come from the benches named in their rows, run on
 the working trees that became commits 3e1aa8c to c51bfb2 and ef95ca4 (``doc/notes.rst`` gives each
-command). The cp and lf rows come from the CI run of commit 7c6403a (cp bench and block runs at tt).
+command). The cp and lf rows come from the CI run of commit e08bd05 (cp bench and block runs at tt).
 
 .. list-table::
    :header-rows: 1
@@ -584,7 +584,7 @@ CTLE and sampler noise
 
 Return loss
    The CTLE bench's .ac run gives the input's differential S11 against 100 ohm with the 200 fF
-   pads, the termination and the CTLE's input. In the CI run of commit 7c6403a the worst point up to
+   pads, the termination and the CTLE's input. In the CI run of commit e08bd05 the worst point up to
    4 GHz is -17.4, -15.9 and -16.6 dB at tt, slow and fast (row ``return_loss``, at most -10 dB),
    and S11 at 8 GHz is -11.6, -10.9 and -11.8 dB.
 
@@ -680,7 +680,7 @@ Pull-in on transistors
 
 ``make pullin`` runs the tt lane once started a quarter UI (15.8 ps) away from the model's sampling
 phase, over 400 bits, with the bang-bang loop closed on transistors, and records the data samplers'
-sampling offset against time and the errors over the last 128 bits. On commit 7c6403a (run by hand
+sampling offset against time and the errors over the last 128 bits. On commit 7c6403a, whose circuits e08bd05 keeps (run by hand
 from the CI run's tt start point) the offset reached its final value within 2 ps after 131 bits
 (8.2 ns) and stayed there, ending 7.2 ps late of the eye's middle, 14.6 ps from the eye's nearer
 edge, with 0 errors in 128 counted bits and a drift of +0.10 ps/ns over them. A vote moves the
@@ -692,7 +692,7 @@ Supply network
 
 ``make supply`` runs the tt lane once on a supply network, one vdd and one vss bump lumped at
 50 mohm and 100 pH with 200 pF of on-die decap (0.1 ohm in series, about 0.02 mm2 at an assumed
-10 fF/um2, resonant near 1.1 GHz), beside the same lane on the ideal source. On commit 7c6403a
+10 fF/um2, resonant near 1.1 GHz), beside the same lane on the ideal source. On commit 7c6403a, whose circuits e08bd05 keeps
 (run by hand from the CI run's tt start point) both made 0 errors in 128 bits; the eye was
 380.4 mV against 380.3 mV and 0.65 UI about the sampling instant in both; ck0's period jitter over
 the counted bits was 0.28 ps rms and 0.97 ps peak to peak against 0.26 and 0.98 ps; the die's

@@ -1090,7 +1090,8 @@ Faults caught by a refusal
 
 CI time
    The clean-clone CI run of commit 7c6403a took 2621 s against the 30 minutes CI aims at: the
-   benches 1364 s (1088 s before this work) and the planted faults 1227 s (672 s). The block runs
+   benches 1364 s (1088 s before this work) and the planted faults 1227 s (672 s); the run of
+   e08bd05 took 2590 s (1445 s and 1116 s). The block runs
    grew from about 190 to 340 to 450 CPU s a corner with the ring-noise, sampler-noise and
    vote-charge runs, and they run in the model and lane benches at three corners and again in the
    two planted faults aimed at the model bench, whose corners run one after another, so those two

@@ -26,14 +26,15 @@ oscillator.
 
 ## Results
 
-The clean-clone CI run of commit 7c6403a (8 cores) met every row of the specification at every
-corner it holds, and every row of the project's own but one: `sampler_rj`, the random jitter at
-the sampler, reads 1.03 ps rms at tt against 1.0 ps and stands open in `signoff/pending`. Two of
-its six planted slips went uncaught there, since the loop model refused the faulty block files
-instead of giving a failing figure, so that run ended SIGNOFF FAIL; commit e08bd05 mends that (the
-next paragraph gives its run). `make test` took 2621 s of wall time, over the 30 minutes CI aims
-at (`ci_time` in `signoff/pending`). Every table and plot in this file and in doc/ comes from the
-run of 7c6403a, whose figures e08bd05 does not change.
+The clean-clone CI run of commit e08bd05 (8 cores) ended **SIGNOFF OPEN** with exit 0: every row
+of the specification is met at every corner it holds, and every row of the project's own but one,
+`sampler_rj`, the random jitter at the sampler, which reads 1.03 ps rms at tt against 1.0 ps and
+stands open in `signoff/pending`. All six planted slips are caught. `make test` took 2590 s of
+wall time, over the 30 minutes CI aims at (`ci_time` in `signoff/pending`). An earlier run, of
+commit 7c6403a, gave the same figures but missed two planted slips, since the loop model refused
+the faulty block files instead of giving a failing figure; e08bd05 mends that. Every table and
+plot in this file and in doc/ comes from the run of e08bd05; the commits after it change documents
+only.
 
 `signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
 reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
@@ -55,7 +56,7 @@ threshold offset on every device of their copy of the netlist from a fixed list 
 take the worst seed.
 
 <!-- results table: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which ended SIGNOFF FAIL.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit e08bd05, which ended SIGNOFF OPEN.
 
 | row | what | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
@@ -112,7 +113,7 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which 
 <!-- end of results table -->
 
 <!-- other figures: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which ended SIGNOFF FAIL.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit e08bd05, which ended SIGNOFF OPEN.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -126,8 +127,8 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit 7c6403a, which 
 | sampler raw offset, sampler and CTLE together | 19.1 mV sigma, 30 seeds | 19.0 mV sigma, 30 seeds | 19.6 mV sigma, 30 seeds |
 | sigdet threshold (clean, and lowest to highest seed) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
 | lane's start frequency against the far end | -234 ppm | -66 ppm | +48 ppm |
-| CPU seconds of the block runs (model) | 358 | 399 | 384 |
-| CPU seconds a bit of the lane transient | 3.0 | 2.6 | 3.0 |
+| CPU seconds of the block runs (model) | 344 | 374 | 366 |
+| CPU seconds a bit of the lane transient | 3.0 | 2.8 | 3.2 |
 | logic bench cases, failures, listed misses (failing cases not counted as failures) | 31, 0, 1 |  |  |
 <!-- end of other figures -->
 
@@ -159,7 +160,7 @@ the others have keys without a colon, so `signoff run --release` does not read t
 | item | reason |
 |---|---|
 | `sampler_rj` | random jitter at the sampler is 1.03 ps rms at tt against 1.0 (0.82 at slow, 0.87 at fast) in the model; R1's thermal noise dominates and falls only with more vote current, and R1 halved in tracking under twice the current met the row at every corner (0.70 to 0.79 ps) but took the pump's mismatch at that current to 5.01 % at fast, over `cp_mismatch_tt_fast`; five attempts in doc/notes.rst |
-| `ci_time` | the clean-clone CI run of commit 7c6403a took 2621 s against the 30 minutes CI aims at (benches 1364 s, planted faults 1227 s): the noise and vote-charge block runs doubled the block runs' CPU, and the two faults aimed at the model bench run its corners one after another |
+| `ci_time` | the clean-clone CI run of commit e08bd05 took 2590 s against the 30 minutes CI aims at (benches 1445 s, planted faults 1116 s): the noise and vote-charge block runs doubled the block runs' CPU, and the two faults aimed at the model bench run its corners one after another |
 | `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV; the mean is 3.8 to 4.1 mV |
 | `ctle_offset` | the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
 | `vmid_spread` | vmid holds 0.35 V +-8 mV at the locked and crossed corners, but it spans 0.331 to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds, where the core current spreads 2.3 to 25 uA. No sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV over the box (best +-17.5 mV) |
@@ -213,12 +214,12 @@ stood open.
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
 `requirements.txt`, runs `make test` and records the commit it ran beside the hash of the
 sign-off report in `build/ci/record.json`, from which `make docs` names the run. In the CI run of
-commit 7c6403a on 8 cores, `make test` took 2621 s of wall time: pytest 26 s (734 tests), the
-benches 1364 s and the six planted faults 1227 s, against 1779 s (1088 s and 672 s) before the
-noise and jitter work. The block runs, now 340 to 450 CPU s a corner with the ring-noise,
-sampler-noise and vote-charge runs, run in the model and lane benches at three corners and again
-in the two faults aimed at the model bench, whose corners run one after another; those two faults
-set the pace of the faults stage.
+commit e08bd05 on 8 cores, `make test` took 2590 s of wall time: pytest 24 s (733 tests), the
+benches 1445 s and the six planted faults 1116 s, against 1779 s (1088 s and 672 s) before the
+noise and jitter work (the run of 7c6403a took 2621 s). The block runs, now 340 to 450 CPU s a
+corner with the ring-noise, sampler-noise and vote-charge runs, run in the model and lane benches
+at three corners and again in the two faults aimed at the model bench, whose corners run one
+after another; those two faults set the pace of the faults stage.
 
 ## Layout of the repository
 
