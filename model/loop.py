@@ -646,49 +646,6 @@ def waveform(ctle, name):
     return _waveforms[key]
 
 
-# eye against phase
-
-@dataclass
-class Eye:
-    """Eye height against the sampling position in UI, 0 at the data crossing the edge samplers see."""
-    phase_ui: np.ndarray
-    height_v: np.ndarray
-
-    def __post_init__(self):
-        self.phase_ui = np.asarray(self.phase_ui, dtype=float)
-        self.height_v = np.asarray(self.height_v, dtype=float)
-        if (self.phase_ui.ndim != 1 or len(self.phase_ui) < 3 or len(self.height_v) != len(self.phase_ui)
-                or np.any(np.diff(self.phase_ui) <= 0) or not np.all(np.isfinite(self.height_v))):
-            raise ParameterError("eye: needs rising phases and one finite height each")
-
-    @property
-    def centre(self):
-        return float(self.phase_ui[np.argmax(self.height_v)])
-
-    @classmethod
-    def from_phases(cls, phase_s, opening_v, crossing_s, unit=UNIT):
-        """One UI of a peak-distortion eye against time, from the data crossing on."""
-        phase_s = np.asarray(phase_s, dtype=float)
-        opening_v = np.asarray(opening_v, dtype=float)
-        best = phase_s[np.argmax(opening_v)]
-        crossing = crossing_s + math.floor((best - crossing_s) / unit) * unit
-        position = (phase_s - crossing) / unit
-        inside = (position >= 0) & (position < 1)
-        return cls(position[inside], np.clip(opening_v[inside], 0.0, None))
-
-    def save(self, path):
-        Path(path).write_text(json.dumps({"phase_ui": self.phase_ui.tolist(),
-                                          "height_v": self.height_v.tolist()}) + "\n")
-
-    @classmethod
-    def load(cls, path):
-        try:
-            data = json.loads(Path(path).read_text())
-            return cls(data["phase_ui"], data["height_v"])
-        except (OSError, json.JSONDecodeError, KeyError, TypeError) as problem:
-            raise ParameterError(f"can't read eye {path}: {problem}") from None
-
-
 # loop
 
 @dataclass

@@ -29,14 +29,13 @@ def eye_figures(ctle, tx_ppm, level=None):
     time, response, _ = pda.pulse_response(front_end, unit)
     peak = pda.eye(time, response, unit, level)
     folded = pattern.pattern_eye(front_end, unit, peak["best_s"], firsts=pattern.FIRST_COUNTED)
-    eye = loop.Eye.from_phases(peak["phase_s"], peak["opening_v"], folded["crossing_s"], unit)
     figures = {"pda_height_mv": peak["height_v"] * 1e3}
     if level is not None:
         middle = ((peak["low_s"] + peak["high_s"]) / 2 - folded["crossing_s"]) / unit % 1.0
         figures.update({"pda_width_ui": peak["width_s"] / unit, "pda_middle_ui": middle})
     figures.update({"pattern_eye_mv": folded["height_v"] * 1e3,
                     "pattern_width_ui": folded["width_ui"]})
-    return figures, eye, folded
+    return figures, folded
 
 
 def model_eye(found, first_counted):
@@ -92,8 +91,7 @@ def at_corner(runner, jitter_runs=True):
         budget = pda.Budget.measured(parameters)
     except pda.PdaError as problem:
         raise ModelError(str(problem)) from None
-    figures, eye, folded = eye_figures(parameters["ctle"], corner.tx_ppm, 2 * budget.voltage_v)
-    eye.save(folder / "eye.json")
+    figures, folded = eye_figures(parameters["ctle"], corner.tx_ppm, 2 * budget.voltage_v)
 
     # block figures behind the loop and the budgets
     for block in (ringnoise, samplernoise, pumpcharge):

@@ -289,30 +289,11 @@ def test_nine_point_curve_is_read_without_extension():
     assert blocks.vco_frequency(6, 0.47) == pytest.approx(bent(0.47) * bands[6] / 4e9)
 
 
-def test_garbled_eye_fails(tmp_path):
-    path = tmp_path / "eye.json"
-    path.write_text('{"phase_ui": [0, 0.5, 0.4], "height_v": [0, 0.3, 0]}')
-    with pytest.raises(ParameterError):
-        loop.Eye.load(path)
-
-
 def test_training_refuses_missing_parameters(tmp_path):
     from model import train
     with pytest.raises(train.TrainError):
         train.train(tmp_path / "nothing.json", 300, tmp_path / "run")
     assert not (tmp_path / "run").exists()
-
-
-def test_eye_folds_from_the_crossing(tmp_path):
-    # a triangle 40 ps wide at its base whose top lies 35 ps after a crossing at 100 ps
-    phase = np.arange(0.0, 250e-12, 0.5e-12)
-    opening = 0.3 * (1 - np.abs(phase - 135e-12) / 20e-12)
-    eye = loop.Eye.from_phases(phase, opening, crossing_s=100e-12 - 3 * loop.UNIT)
-    assert eye.centre == pytest.approx(35 / 62.5, abs=0.01)
-    assert eye.phase_ui.min() >= 0 and eye.phase_ui.max() < 1
-    eye.save(tmp_path / "eye.json")
-    again = loop.Eye.load(tmp_path / "eye.json")
-    assert again.centre == pytest.approx(eye.centre)
 
 
 # loop filter from the netlist

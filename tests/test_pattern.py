@@ -237,7 +237,7 @@ def test_front_end_rejects_missing_or_garbled_parameters():
 
 def test_eye_figures_hang_together():
     ctle = flat_ctle((0.25, 1.2), (0.4, 0.8))
-    figures, eye, folded = run.eye_figures(ctle, 300, level=0.01)
+    figures, folded = run.eye_figures(ctle, 300, level=0.01)
     unit = pda.unit_interval(300)
     assert 0 < figures["pda_width_ui"] <= 1
     assert 0 <= figures["pda_middle_ui"] < 1
