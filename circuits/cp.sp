@@ -237,8 +237,8 @@ Nnamp_tail_en nr_amp_tail run vss vss nmos_rvt l=21n nfin=10 asej=9.18e-15 adej=
 * PFD boost, 40 uA at the PFD legs' density
 * A lone PFD up or down steers the other side's 40 uA into the dummy, which the follower must
 * carry. On its 5 uA tail the dummy fell to 12 mV or rose to 0.69 V, and dies at 0 C lost their
-* operating point there (bench cp). Pair and loads keep their size, since wider ones changed the
-* charge of a bang-bang vote by 45 aC (bench cp_bb_charge).
+* operating point there (bench cp). The bang-bang path steers into dummy_bb, which has a follower
+* of its own, so this follower serves the PFD path alone.
 Nnamp_boost amp_t ib ns_amp_boost vss nmos_sram l=21n nfin=64 m=1600 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
 Rnamp_boost ns_amp_boost nr_amp_boost {2k*rscale}
 Nnamp_boost_en nr_amp_boost on_pfd vss vss nmos_rvt l=21n nfin=80 asej=7.344e-14 adej=7.344e-14 psej=9.76e-06 pdej=9.76e-06
