@@ -4,7 +4,6 @@
 Usage: bias_start.py [--corner NAME [--folder DIR]] [--seeds COUNT]. Under signoff the corner comes from $SIGNOFF_*.
 """
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report, subckt_text  # noqa: E402
 
 FIRST_SEED = 1001
 SEEDS = 30
@@ -114,12 +113,9 @@ def judge(ends, nominal=NOMINAL, fraction=START_FRACTION, bound=STARTUP_BOUND):
 
 def subcircuit(text, name):
     """The .subckt NAME ... .ends block of a netlist, and its ports."""
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise SpiceError(f"no subcircuit {name} in the netlist")
-    ports = [token for token in match.group(0).splitlines()[0].split()[2:] if "=" not in token]
-    return match.group(0) + "\n", ports
+    body = subckt_text(text, name)
+    ports = [token for token in body.splitlines()[0].split()[2:] if "=" not in token]
+    return body, ports
 
 
 def multiplier(text, device):

@@ -101,7 +101,7 @@ def run(corner):
                          "benches/energy.py\n" + netlist)
     runner = MeteredRunner(corner, lane_copy)
 
-    _, found = model_run.at_corner(runner)
+    _, found = model_run.at_corner(runner, start_only=True)
     if found is None:
         raise EnergyError("the logic did not lock on the model, so the lane has no start point")
     window = dict(found["window"], counted=COUNTED_BITS)

@@ -69,7 +69,7 @@ def start_point(runner, path=None):
             return dict(json.loads(Path(path).read_text()), start_file=str(path))
         except (OSError, ValueError) as problem:
             raise rx.LaneError(f"start point {path}: {problem}") from None
-    _, found = model_run.at_corner(runner)
+    _, found = model_run.at_corner(runner, start_only=True)
     if found is None:
         raise rx.LaneError("the logic did not lock on the model, so the lane has no start point")
     return found

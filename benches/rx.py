@@ -302,9 +302,9 @@ def main():
     def work():
         corner = Corner.for_bench(args.stage, args.corner)
         runner = Runner(corner)
-        # the lane needs only its start point, so its run of the model leaves out the tolerance,
-        # transfer and bathtub, which the model bench gives
-        figures, found = model_run.at_corner(runner, jitter_runs=args.stage == "model")
+        # the lane needs only its start point, so its run of the model leaves out the noise
+        # runs and the jitter analysis, which the model bench gives
+        figures, found = model_run.at_corner(runner, start_only=args.stage == "lane")
         if args.stage == "lane":
             if found is None:
                 raise LaneError("the logic did not lock on the model, so the lane has no start point")

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
 from model import samplernoise  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, report  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report, subckt_text  # noqa: E402
 
 SEEDS = list(range(1, 31))
 CODES = ["+0", "-0", "+16", "-16", "+31", "-31"]
@@ -53,15 +53,6 @@ def say(text):
 
 
 # netlists
-
-def subckt_text(netlist, name):
-    """One subcircuit's definition out of a netlist's text."""
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", netlist,
-                      flags=re.S | re.M | re.I)
-    if not match:
-        raise BenchError(f"no subcircuit {name} in the netlist")
-    return match.group(0)
-
 
 def mismatch_copies(netlist, sigma):
     """Every seed's copy of the sampler and the CTLE, renamed name_s<seed>."""

@@ -1454,8 +1454,9 @@ Testbenches
      - ``lock_time_us``, ``track_errors``, ``track_bits``, margins and each budget term, codes,
        ``rj_ps``, ``jtol_*_uipp``, ``peaking_db``, the block figures of the noise table
    * - ``lane`` (``benches/rx.py``)
-     - all of ``model`` but the tolerance, transfer and bathtub, then the transistor lane from its
-       start point
+     - the block runs without the noise runs, the RTL trained on a quiet loop model (no noise
+       sources and no mismatch, as in the lane deck) for the start point, then the transistor lane
+       from it
      - ``make lane CORNER=tt``
      - ``errors``, ``bits``, eye, ``energy_pj``, ``model_error_pct``, ``start_error_ppm``,
        ``sampling_drift_ps_per_ns``, ``sampling_edge_ps``, ``lane_eye_width_ui``
@@ -1465,6 +1466,12 @@ Testbenches
      - ``python3 benches/ctle.py --corner slow``
      - ``boost_db``, ``dc_gain_db``, ``output_cm_v``, ``return_loss_db``, and at slow and fast the
        crossed ``boost_low_rc_db`` and ``boost_fast_hot_db``
+   * - ``votes`` (``benches/votes.py``)
+     - the charge of one to four voting pairs through bbpd and cp, the PFD's reset, the filter's
+       hold and switch resistance and its capacitance in each mode
+     - ``python3 benches/votes.py --corner tt``
+     - ``bb_charge_1_fc`` to ``bb_charge_4_fc``, ``bb_offset_*_fc``, ``pfd_reset_ps``,
+       ``track_c_pf``, ``pfd_c_pf``
    * - ``vco`` (``benches/vco.py``)
      - band table on the loaded ring, the logic's band pick
      - ``python3 benches/vco.py --corner fast``
@@ -1555,8 +1562,9 @@ need, except ``logic``, ``reset`` and ``flow``, which set their own clocks and c
 slips in ``tests/faults/`` are caught in the CI run named in the results table: the band search
 keeping the farther neighbour (``logic``), the boost switches driven from the wrong polarity
 (``ctle``), the ring taking the band code before its drivers (``vco``), the bang-bang votes crossed
-at the pump, which leaves ``locked`` asserted and gives the model's tracking run bit errors
-(``model``, row ``track_errors``), and the demux outputs' latest arrival typed as 3500 ps instead of
+at the pump, so that a lone early vote takes charge out of the filter (``votes``, row
+``bb_vote_charge``; the model's tracking run also gives bit errors while ``locked`` stays
+asserted), and the demux outputs' latest arrival typed as 3500 ps instead of
 350 ps in the flow's constraints (``flow``, row ``setup_slack``, -3.0 ns), and the loop filter's
 C2b switch tied on, so that the whole 2.7 pF stays on vctrl in tracking (``model``, row
 ``jitter_peaking``). The logic bench prints its listed misses (``logic/bench/misses.txt``) apart

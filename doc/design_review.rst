@@ -264,7 +264,8 @@ sequencer's RTL and worked cases through the change.
        Phase tracking is judged by the model's bit errors, never by ``locked``.
      - The ``model`` bench's ``track_errors`` row. The planted fault
        ``tests/faults/cp_bb_votes_crossed.patch`` (bang-bang votes crossed at the pump) keeps
-       ``locked`` asserted and gives 130,074 model errors at tt.
+       ``locked`` asserted and gives 130,074 model errors at tt; sign-off now counts it caught by
+       the ``votes`` bench's ``bb_vote_charge`` row, which needs no loop run.
    * - 3
      - PFD and trim time-outs looped back to step 1 forever and never reached the error state.
      - minor

@@ -3,13 +3,14 @@ import argparse
 import json
 import math
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
 from model import ringnoise
 from model.loop import Curve
-from model.spice import Corner, Runner, SpiceError, parse_figures, rising_edges
+from model.spice import Corner, Runner, SpiceError, parse_figures, rising_edges, side_by_side
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,7 +32,9 @@ STEP = 2e-12
 
 # ring runs
 FIRST_SETTLE = 4.0e-9       # from the operating point
-NEXT_SETTLE = 0.1e-9        # from the previous run's final node voltages
+NEXT_SETTLE = 0.1e-9        # from the final node voltages of a neighbouring band's run
+MOVED_SETTLE = 1.0e-9       # from those of the same band one curve point away
+RING_WORKERS = 4            # chains of the band table and curves, and the noise runs
 WINDOW_CYCLES = 4
 SETTLE_TOLERANCE = 3e-4     # period drift over the window, relative
 
@@ -205,9 +208,11 @@ class Ring:
     """Steady frequency of the loaded ring at a fixed vctrl.
 
     The ring takes about 3 ns to settle from its operating point, mostly in the shape of its
-    waveform, not only on its rails. The first run at a vctrl waits that out. Later runs at the
-    same vctrl start from the last run's final node voltages, which are within 0.01 % of a
-    neighbouring band's steady state, so they need only the cycles they measure."""
+    waveform, not only on its rails. The first run at a vctrl waits that out. A run started from
+    another run's final node voltages needs much less: those of a neighbouring band at the same
+    vctrl are within 0.01 % of its steady state, and those of the same band one curve point away
+    settle within about a nanosecond. Runs that name the run they start from (after), or start
+    at rest, do not hang on the order of other runs, so chains of them may run side by side."""
 
     def __init__(self, runner, loads, tag=""):
         self.runner = runner
@@ -217,24 +222,50 @@ class Ring:
         self.snapshots = {}
         self.runs = {}
 
-    def run(self, band, vctrl):
+    def run(self, band, vctrl, after=None, rest=False):
         key = (band, round(vctrl, 4))
         if key in self.runs:
             return self.runs[key]
-        snapshot = self.snapshots.get(round(vctrl, 4))
-        same_band = [r["freq"] for (other, _), r in self.runs.items() if other == band]
-        same_volts = [r["freq"] for (_, volts), r in self.runs.items() if volts == round(vctrl, 4)]
-        if same_band:
-            slowest = 0.75 * min(same_band)
-        elif same_volts:
-            slowest = 0.9 * min(same_volts)
+        if rest:
+            snapshot, slowest, moved = None, 2.0e9, False
+        elif after is not None:
+            start = self.runs[(after[0], round(after[1], 4))]
+            snapshot = start["snapshot"]
+            slowest = (0.75 if after[0] == band else 0.9) * start["freq"]
+            moved = round(after[1], 4) != key[1]
         else:
-            slowest = 2.0e9
+            snapshot = self.snapshots.get(key[1])
+            same_band = [r["freq"] for (other, _), r in self.runs.items() if other == band]
+            same_volts = [r["freq"] for (_, volts), r in self.runs.items() if volts == key[1]]
+            if same_band:
+                slowest = 0.75 * min(same_band)
+            elif same_volts:
+                slowest = 0.9 * min(same_volts)
+            else:
+                slowest = 2.0e9
+            moved = False
         name = f"ring{self.tag}_b{band:02d}_{int(round(vctrl * 1000))}mv"
+        try:
+            result = self.settle(name, band, vctrl, snapshot, slowest, moved)
+        except SpiceError as problem:
+            if snapshot is None:
+                raise
+            # Now and then ngspice finds no initial solution under a snapshot's .ic (a band
+            # switch's internal node runs away), so such a run starts again from rest.
+            log(f"{name}: {problem}; starting again from the operating point")
+            result = self.settle(name, band, vctrl, None, slowest, False)
+        self.snapshots[key[1]] = result["snapshot"]
+        self.runs[key] = result
+        return result
+
+    def settle(self, name, band, vctrl, snapshot, slowest, moved):
         waves = {waves_key(node): f"v({node})" for node in SNAPSHOT}
         drift = math.nan
         for attempt in range(3):
-            settle = NEXT_SETTLE if snapshot else FIRST_SETTLE
+            if snapshot is None:
+                settle = FIRST_SETTLE
+            else:
+                settle = MOVED_SETTLE if moved and attempt == 0 else NEXT_SETTLE
             stop = settle + (WINDOW_CYCLES + 0.5) / slowest
             body = ring_body(band, self.loads, vctrl, snapshot=snapshot)
             data = self.runner.tran(name, body, waves, stop, step=STEP)
@@ -255,13 +286,10 @@ class Ring:
             log(f"{name}: period still moving by {drift * 100:.3f} %, running on from its end")
         else:
             raise SpiceError(f"{name}: the ring did not settle ({drift * 100:.3f} % over the window)")
-        self.snapshots[round(vctrl, 4)] = snapshot
-        result = {"freq": 1 / float(np.mean(periods)), "data": data, "settle": settle}
-        self.runs[key] = result
-        return result
+        return {"freq": 1 / float(np.mean(periods)), "data": data, "settle": settle, "snapshot": snapshot}
 
-    def freq(self, band, vctrl):
-        return self.run(band, vctrl)["freq"]
+    def freq(self, band, vctrl, after=None, rest=False):
+        return self.run(band, vctrl, after, rest)["freq"]
 
 
 def waves_key(node):
@@ -338,20 +366,70 @@ def position_pct(vctrl):
 
 # vco
 
-def vco_figures(ring, target_hz):
-    """Band table at vmid, curves of the two bands around the target and of the picked band."""
-    bands = [ring.freq(band, VMID_NOMINAL) for band in range(BANDS)]
+def band_chain(ring, bands, vctrl):
+    """Frequencies of bands in order at one vctrl, each run started from the one before."""
+    freqs, after = [], None
+    for band in bands:
+        freqs.append(ring.freq(band, vctrl, after=after, rest=after is None))
+        after = (band, vctrl)
+    return freqs
+
+
+def curve_chain(ring, band):
+    """A band's frequency at each curve point, run outward from vmid, upward and downward side by
+    side, each point started from its neighbour nearer vmid."""
+    vmid = ring.freq(band, VMID_NOMINAL)
+    sides = ([v for v in CURVE_VOLTS if v > VMID_NOMINAL],
+             sorted((v for v in CURVE_VOLTS if v < VMID_NOMINAL), reverse=True))
+
+    def outward_from_vmid(side):
+        found, inner = {}, VMID_NOMINAL
+        for volts in side:
+            found[volts] = ring.freq(band, volts, after=(band, inner))
+            inner = volts
+        return found
+
+    measured = {VMID_NOMINAL: vmid}
+    for found in side_by_side([lambda side=side: outward_from_vmid(side) for side in sides]):
+        measured.update(found)
+    return measured
+
+
+def band_curves(ring, bands):
+    """Curves of the bands: the first as a chain along vctrl, then each point of the others side
+    by side, each started from the first band's run at its vctrl."""
+    first, *others = bands
+    curves = {first: curve_chain(ring, first)}
+    points = [(band, volts) for band in others for volts in CURVE_VOLTS]
+    found = side_by_side([lambda band=band, volts=volts: ring.freq(band, volts, after=(first, volts))
+                          for band, volts in points])
+    for (band, volts), freq in zip(points, found):
+        curves.setdefault(band, {})[volts] = freq
+    return curves
+
+
+def band_table(ring):
+    """Every band's frequency at vmid, in two chains of eight bands side by side."""
+    halves = (range(BANDS // 2), range(BANDS // 2, BANDS))
+    bands = [freq for half in side_by_side([lambda half=half: band_chain(ring, half, VMID_NOMINAL)
+                                            for half in halves]) for freq in half]
     for band, freq in enumerate(bands):
         log(f"band {band:2d}: {freq / 1e9:.4f} GHz at {VMID_NOMINAL} V")
+    return bands
+
+
+def vco_figures(ring, target_hz, bands=None):
+    """Band table at vmid (unless given), curves of the two bands around the target and of the
+    picked band."""
+    if bands is None:
+        bands = band_table(ring)
     below = [b for b in range(BANDS) if bands[b] <= target_hz]
     lower = max(below, key=lambda b: bands[b]) if below else 0
     around = sorted({min(lower, BANDS - 2), min(lower, BANDS - 2) + 1})
     picked = pick_band(bands, F_VCO)
     curves, kvco = {}, {}
-    for band in sorted(set(around) | {picked}):
-        # Ring.run sizes a window from the slowest point of the band so far, so each band runs
-        # outward from vmid, upward first, and a low point guesses from its neighbour.
-        measured = {v: ring.freq(band, v) for v in sorted(CURVE_VOLTS, key=outward)}
+    found = band_curves(ring, sorted(set(around) | {picked}))
+    for band, measured in sorted(found.items()):
         curve = {"vctrl_v": list(CURVE_VOLTS), "freq_hz": [measured[v] for v in CURVE_VOLTS]}
         curves[str(band)] = curve
         kvco[str(band)] = float(np.polyfit(*middle_points(curve), 1)[0])
@@ -368,10 +446,6 @@ def span_figures(vco):
     volts, freqs = middle_points(vco["curves"][str(vco["band"])])
     span = (freqs[-1] - freqs[0]) / float(np.interp(VMID_NOMINAL, volts, freqs))
     return float(np.max(steps)), float(span / np.max(steps))
-
-
-def outward(vctrl):
-    return (vctrl < VMID_NOMINAL, abs(vctrl - VMID_NOMINAL))
 
 
 def middle_points(curve):
@@ -697,29 +771,63 @@ def sampler_timing(runner, cm):
 
 # all blocks
 
-def measure(corner, runner):
-    """Block parameters of one corner, in the form model/loop.py and the lane bench read."""
+def measure(corner, runner, noise=True):
+    """Block parameters of one corner, in the form model/loop.py and the lane bench read.
+
+    After the operating point and the clock loads, the blocks run side by side, each on a runner
+    of its own whose decks are then counted in with runner's. Without noise the ring's noise runs
+    and the sampler's noise and offset runs are left out, for a quiet model like the lane deck,
+    which has neither noise sources nor mismatch."""
+    from model import detect, frontend, pumpcharge, samplernoise
+
     target = target_frequency(corner.tx_ppm)
     point = operating_point(runner)
     log(f"vmid {point['vmid_v']:.4f} V, vcm {point['vcm_v']:.4f} V, sampler cm "
         f"{point['sampler_cm_v']:.4f} V")
-
     loads, each = clock_loads(runner)
     log("clock pin loads " + ", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in each.items()))
-    ring = Ring(runner, loads)
-    vco = vco_figures(ring, target)
-    picked = ring.run(vco["band"], VMID_NOMINAL)
-    spacing, duty = clock_figures(picked["data"], corner.vdd, picked["settle"])
-    snapshot = {node: float(picked["data"][waves_key(node)][-1]) for node in SNAPSHOT}
-    ring_noise = ringnoise.measure(runner, vco["band"], vco["vctrl_v"], loads, snapshot=snapshot)
-    log(f"ring runs {runner.cpu:.1f} CPU s so far")
+    cm = point["sampler_cm_v"]
 
-    cp = pump_currents(runner, point["vmid_v"])
-    thresholds, memory, unresolved = sampler_thresholds(runner, point["sampler_cm_v"])
-    aperture, ckq = sampler_timing(runner, point["sampler_cm_v"])
+    def ring_block(part):
+        # the noise runs, at the picked band and vmid, beside the curves
+        ring = Ring(part, loads)
+        bands = band_table(ring)
+        picked = ring.run(pick_band(bands, F_VCO), VMID_NOMINAL)
+        jobs = [lambda: vco_figures(ring, target, bands)]
+        if noise:
+            jobs.append(lambda: ringnoise.measure(part, pick_band(bands, F_VCO), VMID_NOMINAL, loads, picked))
+        vco, *walk = side_by_side(jobs)
+        spacing, duty = clock_figures(picked["data"], corner.vdd, picked["settle"])
+        log(f"ring runs {part.cpu:.1f} CPU s")
+        return vco, spacing, duty, (walk[0] if noise else None)
 
+    def sampler_block(part):
+        (thresholds, memory, unresolved), (aperture, ckq) = side_by_side([
+            lambda: sampler_thresholds(part, cm), lambda: sampler_timing(part, cm)])
+        decisions = samplernoise.measure(part, point, aperture) if noise else None
+        return thresholds, memory, unresolved, aperture, ckq, decisions
+
+    runs = {
+        "ring": ring_block,
+        "sampler": sampler_block,
+        "cp": lambda part: pump_currents(part, point["vmid_v"]),
+        "detect": lambda part: detect.measure(part, cm),
+        "charge": lambda part: pumpcharge.measure(part, point),
+        "ctle": frontend.measure,
+    }
+    # The ring's chains are the longest, so they run on slots of their own rather than wait
+    # behind the sampler's noise decks.
+    parts = {name: Runner(corner) for name in runs}
+    parts["ring"] = Runner(corner, threading.BoundedSemaphore(RING_WORKERS))
+    found = dict(zip(runs, side_by_side([lambda name=name: runs[name](parts[name]) for name in runs])))
+    for part in parts.values():
+        runner.add(part)
+
+    vco, spacing, duty, walk = found["ring"]
+    thresholds, memory, unresolved, aperture, ckq, decisions = found["sampler"]
     result = {
         "generated": GENERATED,
+        "noise_runs": noise,
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "tx_ppm": corner.tx_ppm,
         "params": dict(corner.params),
         "vmid_v": point["vmid_v"],
@@ -728,25 +836,17 @@ def measure(corner, runner):
         "pick": {"band": vco["band"], "vctrl_v": vco["vctrl_v"], "band_pos_pct": vco["band_pos_pct"],
                  "target_hz": target},
         "clock": {"spacing_error_s": spacing, "duty": duty, "loads_f": loads},
-        "ring": ring_noise,
-        "cp": cp,
+        "cp": found["cp"],
         "sampler": {"codes": list(SAMPLER_CODES), "threshold_v": thresholds, "aperture_s": aperture,
                     "clock_to_q_s": ckq, "memory_v": memory, "unresolved": unresolved,
-                    "cm_v": point["sampler_cm_v"]},
+                    "cm_v": cm},
+        **found["detect"],
+        **found["charge"],
+        "ctle": found["ctle"],
+        "cpu_s": runner.cpu,
     }
-    from model import detect
-    result.update(detect.measure(runner, point["sampler_cm_v"]))
-    from model import pumpcharge
-    result.update(pumpcharge.measure(runner, point))
-    from model import samplernoise
-    result["noise"] = samplernoise.measure(runner, point, aperture)
-    try:
-        from model import frontend
-    except ImportError:
-        frontend = None
-    if frontend is not None:
-        result["ctle"] = frontend.measure(runner)
-    result["cpu_s"] = runner.cpu
+    if noise:
+        result.update({"ring": walk, "noise": decisions})
     return result
 
 
@@ -825,6 +925,22 @@ def check(data):
     for block, keys in (("sigdet", ("threshold_mv",)), ("vwin", ("low_v", "high_v"))):
         for key in keys:
             _number(_get(_get(data, block, "parameters"), key, block), f"{block}.{key}")
+
+    ctle = _get(data, "ctle", "parameters")
+    for key in ("freq_hz", "h_re", "h_im"):
+        _numbers(_get(ctle, key, "ctle"), f"ctle.{key}")
+    for key in ("boost_db", "dc_gain_db", "output_cm_v"):
+        _number(_get(ctle, key, "ctle"), f"ctle.{key}")
+    from model import pumpcharge
+    pumpcharge.check(data, _number)
+
+    noisy = _get(data, "noise_runs", "parameters")
+    if not isinstance(noisy, bool):
+        raise ValueError("noise_runs: not true or false")
+    if not noisy:
+        if "ring" in data or "noise" in data:
+            raise ValueError("noise_runs is false, yet there is a ring or noise table")
+        return data
     ring = _get(data, "ring", "parameters")
     for key in ("period_jitter_s", "diffusion_s", "phase_noise_1mhz_dbc", "run_s", "cycles",
                 "pushing_hz_per_v"):
@@ -837,13 +953,6 @@ def check(data):
     if not (ring["period_jitter_s"] > 0 and ring["diffusion_s"] > 0 and ring["cycles"] > 0):
         raise ValueError("ring: jitter, diffusion and cycle count must be positive")
 
-    ctle = _get(data, "ctle", "parameters")
-    for key in ("freq_hz", "h_re", "h_im"):
-        _numbers(_get(ctle, key, "ctle"), f"ctle.{key}")
-    for key in ("boost_db", "dc_gain_db", "output_cm_v"):
-        _number(_get(ctle, key, "ctle"), f"ctle.{key}")
-    from model import pumpcharge
-    pumpcharge.check(data, _number)
     noise = _get(data, "noise", "parameters")
     for key in ("ctle_rms_v", "sampler_rms_v", "total_rms_v", "sensitivity_v", "aperture_width_s"):
         if not _number(_get(noise, key, "noise"), f"noise.{key}") >= 0:

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model.spice import SpiceError, read_wrdata
+from model.spice import SpiceError, read_wrdata, subckt_text
 
 SEEDS = tuple(range(1, 31))
 
@@ -152,15 +152,6 @@ def _window(time, wave, start, stop):
 
 
 # netlist text
-
-def subckt_text(netlist, name):
-    """One subcircuit of a netlist, from .subckt to its .ends."""
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", netlist,
-                      flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise SpiceError(f"no subckt {name} in the netlist")
-    return match.group(0) + "\n"
-
 
 def opened_loop(text):
     """A vwin copy, renamed NAME_open, whose hysteresis gates are driven through two more

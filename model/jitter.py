@@ -6,6 +6,8 @@ import argparse
 import copy
 import json
 import math
+import multiprocessing
+import resource
 import sys
 import time
 from dataclasses import dataclass, replace
@@ -348,22 +350,32 @@ class Tracker:
 
 # the analysis at one corner
 
+def tolerated_at(tracker, frequency, sigma_v, sigma_ui, loss_v, cap_over_mask, steps):
+    """Largest SJ at one frequency whose estimated error rate stays at most 1e-12; (amplitude,
+    capped, cap, trials)."""
+    settle, cycles = cycles_for(frequency)
+    trials = []
+
+    def passes(amplitude):
+        record = tracker.run(amplitude, frequency, settle, cycles)
+        rate = error_rate(record.level_v, record.slope_v_per_ui, sigma_v, sigma_ui, loss_v)
+        trials.append([amplitude, rate])
+        return rate <= TARGET_RATE
+
+    cap = cap_over_mask * mask_uipp(frequency)
+    amplitude, capped = bisect(passes, cap, steps)
+    return amplitude, capped, cap, trials
+
+
 def tolerance(tracker, frequencies, sigma_v, sigma_ui, loss_v, cap_over_mask=CAP_OVER_MASK,
               steps=BISECTION_STEPS, log=None):
-    """Largest SJ at each frequency whose estimated error rate stays at most 1e-12."""
+    """Largest SJ at each frequency whose estimated error rate stays at most 1e-12, the
+    frequencies side by side."""
     found = {"frequency_hz": [], "uipp": [], "capped": [], "cap_uipp": [], "mask_uipp": [], "trials": []}
-    for frequency in frequencies:
-        settle, cycles = cycles_for(frequency)
-        trials = []
-
-        def passes(amplitude):
-            record = tracker.run(amplitude, frequency, settle, cycles)
-            rate = error_rate(record.level_v, record.slope_v_per_ui, sigma_v, sigma_ui, loss_v)
-            trials.append([amplitude, rate])
-            return rate <= TARGET_RATE
-
-        cap = cap_over_mask * mask_uipp(frequency)
-        amplitude, capped = bisect(passes, cap, steps)
+    bisected = side_by_side(tracker, tolerated_at,
+                            [(frequency, sigma_v, sigma_ui, loss_v, cap_over_mask, steps)
+                             for frequency in frequencies])
+    for frequency, (amplitude, capped, cap, trials) in zip(frequencies, bisected):
         for name, value in (("frequency_hz", frequency), ("uipp", amplitude), ("capped", capped),
                             ("cap_uipp", cap), ("mask_uipp", mask_uipp(frequency)), ("trials", trials)):
             found[name].append(value)
@@ -378,12 +390,15 @@ def transfer(tracker, frequencies, runs, log=None):
     Each run's clock less that of a run without SJ from the same seed is fitted, which takes
     out most of the ring's walk and the pump's dither, the two being common to both runs."""
     longest = max(max(cycles, cycles_for(frequency)[1]) for _, cycles in runs for frequency in frequencies)
-    reference = tracker.run(0.0, None, SETTLE_CYCLES, longest)
-    found = {"frequency_hz": list(frequencies), "amplitudes": []}
+    calls = [(0.0, None, SETTLE_CYCLES, longest)]
     for amplitude, cycles in runs:
+        calls += [(2 * amplitude, frequency, SETTLE_CYCLES, max(cycles, cycles_for(frequency)[1]))
+                  for frequency in frequencies]
+    reference, *records = side_by_side(tracker, Tracker.run, calls)
+    found = {"frequency_hz": list(frequencies), "amplitudes": []}
+    for index, (amplitude, cycles) in enumerate(runs):
         gains, phases = [], []
-        for frequency in frequencies:
-            record = tracker.run(2 * amplitude, frequency, SETTLE_CYCLES, max(cycles, cycles_for(frequency)[1]))
+        for frequency, record in zip(frequencies, records[index * len(frequencies):]):
             common = np.interp(record.clock_time_s, reference.clock_time_s, reference.clock_ui)
             size, phase = fit_sinusoid(record.clock_time_s, record.clock_ui - common, frequency)
             gains.append(20 * math.log10(size / amplitude))
@@ -396,14 +411,43 @@ def transfer(tracker, frequencies, runs, log=None):
     return found
 
 
-def analyse(tracker, sigma_v, loss_v=0.0, full=False, only_random=False, log=None):
+# Every tracked run starts afresh from one state, so runs go side by side in forked workers,
+# which find the tracker where the parent left it before the fork.
+WORKERS = 4
+_FORKED = {}
+
+
+def _forked_call(arguments):
+    function, call = arguments
+    return function(_FORKED["tracker"], *call)
+
+
+def cpu_seconds():
+    """CPU time of this process and of its reaped workers."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def side_by_side(tracker, function, calls):
+    """function(tracker, *call) for each call, in order, in forked workers."""
+    if len(calls) < 2:
+        return [function(tracker, *call) for call in calls]
+    _FORKED["tracker"] = tracker
+    try:
+        with multiprocessing.get_context("fork").Pool(min(WORKERS, len(calls))) as pool:
+            return pool.map(_forked_call, [(function, call) for call in calls], chunksize=1)
+    finally:
+        _FORKED.clear()
+
+
+def analyse(tracker, sigma_v, loss_v=0.0, full=False, log=None):
     """Random jitter, tolerance, transfer and bathtub of one locked loop; (figures, details).
-    full gives the tolerance from 100 kHz alone, only_random the random jitter alone."""
-    start = time.process_time()
+    full gives the tolerance from 100 kHz alone."""
+    start = cpu_seconds()
 
     # random jitter at the sampler
-    quiet = tracker.run(0.0, None, SETTLE_CYCLES, RJ_CYCLES, random=False)
-    noisy = tracker.run(0.0, None, SETTLE_CYCLES, RJ_CYCLES, random=True)
+    quiet, noisy = side_by_side(tracker, Tracker.run, [(0.0, None, SETTLE_CYCLES, RJ_CYCLES, False),
+                                                       (0.0, None, SETTLE_CYCLES, RJ_CYCLES, True)])
     difference = random_jitter_ui(quiet, noisy)
     tails = tail_jitter_ui(noisy)
     unit = tracker.unit
@@ -416,11 +460,6 @@ def analyse(tracker, sigma_v, loss_v=0.0, full=False, only_random=False, log=Non
     sigma_ui = max(difference, tails)
     runs = {"cycles": RJ_CYCLES, "bits": len(noisy.position_ui), "errors": noisy.errors,
             "quiet_errors": quiet.errors}
-    if only_random:
-        figures["dither_quiet_ps"] = dither_ui(quiet) * unit * 1e12
-        figures["jitter_cpu_s"] = time.process_time() - start
-        return figures, {"random_runs": runs}
-
     if full:
         tolerated = tolerance(tracker, FULL_TOLERANCE_HZ, sigma_v, sigma_ui, loss_v, FULL_CAP_OVER_MASK,
                               FULL_BISECTION_STEPS, log)
@@ -446,7 +485,7 @@ def analyse(tracker, sigma_v, loss_v=0.0, full=False, only_random=False, log=Non
         figures["bathtub_width_ui"] = opening(offsets, rates)
 
     figures["dither_quiet_ps"] = dither_ui(quiet) * unit * 1e12
-    figures["jitter_cpu_s"] = time.process_time() - start
+    figures["jitter_cpu_s"] = cpu_seconds() - start
     details["assumed"] = {
         "noise_rms_v": sigma_v, "random_jitter_s": sigma_ui * unit, "loss_v": loss_v,
         "estimate": "each counted decision's Q((level - loss) / sqrt(noise^2 + (slope x random jitter)^2)), "
@@ -475,7 +514,7 @@ def sensitivity(path):
     return value
 
 
-def at_corner(folder, training, full=False, only_random=False, icp=None, c2=None, seed=1, out=None, log=None):
+def at_corner(folder, training, full=False, icp=None, c2=None, seed=1, out=None, log=None):
     """Everything above for the corner whose block runs are in folder, from the state that the
     training run left; writes jitter.json (or out) there and returns the figures."""
     folder = Path(folder)
@@ -488,7 +527,7 @@ def at_corner(folder, training, full=False, only_random=False, icp=None, c2=None
     lock = Lock.from_training(training)
     tracker = Tracker(blocks, lock, icp=icp, seed=seed)
     loss = sensitivity(folder / "blocks.json")
-    figures, details = analyse(tracker, blocks.noise_rms, loss, full=full, only_random=only_random, log=log)
+    figures, details = analyse(tracker, blocks.noise_rms, loss, full=full, log=log)
     details.update({"corner": blocks.corner, "seed": seed, "icp": tracker.icp,
                     "filter_f": {"c2": blocks.filter.c2, "c2b": blocks.filter.c2b},
                     "lock": {"band": lock.band, "vctrl_v": lock.vctrl, "trim": lock.trim, "tx_ppm": lock.tx_ppm},

@@ -320,6 +320,7 @@ class Blocks:
     switch_ohm: float
     ctle: dict
     filter: Filter
+    noisy: bool = True
 
     @classmethod
     def load(cls, path, netlist=FILTER_NETLIST):
@@ -384,8 +385,19 @@ class Blocks:
             if 0 not in thresholds[sign] or 31 not in thresholds[sign]:
                 raise ParameterError(f"sampler.codes: no {sign}0 or {sign}31")
 
-        ring = _key(data, "ring", "parameters")
-        noise = _key(data, "noise", "parameters")
+        # A file without noise runs gives a quiet loop, like the lane deck: no ring walk, no
+        # decision noise and edge samplers without offsets.
+        noisy = _key(data, "noise_runs", "parameters")
+        if not isinstance(noisy, bool):
+            raise ParameterError("noise_runs: not true or false")
+        if noisy:
+            ring = _key(data, "ring", "parameters")
+            noise = _key(data, "noise", "parameters")
+            diffusion = _positive(_key(ring, "diffusion_s", "ring"), "ring.diffusion_s")
+            noise_rms = _positive(_key(noise, "total_rms_v", "noise"), "noise.total_rms_v")
+            edge_offsets = _series(_key(noise, "edge_offsets_v", "noise"), "noise.edge_offsets_v", 4)
+        else:
+            diffusion, noise_rms, edge_offsets = 0.0, 0.0, np.zeros(4)
         bb = _key(data, "bb", "parameters")
         charges = _key(bb, "charge_c", "bb")
         vote_charges = {direction: _series(_key(charges, direction, "bb.charge_c"), f"bb.charge_c.{direction}", 4)
@@ -427,9 +439,7 @@ class Blocks:
                    rscale=rscale, cscale=cscale,
                    vlow=_number(_key(window, "low_v", "vwin"), "vwin.low_v"),
                    vhigh=_number(_key(window, "high_v", "vwin"), "vwin.high_v"),
-                   diffusion=_positive(_key(ring, "diffusion_s", "ring"), "ring.diffusion_s"),
-                   noise_rms=_positive(_key(noise, "total_rms_v", "noise"), "noise.total_rms_v"),
-                   edge_offsets=_series(_key(noise, "edge_offsets_v", "noise"), "noise.edge_offsets_v", 4),
+                   diffusion=diffusion, noise_rms=noise_rms, edge_offsets=edge_offsets, noisy=noisy,
                    vote_charges=vote_charges, idle_charge=idle_charge, bb_code=bb_code,
                    pfd_reset=_positive(_key(pfd, "reset_s", "pfd"), "pfd.reset_s"),
                    hold_ohm=_positive(_key(lf, "hold_ohm", "lf"), "lf.hold_ohm"),
@@ -494,6 +504,8 @@ class Blocks:
 
     def one_probability(self, bits, offset=0.0, signal=0.0):
         level = self.threshold(bits) + offset
+        if not self.noisy:
+            return 0.5 * (1 + np.sign(signal - level))
         return 0.5 * math.erfc((level - signal) / (self.noise_rms * math.sqrt(2)))
 
     # loop filter
@@ -685,7 +697,7 @@ class Loop:
         self.random = np.random.default_rng(seed)
         streams = np.random.SeedSequence(seed).spawn(len(NOISE_SOURCES))
         self.streams = {name: np.random.default_rng(stream) for name, stream in zip(NOISE_SOURCES, streams)}
-        self.noise = set(NOISE_SOURCES)
+        self.noise = set(NOISE_SOURCES) if blocks.noisy else set()
         self.far_end = "prbs7"
         self.drift = 0.0
         self.counting = False

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model.spice import SpiceError, rising_edges
+from model.spice import SpiceError, rising_edges, side_by_side
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -25,8 +25,9 @@ FLICKER_HZ = 1e4
 HOLD_F = 1.0
 
 # noise runs
-# The runs start from the vmid snapshot, not from the picked vctrl's state. The settling cancels
-# between the clean and noisy runs, so only the first half nanosecond is left out.
+# The runs start from the picked band's settled state at vmid, which the band table leaves. The
+# settling that is left cancels between the clean and noisy runs, and the first half nanosecond
+# is left out.
 SETTLE = 0.5e-9
 RUN = 8.5e-9
 FIT_PERIODS = 2
@@ -335,61 +336,67 @@ def frequency(data, level, settle, name):
     return 1 / float(np.mean(np.diff(edges)))
 
 
-def measure(runner, band, vctrl, loads, snapshot=None, seed=SEED):
-    """The "ring" table of the block parameters at one band and vctrl, each run starting from a
-    snapshot of node voltages where one is given."""
-    from model.blocks import ring_body
+def measure(runner, band, vctrl, loads, start, seed=SEED):
+    """The "ring" table of the block parameters at one band and vctrl, each run starting from the
+    final node voltages of start, a settled run of blocks.Ring at the same band and vctrl.
+
+    The noise sources' operating point takes the rails of start, so that every run can go side
+    by side. The clean run still records both rails: were they renamed, the sources would drive new
+    nodes of their own through rshunt without a word, and the missing vectors fail the run."""
+    from model.blocks import ring_body, waves_key
     vdd = runner.corner.vdd
-    start = runner.cpu
-    check = known_answer(runner, seed)
-    log(f"noise check: variance {check['variance_ratio']:.3f}, density {check['density_ratio']:.3f} "
-        f"of the known answers")
+    begin = runner.cpu
+    body = ring_body(band, loads, vctrl, snapshot=start["snapshot"])
+    settled = start["data"]["time"] > start["settle"]
+    foot, head = (float(np.mean(start["data"][waves_key(node)][settled])) for node in ("xvco.foot", "xvco.head"))
+    expected = start["freq"]
 
-    body = ring_body(band, loads, vctrl, snapshot=snapshot)
-
-    # clean run
-    # It carries the noise sources at zero, so that it breaks at the same instants as the noisy
-    # run, and its rails set the sources' operating point.
+    # The clean run carries the noise sources at zero, so that it breaks at the same instants as
+    # the noisy run.
     waves = {name: f"v({name})" for name in CLOCKS}
     rails = {"foot": "v(xvco.foot)", "head": "v(xvco.head)"}
-    deck = "\n".join([body, *noise_sources(None, RUN)])
-    runs = {"clean": runner.tran("ring_noise_clean", deck, {**waves, **rails}, RUN, step=2e-12)}
-    running = runs["clean"]["time"] > SETTLE
-    foot, head = (float(np.mean(runs["clean"][rail][running])) for rail in rails)
+    clean_deck = "\n".join([body, *noise_sources(None, RUN)])
 
-    # noisy run
-    densities = source_densities(runner, band, vctrl, foot, head)
-    log(f"noise densities: node {math.sqrt(densities['node']) * 1e12:.2f}, foot "
-        f"{math.sqrt(densities['foot']) * 1e12:.2f}, head {math.sqrt(densities['head']) * 1e12:.2f} pA/rtHz")
-    deck = "\n".join([body, *noise_sources(densities, RUN, np.random.default_rng(seed))])
-    runs["noisy"] = runner.tran("ring_noise_noisy", deck, waves, RUN, step=2e-12)
+    def noisy():
+        densities = source_densities(runner, band, vctrl, foot, head)
+        log(f"noise densities: node {math.sqrt(densities['node']) * 1e12:.2f}, foot "
+            f"{math.sqrt(densities['foot']) * 1e12:.2f}, head {math.sqrt(densities['head']) * 1e12:.2f} "
+            "pA/rtHz")
+        deck = "\n".join([body, *noise_sources(densities, RUN, np.random.default_rng(seed))])
+        return densities, runner.tran("ring_noise_noisy", deck, waves, RUN, step=2e-12)
 
-    # jitter
-    freq = frequency(runs["clean"], vdd / 2, SETTLE, "ring_noise_clean")
-    period = 1 / freq
-    clean = crossings(runs["clean"], vdd / 2)
-    times, shifts = deviations(clean, crossings(runs["noisy"], vdd / 2), SETTLE, period)
-    statistics = jitter_statistics(times, shifts, period, scale=SCALE)
-    cycles = int(len(times) // 16)
-
-    # supply pushing
-    pushed = {}
-    for sign in (+1, -1):
+    def pushed(sign):
         line = f"vsupply vdd 0 {{vdd{'+' if sign > 0 else '-'}{PUSH_STEP:g}}}"
-        stop = PUSH_SETTLE + (PUSH_CYCLES + 0.5) / (0.97 * freq)
+        stop = PUSH_SETTLE + (PUSH_CYCLES + 0.5) / (0.97 * expected)
         name = f"ring_push_{'up' if sign > 0 else 'down'}"
         data = runner.tran(name, supplied(body, line), {"ck0": "v(ck0)"}, stop, step=2e-12)
-        pushed[sign] = frequency(data, vdd / 2, PUSH_SETTLE, name)
-    pushing = (pushed[1] - pushed[-1]) / (2 * PUSH_STEP)
+        return frequency(data, vdd / 2, PUSH_SETTLE, name)
 
-    # supply ripple
     # Both tones ride on one run; a 1 mV tone is far too small for the two to mix.
     ripple_lines = ["vsupply vdd ripple0 {vdd}"]
     for index, hz in enumerate(RIPPLE_HZ.values()):
         after = f"ripple{index + 1}" if index + 1 < len(RIPPLE_HZ) else "0"
         ripple_lines.append(f"vripple{index} ripple{index} {after} sin(0 {RIPPLE_V:g} {hz:g})")
-    deck = "\n".join([supplied(body, "\n".join(ripple_lines)), *noise_sources(None, RIPPLE_RUN)])
-    rippled = runner.tran("ring_ripple", deck, waves, RIPPLE_RUN, step=2e-12)
+    ripple_deck = "\n".join([supplied(body, "\n".join(ripple_lines)), *noise_sources(None, RIPPLE_RUN)])
+
+    # every run side by side, the long ones first
+    clean_run, (densities, noisy_run), rippled, check, up, down = side_by_side([
+        lambda: runner.tran("ring_noise_clean", clean_deck, {**waves, **rails}, RUN, step=2e-12),
+        noisy, lambda: runner.tran("ring_ripple", ripple_deck, waves, RIPPLE_RUN, step=2e-12),
+        lambda: known_answer(runner, seed), lambda: pushed(+1), lambda: pushed(-1)])
+    log(f"noise check: variance {check['variance_ratio']:.3f}, density {check['density_ratio']:.3f} "
+        f"of the known answers")
+    freq = frequency(clean_run, vdd / 2, SETTLE, "ring_noise_clean")
+    period = 1 / freq
+    pushing = (up - down) / (2 * PUSH_STEP)
+
+    # jitter
+    clean = crossings(clean_run, vdd / 2)
+    times, shifts = deviations(clean, crossings(noisy_run, vdd / 2), SETTLE, period)
+    statistics = jitter_statistics(times, shifts, period, scale=SCALE)
+    cycles = int(len(times) // 16)
+
+    # ripple
     times_ripple, shifts_ripple = deviations(clean, crossings(rippled, vdd / 2), SETTLE, period)
     peaks = dict(zip(RIPPLE_HZ, ripple_amplitudes(times_ripple, shifts_ripple, list(RIPPLE_HZ.values()))))
     predicted = {key: ripple_prediction(pushing, RIPPLE_V, hz, freq) for key, hz in RIPPLE_HZ.items()}
@@ -420,7 +427,7 @@ def measure(runner, band, vctrl, loads, snapshot=None, seed=SEED):
         "scale": SCALE,
         "sample_s": SAMPLE,
     }
-    result["cpu_s"] = runner.cpu - start
+    result["cpu_s"] = runner.cpu - begin
     log(f"period jitter {result['period_jitter_s'] * 1e15:.1f} fs, L(1 MHz) "
         f"{result['phase_noise_1mhz_dbc']:.1f} dBc/Hz, pushing {pushing / 1e9:.2f} GHz/V, ripple "
         + ", ".join(f"{value * 1e12:.3f} ps" for value in peaks.values())

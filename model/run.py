@@ -1,5 +1,6 @@
 """The model at one corner: block runs, eye and margins, and the logic trained on the loop."""
 import json
+import multiprocessing
 import sys
 
 import numpy as np
@@ -76,33 +77,46 @@ def margin_figures(figures, budget, runs, unit):
         raise ModelError(str(problem)) from None
 
 
-def at_corner(runner, jitter_runs=True):
-    """Everything the model bench prints, and the lane's start point; without jitter_runs the
-    tolerance, transfer and bathtub are left out and only the random jitter runs."""
+def at_corner(runner, start_only=False):
+    """Everything the model bench prints, and the lane's start point.
+
+    start_only trains a quiet model for the lane's start point alone, as the lane deck runs
+    without noise sources or mismatch: the block runs leave out the noise runs, and the jitter
+    analysis and the margins, which rest on them, are left out too."""
     corner = runner.corner
     folder = corner.folder
-    parameters = blocks.measure(corner, runner)
+    parameters = blocks.measure(corner, runner, noise=not start_only)
     if "ctle" not in parameters:
         raise ModelError("the block runs gave no CTLE response")
     blocks.write(folder / "blocks.json", parameters)
     log(f"block runs {runner.cpu:.0f} CPU s")
 
-    try:
-        budget = pda.Budget.measured(parameters)
-    except pda.PdaError as problem:
-        raise ModelError(str(problem)) from None
-    figures, folded = eye_figures(parameters["ctle"], corner.tx_ppm, 2 * budget.voltage_v)
+    if start_only:
+        budget = None
+        figures, folded = eye_figures(parameters["ctle"], corner.tx_ppm)
+    else:
+        try:
+            budget = pda.Budget.measured(parameters)
+        except pda.PdaError as problem:
+            raise ModelError(str(problem)) from None
+        figures, folded = eye_figures(parameters["ctle"], corner.tx_ppm, 2 * budget.voltage_v)
 
     # block figures behind the loop and the budgets
-    for block in (ringnoise, samplernoise, pumpcharge):
+    for block in ((pumpcharge,) if start_only else (ringnoise, samplernoise, pumpcharge)):
         figures.update(block.figures(parameters))
 
+    # the two trainings side by side, each in a forked process that counts its own CPU time
     runs = {}
+    with multiprocessing.get_context("fork").Pool(len(SIGNS)) as pool:
+        pending = {name: pool.apply_async(train.train, (folder / "blocks.json", sign * corner.tx_ppm,
+                                                        folder / f"train_{name}"))
+                   for name, sign in SIGNS}
+        for name, sign in SIGNS:
+            try:
+                runs[name] = pending[name].get()
+            except train.TrainError as problem:
+                raise ModelError(f"training at {sign * corner.tx_ppm:+.0f} ppm: {problem}") from None
     for name, sign in SIGNS:
-        try:
-            runs[name] = train.train(folder / "blocks.json", sign * corner.tx_ppm, folder / f"train_{name}")
-        except train.TrainError as problem:
-            raise ModelError(f"training at {sign * corner.tx_ppm:+.0f} ppm: {problem}") from None
         result = runs[name]
         log(f"{sign * corner.tx_ppm:+.0f} ppm: locked {result['locked']} in "
             f"{result['lock_time_us']:.2f} us, band {result['band']}, vctrl {result['vctrl_v']:.4f} V, "
@@ -123,14 +137,14 @@ def at_corner(runner, jitter_runs=True):
     # tracking figures below still show what went wrong
     plus = runs["plus"]
     tracking = plus["locked"] and plus["still_locked"]
-    if tracking:
+    if not tracking:
+        log("no locked loop at +tx_ppm to run the jitter analysis and the margins from")
+    elif not start_only:
         try:
-            figures.update(jitter.at_corner(folder, plus, only_random=not jitter_runs, log=log))
+            figures.update(jitter.at_corner(folder, plus, log=log))
         except jitter.JitterError as problem:
             raise ModelError(f"jitter: {problem}") from None
         figures.update(margin_figures(figures, budget, runs, pda.unit_interval(corner.tx_ppm)))
-    else:
-        log("no locked loop at +tx_ppm to run the jitter analysis and the margins from")
 
     dither = max(run["dither_ps"] for run in runs.values()) * 1e-12
     figures.update({

@@ -7,7 +7,7 @@ from scipy import optimize, special
 
 from model import blocks, frontend
 from model.mismatch import with_mismatch
-from model.spice import SpiceError, parse_figures, read_wrdata, rising_edges
+from model.spice import SpiceError, parse_figures, read_wrdata, rising_edges, side_by_side, subckt_text
 
 # CTLE output noise
 NOISE_POINTS = 20           # a decade
@@ -143,14 +143,6 @@ def ctle_noise(runner):
 
 
 # input pair at its integrating point
-
-def subckt_text(netlist, name):
-    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*\n?", netlist,
-                      flags=re.S | re.M | re.I)
-    if not match:
-        raise SpiceError(f"no subcircuit {name} in the netlist")
-    return match.group(0)
-
 
 def pair_devices(sampler):
     """The input pair, the trim pair and their tails out of the sampler's text, at top level."""
@@ -344,9 +336,9 @@ def decision_deck(cases, cm, trim, density, generator):
     return "\n".join(lines), waves, stop
 
 
-def run_deck(runner, name, cases, cm, trim, density, generator, include):
-    """Decision (1 for q high) and regeneration time of every cycle of each case."""
-    deck, waves, stop = decision_deck(cases, cm, trim, density, generator)
+def read_deck(runner, name, cases, deck, waves, stop, include):
+    """Decision (1 for q high) and regeneration time of every cycle of each case, from a deck that
+    decision_deck drew."""
     data = runner.tran(name, f"{include}\n{deck}", waves, stop, step=blocks.STEP)
     vdd = runner.corner.vdd
     edges = rising_edges(data["time"], data["ck0"], vdd / 2)
@@ -378,6 +370,10 @@ def run_decisions(runner, name, cases, cm, trim, density, generator, include):
     cycles = len(cases[0]["before"])
     collected = [([], [], []) for _ in cases]
     delay = math.nan
+
+    # every deck drawn first, in order, so that the seeded noise does not hang on which deck
+    # finishes first
+    jobs = []
     for index, first in enumerate(range(0, cycles, CHUNK)):
         part = slice(first, min(first + CHUNK, cycles))
         chunk = []
@@ -387,7 +383,11 @@ def run_decisions(runner, name, cases, cm, trim, density, generator, include):
                           "before": preset + list(case["before"][part]),
                           "after": preset + list(case["after"][part]),
                           "steps": [None] * PRESETS + list(case["steps"][part])})
-        results, delay = run_deck(runner, f"{name}{index}", chunk, cm, trim, density, generator, include)
+        drawn = decision_deck(chunk, cm, trim, density, generator)
+        jobs.append(lambda index=index, chunk=chunk, drawn=drawn:
+                    read_deck(runner, f"{name}{index}", chunk, *drawn, include))
+
+    for results, delay in side_by_side(jobs):
         for (ones, previous, regeneration), (decided, times) in zip(collected, results):
             ones.append(decided[PRESETS:])
             previous.append(decided[PRESETS - 1:-1])
@@ -648,18 +648,22 @@ def measure(runner, point, aperture=None):
     start = runner.cpu
     generator = np.random.default_rng(SEED)
 
-    ctle = ctle_noise(runner)
-    trim = trim_point(runner, cm)
-    pair = pair_noise(runner, cm, trim)
-
     sigma = corner.params.get("vt_sigma_fin")
     if not sigma:
         raise SpiceError("no vt_sigma_fin for this corner")
     copies = corner.folder / "noise_copies.sp"
     copies.write_text(seed_copies(corner.netlist.read_text(), sigma))
     include = f".include {copies.name}"
-    offsets = ctle_offsets(runner, include).tolist()
-    (nominal, memory), *edges = thresholds(runner, cm, include)
+
+    def trimmed():
+        trim = trim_point(runner, cm)
+        return trim, pair_noise(runner, cm, trim)
+
+    ctle, (trim, pair), offsets, found = side_by_side([
+        lambda: ctle_noise(runner), trimmed, lambda: ctle_offsets(runner, include),
+        lambda: thresholds(runner, cm, include)])
+    offsets = offsets.tolist()
+    (nominal, memory), *edges = found
 
     # level S-curves
     guess = pair["input_v_per_rthz"] / math.sqrt(2 * INTEGRATION_GUESS)

@@ -2,10 +2,11 @@
 import copy
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,12 @@ LIMITS = ROOT / "signoff" / "rx.limits.toml"
 CONFIG = ROOT / "signoff" / "rx.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 LOG_FAILURES = ("error", "timestep too small", "aborted", "no convergence")
+
+# Decks that do not wait on each other run side by side, at most this many ngspice processes of
+# one bench at a time, each on one thread, unless a runner is given slots of its own. The count,
+# not the machine, sets it, so that a run's figures do not hang on where it runs.
+WORKERS = 4
+SLOTS = threading.BoundedSemaphore(WORKERS)
 
 
 class SpiceError(RuntimeError):
@@ -184,6 +191,15 @@ def environment(name):
 
 # decks
 
+def subckt_text(netlist, name):
+    """One subcircuit of a netlist's text, from .subckt to its .ends line."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", netlist,
+                      flags=re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SpiceError(f"no subcircuit {name} in the netlist")
+    return match.group(0) + "\n"
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file: {"time": t, name: values} for the names given in order."""
     try:
@@ -228,11 +244,17 @@ def parse_figures(text):
 
 
 class Runner:
-    """Runs decks in the corner's folder and adds up their CPU time."""
+    """Runs decks in the corner's folder and adds up their CPU time, deck by deck.
 
-    def __init__(self, corner):
+    Decks of other names may run from several threads at once; each child's own CPU time is read
+    when it is reaped, so that runs side by side are not counted twice."""
+
+    def __init__(self, corner, slots=None):
         self.corner = corner
         self.cpu = 0.0
+        self.decks = {}
+        self.slots = SLOTS if slots is None else slots
+        self._lock = threading.Lock()
 
     def includes(self, lane=False):
         lines = [f".include {self.corner.header}", f".include {self.corner.netlist}"]
@@ -246,20 +268,30 @@ class Runner:
         path = folder / f"{name}.sp"
         logfile = folder / f"{name}.log"
         path.write_text(deck)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(logfile, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        with self.slots, open(logfile, "w") as handle:
+            child = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self._lock:
+            self.cpu += seconds
+            self.decks[name] = self.decks.get(name, 0.0) + seconds
         text = logfile.read_text(errors="replace")
         lowered = text.lower()
         for sign in LOG_FAILURES:
             if sign in lowered:
                 raise SpiceError(f"{name}: ngspice reports '{sign}' (see {logfile})")
-        if result.returncode != 0:
-            raise SpiceError(f"{name}: ngspice exit code {result.returncode} (see {logfile})")
+        if child.returncode != 0:
+            raise SpiceError(f"{name}: ngspice exit code {child.returncode} (see {logfile})")
         return text
+
+    def add(self, other):
+        """Counts another runner's decks in with this one's."""
+        with self._lock:
+            self.cpu += other.cpu
+            for name, seconds in other.decks.items():
+                self.decks[name] = self.decks.get(name, 0.0) + seconds
 
     def run(self, name, deck, waves, stop=None):
         """A whole deck that writes wrdata {name}.txt with the waves in order."""
@@ -281,6 +313,17 @@ class Runner:
     def figures(self, name, deck):
         """A deck that prints 'name = value' lines; returns them by lower-case name."""
         return parse_figures(self.execute(name, deck))
+
+
+def side_by_side(jobs):
+    """Runs each job, a function of no arguments, on a thread of its own and returns their results
+    in order. All jobs run to their end before the first failure, in order, is raised."""
+    jobs = list(jobs)
+    if len(jobs) < 2:
+        return [job() for job in jobs]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def report(bench, work, errors):

@@ -145,9 +145,11 @@ class ShapedRing:
         self.bands = bands
         self.shape = {**MIDDLE_SHAPE, **outer}
         self.asked = []
+        self.started = {}
 
-    def freq(self, band, vctrl):
+    def freq(self, band, vctrl, after=None, rest=False):
         self.asked.append((band, vctrl))
+        self.started.setdefault((band, round(vctrl, 4)), "rest" if rest else after)
         return self.bands[band] * self.shape[round(vctrl, 4)]
 
 
@@ -169,11 +171,22 @@ def test_curves_run_outward_from_vmid():
     ring = ShapedRing(geometric(step=0.045), OUTER_SHAPES[0])
     vco = blocks.vco_figures(ring, 4.0 * GHZ)
     assert vco["band"] == 7 and sorted(vco["curves"]) == ["6", "7"]
-    order = [v for band, v in ring.asked[16:] if band == 7]
-    assert order == [0.35, 0.395, 0.44, 0.47, 0.50, 0.305, 0.26, 0.23, 0.20]
+    order = [v for band, v in ring.asked[16:] if band == 6]
+    assert [v for v in order if v > 0.35] == [0.395, 0.44, 0.47, 0.50]
+    assert [v for v in order if v < 0.35] == [0.305, 0.26, 0.23, 0.20]
     curve = vco["curves"]["7"]
     assert curve["vctrl_v"] == list(blocks.CURVE_VOLTS)
     assert curve["freq_hz"][0] == pytest.approx(geometric(step=0.045)[7] * 0.40)
+
+
+def test_chains_start_from_rest_or_from_their_neighbour():
+    ring = ShapedRing(geometric(step=0.045), OUTER_SHAPES[0])
+    blocks.vco_figures(ring, 4.0 * GHZ)
+    assert ring.started[(0, 0.35)] == ring.started[(8, 0.35)] == "rest"
+    assert ring.started[(9, 0.35)] == (8, 0.35) and ring.started[(7, 0.35)] == (6, 0.35)
+    assert ring.started[(6, 0.44)] == (6, 0.395) and ring.started[(6, 0.395)] == (6, 0.35)
+    assert ring.started[(6, 0.305)] == (6, 0.35) and ring.started[(6, 0.20)] == (6, 0.23)
+    assert ring.started[(7, 0.44)] == (6, 0.44) and ring.started[(7, 0.20)] == (6, 0.20)
 
 
 def test_middle_figures_ignore_the_outer_points():
@@ -290,6 +303,7 @@ def test_trim_code_bits():
 def valid():
     return {
         "generated": blocks.GENERATED,
+        "noise_runs": True,
         "corner": "tt", "vdd": 0.7, "temp": 25, "tx_ppm": 300,
         "params": {"rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15},
         "vmid_v": 0.347,
@@ -340,7 +354,8 @@ def test_curve_over_the_whole_control_range_round_trips(tmp_path):
                                    ("vwin", "low_v"), ("generated",), ("ring", "diffusion_s"),
                                    ("ring", "flicker"), ("ring", "ripple_jitter_s", "500e6"),
                                    ("bb", "charge_c", "down"), ("pfd", "reset_s"), ("lf", "track_c_f"),
-                                   ("noise", "aperture_width_s"), ("noise", "edge_offsets_v")])
+                                   ("noise", "aperture_width_s"), ("noise", "edge_offsets_v"),
+                                   ("noise_runs",)])
 def test_missing_key_is_refused(tmp_path, where):
     data = valid()
     table = data
@@ -353,6 +368,23 @@ def test_missing_key_is_refused(tmp_path, where):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         blocks.read(path)
+
+
+def test_a_file_without_noise_runs_has_no_noise_tables(tmp_path):
+    data = valid()
+    data["noise_runs"] = False
+    with pytest.raises(ValueError):
+        blocks.check(data)
+    del data["ring"]
+    with pytest.raises(ValueError):
+        blocks.check(data)
+    del data["noise"]
+    path = tmp_path / "blocks.json"
+    blocks.write(path, data)
+    assert blocks.read(path)["noise_runs"] is False
+    data["noise_runs"] = "no"
+    with pytest.raises(ValueError):
+        blocks.check(data)
 
 
 @pytest.mark.parametrize("change", [

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches.cp import (CASES, MeasureError, bias_instance, case_current, deck, lost_operating_point,
-                        mismatch_pct, ports, subcircuit, sweep_points, upward, worst_case)
-from model.spice import SpiceError
+                        mismatch_pct, ports, sweep_points, upward, worst_case)
+from model.spice import SpiceError, subckt_text
 
 
 def test_known_mismatch():
@@ -77,10 +77,10 @@ def test_no_curves_fail():
 def test_subcircuit_is_cut_whole_and_missing_one_fails():
     text = ".subckt bias a vdd vss\nR1 a vss {1k*rscale}\n.ends bias\n.subckt cp b vdd vss\n" \
            "R2 b vss {2k*rscale}\n.ends cp\n"
-    assert subcircuit(text, "cp") == ".subckt cp b vdd vss\nR2 b vss {2k*rscale}\n.ends cp\n"
-    assert "R1" in subcircuit(text, "bias") and "R2" not in subcircuit(text, "bias")
+    assert subckt_text(text, "cp") == ".subckt cp b vdd vss\nR2 b vss {2k*rscale}\n.ends cp\n"
+    assert "R1" in subckt_text(text, "bias") and "R2" not in subckt_text(text, "bias")
     with pytest.raises(SpiceError):
-        subcircuit(text, "lf")
+        subckt_text(text, "lf")
 
 
 def test_ports_are_read_from_the_subcircuit_line():
@@ -173,3 +173,4 @@ def test_lost_operating_point_is_read_from_the_log(tmp_path):
     assert not lost_operating_point(other)
     with pytest.raises(SpiceError):
         lost_operating_point(tmp_path / "missing.log")
+

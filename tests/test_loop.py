@@ -29,7 +29,7 @@ def block_table():
     curves = {str(b): {"vctrl_v": volts, "freq_hz": [bands[b] + KVCO * (v - 0.35) for v in volts]}
               for b in (5, 6)}
     pump_volts = [0.2, 0.35, 0.5]
-    return {"corner": "tt", "vdd": 0.7, "temp": 25, "tx_ppm": 300,
+    return {"noise_runs": True, "corner": "tt", "vdd": 0.7, "temp": 25, "tx_ppm": 300,
             "params": {"rscale": 1.0, "cscale": 1.0},
             "vmid_v": 0.347,
             "vco": {"vmid_v": 0.35, "bands_hz": bands, "curves": curves},
@@ -232,12 +232,28 @@ def test_garbled_parameter_file_fails(tmp_path):
     lambda t: t["lf"].__setitem__("switch_ohm", 0.0),
     lambda t: t.pop("ctle"),
     lambda t: t.pop("temp"),
+    lambda t: t.pop("noise_runs"),
+    lambda t: t.__setitem__("noise_runs", 1),
 ])
 def test_incomplete_parameters_fail(spoil):
     table = copy.deepcopy(block_table())
     spoil(table)
     with pytest.raises(ParameterError):
         loop.Blocks.from_dict(table, FILTER)
+
+
+def test_a_file_without_noise_runs_gives_a_quiet_loop():
+    table = block_table()
+    table["noise_runs"] = False
+    for key in ("ring", "noise"):
+        del table[key]
+    blocks = loop.Blocks.from_dict(table, FILTER)
+    assert blocks.diffusion == 0.0 and list(blocks.edge_offsets) == [0.0] * 4
+    assert loop.Loop(blocks, 300).noise == set()
+    assert loop.Loop(loop.Blocks.from_dict(block_table(), FILTER), 300).noise == set(loop.NOISE_SOURCES)
+    threshold = blocks.threshold(0)
+    assert blocks.one_probability(0, signal=threshold + 1e-6) == 1.0
+    assert blocks.one_probability(0, signal=threshold - 1e-6) == 0.0
 
 
 # vco curve

@@ -32,8 +32,8 @@ def test_subckt_text_takes_only_the_named_block():
 
 
 def test_missing_subckt_fails():
-    with pytest.raises(sampler.BenchError):
-        sampler.subckt_text(".subckt ctle a b\n.ends ctle\n", "sampler")
+    with pytest.raises(SpiceError):
+        sampler.mismatch_copies(".subckt ctle a b\n.ends ctle\n", 0.01)
 
 
 # thresholds from the latch imbalance
