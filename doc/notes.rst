@@ -1091,10 +1091,52 @@ Faults caught by a refusal
 CI time
    The clean-clone CI run of commit 7c6403a took 2621 s against the 30 minutes CI aims at: the
    benches 1364 s (1088 s before this work) and the planted faults 1227 s (672 s); the run of
-   e08bd05 took 2590 s (1445 s and 1116 s). The block runs
-   grew from about 190 to 340 to 450 CPU s a corner with the ring-noise, sampler-noise and
-   vote-charge runs, and they run in the model and lane benches at three corners and again in the
-   two planted faults aimed at the model bench, whose corners run one after another, so those two
-   faults set the pace of the faults stage. Not mended yet. The levers are the block runs' own
-   decks run side by side (they are independent but for the ring's chained curves), and a lane
-   bench that needs only its start point and so could leave the noise runs to the model bench.
+   e08bd05 took 2590 s (1445 s and 1116 s). The block runs grew from about 190 to 340 to 450 CPU s
+   a corner with the ring-noise, sampler-noise and vote-charge runs, and they ran in the model and
+   lane benches at three corners and again in the two planted faults aimed at the model bench,
+   whose corners run one after another (1224 s each). The benches stage ran 9,700 CPU s on 8 cores
+   at 89 % of the machine, so it was bound by CPU time, and the faults stage by those two chains.
+   The mend, in one commit (ca0e24e):
+
+   * Decks that do not wait on each other run side by side on threads, at most four ngspice
+     processes a bench and four more for the ring's chains, each on one thread. The runner reads
+     each child's CPU time when it reaps it, since the children's total of the process would count
+     decks run side by side twice.
+   * The band table runs as two chains of eight bands, the first band's curve outward both ways
+     from vmid (each point from its inner neighbour after 1 ns, where a first run waits 4 ns), and
+     the other bands' points each from the first band's at the same vctrl. The ring's noise runs
+     take the picked band at vmid, from the band table's settled run and its rails, so all six go
+     side by side with the curves.
+   * The sampler's noise decks are drawn in order first, so the seeded noise does not depend on
+     which deck ends first, and then run together. The two trainings and the tracked runs of the
+     jitter analysis run in forked processes, each counting its own CPU time.
+   * The lane's start point comes from a quiet model: its block runs leave out the ring's and
+     the sampler's noise runs, and the loop runs without noise sources and with edge samplers
+     without offsets, as the lane deck has neither noise nor mismatch. The model bench keeps them.
+   * The crossed-votes fault is caught by a new ``votes`` bench (bbpd, cp and the filter's block
+     runs alone, 31 CPU s a corner), whose row ``bb_vote_charge`` asks that a lone early vote puts
+     at least half of 0.5 uA times a 125 ps window into the filter; the model bench's
+     ``track_errors`` still catches it as before.
+   * The pump bench runs its dies side by side.
+
+   By hand at tt on a machine with one other ngspice running: the model bench in 130 s (was about
+   450 s in the CI run), its block runs in 89 s and 373 CPU s, the lane bench in 12 minutes with
+   0 errors, the pump bench in 87 s with the same worst seed (3.3608 %).
+
+Ring runs from a neighbour's state
+   With the band table in two chains, band 12's run from band 11's final node voltages found no
+   initial solution at tt: under the snapshot's ``.ic`` one band switch's internal node ran to
+   1.6e15 V and the transient stopped. The same deck fails every time, so it is the snapshot, not
+   the order. A ring run whose start from another run's state fails now starts again from its
+   operating point.
+
+Scatter of the loop's figures
+   Two model-bench runs at tt whose block tables differ by 1e-4 at most (the noise sources'
+   operating point taken from the picked run's rails instead of the clean run's) gave 1.044 and
+   1.089 ps of random jitter, 0.42 and 0.54 dB of peaking and 0.194 and 0.184 UI of timing margin.
+   The loop's runs are seeded, but a small change of any input moves the votes and from then on
+   the whole path of the run, so each figure carries a scatter of about 5 % (random jitter) and
+   0.1 dB (peaking), which a row's margin has to cover. The ring's measured diffusion at tt was 72 as
+   in the CI run of e08bd05, and 56 and 93 as in runs whose noise runs started from other states
+   (another window of the band table's run, then vmid instead of the picked vctrl), which the
+   measurement's stated 25 % about covers.
