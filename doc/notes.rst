@@ -1027,12 +1027,33 @@ Random jitter at the sampler
         - 0.55 / 0.44 / 0.77
         - every model row met and the tt lane clean, but the pump's mismatch at code 001 reached
           4.72 % at tt and 5.01 % at fast (``benches/cp.py``), over ``cp_mismatch_tt_fast``
+      * - 6. attempt 5 on a pump whose shared bang-bang cascodes have twice the fins (384 and
+          192), on the loop model that draws real decisions
+        - 1.036 / 0.767 / 0.832 (seeds 1 to 6 at tt: mean 1.01)
+        - 0.90 / 0.45 / 0.82
+        - pump at code 001 3.12 / 1.85 / 3.34 %, tt lane clean, but rj missed at tt, and the
+          logic bench's ``vco_walk_outside_fast_window`` failed, since the stronger loop pulls a
+          1.5 % kick back inside the fast window
 
    Attempt 5 was built (``R1b`` and its switch in ``circuits/lf.sp``, the logic's tracking code
    001) and taken out again, since a row once met may not be lost: at twice the current the
-   cascoded bang-bang legs run short of headroom at the ends of the control range. The row
-   ``sampler_rj`` stands open in ``signoff/pending`` with the design as built. The next lever is a
-   pump whose 1 uA code keeps its legs in saturation from 0.26 to 0.44 V, then attempt 5 again.
+   cascoded bang-bang legs run short of headroom at the ends of the control range. Its 0.79 ps
+   came from the loop model before decisions were drawn from the pattern's levels.
+
+   Attempt 6 mended that headroom: code 001 already runs two 0.5 uA legs at the replica's density,
+   but one shared cascode pair carries both, and its gate-source drop left the worst seed's sink
+   legs 40 mV from drain to source at 0.26 V. With the cascodes doubled the pump holds 3.1 to
+   3.3 % at code 001. On the current loop model the same filter then gives 1.036 ps at tt (worktree
+   of 53547fa with the pump, filter, sequencer and model changes, ``signoff sim`` of the model
+   bench, seed 1), and the figure sits at the limit over seeds 1 to 6. With one random source on
+   at a time the tracked jitter at tt is 0.67 ps from R1 with R1b, 0.51 ps from the ring's walk and
+   0.31 ps from the far end, so the ring now counts as much as the filter. The loop model alone on
+   the same block runs tried R1b of 2.2k, 4.7k, 6.8k and 10k, codes 010 and 011 with R1b scaled,
+   and a tracking C2 of 0.2 and 0.4 pF: each misses rj at tt or at fast, or the peaking row. R1b
+   6.8k through the model bench read 1.021 ps at tt. The design stays as built, with code 000 and
+   no R1b, and the row stands open in ``signoff/pending`` with its figure from the sign-off run.
+   The levers left are the ring's own phase noise (its power, finding 36) and a far-end jitter
+   figure measured rather than assumed.
 
 Decisions drawn from levels
    The loop model once counted an error only where a fixed peak-distortion mask called the eye
