@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, report, side_by_side, subckt_text  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report, subckt_text  # noqa: E402
 
 FIRST_SEED = 1001
 SEEDS = 30
@@ -187,18 +187,12 @@ def lost_operating_point(log):
 
 
 def run_seeds(runner, cells, sigma, count, bias_ports, prefix="s", reversed_sweeps=None):
-    """Curves of each mode and seed, and the seeds whose die found no operating point; the dies
-    run side by side."""
-    seeds = list(range(FIRST_SEED, FIRST_SEED + count))
-    swept = {seed: [] for seed in seeds}
-    dies = side_by_side([lambda seed=seed: run_die(runner, f"{prefix}{seed}",
-                                                   with_mismatch(cells, sigma, seed, suffix=f"_{prefix}{seed}"),
-                                                   bias_ports, swept[seed])
-                         for seed in seeds])
-    if reversed_sweeps is not None:
-        reversed_sweeps.extend(name for seed in seeds for name in swept[seed])
+    """Curves of each mode and seed, and the seeds whose die found no operating point."""
     curves, lost = {}, []
-    for seed, measured in zip(seeds, dies):
+    for seed in range(FIRST_SEED, FIRST_SEED + count):
+        tag = f"{prefix}{seed}"
+        measured = run_die(runner, tag, with_mismatch(cells, sigma, seed, suffix=f"_{tag}"), bias_ports,
+                           reversed_sweeps)
         if measured is None:
             lost.append(seed)
             continue

@@ -2,7 +2,7 @@
 
 Usage: python3 benches/flow.py
 Runs logic/flow/run.sh in $SIGNOFF_DIR/flow, or build/flow when run by hand, with NUM_CORES from the
-environment (default 4), then reads the detailed router's report and the STA log of each corner.
+environment (default 8), then reads the detailed router's report and the STA log of each corner.
 """
 import math
 import os

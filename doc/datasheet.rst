@@ -536,22 +536,26 @@ Noise and jitter
 ----------------
 
 Every impairment behind the margins and the loop is measured at each corner in the block runs of
-the model and lane benches, and the loop model carries it. The table gives the figures of the
+the model bench, and the loop model carries it. The lane bench leaves the noise runs out: its
+start point comes from a quiet model, without noise sources and with edge samplers without
+offsets, as the lane deck has neither noise nor mismatch. The vote charge, the PFD's reset and the
+filter's figures also run alone in the ``votes`` bench. The table gives the figures of the
 sign-off run named above it, and the methods follow.
 
 .. include:: noise_table.rst
 
 Ring phase noise
-   A transient of the loaded ring (the lane's clock loads, the picked band, vctrl from a source at
-   4.0 GHz) with ten seeded PWL current sources, one on each ring node and one on each starved
+   A transient of the loaded ring (the lane's clock loads, the picked band, vctrl at vmid from a
+   source, started from the band table's settled run there) with ten seeded PWL current sources, one on each ring node and one on each starved
    rail, each sized from ``.noise`` of the devices it stands for at their operating point: a
-   stage held at its switching point for the nodes, the rails' devices at their running voltages.
+   stage held at its switching point for the nodes, the rails' devices at the running voltages of
+   the band table's settled run.
    Stationary sources sized at the switching point overstate the nodes' cyclostationary noise, so
    the figure is on the safe side. The same deck with the sources at zero is the reference, and
    every crossing of ck0 to ck7 is taken against it, which removes the simulator's step error.
    The period jitter comes from one period, the diffusion c from the slope of the accumulated
    jitter against delay up to two periods, and L(1 MHz) = 10 log10(f0^2 c / (1 MHz)^2). The run
-   holds 31 cycles, so the period jitter is good to about 13 % and c to about 25 % (seven noise
+   holds about 30 cycles, so the period jitter is good to about 13 % and c to about 25 % (seven noise
    seeds at tt spread 1.5 dB in L(1 MHz)). A known-answer deck drives the same generator's 4kT/R
    into R parallel 50 fF in every block run and fails it beyond 10 % in variance (kT/C) or 25 % in
    density. Flicker noise is not injected: the kit's model cards carry no noise parameters, the

@@ -79,7 +79,9 @@ Flow on one core under signoff
    With its core count taken from ``nproc``, the flow bench ran the whole OpenROAD flow on one
    thread under ``signoff run`` (1433 s of wall time in the release run of commit 12b9df2, about
    650 s on four), because signoff sets ``OMP_NUM_THREADS`` to 1 for every bench and ``nproc``
-   follows it. ``logic/flow/run.sh`` now asks for 4 cores unless ``NUM_CORES`` is set.
+   follows it. ``logic/flow/run.sh`` now asks for 4 cores unless ``NUM_CORES`` is set, and 8 since
+   the CI time work: a run by hand on 8 threads gave the same cells, violations and slacks as the
+   CI run of 1cab4c3 on 4 (259 s of wall time against 790 s there, on a quieter machine).
 
 Tables from different runs
    The datasheet's model and lane tables came from the CI run of commit 21303f3 and its results
@@ -1143,6 +1145,22 @@ CI time
    By hand at tt on a machine with one other ngspice running: the model bench in 130 s (was about
    450 s in the CI run), its block runs in 89 s and 373 CPU s, the lane bench in 12 minutes with
    0 errors, the pump bench in 87 s with the same worst seed (3.3608 %).
+
+   The clean-clone CI run of 1cab4c3 took 2152 s: the benches 1476 s and the faults 647 s. The
+   faults stage came down as planned (the model bench's three corners in 478 s under the tied C2b
+   switch, the crossed votes in 174 s), but the benches stage went up, and its benches read 10 to
+   25 % more CPU time than before for the same decks (the pump bench 607 CPU s at tt against 515).
+   The same block runs read 183 CPU s on a quiet machine and 373 to 480 on a loaded one, so this
+   machine's cores give about half their speed each when all are busy, and more processes than
+   cores only add to that. The second round:
+
+   * Only the model bench runs decks side by side (four ngspice and four for the ring); every
+     other bench, the lane's block runs among them, runs one deck at a time.
+   * A ring run reads two periods after its settle, in a window of three at the slowest guess,
+     where it read four in four and a half: the band table within 2e-4 and the curves within 4e-4
+     of the four-period figures at tt, for 12 % less CPU time in the band table and curves.
+   * The lane's start point trains at +tx_ppm only, the one it uses.
+   * The flow runs on 8 threads.
 
 Ring runs from a neighbour's state
    With the band table in two chains, band 12's run from band 11's final node voltages found no

@@ -34,9 +34,16 @@ STEP = 2e-12
 FIRST_SETTLE = 4.0e-9       # from the operating point
 NEXT_SETTLE = 0.1e-9        # from the final node voltages of a neighbouring band's run
 MOVED_SETTLE = 1.0e-9       # from those of the same band one curve point away
-RING_WORKERS = 4            # chains of the band table and curves, and the noise runs
-WINDOW_CYCLES = 4
+
+# Two periods read the band table within 2e-4 and the curves within 4e-4 of four (tt), at less
+# than half the CPU time; the window leaves room for a third at the slowest guess.
+WINDOW_PERIODS = 2
 SETTLE_TOLERANCE = 3e-4     # period drift over the window, relative
+
+# The model bench runs its block runs side by side, on this many ngspice processes and as many
+# more for the ring's chains, each on one thread, since the planted faults aimed at it run its
+# corners one after another while most cores are free. Other benches run one deck at a time.
+WORKERS = 4
 
 # lane start-up, as benches/lane.py's lane deck sets it
 KICK_NODE = "ph0"
@@ -266,12 +273,12 @@ class Ring:
                 settle = FIRST_SETTLE
             else:
                 settle = MOVED_SETTLE if moved and attempt == 0 else NEXT_SETTLE
-            stop = settle + (WINDOW_CYCLES + 0.5) / slowest
+            stop = settle + (WINDOW_PERIODS + 1) / slowest
             body = ring_body(band, self.loads, vctrl, snapshot=snapshot)
             data = self.runner.tran(name, body, waves, stop, step=STEP)
             edges = rising_edges(data["time"], data["ck0"], self.vdd / 2)
             steady = edges[edges > settle]
-            if len(steady) < WINDOW_CYCLES:
+            if len(steady) < WINDOW_PERIODS + 1:
                 if len(steady) < 2:
                     raise SpiceError(f"{name}: {len(steady)} edges of ck0 after {settle * 1e9:.2f} ns")
                 log(f"{name}: {len(steady)} edges of ck0, running longer")
@@ -771,11 +778,12 @@ def sampler_timing(runner, cm):
 
 # all blocks
 
-def measure(corner, runner, noise=True):
+def measure(corner, runner, noise=True, workers=1):
     """Block parameters of one corner, in the form model/loop.py and the lane bench read.
 
-    After the operating point and the clock loads, the blocks run side by side, each on a runner
-    of its own whose decks are then counted in with runner's. Without noise the ring's noise runs
+    After the operating point and the clock loads, the blocks run side by side on workers
+    ngspice processes (and as many for the ring), each block on a runner of its own whose decks
+    are then counted in with runner's. Without noise the ring's noise runs
     and the sampler's noise and offset runs are left out, for a quiet model like the lane deck,
     which has neither noise sources nor mismatch."""
     from model import detect, frontend, pumpcharge, samplernoise
@@ -815,10 +823,12 @@ def measure(corner, runner, noise=True):
         "charge": lambda part: pumpcharge.measure(part, point),
         "ctle": frontend.measure,
     }
-    # The ring's chains are the longest, so they run on slots of their own rather than wait
-    # behind the sampler's noise decks.
-    parts = {name: Runner(corner) for name in runs}
-    parts["ring"] = Runner(corner, threading.BoundedSemaphore(RING_WORKERS))
+    # The ring's chains are the longest, so with more than one worker they run on slots of their
+    # own rather than wait behind the sampler's noise decks.
+    slots = threading.BoundedSemaphore(workers) if workers > 1 else None
+    parts = {name: Runner(corner, slots) for name in runs}
+    if workers > 1:
+        parts["ring"] = Runner(corner, threading.BoundedSemaphore(workers))
     found = dict(zip(runs, side_by_side([lambda name=name: runs[name](parts[name]) for name in runs])))
     for part in parts.values():
         runner.add(part)
@@ -987,7 +997,7 @@ def main():
         else:
             corner = Corner.from_environment()
         runner = Runner(corner)
-        data = measure(corner, runner)
+        data = measure(corner, runner, workers=WORKERS)
         write(args.out, data)
     except (SpiceError, ValueError) as problem:
         log(f"failed: {problem}")

@@ -81,11 +81,13 @@ def at_corner(runner, start_only=False):
     """Everything the model bench prints, and the lane's start point.
 
     start_only trains a quiet model for the lane's start point alone, as the lane deck runs
-    without noise sources or mismatch: the block runs leave out the noise runs, and the jitter
-    analysis and the margins, which rest on them, are left out too."""
+    without noise sources or mismatch: the block runs leave out the noise runs and run one deck at
+    a time, only the +tx_ppm training runs, and the jitter analysis and the margins, which rest on
+    the noise runs, are left out too."""
     corner = runner.corner
     folder = corner.folder
-    parameters = blocks.measure(corner, runner, noise=not start_only)
+    parameters = blocks.measure(corner, runner, noise=not start_only,
+                                workers=1 if start_only else blocks.WORKERS)
     if "ctle" not in parameters:
         raise ModelError("the block runs gave no CTLE response")
     blocks.write(folder / "blocks.json", parameters)
@@ -105,18 +107,20 @@ def at_corner(runner, start_only=False):
     for block in ((pumpcharge,) if start_only else (ringnoise, samplernoise, pumpcharge)):
         figures.update(block.figures(parameters))
 
-    # the two trainings side by side, each in a forked process that counts its own CPU time
+    # the trainings side by side, each in a forked process that counts its own CPU time; the
+    # lane's start point needs only the +tx_ppm one
+    signs = SIGNS[:1] if start_only else SIGNS
     runs = {}
-    with multiprocessing.get_context("fork").Pool(len(SIGNS)) as pool:
+    with multiprocessing.get_context("fork").Pool(len(signs)) as pool:
         pending = {name: pool.apply_async(train.train, (folder / "blocks.json", sign * corner.tx_ppm,
                                                         folder / f"train_{name}"))
-                   for name, sign in SIGNS}
-        for name, sign in SIGNS:
+                   for name, sign in signs}
+        for name, sign in signs:
             try:
                 runs[name] = pending[name].get()
             except train.TrainError as problem:
                 raise ModelError(f"training at {sign * corner.tx_ppm:+.0f} ppm: {problem}") from None
-    for name, sign in SIGNS:
+    for name, sign in signs:
         result = runs[name]
         log(f"{sign * corner.tx_ppm:+.0f} ppm: locked {result['locked']} in "
             f"{result['lock_time_us']:.2f} us, band {result['band']}, vctrl {result['vctrl_v']:.4f} V, "

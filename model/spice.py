@@ -17,11 +17,11 @@ CONFIG = ROOT / "signoff" / "rx.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 LOG_FAILURES = ("error", "timestep too small", "aborted", "no convergence")
 
-# Decks that do not wait on each other run side by side, at most this many ngspice processes of
-# one bench at a time, each on one thread, unless a runner is given slots of its own. The count,
-# not the machine, sets it, so that a run's figures do not hang on where it runs.
-WORKERS = 4
-SLOTS = threading.BoundedSemaphore(WORKERS)
+# A bench runs one ngspice process at a time unless a runner is given slots of its own, since
+# the benches stage of a sign-off run keeps every core busy already and more processes than cores
+# only slow each one down. Decks run from several threads still wait their turn here, in the
+# order they come.
+SLOTS = threading.BoundedSemaphore(1)
 
 
 class SpiceError(RuntimeError):

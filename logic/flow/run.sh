@@ -1,6 +1,6 @@
 #!/bin/sh
 # Stock ORFS flow of rx_logic on asap7 into WORK, then the routed design timed one corner at a time.
-# Usage: logic/flow/run.sh WORK, from the project's root; NUM_CORES from the environment (4).
+# Usage: logic/flow/run.sh WORK, from the project's root; NUM_CORES from the environment (8).
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -8,10 +8,11 @@ mkdir -p "$1"
 work=$(cd "$1" && pwd)
 export TMPDIR=/tmp
 
-# Not nproc: under signoff OMP_NUM_THREADS is 1, and nproc follows it.
+# Not nproc: under signoff OMP_NUM_THREADS is 1, and nproc follows it. Eight threads route the
+# same design as four, figure by figure, and the flow is the last to end in the faults stage.
 flow() {
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-4}" "$@"
+    NUM_CORES="${NUM_CORES:-8}" "$@"
 }
 
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/sta_*.log
