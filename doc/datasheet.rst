@@ -588,7 +588,7 @@ CTLE and sampler noise
 
 Return loss
    The CTLE bench's .ac run gives the input's differential S11 against 100 ohm with the 200 fF
-   pads, the termination and the CTLE's input. In the CI run of commit e08bd05 the worst point up to
+   pads, the termination and the CTLE's input. In the CI run of commit ad637b9 the worst point up to
    4 GHz is -17.4, -15.9 and -16.6 dB at tt, slow and fast (row ``return_loss``, at most -10 dB),
    and S11 at 8 GHz is -11.6, -10.9 and -11.8 dB.
 
@@ -684,7 +684,7 @@ Pull-in on transistors
 
 ``make pullin`` runs the tt lane once started a quarter UI (15.8 ps) away from the model's sampling
 phase, over 400 bits, with the bang-bang loop closed on transistors, and records the data samplers'
-sampling offset against time and the errors over the last 128 bits. On commit 7c6403a, whose circuits e08bd05 keeps (run by hand
+sampling offset against time and the errors over the last 128 bits. On commit 7c6403a, whose circuits ad637b9 keeps (run by hand
 from the CI run's tt start point) the offset reached its final value within 2 ps after 131 bits
 (8.2 ns) and stayed there, ending 7.2 ps late of the eye's middle, 14.6 ps from the eye's nearer
 edge, with 0 errors in 128 counted bits and a drift of +0.10 ps/ns over them. A vote moves the
@@ -696,7 +696,7 @@ Supply network
 
 ``make supply`` runs the tt lane once on a supply network, one vdd and one vss bump lumped at
 50 mohm and 100 pH with 200 pF of on-die decap (0.1 ohm in series, about 0.02 mm2 at an assumed
-10 fF/um2, resonant near 1.1 GHz), beside the same lane on the ideal source. On commit 7c6403a, whose circuits e08bd05 keeps
+10 fF/um2, resonant near 1.1 GHz), beside the same lane on the ideal source. On commit 7c6403a, whose circuits ad637b9 keeps
 (run by hand from the CI run's tt start point) both made 0 errors in 128 bits; the eye was
 380.4 mV against 380.3 mV and 0.65 UI about the sampling instant in both; ck0's period jitter over
 the counted bits was 0.28 ps rms and 0.97 ps peak to peak against 0.26 and 0.98 ps; the die's
@@ -1580,11 +1580,12 @@ Not met yet
 -----------
 
 Every row of the specification is met in the CI run named in the results table. Of the
-project's own rows, ``sampler_rj`` stands open: the random jitter at the sampler is 1.03 ps rms at
-tt against 1.0 ps (0.82 and 0.87 ps at slow and fast), with five attempts recorded in
-``doc/notes.rst``. R1's thermal noise sets it, and it falls only with more vote current; R1 halved
-in tracking under twice the current met the row at every corner but took the pump's up/down
-mismatch at that current to 5.01 % at fast. Each item below is in ``signoff/pending``. The logic
+project's own rows, ``sampler_rj`` stands open: the random jitter at the sampler is 1.006 ps rms
+at tt against 1.0 ps (0.84 ps at slow and at fast), with six attempts recorded in
+``doc/notes.rst``. R1's thermal noise and the ring's walk set it. R1 halved in tracking under twice
+the vote current, on a pump mended to hold that current, still read 1.036 ps at tt. The loop's
+figure scatters by about 5 % between runs whose inputs differ a little, so a pass or a miss by less
+than that says little either way. CI takes 2048 s against its 30 minutes (``ci_time``). Each item below is in ``signoff/pending``. The logic
 does not adapt the CTLE boost, since the one statistic it can see ties every code. Against the
 plan's budgets, the trim step exceeds 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to
 5.7 mV, and the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against 2 mV,

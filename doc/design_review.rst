@@ -313,10 +313,10 @@ and row that cover each.
        and spacing at each corner, feed them to the model, and budget 1.0 ps rms of jitter at
        the sampler.
      - Block runs of the ``model`` bench (``model/ringnoise.py``, ``model/samplernoise.py``,
-       ``model/pumpcharge.py``) and the margins, which now take every measured term. In the CI run of commit e08bd05:
+       ``model/pumpcharge.py``) and the margins, which now take every measured term. In the CI run of commit ad637b9:
        noise at the samplers 3.3 mV rms at every corner, aperture width 12.3, 19.7 and 7.9 ps
-       at tt, slow and fast, random jitter at the sampler 1.03, 0.82 and 0.87 ps rms (row
-       ``sampler_rj``, open at tt with five recorded attempts), timing margin 0.20, 0.09 and
+       at tt, slow and fast, random jitter at the sampler 1.006, 0.84 and 0.84 ps rms (row
+       ``sampler_rj``, open at tt with six recorded attempts), timing margin 0.20, 0.09 and
        0.30 UI.
    * - 17
      - The model counts a sample as wrong only where a fixed peak-distortion mask is closed, so
@@ -327,7 +327,7 @@ and row that cover each.
        from recorded positions, called an estimate.
      - ``model`` bench: every decision is drawn from the sampled level plus noise, and
        ``track_errors`` counts the decisions that differ from the bits sent (0 at each sign and
-       corner in the CI run of commit e08bd05); ``model/jitter.py`` gives the error-rate estimate and the bathtub,
+       corner in the CI run of commit ad637b9); ``model/jitter.py`` gives the error-rate estimate and the bathtub,
        called an estimate, with the noise and jitter it assumes.
    * - 18
      - The loop's edge samplers are ideal, while on the project channel the crossings spread 13
@@ -337,7 +337,7 @@ and row that cover each.
        loop model.
      - ``model`` bench: the edge samplers read the pattern's level at their instants, so the
        crossings' data-dependent jitter comes from the levels, with the offsets of four mismatch
-       seeds from S-curves (up to 25.9, 25.7 and 27.8 mV at tt, slow and fast in the CI run of commit e08bd05).
+       seeds from S-curves (up to 25.9, 25.7 and 27.8 mV at tt, slow and fast in the CI run of commit ad637b9).
    * - 19
      - ``bbpd`` ORs four staggered windows, so a vote is high about 187 ps a cycle on random
        data against the model's one 125 ps pulse.
@@ -345,7 +345,7 @@ and row that cover each.
      - Measure the charge per one to four voting pairs through ``bbpd`` and ``cp`` and let the
        model read it.
      - Block run of the vote charge (``model/pumpcharge.py``), which the loop model reads: 64,
-       116, 150 and 167 aC for one to four pairs at tt in the CI run of commit e08bd05. It found that a lone vote of
+       116, 150 and 167 aC for one to four pairs at tt in the CI run of commit ad637b9. It found that a lone vote of
        either sign added positive charge (+154 and +17 aC at tt), and the pump's bang-bang path was
        mended (cascodes and a dummy follower of its own, ``doc/notes.rst``).
    * - 20
@@ -355,9 +355,9 @@ and row that cover each.
      - Tolerance and transfer from the model as rows of the project's own, with the loop retuned
        (finding 33).
      - ``model`` bench rows ``jtol_1mhz``, ``jtol_9p6mhz``, ``jtol_30mhz``, ``jtol_100mhz`` and
-       ``jitter_peaking``: in the CI run of commit e08bd05 the tolerance reaches the search's cap of four times the mask
-       up to 30 MHz and 0.19, 0.25 and 0.33 UIpp at 100 MHz, and the transfer peaks 0.39, 0.40
-       and 0.38 dB at tt, slow and fast.
+       ``jitter_peaking``: in the CI run of commit ad637b9 the tolerance reaches the search's cap of four times the mask
+       up to 30 MHz and 0.23, 0.26 and 0.35 UIpp at 100 MHz, and the transfer peaks 0.47, 0.36
+       and 0.36 dB at tt, slow and fast.
    * - 21
      - ``div32`` reset only its first divide-by-2, so ``fb`` restarted at any of 32 phases after
        ``div_rst``, while the sequencer, the loop model and the logic harness each assumed
@@ -468,9 +468,9 @@ and row that cover each.
      - moderate
      - Print the supply pushing and its jitter, run a lane with a supply network, and drive
        floor and ceiling from the bias if it matters.
-     - Block runs of the ``model`` bench: pushing 4.67, 6.14 and 3.23 GHz/V and 3.05, 3.96 and
-       2.13 ps peak to peak of clock deviation for 1 mV of ripple at 125 MHz at tt, slow and fast
-       in the CI run of commit e08bd05. Holding the floor and ceiling off the rails cut the pushing by only 14 % at tt,
+     - Block runs of the ``model`` bench: pushing 4.49, 6.16 and 3.31 GHz/V and 3.09, 3.98 and
+       2.15 ps peak to peak of clock deviation for 1 mV of ripple at 125 MHz at tt, slow and fast
+       in the CI run of commit ad637b9. Holding the floor and ceiling off the rails cut the pushing by only 14 % at tt,
        so they stay. ``make supply`` ran the tt lane on bumps and 200 pF of decap once: 0 errors,
        ck0's period jitter 0.32 ps rms against 0.31 on the ideal supply (datasheet, "Supply
        network").
@@ -518,10 +518,12 @@ boost and the edge demultiplexers, and the next piece of work covers them.
      - C2 switched down about ten times in tracking, or a vote path of its own, and the
        bang-bang current set from the measured Kvco.
      - C2 is 0.27 pF on vctrl in tracking, with C2b (2.43 pF) joined only in PFD mode
-       (``circuits/lf.sp``): the peaking fell from 4.6 dB to 0.39 dB at tt (row
-       ``jitter_peaking``, the CI run of commit e08bd05), and the planted fault ``lf_track_switch`` that ties the switch
+       (``circuits/lf.sp``): the peaking fell from 4.6 dB to 0.47 dB at tt (row
+       ``jitter_peaking``, the CI run of commit ad637b9), and the planted fault ``lf_track_switch`` that ties the switch
        on is caught by that row. The bang-bang current stays 0.5 uA: twice the current with R1
-       halved met the random-jitter row too but took the pump's mismatch over its row.
+       halved met the random-jitter row too on the loop model of the time but took the pump's
+       mismatch over its row, and with the pump mended for it missed the row at tt on the loop
+       model that draws real decisions (attempts 5 and 6 in ``doc/notes.rst``).
    * - 34
      - ``vwin`` could trip inside the allowed drift (at 1.9 GHz/V a 3 % drift from a 0.405 V pick
        reaches 0.468 V), and a return to PFD mode with a large phase error kicks vctrl by +0.2 V
@@ -544,11 +546,14 @@ boost and the edge demultiplexers, and the next piece of work covers them.
      - Closing 1.0 ps rms with the ring's power alone needs about 7 mW of ring.
      - moderate
      - The loop first, the ring's power second.
-     - ``model`` bench: with the measured ring (L(1 MHz) of -89.4 dBc/Hz at tt, a figure of merit
+     - ``model`` bench: with the measured ring (L(1 MHz) of -89.4 dBc/Hz at tt, -90.0 in the run of ad637b9, a figure of merit
        of -160 to -163 dB) the ring's walk left about 0.34 ps of the random jitter at the
        sampler and R1's noise about 0.81 ps (runs by hand of ``model/jitter.py`` at tt, one source
        at a time, before the pump's vote was mended), so the loop, not the ring's power, sets it,
-       and the ring keeps its power (energy row, the CI run of commit e08bd05).
+       and the ring keeps its power (energy row, the CI run of commit ad637b9). With R1 halved
+       under twice the vote current (attempt 6 in ``doc/notes.rst``) the walk's share grew to
+       0.51 ps against 0.67 ps from the filter at tt, so the ring's power is the next lever on
+       ``sampler_rj``.
    * - 37
      - An edge lane retimed from one phase straight to the next gets half the data lanes'
        window, and at some corner it comes up a 4 GHz cycle off.

@@ -1162,6 +1162,21 @@ CI time
    * The lane's start point trains at +tx_ppm only, the one it uses.
    * The flow runs on 8 threads.
 
+   The clean-clone CI run of ad637b9 took 2048 s: the benches 1361 s and the faults 654 s, with
+   every row as in the run of 1cab4c3 and the block runs' figures moved a little by the
+   two-period ring runs (random jitter at tt 1.089, then 1.006 ps). The benches stage read about
+   10,000 CPU s, 7.4 of the 8 cores busy on average to its end, where the pump bench's tt corner
+   (595 s alone) and the divider were last; in the faults stage
+   the flow (641 s), the vco bench's three corners (651 s) and the model bench's (508 s) ran
+   side by side. So both stages are bound by the machine's CPU time, and no order or count of
+   processes brings the run under 30 minutes. The work itself is what is left: the three lane
+   transients (1,600 CPU s), the flow's detailed routing (about 860 CPU s a run, twice), the pump's
+   and the sampler's 30 seeds at three corners (1,300 and 1,100 CPU s) and the model bench's block
+   runs at three corners, twice. The pump's seeds at the corner could start from the clean die's
+   operating point (30 times less CPU a deck at tt, the same currents within 5e-5), but the bench
+   finds every die's operating point from nothing on purpose, and that stays. ``ci_time`` stays
+   open in ``signoff/pending`` with these three runs.
+
 Ring runs from a neighbour's state
    With the band table in two chains, band 12's run from band 11's final node voltages found no
    initial solution at tt: under the snapshot's ``.ic`` one band switch's internal node ran to
