@@ -19,8 +19,7 @@ LOG_FAILURES = ("error", "timestep too small", "aborted", "no convergence")
 
 # A bench runs one ngspice process at a time unless a runner is given slots of its own, since
 # the benches stage of a sign-off run keeps every core busy already and more processes than cores
-# only slow each one down. Decks run from several threads still wait their turn here, in the
-# order they come.
+# only slow each one down. Decks run from several threads still wait their turn here.
 SLOTS = threading.BoundedSemaphore(1)
 
 
@@ -244,7 +243,7 @@ def parse_figures(text):
 
 
 class Runner:
-    """Runs decks in the corner's folder and adds up their CPU time, deck by deck.
+    """Runs decks in the corner's folder and adds up their CPU time.
 
     Decks of other names may run from several threads at once; each child's own CPU time is read
     when it is reaped, so that runs side by side are not counted twice."""
@@ -252,7 +251,6 @@ class Runner:
     def __init__(self, corner, slots=None):
         self.corner = corner
         self.cpu = 0.0
-        self.decks = {}
         self.slots = SLOTS if slots is None else slots
         self._lock = threading.Lock()
 
@@ -276,7 +274,6 @@ class Runner:
         seconds = usage.ru_utime + usage.ru_stime
         with self._lock:
             self.cpu += seconds
-            self.decks[name] = self.decks.get(name, 0.0) + seconds
         text = logfile.read_text(errors="replace")
         lowered = text.lower()
         for sign in LOG_FAILURES:
@@ -287,11 +284,9 @@ class Runner:
         return text
 
     def add(self, other):
-        """Counts another runner's decks in with this one's."""
+        """Counts another runner's CPU time in with this one's."""
         with self._lock:
             self.cpu += other.cpu
-            for name, seconds in other.decks.items():
-                self.decks[name] = self.decks.get(name, 0.0) + seconds
 
     def run(self, name, deck, waves, stop=None):
         """A whole deck that writes wrdata {name}.txt with the waves in order."""

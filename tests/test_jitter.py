@@ -259,3 +259,13 @@ def test_plot_refuses_a_missing_or_broken_file(tmp_path):
     broken.write_text("{")
     with pytest.raises(plot_jitter.PlotError):
         plot_jitter.read(broken)
+
+
+def scaled(tracker, value, power):
+    return tracker["scale"] * value ** power
+
+
+def test_tracked_runs_side_by_side_keep_their_order():
+    calls = [(value, 2) for value in range(6)]
+    assert jitter.side_by_side({"scale": 3}, scaled, calls) == [3 * v ** 2 for v in range(6)]
+    assert jitter.side_by_side({"scale": 3}, scaled, [(2, 3)]) == [24]

@@ -96,3 +96,20 @@ def test_report_prints_figures_and_fails_on_a_listed_error(capsys):
     assert captured.out == "" and "bench: failed: no operating point" in captured.err
     with pytest.raises(KeyError):
         report("bench", lambda: {}["missing"], (SpiceError,))
+
+
+def test_results_come_back_in_order():
+    assert spice.side_by_side([lambda value=value: value * value for value in range(8)]) == [v * v for v in range(8)]
+    assert spice.side_by_side([]) == []
+
+
+def test_the_first_failure_in_order_is_raised_after_all_ran():
+    ran = []
+
+    def fails(message):
+        ran.append(message)
+        raise ValueError(message)
+
+    with pytest.raises(ValueError, match="first"):
+        spice.side_by_side([lambda: ran.append("ok"), lambda: fails("first"), lambda: fails("second")])
+    assert sorted(ran) == ["first", "ok", "second"]
