@@ -783,9 +783,9 @@ def measure(corner, runner, noise=True, workers=1):
 
     After the operating point and the clock loads, the blocks run side by side on workers
     ngspice processes (and as many for the ring), each block on a runner of its own whose decks
-    are then counted in with runner's. Without noise the ring's noise runs
-    and the sampler's noise and offset runs are left out, for a quiet model like the lane deck,
-    which has neither noise sources nor mismatch."""
+    are then counted in with runner's. Without noise the ring's noise runs and the sampler's noise
+    and offset runs are left out, for a quiet model like the lane deck, which has neither noise
+    sources nor mismatch."""
     from model import detect, frontend, pumpcharge, samplernoise
 
     target = target_frequency(corner.tx_ppm)
