@@ -797,14 +797,18 @@ def measure(corner, runner, noise=True, workers=1):
     cm = point["sampler_cm_v"]
 
     def ring_block(part):
-        # the noise runs, at the picked band and vmid, beside the curves
+        # the noise runs, at the picked band and vmid, beside the curves, on a runner of their own
+        # so that their CPU time leaves out the curves'
         ring = Ring(part, loads)
         bands = band_table(ring)
-        picked = ring.run(pick_band(bands, F_VCO), VMID_NOMINAL)
+        band = pick_band(bands, F_VCO)
+        picked = ring.run(band, VMID_NOMINAL)
         jobs = [lambda: vco_figures(ring, target, bands)]
+        walker = Runner(corner, part.slots)
         if noise:
-            jobs.append(lambda: ringnoise.measure(part, pick_band(bands, F_VCO), VMID_NOMINAL, loads, picked))
+            jobs.append(lambda: ringnoise.measure(walker, band, VMID_NOMINAL, loads, picked))
         vco, *walk = side_by_side(jobs)
+        part.add(walker)
         spacing, duty = clock_figures(picked["data"], corner.vdd, picked["settle"])
         log(f"ring runs {part.cpu:.1f} CPU s")
         return vco, spacing, duty, (walk[0] if noise else None)

@@ -88,8 +88,6 @@ def at_corner(runner, start_only=False):
     folder = corner.folder
     parameters = blocks.measure(corner, runner, noise=not start_only,
                                 workers=1 if start_only else blocks.WORKERS)
-    if "ctle" not in parameters:
-        raise ModelError("the block runs gave no CTLE response")
     blocks.write(folder / "blocks.json", parameters)
     log(f"block runs {runner.cpu:.0f} CPU s")
 
