@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Charge-pump up/down mismatch over vctrl 0.26 to 0.44 V at the PFD and BB codes, over fixed seeds,
-at the corner and at 0 C.
+at the corner and at 0 C, and at slow the BB code over a longer run of seeds.
 
 Usage: cp.py [--corner NAME [--folder DIR]] [--seeds COUNT]. Under signoff the corner comes from $SIGNOFF_*.
 """
 import argparse
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +16,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model.mismatch import MismatchError, with_mismatch  # noqa: E402
-from model.spice import Corner, Runner, SpiceError, report, subckt_text  # noqa: E402
+from model.spice import Corner, Runner, SpiceError, report, side_by_side, subckt_text  # noqa: E402
 
 FIRST_SEED = 1001
 SEEDS = 30
+# The bang-bang code's tail: 30 seeds put the limit about two sigma out and never reached the
+# dies that missed it, so at slow the BB cases run on to the last of 300 seeds, four decks at a
+# time, since they would otherwise be the longest chain of the benches stage.
+TAIL_SEEDS = 300
+TAIL_CORNERS = ("slow",)
+TAIL_SLOTS = 4
 VCTRL = (0.26, 0.44, 0.03)
 MID_VCTRL = 0.35
 COLD = 0
@@ -146,13 +153,13 @@ def case_current(data, vdd, name="case"):
     return data["i"]
 
 
-def run_die(runner, tag, copies_text, bias_ports=BIAS_PORTS, reversed_sweeps=None):
+def run_die(runner, tag, copies_text, bias_ports=BIAS_PORTS, reversed_sweeps=None, modes=("pfd", "bb")):
     """Up and down currents of each mode over the swept vctrl, one deck a case; None when a case
     finds no operating point."""
     folder = runner.corner.folder
     (folder / f"{tag}_copies.sp").write_text(copies_text)
     measured = {}
-    for case in CASES:
+    for case in (f"{mode}_{side}" for mode in modes for side in ("up", "dn")):
         name = f"cp_{tag}_{case}"
         data = None
         for downward in (False, True):
@@ -174,7 +181,7 @@ def run_die(runner, tag, copies_text, bias_ports=BIAS_PORTS, reversed_sweeps=Non
             return None
         measured[case] = case_current(data, runner.corner.vdd, name)
     # the meter's current runs from vctrl into the pump, so it is negative while the pump sources
-    return {mode: (-measured[f"{mode}_up"], measured[f"{mode}_dn"]) for mode in ("pfd", "bb")}
+    return {mode: (-measured[f"{mode}_up"], measured[f"{mode}_dn"]) for mode in modes}
 
 
 def lost_operating_point(log):
@@ -199,6 +206,26 @@ def run_seeds(runner, cells, sigma, count, bias_ports, prefix="s", reversed_swee
         for mode, pair in measured.items():
             curves[(mode, seed)] = pair
     return curves, lost
+
+
+def tail_seeds(count):
+    """Seeds of the bang-bang tail that the corner's own run did not cover."""
+    return list(range(FIRST_SEED + count, FIRST_SEED + TAIL_SEEDS))
+
+
+def run_tail(runner, cells, sigma, seeds, bias_ports, reversed_sweeps):
+    """BB curves of the tail's seeds, the dies side by side on slots of their own, and the seeds
+    whose die found no operating point."""
+    tail = Runner(runner.corner, threading.BoundedSemaphore(TAIL_SLOTS))
+    swept = {seed: [] for seed in seeds}
+    dies = side_by_side([lambda seed=seed: run_die(tail, f"t{seed}",
+                                                   with_mismatch(cells, sigma, seed, suffix=f"_t{seed}"),
+                                                   bias_ports, swept[seed], modes=("bb",))
+                         for seed in seeds])
+    runner.add(tail)
+    reversed_sweeps.extend(name for seed in seeds for name in swept[seed])
+    curves = {("bb", seed): measured["bb"] for seed, measured in zip(seeds, dies) if measured is not None}
+    return curves, [seed for seed, measured in zip(seeds, dies) if measured is None]
 
 
 def run(corner, runner, count):
@@ -230,6 +257,16 @@ def run(corner, runner, count):
         cold = Runner(runner.corner.varied("cold", temp=COLD))
         cold_curves, cold_lost = run_seeds(cold, cells, sigma, count, bias_ports, "cold", reversed_sweeps)
         runner.cpu += cold.cpu
+    # the bang-bang code over the tail's seeds
+    tail = None
+    if corner.name in TAIL_CORNERS:
+        tail_curves, tail_lost = run_tail(runner, cells, sigma, tail_seeds(count), bias_ports, reversed_sweeps)
+        if tail_lost:
+            raise SpiceError(f"no operating point for tail seeds {', '.join(map(str, tail_lost))}")
+        tail_curves.update({key: pair for key, pair in curves.items()
+                            if key[0] == "bb" and key[1] < FIRST_SEED + TAIL_SEEDS})
+        tail = worst_case(tail_curves)["modes"]["bb"]
+
     if reversed_sweeps:
         print(f"cp: swept from the top for {', '.join(reversed_sweeps)}", file=sys.stderr)
     if cold_lost:
@@ -255,6 +292,9 @@ def run(corner, runner, count):
     }
     if cold_curves:
         figures["cold_mismatch_pct"] = worst_case(cold_curves)["worst"]["pct"]
+    if tail is not None:
+        figures.update({"bb_tail_pct": tail["pct"], "bb_tail_seed": tail["seed"],
+                        "bb_tail_vctrl_v": VCTRL[0] + VCTRL[2] * tail["point"], "bb_tail_seeds": TAIL_SEEDS})
     return figures
 
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.cp import (CASES, MeasureError, bias_instance, case_current, deck, lost_operating_point,
-                        mismatch_pct, ports, sweep_points, upward, worst_case)
+from benches.cp import (CASES, FIRST_SEED, TAIL_SEEDS, MeasureError, bias_instance, case_current, deck,
+                        lost_operating_point, mismatch_pct, ports, run_die, sweep_points, tail_seeds, upward,
+                        worst_case)
 from model.spice import SpiceError, subckt_text
 
 
@@ -174,3 +175,44 @@ def test_lost_operating_point_is_read_from_the_log(tmp_path):
     with pytest.raises(SpiceError):
         lost_operating_point(tmp_path / "missing.log")
 
+
+
+def test_tail_takes_the_seeds_after_the_corners_own():
+    assert tail_seeds(30) == list(range(FIRST_SEED + 30, FIRST_SEED + TAIL_SEEDS))
+    assert tail_seeds(30)[0] == 1031 and tail_seeds(30)[-1] == 1300
+    assert tail_seeds(TAIL_SEEDS) == []
+
+
+class FakeCorner:
+    def __init__(self, folder):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.vdd = 0.7
+
+
+class FakeRunner:
+    """Answers each case with its own current: the pump sources 0.5 uA up and sinks 0.52 uA down."""
+
+    def __init__(self, folder):
+        self.corner = FakeCorner(folder)
+        self.names = []
+
+    def run(self, name, text, waves):
+        self.names.append(name)
+        current = -0.5e-6 if name.endswith("_up") else 0.52e-6
+        return swept(current, 0.35)
+
+
+def test_die_runs_only_the_modes_asked_for(tmp_path):
+    runner = FakeRunner(tmp_path)
+    measured = run_die(runner, "t1031", "* copies\n", modes=("bb",))
+    assert runner.names == ["cp_t1031_bb_up", "cp_t1031_bb_dn"]
+    assert set(measured) == {"bb"}
+    up, down = measured["bb"]
+    # the meter reads current into the pump, so the source's reading is negated
+    assert up == pytest.approx(np.full(7, 0.5e-6))
+    assert down == pytest.approx(np.full(7, 0.52e-6))
+    assert (tmp_path / "t1031_copies.sp").read_text() == "* copies\n"
+    everything = FakeRunner(tmp_path)
+    assert set(run_die(everything, "s1001", "* copies\n")) == {"pfd", "bb"}
+    assert len(everything.names) == 4
