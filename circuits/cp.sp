@@ -183,20 +183,23 @@ Nnbb0_hold ncore_bb off_bb ns_bb0 vss nmos_lvt l=21n nfin=1 asej=9.18e-16 adej=9
 * on to match the replica. Open, a leg pulls its drain to its own rail and its junctions leak
 * nothing into the sum node. With hold switches on ncore_bb instead, their junctions took 3.7 nA
 * at 0.44 V, 0.7 % of the lane's bang-bang current (bench cp, tt).
+* The drain switches are sram, since an open one holds a rail against the sum node at zero gate
+* drive. As lvt the PMOS pair leaked 8 nA into pcore_bb on the clean die and 36 nA on seed 1165,
+* about 6 % of the bang-bang current, and as sram 0.4 and 1.9 nA (bench cp, slow, 0.26 V).
 Npbb1 pd_bb1 vbp ps_bb1 vdd pmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Npbb1_sw pcore_bb enb_bb1 pd_bb1 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Npbb1_sw pcore_bb enb_bb1 pd_bb1 vdd pmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb1 pr_bb1 ps_bb1 {160k*rscale}
 Npbb1_en pr_bb1 vss vdd vdd pmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnbb1 nd_bb1 ib ns_bb1 vss nmos_sram l=21n nfin=64 m=20 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Nnbb1_sw ncore_bb en_bb1 nd_bb1 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nnbb1_sw ncore_bb en_bb1 nd_bb1 vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb1 ns_bb1 nr_bb1 {160k*rscale}
 Nnbb1_en nr_bb1 vdd vss vss nmos_rvt l=21n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npbb2 pd_bb2 vbp ps_bb2 vdd pmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Npbb2_sw pcore_bb enb_bb2 pd_bb2 vdd pmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Npbb2_sw pcore_bb enb_bb2 pd_bb2 vdd pmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rpbb2 pr_bb2 ps_bb2 {80k*rscale}
 Npbb2_en pr_bb2 vss vdd vdd pmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Nnbb2 nd_bb2 ib ns_bb2 vss nmos_sram l=21n nfin=64 m=40 asej=5.875e-14 adej=5.875e-14 psej=7.808e-06 pdej=7.808e-06
-Nnbb2_sw ncore_bb en_bb2 nd_bb2 vss nmos_lvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
+Nnbb2_sw ncore_bb en_bb2 nd_bb2 vss nmos_sram l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 Rnbb2 ns_bb2 nr_bb2 {80k*rscale}
 Nnbb2_en nr_bb2 vdd vss vss nmos_rvt l=21n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=2.44e-07 pdej=2.44e-07
 
