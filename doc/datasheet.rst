@@ -372,11 +372,11 @@ Offset trim code
 
 Pump current code (``icp2 icp1 icp0``)
    000 is 0.5 uA (bang-bang tracking, the lane's code), 001 1.0, 010 1.5, 011 2.0, 100 10,
-   101 20, 110 30 and 111 40 uA (frequency lock). Only 000 and 111 have been simulated. At
+   101 20, 110 30 and 111 40 uA (frequency lock). Only 000 and 111 are judged by a bench. At
    0.35 V the ``cp`` bench gives a mean of up and down of 40.80, 44.42 and 45.24 uA (code 111)
-   and 0.511, 0.563 and 0.567 uA (code 000) on the clean die at tt, slow and fast. On the clean
-   die at tt and 0.35 V the eight codes give 0.511, 1.021, 1.530, 2.039, 10.22, 20.42, 30.60 and
-   40.78 uA of up current (a DC run by hand on the working tree before commit c51bfb2).
+   and 0.507, 0.556 and 0.560 uA (code 000) on the clean die at tt, slow and fast. On the clean
+   die at tt and 0.35 V the eight codes give 0.507, 1.010, 1.510, 2.011, 10.21, 20.41, 30.60 and
+   40.77 uA of up current (a DC run by hand of the pump and its bias).
 
 Results
 -------
@@ -472,8 +472,9 @@ command). The cp and lf rows come from the CI run of commit e08bd05 (cp bench an
      - ``benches/bbpd_votes.sp``
    * - cp
      - 40.80 uA (code 111) and 0.507 uA (code 000) at 0.35 V; up/down mismatch 3.36 % worst of
-       30 seeds and 0.30 % (PFD) and 0.52 % (bang-bang) on the clean die, no seed lost at 0 C; a
-       lone bang-bang vote puts 64 aC on the filter (one voting pair)
+       30 seeds and 0.30 % (PFD) and 0.49 % (bang-bang) on the clean die, no seed lost at 0 C,
+       and 3.20 % at the bang-bang code worst of 300 seeds at slow; a lone bang-bang vote puts
+       64 aC on the filter (one voting pair)
      - about 19 uW in BB mode (estimate, with the bang-bang dummy's own 5 uA follower)
      - ``model/blocks.py``, ``benches/cp.py``
    * - lf
@@ -832,8 +833,8 @@ Mismatch runs
 The kit has no mismatch models, so the benches that judge matching draw their own. Each seed
 adds a threshold offset of ``vt_sigma_fin`` / sqrt(fins) (30 mV for one fin) to every device of
 the bench's copy of the netlist (``model/mismatch.py``), and the product netlists stay clean.
-Every bench runs a fixed list of 30 seeds at every locked corner in CI, and each row takes the
-worst seed. The tables of the data sampler, the signal detect and the vctrl window come from the
+Every bench runs a fixed list of 30 seeds at every locked corner in CI, and the pump's
+bang-bang code 300 seeds at slow, and each row takes the worst seed. The tables of the data sampler, the signal detect and the vctrl window come from the
 run named above each. The charge pump's table gives the runs named below it, since the results
 generator has no table of the pump. The bias start-up bench (``benches/bias_start.py``, seeds
 1001 to 1030 at 0 C and at 100 C) is described under Bias start-up and vmid.
@@ -870,60 +871,74 @@ steps, and finds its operating point from nothing, with no start point, no ``.no
 shunt resistance on the nodes. A case that loses its sweep from 0.26 V is swept again from
 0.44 V. The mismatch at a point is abs(Iup - Idn) / mean(Iup, Idn). After the corner itself the
 bench runs the 30 seeds again at 0 C with the corner's process, supply and R/C, except at fast,
-which is at 0 C already.
+which is at 0 C already. At slow it also runs the two bang-bang cases of seeds 1031 to 1300, so
+the bang-bang code is judged over 300 dies there (row ``cp_mismatch_bb_tail``).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Worst (%)
+     - Worst of 30 (%)
      - PFD code (%)
      - BB code (%)
      - Clean die, PFD and BB (%)
      - Currents at 0.35 V (uA)
      - Lost at 0 C, worst at 0 C (%)
+     - BB code, worst of 300 (%)
    * - slow (the locked row)
-     - 3.18
-     - 2.02
-     - 3.18
-     - 0.26, 0.85
-     - 44.42, 0.563
-     - 0, 4.03
+     - 2.57
+     - 1.96
+     - 2.57
+     - 0.25, 0.53
+     - 44.42, 0.556
+     - 0, 5.22
+     - 3.20 (seed 1261)
    * - tt
-     - 3.39
-     - 1.84
-     - 3.39
-     - 0.30, 0.10
-     - 40.80, 0.511
-     - 0, 3.89
+     - 3.36
+     - 1.77
+     - 3.36
+     - 0.30, 0.49
+     - 40.80, 0.507
+     - 0, 4.12
+     - 4.04 (seed 1261, by hand)
    * - fast
-     - 3.76
-     - 2.01
-     - 3.76
-     - 0.36, 0.13
-     - 45.24, 0.567
-     - 0, 3.76 (the corner is at 0 C)
+     - 4.16
+     - 1.96
+     - 4.16
+     - 0.36, 0.42
+     - 45.24, 0.560
+     - 0, 4.16 (the corner is at 0 C)
+     - 4.16 (seed 1018, by hand)
    * - fast_high_rc
-     - 3.92
-     - 2.00
-     - 3.92
-     - 0.30, 0.14
-     - 32.83, 0.411
-     - 0, 3.92 (at 0 C)
+     - 4.20
+     - 1.95
+     - 4.20
+     - 0.30, 0.34
+     - 32.83, 0.406
+     - 0, 4.20 (at 0 C)
+     -
 
-The rows come from ``signoff sim signoff/rx.toml cp --corner C`` on the working tree before commit
-c51bfb2 (362, 335 and 174 CPU s at slow, tt and fast), and the fast_high_rc row from
-``python3 benches/cp.py --corner fast_high_rc`` by hand on the same tree. The committed pump and
-bench before it gave 4.91, 5.82 and 5.15 % at slow, tt and fast. The results table gives the rows'
-figures in the run that it names. The locked row ``cp_mismatch`` holds the pump at slow, and the
-row of the project's own ``cp_mismatch_tt_fast`` holds it to the same 5 % at tt and fast.
-``cp_cold_operating_point`` allows no seed without an operating point at 0 C. Each source is one
-large sram device over an ideal resistor dropping 0.1 V at slow, and an amplifier drives the PMOS
-gate until a replica source and sink balance at vctrl. A disabled PFD leg or ``bb0`` is held by a
-1-fin switch from its source node to its core's sum node, and the coded bang-bang legs ``bb1`` and
-``bb2`` switch at the drain, so no node floats and no tie is needed (``doc/notes.rst``). The worst
-die at tt carries 59 % of the nominal bang-bang current, from the bias block's spread over the
-seeds.
+The rows come from ``signoff sim signoff/rx.toml cp --corner C`` on commit f45a19f (1768, 717
+and 360 CPU s at slow, tt and fast, on a loaded machine), and the fast_high_rc row from
+``python3 benches/cp.py --corner fast_high_rc`` by hand on the same tree. The 300-seed figures at tt and fast come from the
+bench's dies and decks run by hand from a script outside the project. On the pump before it the
+slow corner's 300 seeds read 6.51 % on seed 1261, with four dies over 5 % (``doc/notes.rst``,
+Leakage of the open bang-bang legs). The results table gives the rows' figures in the run that
+it names. The locked row ``cp_mismatch`` holds the pump at slow, the row of the project's own
+``cp_mismatch_tt_fast`` holds it to the same 5 % at tt and fast, and ``cp_mismatch_bb_tail``
+holds the bang-bang code's 300 seeds at slow. ``cp_cold_operating_point`` allows no seed without
+an operating point at 0 C. At slow's process, supply and R/C but 0 C, seed 1003 reads 5.22 % at
+0.44 V, since the bias block's spread gives it 1.8 times the clean die's current and its up
+source runs out of headroom at the top of the range. No row holds the pump cold, and the item
+stands open as ``cp_cold_top`` in ``signoff/pending``.
+
+Each source is one large sram device over an ideal resistor dropping 0.1 V at slow, and an
+amplifier drives the PMOS gate until a replica source and sink balance at vctrl. A disabled PFD
+leg or ``bb0`` is held by a 1-fin switch from its source node to its core's sum node, and the
+coded bang-bang legs ``bb1`` and ``bb2`` switch at the drain through sram devices, whose
+leakage stays far below that of lvt ones when an open switch holds its leg's rail against the
+sum node. So no node floats and no tie is needed (``doc/notes.rst``). The worst die at tt
+carries 59 % of the nominal bang-bang current, from the bias block's spread over the seeds.
 
 **Signal detect** (``benches/sigdet.py``, seeds 1 to 30, every sigdet device). The threshold is
 the differential DC input at which ``sig`` rises, at the CTLE's output common mode. With the far
@@ -1233,11 +1248,11 @@ window failed at SS cold and were mended later by new designs.
      - 4.59 mV
      - ``sampler.py``
    * - pump mismatch (at most 5 %)
-     - 4.03 % (the ``cp`` bench's seeds at slow and 0 C), no seed lost; seed 1006 had no
-       operating point before
+     - 5.22 % on seed 1003 at 0.44 V (the ``cp`` bench's seeds at slow and 0 C, open as
+       ``cp_cold_top``), no seed lost; seed 1006 had no operating point before
      - 4.27 % before the ties were replaced
      - 4.00 % before the ties were replaced
-     - 3.92 %, no seed lost; seed 1029 had no operating point before
+     - 4.20 %, no seed lost; seed 1029 had no operating point before
      - ``cp.py``
    * - VCO: band, position, steps to the end
      - 11, 52.8 %, 4
@@ -1294,7 +1309,8 @@ each crossing. The vctrl window was rebuilt on a reference of its own, and its r
 ``python3 benches/vwin.py --corner C`` on the new cell (working tree before commit ef95ca4). The
 pump's fast_hot and slow_low_rc figures come from the pump with 100 Mohm ties and a bench with
 start points. Its slow_cold figure is the ``cp`` bench's second run of the seeds at slow and 0 C,
-and its fast_high_rc figure a run by hand of the new bench, both on the pump with switches. At SS
+and its fast_high_rc figure a run by hand of the bench, both on the pump with sram drain
+switches on its coded bang-bang legs (Mismatch runs). At SS
 cold the sampler's reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. The CTLE,
 eye, sampler, VCO, drift, sigdet, PFD, demux and bbpd rows were run by hand on the blocks as
 committed in 59cf976, and the VCO, drift, sigdet, PFD, demux, bbpd and eye rows before the
@@ -1494,10 +1510,11 @@ Testbenches
        ``raw_worst_mv``, ``lsb_mv``, ``range_mv``, ``cal_fail``
    * - ``cp`` (``benches/cp.py``)
      - 30 seeds of the pump and its bias, up and down currents over 0.26 to 0.44 V, then the
-       seeds again at 0 C
+       seeds again at 0 C, and at slow the bang-bang code of seeds 1031 to 1300
      - ``python3 benches/cp.py --corner slow``
      - ``mismatch_pct``, ``mismatch_pfd_pct``, ``mismatch_bb_pct``, ``pfd_ua``, ``bb_ua``,
-       ``cold_lost_seeds``, ``cold_mismatch_pct``, ``reversed_sweeps``
+       ``cold_lost_seeds``, ``cold_mismatch_pct``, ``reversed_sweeps``, and at slow
+       ``bb_tail_pct``, ``bb_tail_seed``
    * - ``sigdet`` (``benches/sigdet.py``)
      - the far end sending and idle through the channel and CTLE, 30 seeds of sigdet
      - ``python3 benches/sigdet.py --corner tt``

@@ -560,3 +560,25 @@ boost and the edge demultiplexers, and the next piece of work covers them.
      - moderate
      - Retime along hops of at least 93.75 ps, and check each edge bit's slot at every corner.
      - The next piece of work, the edge demuxes that adaptation needs.
+
+Checks of the landed design
+---------------------------
+
+Checks of the landed design, on its stated mismatch model and against its own runs, found the
+following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Over seeds 1001 to 1300 at slow four dies missed the pump's 5 % (6.51 % worst), which the
+       bench's 30 seeds never reached.
+     - serious
+     - sram drain switches on the open coded legs, whose lvt leakage set it.
+     - ``cp`` row ``cp_mismatch_bb_tail``.

@@ -700,12 +700,51 @@ Disabled legs must not float
    still leaked through their junctions on the sum nodes with hold switches, 24 to 38 pA per
    64-fin unit at 0.44 V and 3.7 nA on the sink side. The replica has no such devices, so the
    servo could not see it, and it gave the clean die's bang-bang mismatch a slope of -0.07 % at
-   0.26 V to -0.83 % at 0.44 V. These two legs now switch at the drain (2-fin lvt, as the
-   bang-bang steering switches) and keep their source enables on, so the leg's series drop still
+   0.26 V to -0.83 % at 0.44 V. These two legs now switch at the drain (2 fins, as the
+   bang-bang steering switches, lvt until the entry below) and keep their source enables on, so the leg's series drop still
    matches the replica's, and an open leg pulls its drain to its own rail. Held at the rails
    instead, the disabled legs drew about 2 nA backwards out of the sum nodes, since a device whose
    source sits at the far rail conducts from the sum-node side once its gate is near that node.
    None of the switches draws static current.
+
+Leakage of the open bang-bang legs
+   The ``cp`` bench's 30 seeds stopped at 3.89 % at slow, but over seeds 1001 to 1300 the
+   bang-bang code read 6.51 % on seed 1261, 5.72 % on 1165, 5.59 % on 1285 and 5.06 % on 1037
+   (row ``cp_mismatch_bb_tail``, added for it, ``signoff sim signoff/rx.toml cp --corner slow``
+   on commit 9326559), and 1.37 % on the clean die. By hand at slow, with the offsets kept on one
+   group of devices at a time and vctrl at 0.26 V, seeds 1165 and 1285 read 6.03 and 5.70 % with
+   offsets on ``bb1`` and ``bb2`` alone, the two coded legs that code 000 leaves open, and within
+   0.3 % of the clean die with offsets on the servo, the replica, the cascodes, the steering
+   switches or the follower alone. Seed 1261 read 3.14 % with offsets on ``bb0``'s source and
+   sink alone and 2.01 % with the bias block's alone, which lowers its current to 57 % of nominal.
+
+   An open coded leg stays biased and pulls its drain to its own rail, so its drain switch holds
+   the rail against the sum node with no gate drive. As 2-fin lvt devices the two PMOS switches
+   leaked 4.0 and 4.1 nA into ``pcore_bb`` on the clean die and the two NMOS ones 1.5 nA each out
+   of ``ncore_bb`` (DC by hand at slow, 0.26 V). The leakage grows tenfold for about 80 mV of
+   threshold offset, and on seed 1165, whose PMOS switches drew offsets of 63 and 39 mV, they
+   leaked 23.5 and 12.8 nA, 6 % of the up current. The replica has no such switches, so the servo could not see it. The four drain
+   switches are now sram devices, the kit's highest threshold, and leak 0.19 nA each (PMOS) and
+   0.02 nA (NMOS) on the clean die, and the PMOS pair 1.3 and 0.6 nA on seed 1165. Closed, they carry the coded
+   currents as before: at tt and 0.35 V the eight codes give 0.507, 1.010, 1.510, 2.011, 10.21,
+   20.41, 30.60 and 40.77 uA of up current (0.508, 1.011, 1.512 and 2.013 uA for the first four
+   with lvt switches, DC by hand). It was the first attempt.
+
+   ``signoff sim signoff/rx.toml cp --corner slow`` on commit f45a19f: the worst of seeds 1001 to
+   1300 is 3.20 % (seed 1261 at 0.26 V), the worst of the 30 seeds 2.57 % at the bang-bang code
+   and 1.96 % at the PFD code, the clean die 0.53 % and 0.25 %, 1768 CPU s on a loaded machine.
+   By hand over the same 300 seeds, with the bench's dies and decks run from a script outside the
+   project, the worst die reads 4.04 % at tt (seed 1261, median 1.07 %) and 4.16 % at fast (seed
+   1018, median 1.12 %), though the row holds slow alone. Seed 1261 keeps the 3.2 % of its
+   ``bb0`` legs and its bias. The vote charge is unchanged at tt (0.0645 fC, ``signoff sim`` of
+   the ``votes`` bench).
+
+   The bench's second run of the 30 seeds at slow's process, supply and R/C but 0 C reads 5.22 %
+   at the bang-bang code on seed 1003 at 0.44 V, before the mend as after it (5.21 %). From the
+   bias block's spread that die carries 0.69 uA at 0.35 V, 1.8 times the clean die's 0.39 uA
+   there (by hand), so its resistors drop about 0.13 V and its up source runs out of headroom at
+   the top of the range. No row holds the pump cold beyond the seeds it loses, and the item
+   stands open as ``cp_cold_top`` in ``signoff/pending``.
 
 Operating point with very large multipliers
    With nfin=4 and m of 3200 or more, ngspice found no operating point. The same fins written as
@@ -1053,9 +1092,17 @@ Random jitter at the sampler
    the same block runs tried R1b of 2.2k, 4.7k, 6.8k and 10k, codes 010 and 011 with R1b scaled,
    and a tracking C2 of 0.2 and 0.4 pF: each misses rj at tt or at fast, or the peaking row. R1b
    6.8k through the model bench read 1.021 ps at tt. The design stays as built, with code 000 and
-   no R1b, and the row stands open in ``signoff/pending`` with its figure from the sign-off run.
-   The levers left are the ring's own phase noise (its power, finding 36) and a far-end jitter
-   figure measured rather than assumed.
+   no R1b. The levers left are the ring's own phase noise (its power, finding 36) and a far-end
+   jitter figure measured rather than assumed.
+
+   Once the coded legs' drain switches became sram devices (Leakage of the open bang-bang legs),
+   with nothing else changed, the model bench read 0.933, 0.836 and 0.786 ps at tt, slow and fast
+   (``signoff sim signoff/rx.toml model --corner C`` on commit f45a19f),
+   so the row is met and leaves ``signoff/pending``. The block runs' bang-bang currents moved by
+   0.1 % at tt and fast and 1.4 % at slow, and the vote charges by at most 1.7 %, well inside
+   the 5 % by which the loop's figures scatter when any input moves (Scatter of the loop's
+   figures). The 0.067 ps of margin at tt is about 1.4 times that scatter, so the row can be
+   lost again by a change elsewhere that moves no jitter source.
 
 Decisions drawn from levels
    The loop model once counted an error only where a fixed peak-distortion mask called the eye
