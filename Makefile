@@ -104,7 +104,7 @@ WIRES_JOBS ?= 2
 # status is ignored here. The table judges each row where it sits and fails on a bench that failed.
 wires:
 	for corner in tt slow fast; do \
-	  signoff sim signoff/rx.toml lane ctle vco drift sampler cp sigdet vwin bias_start divider --corner $$corner \
+	  signoff sim signoff/rx.toml lane ctle vco sampler cp sigdet vwin bias_start divider --corner $$corner \
 	    --at cwire=0.3e-15 --out build/wires/$$corner -j $(WIRES_JOBS) || true; \
 	done
 	$(PYTHON) benches/wires_table.py --base $(BASE_RUN) $(BASE_COMMIT) \

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Band drift: the band the logic picks at one temperature and supply extreme, held at the other.
 
+The search runs with vctrl at the nominal 0.35 V, where the chip holds it at vmid, which rises
+with the supply, so the band this bench keeps at 0 C and 0.735 V need not be the chip's.
+
 usage: drift.py [--corner NAME]    (by hand at NAME, else under signoff from $SIGNOFF_*)
 """
 import argparse

@@ -156,11 +156,6 @@ VCO_TABLE = (
     ("4.0 GHz in 0.20 to 0.50 V (%)", "vco", "{band_pos_pct:.1f}"),
     ("Kvco on the picked band (GHz/V)", "vco", "{kvco_ghz_per_v:.1f}"),
     ("largest band step (%), middle 60 % in steps", "vco", "{band_step_max_pct:.2f}, {span_to_step:.1f}"),
-    ("drift: bands picked cold and hot", "drift", "{band_cold:.0f}, {band_hot:.0f}"),
-    ("drift: vctrl for 4.0 GHz, cold band held hot and hot band held cold (V)", "drift",
-     "{vctrl_high_v:.3f}, {vctrl_low_v:.3f}"),
-    ("drift: worst seed's vlow and vhigh trips (V)", "drift", "{window_low_v:.4f}, {window_high_v:.4f}"),
-    ("drift margin to the worst seed's trips (mV)", "drift", "{margin_mv:.1f}"),
 )
 FLOW_TABLE = (("worst setup slack (ns)", "setup"), ("worst hold slack (ns)", "hold"))
 

@@ -21,7 +21,7 @@ from benches.results_table import TableError, limit_text  # noqa: E402
 from benches.results_table import parse_log as parse_figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-BENCHES = ("lane", "ctle", "vco", "drift", "sampler", "cp", "sigdet", "vwin", "bias_start", "divider")
+BENCHES = ("lane", "ctle", "vco", "sampler", "cp", "sigdet", "vwin", "bias_start", "divider")
 # the lane bench runs the model first and prints its figures too
 SOURCE = {"model": "lane"}
 # figures with no row of their own

@@ -406,7 +406,7 @@ Blocks at tt
 The figures come from the block runs of ``make blocks`` (``model/blocks.py``, written to
 ``tests/cases/blocks_tt.json``), from the named benches run by hand at tt on the netlists of commit
 59cf976, and from the hand benches of the first lane for term, pfd and bbpd. The bias, clkbuf,
-div32, demux window, cp, vwin and drift figures come from the benches named in their rows, run on
+div32, demux window, cp and vwin figures come from the benches named in their rows, run on
 the working trees that became commits 3e1aa8c to c51bfb2 and ef95ca4 (``doc/notes.rst`` gives each
 command). The cp and lf rows come from the CI run of commit e08bd05 (cp bench and block runs at tt).
 
@@ -449,9 +449,9 @@ command). The cp and lf rows come from the CI run of commit e08bd05 (cp bench an
      - ``benches/startup.py`` (netlist of commit bc3e312), ``benches/divider.py``
    * - vco
      - 3.09 to 6.01 GHz over the bands at 0.35 V with the lane's clock loads, steps 3.9 to
-       5.5 %, Kvco 11.7 GHz/V on band 6; drift margin 18.7 mV to the worst seed's vwin trips
+       5.5 %, Kvco 11.7 GHz/V on band 6
      - 0.71 mW
-     - ``benches/vco.py``, ``benches/drift.py``
+     - ``benches/vco.py``
    * - clkbuf
      - spacing error 0.015 ps and duty 49.3 % with the lane's own cells on the phases, 9 ps
        edges; gate pairs stand in for the pins that the odd phases and ``ck2`` to ``ck6`` lack
@@ -665,8 +665,8 @@ error rate.
 
 The start frequency is read over ck0's cycles 4 to 12. The lane starts the ring at the vctrl whose
 start-up frequency, from two start-up runs of the loaded ring, meets the far end's rate, since the
-reworked ring starts up to 0.2 % faster than its settled curve. The proportional path of the
-bang-bang loop (about 0.5 % at 0.5 uA through 3.3 kohm) takes up the rest within the warm-up bits.
+reworked ring starts up to 0.2 % faster than its settled curve. The bang-bang loop is still
+pulling in while the bits are counted, most at slow (the drift row of the lane table).
 
 .. image:: eye_tt.png
 
@@ -1051,22 +1051,13 @@ VCO range and drift
 The ring takes its current from vctrl through a 128-fin starving device on each rail, and each
 band bit switches both a binary-weighted capacitor on every ring node and a binary-weighted
 current leg beside the starving devices. Band 15 runs 1.98 times band 0 at tt, and steps are 4 to
-6.6 %. The drift bench (``benches/drift.py``) runs the logic's band search on the loaded ring at
-0 C and 0.735 V and at 100 C and 0.665 V, keeping the corner's process and passives, then holds
-each extreme's band at the other extreme and finds the vctrl that gives 4.0 GHz. It then runs
-the vwin bench's 30 seeds at the corner itself, and the margin (row ``vco_drift``) is the smaller
-distance of those two vctrl values from the highest ``vlow`` trip and the lowest ``vhigh`` trip of
-any seed (``window_low_v``, ``window_high_v``), so a held band that would trip the window of some
-die fails the row. In ``signoff sim signoff/rx.toml drift --corner C`` on the working tree before
-commit ef95ca4 the margin was 18.7, 26.9 and 56.9 mV at tt, slow and fast. At tt the cold band
-held at 100 C and 0.665 V needs 0.444 V, against a lowest ``vhigh`` trip of 0.4625 V over the
-seeds and a clean trip of 0.4685 V with 3.5 mV sigma, so it lies about 7 sigma below the mean
-trip, where the old window left it about 0.8 sigma below (one die in five). The hot band held
-cold needs 0.324 V against a highest ``vlow`` trip of 0.2375 to 0.2395 V. The seeds' trips are
-read at the corner's own temperature and supply while the needed vctrl is at the far extreme,
-and the clean trips move by at most 4 mV between a locked corner and its crossed neighbour.
-Since ``vhigh`` has no hysteresis, a die that does drift to its trip sees ``vhigh`` chatter with
-the bang-bang dither until the logic's filter acts.
+6.6 %.
+
+The band is searched with vctrl held at vmid, which rises with the supply, so a band kept at 0 C
+and 0.735 V need not reach 4.0 GHz inside the vctrl window at 100 C and 0.665 V. A die that
+drifts that far after training sees ``vhigh`` and trains again from step 1. Since ``vhigh`` has
+no hysteresis, a die at its trip sees ``vhigh`` chatter with the bang-bang dither until the
+logic's filter acts.
 
 .. include:: vco_table.rst
 
@@ -1260,12 +1251,6 @@ window failed at SS cold and were mended later by new designs.
      - 12, 49.8 %, 3
      - 3, 48.6 %, 3
      - ``vco.py``
-   * - VCO drift margin to 0.20 and 0.50 V (run before the margin was taken to vwin's trips)
-     - 61.4 mV
-     - 93.4 mV
-     - 61.5 mV
-     - 93.5 mV
-     - ``drift.py``
    * - sigdet: threshold, asserted, high when idle
      - 111 mV, 30, 0
      - 143 mV, 30, 0
@@ -1312,8 +1297,8 @@ start points. Its slow_cold figure is the ``cp`` bench's second run of the seeds
 and its fast_high_rc figure a run by hand of the bench, both on the pump with sram drain
 switches on its coded bang-bang legs (Mismatch runs). At SS
 cold the sampler's reach is 4.47 sigma of its raw offset, just short of the plan's 4.5. The CTLE,
-eye, sampler, VCO, drift, sigdet, PFD, demux and bbpd rows were run by hand on the blocks as
-committed in 59cf976, and the VCO, drift, sigdet, PFD, demux, bbpd and eye rows before the
+eye, sampler, VCO, sigdet, PFD, demux and bbpd rows were run by hand on the blocks as
+committed in 59cf976, and the VCO, sigdet, PFD, demux, bbpd and eye rows before the
 sampler's trim pair was added, which lowered its clock pin from 3.8 to 2.4 fF and left its input
 pin unchanged. The demux row also predates the lane-select chain of commit bc3e312, which left the
 valid window at the locked corners within 1 ps (459.5, 444.3 and 467.7 ps at tt, slow and fast).
@@ -1324,14 +1309,14 @@ Doubled wire loads
 Every local net carries an estimated 0.15 fF of wire. To see how much of each margin depends on
 that estimate, the block benches, the model and the lane were run again with cwire = 0.3 fF at
 each locked corner (``make wires``, which runs
-``signoff sim signoff/rx.toml lane ctle vco drift sampler cp sigdet vwin --corner C --at cwire=0.3e-15``
+``signoff sim signoff/rx.toml lane ctle vco sampler cp sigdet vwin bias_start divider --corner C --at cwire=0.3e-15``
 for C in tt, slow and fast, then ``benches/wires_table.py``). The table compares these runs with
 the clean-clone sign-off run of the same circuits. The lane bench runs the model first, so the
 model's figures in both columns come from the lane bench.
 
 Every row still holds at 0.3 fF, and most margins hardly move. The eye loses under 1 mV, the
 sampler offset after trim and after the supply step grows by under 0.13 mV, energy rises by about
-2 %, and the drift margin shrinks by 2 to 5 mV (14.3 mV left at tt). At tt the VCO bench picks
+2 %. At tt the VCO bench picks
 band 7 instead of 6, which moves 4.0 GHz from 52 to 48 % of the control range. The pump, the
 signal-detect and vctrl-window thresholds and the bias start-up counts are DC or start-up figures
 and do not change. The bias start-up and divider benches run in the study since this work, and
@@ -1496,9 +1481,10 @@ Testbenches
      - band table on the loaded ring, the logic's band pick
      - ``python3 benches/vco.py --corner fast``
      - ``band_pos_pct``, ``band``, ``kvco_ghz_per_v``, ``span_to_step``
-   * - ``drift`` (``benches/drift.py``)
+   * - ``drift.py`` (by hand)
      - the band picked at one extreme of temperature and supply, held at the other, against
-       the worst trips of vwin's 30 seeds
+       the worst trips of vwin's 30 seeds; its search holds vctrl at 0.35 V, where the chip
+       holds vmid, so its figures bind nothing
      - ``python3 benches/drift.py --corner tt``
      - ``margin_mv``, ``vctrl_high_v``, ``vctrl_low_v``, ``window_low_v``, ``window_high_v``,
        ``band_cold``, ``band_hot``

@@ -137,11 +137,11 @@ Second review
        replaced).
      - serious
      - The vctrl window (``vwin``) restarts the band search when ``vctrl`` leaves 0.23 to
-       0.47 V. The drift row of the ring itself is still open.
+       0.47 V.
      - Logic-bench cases ``band_end_high`` and ``band_end_low`` with ``vwin``'s measured
        thresholds (``band_end_low`` was a listed miss until its ramp was made steep enough to
-       reach ``vlow``, finding 26 below). The reworked VCO holds the row ``vco_drift``
-       (``benches/drift.py``) and ``vwin`` is a transistor block with its own rows.
+       reach ``vlow``, finding 26 below). ``vwin`` is a transistor block with its own rows. The
+       row ``vco_drift`` that held the reworked VCO is withdrawn (finding 39).
    * - 3
      - The trim code's encoding and polarity were open, and nothing joined the logic to the real
        DAC, so a two's complement search against a sign and magnitude DAC could pass every row.
@@ -206,9 +206,8 @@ through it by hand.
      - serious
      - A vctrl window comparator (``vwin``, 0.23 and 0.47 V) restarts the band search.
      - Logic-bench cases ``band_end_high`` and ``band_end_low`` (both pass, findings 26 and 34
-       below), the ``vwin`` bench (``vwin_low``, ``vwin_high``, ``vwin_low_seeds`` and
-       ``vwin_high_seeds``) and the ``drift`` bench (``vco_drift``, now against the worst seed's
-       window trips rather than the ends of the range).
+       below) and the ``vwin`` bench (``vwin_low``, ``vwin_high``, ``vwin_low_seeds`` and
+       ``vwin_high_seeds``).
    * - 5
      - Five magnitude bits at 4 mV give +-124 mV, while 4.5 sigma of the 38.8 mV raw offset is
        175 mV.
@@ -389,8 +388,7 @@ and row that cover each.
        of the block's own whose step is the difference in work function of two device flavours.
        ``vlow`` has 10 mV of hysteresis. ``vhigh`` has none, since every way of switching its
        reference that was tried left the lane's operating point unfound at one corner, and the
-       logic's filter of 16 samples stands in (``vwin_hysteresis`` stands open). Drift is
-       budgeted against the trips (finding 34).
+       logic's filter of 16 samples stands in (``vwin_hysteresis`` stands open).
      - ``vwin`` bench at tt, slow and fast over 30 seeds, rows ``vwin_low``, ``vwin_high``,
        ``vwin_low_seeds`` and ``vwin_high_seeds`` (no seed outside 0.21 to 0.25 V and 0.45 to
        0.49 V, 3.5 to 4.0 mV sigma, on the working tree before commit ef95ca4). The same at the
@@ -529,12 +527,10 @@ boost and the edge demultiplexers, and the next piece of work covers them.
        reaches 0.468 V), and a return to PFD mode with a large phase error kicks vctrl by +0.2 V
        for 34 to 77 ns, which an unmasked ``vwin`` turned into a band search.
      - serious
-     - Drift budgeted in millivolts against the worst seed's trips. ``vlow`` and ``vhigh``
-       filtered over 16 samples and ignored in step 3 until the PFD locks.
-     - ``drift`` bench row ``vco_drift``, now against the highest ``vlow`` and lowest ``vhigh``
-       trip of ``vwin``'s 30 seeds at the corner (18.7, 26.9 and 56.9 mV at tt, slow and fast, on
-       the working tree before commit ef95ca4). Logic-bench case ``window_filter_and_mask``
-       (``vhigh`` for 64 samples after a return to PFD mode restarts nothing).
+     - ``vlow`` and ``vhigh`` filtered over 16 samples and ignored in step 3 until the PFD
+       locks.
+     - Logic-bench case ``window_filter_and_mask`` (``vhigh`` for 64 samples after a return to
+       PFD mode restarts nothing). The drift budget's row ``vco_drift`` is withdrawn (finding 39).
    * - 35
      - Training the boost at 1024 reference cycles a code, walking from code 0, can take the
        sequence past 100 us, and a pattern without alternations never decides.
@@ -582,3 +578,9 @@ following.
      - serious
      - sram drain switches on the open coded legs, whose lvt leakage set it.
      - ``cp`` row ``cp_mismatch_bb_tail``.
+   * - 39
+     - The drift bench searched at 0.35 V, not at the chip's vmid, so ``vco_drift``'s margins
+       were false, and the lane's warm-up sentence contradicted its table at slow.
+     - moderate
+     - ``vco_drift`` withdrawn, both statements replaced.
+     - Datasheet, VCO and lane sections.

@@ -488,7 +488,8 @@ Band drift from rails at the supply
    and at the hot extreme that band reached only 4.20 GHz at 0.50 V, so a band found cold could
    not hold 4.0 GHz hot (``benches/drift.py``). The ring now takes its current from vctrl through
    128-fin starving devices, with floor and ceiling cut to 16 fins. The same extremes now move the
-   ring by 12.0 %, and the held band needs 0.32 to 0.44 V at every corner.
+   ring by 12.0 %, and a band that the drift bench's search at 0.35 V keeps needs 0.32 to
+   0.44 V at the other extreme at every corner (entry below).
 
 Drift margin against the wrong limits
    The drift row measured the held band's vctrl against the ends of the control range, 0.20 and
@@ -501,7 +502,9 @@ Drift margin against the wrong limits
    ef95ca4), and at tt 0.444 V lies about 7 sigma below the new window's mean ``vhigh`` trip. The
    seeds add about 38 CPU s at tt. They are read at the corner's own temperature and supply while
    the needed vctrl is at the far extreme, and the clean trips move by at most 4 mV between a
-   locked corner and its crossed neighbour.
+   locked corner and its crossed neighbour. The bench's band search holds vctrl at 0.35 V, where
+   the chip holds vmid, so these margins describe the bench and not the chip, and the row is
+   withdrawn (datasheet, VCO range and drift).
 
 Ring stuck with a weak latch
    With the cross-coupled latch at 14 fins against 40 in the main inverters, the ring started in

@@ -221,7 +221,7 @@ def test_every_table_names_its_run(tmp_path):
     assert "| lane energy | 0.227 pJ/bit | 0.203 pJ/bit | 0.284 pJ/bit |" in text
     assert "+0.105" in (top / "doc" / "routed_table.rst").read_text()
     assert "     - 4.14 (3.27 to 5.68)\n" in (top / "doc" / "sampler_table.rst").read_text()
-    assert "     - 0.407, 0.325\n" in (top / "doc" / "vco_table.rst").read_text()
+    assert "     - 11.7\n     - 9.1\n     - 12.9\n" in (top / "doc" / "vco_table.rst").read_text()
     assert "     - +2.8, +0.5\n     - +4.5, +6.5\n" in (top / "doc" / "vwin_table.rst").read_text()
 
 

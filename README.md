@@ -227,7 +227,7 @@ cores give about half their speed each when all are busy (doc/notes.rst, "CI tim
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; `rx_lane.sp` is the top and includes no leaf |
-| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `drift.py`, `sampler.py`, `cp.py`, `votes.py`, `sigdet.py`, `vwin.py`, `bias_start.py`, `divider.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `energy.py`, `clock_phases.py`, `startup.py`, `pullin.py`, `supply.py` and the plot and table generators run by hand |
+| benches/ | ngspice decks and bench scripts; `rx.py` is the model and lane bench, `ctle.py`, `vco.py`, `sampler.py`, `cp.py`, `votes.py`, `sigdet.py`, `vwin.py`, `bias_start.py`, `divider.py`, `logic.py`, `reset.py` and `flow.py` the other sign-off benches; `drift.py`, `energy.py`, `clock_phases.py`, `startup.py`, `pullin.py`, `supply.py` and the plot and table generators run by hand |
 | model/ | Python model: `spice.py` runs ngspice, `blocks.py` the block runs, `frontend.py`, `pda.py` and `pattern.py` the eye, `loop.py` and `train.py` the loop with the RTL on it, `jitter.py` its tolerance, transfer and bathtub, `ringnoise.py`, `samplernoise.py` and `pumpcharge.py` the noise and vote-charge block runs, `measure.py` the lane's errors and eye, `detect.py` the sigdet and vwin runs, `mismatch.py` the seeded threshold offsets, `adapt.py` the boost-code study; `channel.py` writes `benches/channel.sp` |
 | logic/ | SystemVerilog logic, one module a file; `bench/` holds the cocotb closed-loop bench and the reset test, `flow/` the OpenROAD flow's script, configuration and constraints |
 | signoff/ | `rx.toml`, the locked `rx.limits.toml` and `pending` |
