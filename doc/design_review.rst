@@ -312,11 +312,11 @@ and row that cover each.
        and spacing at each corner, feed them to the model, and budget 1.0 ps rms of jitter at
        the sampler.
      - Block runs of the ``model`` bench (``model/ringnoise.py``, ``model/samplernoise.py``,
-       ``model/pumpcharge.py``) and the margins, which now take every measured term. In the CI run of commit ad637b9:
-       noise at the samplers 3.3 mV rms at every corner, aperture width 12.3, 19.7 and 7.9 ps
-       at tt, slow and fast, random jitter at the sampler 1.006, 0.84 and 0.84 ps rms (row
-       ``sampler_rj``, open at tt with six recorded attempts), timing margin 0.20, 0.09 and
-       0.30 UI.
+       ``model/pumpcharge.py``) and the margins, which now take every measured term. In the CI
+       run of commit b63c5bd: noise at the samplers 3.3 mV rms at every corner, aperture width
+       12.3, 19.7 and 7.9 ps at tt, slow and fast, random jitter at the sampler 0.933, 0.836 and
+       0.786 ps rms (row ``sampler_rj``, met by a margin of about 1.4 times the loop's scatter
+       at tt, after six recorded attempts), timing margin 0.22, 0.09 and 0.31 UI.
    * - 17
      - The model counts a sample as wrong only where a fixed peak-distortion mask is closed, so
        0 errors in 100,000 bits holds unless the loop slips, and the RTL's error count is the
@@ -549,7 +549,7 @@ boost and the edge demultiplexers, and the next piece of work covers them.
        and the ring keeps its power (energy row, the CI run of commit ad637b9). With R1 halved
        under twice the vote current (attempt 6 in ``doc/notes.rst``) the walk's share grew to
        0.51 ps against 0.67 ps from the filter at tt, so the ring's power is the next lever on
-       ``sampler_rj``.
+       ``sampler_rj``, which holds by little (0.933 ps at tt in the CI run of commit b63c5bd).
    * - 37
      - An edge lane retimed from one phase straight to the next gets half the data lanes'
        window, and at some corner it comes up a 4 GHz cycle off.

@@ -1227,6 +1227,16 @@ CI time
    finds every die's operating point from nothing on purpose, and that stays. ``ci_time`` stays
    open in ``signoff/pending`` with these three runs.
 
+   The clean-clone CI run of b63c5bd took 2940 s: pytest 42 s, the benches 2020 s and the
+   faults 873 s, with every row met (SIGNOFF PASS). The pump bench's bang-bang code now runs seeds
+   1001 to 1300 at slow (row ``cp_mismatch_bb_tail``), four decks at a time, and the bench read
+   1985 CPU s at slow and about 25 minutes of wall time there, against the 30-minute time-out it
+   ran under; the time-out is now 45 minutes, as the lane's. Its tt corner (859 CPU s) started
+   about 790 s into the stage and was again among the last to end. The faults stage took 873 s
+   against 654 s in the run of ad637b9, though the circuits changed only by the pump's four drain
+   switches; the cause was not looked into. The tail's seeds could start from the clean die's
+   operating point, as above, but they stay on the bench's rule.
+
 Ring runs from a neighbour's state
    With the band table in two chains, band 12's run from band 11's final node voltages found no
    initial solution at tt: under the snapshot's ``.ic`` one band switch's internal node ran to

@@ -26,13 +26,17 @@ oscillator.
 
 ## Results
 
-The clean-clone CI run of commit ad637b9 (8 cores) ended **SIGNOFF OPEN** with exit 0: every row
-of the specification is met at every corner it holds, and every row of the project's own but one,
-`sampler_rj`, the random jitter at the sampler, which reads 1.006 ps rms at tt against 1.0 ps and
-stands open in `signoff/pending`. All six planted slips are caught. `make test` took 2048 s of
-wall time, over the 30 minutes CI aims at (`ci_time` in `signoff/pending`; 2590 s at commit
-e08bd05). Every table and plot in this file and in doc/ comes from the run of ad637b9; the
-commits after it change documents only.
+The clean-clone CI run of commit b63c5bd (8 cores) ended **SIGNOFF PASS** with exit 0: every row
+of the specification and every row of the project's own is met at every corner it holds, and all
+six planted slips are caught. The project's own open items of `signoff/pending` (keys without a
+colon, listed below) are not read by signoff, so that verdict says nothing about them.
+`sampler_rj`, the random jitter at the sampler, reads 0.933 ps rms at tt against 1.0 ps, a margin
+of about 1.4 times the scatter of the loop's figures (doc/notes.rst, "Random jitter at the
+sampler"). `make test` took 2940 s of wall time, over the 30 minutes CI aims at (`ci_time` in
+`signoff/pending`; 2048 s at commit ad637b9, before the pump's bang-bang code ran 300 seeds at
+slow). Every table and plot in this file and in doc/ comes from the run of b63c5bd; the commit
+after it changes documents and the pump bench's time-out (30 to 45 minutes), and no CI run
+covers it.
 
 `signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
 reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
@@ -54,7 +58,7 @@ threshold offset on every device of their copy of the netlist from a fixed list 
 take the worst seed.
 
 <!-- results table: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which ended SIGNOFF OPEN.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit b63c5bd, which ended SIGNOFF PASS.
 
 | row | what | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|---|
@@ -63,28 +67,28 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which 
 | prbs_bits | bits counted, at least one full PRBS7 period | at least 127 bits | 128 | 128 | 128 | transistors (schematic) |
 | eye_height | differential eye height at the sampler input | at least 40 mV |  | 374.3 |  | transistors (schematic) |
 | eye_width | eye width at 0 V at the sampler input | at least 0.35 UI |  | 0.67 |  | transistors (schematic) |
-| model_eye | eye height difference | at most 20 % | 6.0 | 3.4 | 4.4 | model against transistors (schematic) |
+| model_eye | eye height difference | at most 20 % | 6.1 | 3.4 | 4.4 | model against transistors (schematic) |
 | energy | analog lane with VCO, divider, charge pump, clock buffers and bias | at most 1.5 pJ/bit | 0.228 |  |  | transistors (schematic) |
 | energy_stretch | the stretch goal for the same energy | at most 0.9 pJ/bit (stretch) | 0.228 |  |  | transistors (schematic) |
 | ctle_boost | CTLE gain at 8 GHz over its gain at DC, loaded by the samplers | at least 11 dB |  | 13.29 |  | transistors (schematic) |
 | vco_band | where 4.0 GHz falls in the control range (0.20 to 0.50 V) on the best band | 20 to 80 % | 52.3 | 49.7 | 48.5 | transistors (schematic) |
-| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 3.9 |  | transistors (schematic) |
+| cp_mismatch | up/down current mismatch over the middle 60 % of the control range, worst seed | at most 5 % |  | 2.6 |  | transistors (schematic) |
 | sampler_offset | data sampler input offset after trim, worst seed of the mismatch run | at most 10 mV | 4.8 | 5.2 | 5.0 | transistors (schematic) |
 | lock_time | reset to lock (band search, frequency loop, hand-over, data lock) at each sign of tx_ppm | at most 100 us | 32.05 | 32.05 | 32.05 | model |
 | track_errors | bit errors while tracking each sign of tx_ppm after lock | at most 0 bits | 0 | 0 | 0 | model |
 | track_bits | bits tracked after lock at each sign of tx_ppm | at least 100,000 bits | 100,322 | 100,321 | 100,322 | model |
 | voltage_margin | peak-distortion eye height less the voltage budget | at least 0 mV (stretch) | 262.3 | 293.6 | 255.5 | model |
-| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.20 | 0.09 | 0.30 | model |
+| timing_margin | peak-distortion eye width less the timing budget | at least 0 UI (stretch) | 0.22 | 0.09 | 0.31 | model |
 | logic_failures | self-checking cases that failed, a calibration that can't succeed among them | at most 0 cases | 0 |  |  | RTL |
 | reset_unknowns | outputs unknown after reset, in Icarus | at most 0 outputs | 0 |  |  | RTL |
 | route_violations | detailed-route violations of the stock flow | at most 0 markers | 0 |  |  | routed logic |
 | setup_slack | worst setup slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.111 |  |  | routed logic |
 | hold_slack | worst hold slack at the slow and fast corners, 5 % derate | at least 0 ns | 0.018 |  |  | routed logic |
-| vco_drift | the band picked at 0 C and 0.735 V, held at 100 C and 0.665 V and the other way round, reaches 4.0 GHz inside vwin's window; the smaller distance to the highest vlow trip or the lowest vhigh trip of vwin's 30 mismatch seeds, which the bench measures at the corner itself | at least 0 mV | 18.7 | 26.9 | 57.0 | transistors (schematic) |
 | ctle_boost_low_rc | CTLE boost at 8 GHz with the slow process and R -15 %, C -10 % | at least 11 dB |  | 11.41 |  | transistors (schematic) |
 | ctle_boost_fast_hot | CTLE boost at 8 GHz with the fast process at 100 C and 0.665 V | at least 11 dB |  |  | 13.45 | transistors (schematic) |
 | return_loss | the input's differential S11 against 100 ohm up to 4 GHz, worst point, with 200 fF pads, the termination and the CTLE's input from the CTLE bench's .ac; S11 at 8 GHz is printed beside it | at most -10 dB | -17.36 | -15.94 | -16.55 | transistors (schematic) |
 | cp_mismatch_tt_fast | up/down current mismatch over the middle 60 % of the control range at the PFD and bang-bang currents, worst seed | at most 5 % | 3.4 |  | 4.2 | transistors (schematic) |
+| cp_mismatch_bb_tail | up/down current mismatch over the middle 60 % of the control range at the bang-bang code 000, worst of seeds 1001 to 1300 (its seed printed as cp.bb_tail_seed) | at most 5 % |  | 3.2 |  | transistors (schematic) |
 | cp_cold_operating_point | seeds of 30 whose pump finds no operating point at 0 C, with the corner's process, supply and R/C | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
 | sigdet_asserted | seeds of 30 whose signal detect holds high with the far end at 600 mVppd through the channel | at least 30 seeds | 30 | 30 | 30 | transistors (schematic) |
 | sigdet_idle | seeds of 30 whose signal detect is high with the far end idle at VCM | at most 0 seeds | 0 | 0 | 0 | transistors (schematic) |
@@ -104,15 +108,15 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which 
 | jtol_9p6mhz_stretch | the stretch goal for the jitter tolerance at 9.6 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.4 | 0.4 | 0.4 | model |
 | jtol_30mhz | the largest sinusoidal jitter of the far end at 30 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.4 | 0.4 | 0.4 | model |
 | jtol_30mhz_stretch | the stretch goal for the jitter tolerance at 30 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.4 | 0.4 | 0.4 | model |
-| jtol_100mhz | the largest sinusoidal jitter of the far end at 100 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.225 | 0.2625 | 0.35 | model |
-| jtol_100mhz_stretch | the stretch goal for the jitter tolerance at 100 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.225 | 0.2625 | 0.35 | model |
-| jitter_peaking | the larger peak of the jitter transfer (recovered clock against the far end's sinusoidal jitter, 1 to 200 MHz) at 0.02 and 0.1 UI peak | at most 1 dB | 0.47 | 0.36 | 0.36 | model |
-| sampler_rj | rms sampling-instant jitter against the far end's bits that the ring's walk, R1's noise, the far end's random jitter and the decision noise add, from the position variance of runs with and without them | at most 1 ps | 1.00645 (missed) | 0.835434 | 0.844593 | model |
-| bb_vote_charge | charge that one early vote puts into the filter less that of one late vote, halved, through bbpd and cp at the bang-bang code with vctrl at vmid; half of what 0.5 uA delivers in a 125 ps vote window, below which the proportional step that the jitter rows rest on is lost | at least 0.03 fC | 0.0645141 | 0.0700758 | 0.0717843 | transistors (schematic) |
+| jtol_100mhz | the largest sinusoidal jitter of the far end at 100 MHz whose estimated error rate stays at most 1e-12, bisected, the loop tracking from the +tx_ppm training run's locked state | at least 0.1 UIpp | 0.21875 | 0.26875 | 0.35 | model |
+| jtol_100mhz_stretch | the stretch goal for the jitter tolerance at 100 MHz, twice the mask | at least 0.2 UIpp (stretch) | 0.21875 | 0.26875 | 0.35 | model |
+| jitter_peaking | the larger peak of the jitter transfer (recovered clock against the far end's sinusoidal jitter, 1 to 200 MHz) at 0.02 and 0.1 UI peak | at most 1 dB | 0.55 | 0.37 | 0.37 | model |
+| sampler_rj | rms sampling-instant jitter against the far end's bits that the ring's walk, R1's noise, the far end's random jitter and the decision noise add, from the position variance of runs with and without them | at most 1 ps | 0.93295 | 0.836448 | 0.785951 | model |
+| bb_vote_charge | charge that one early vote puts into the filter less that of one late vote, halved, through bbpd and cp at the bang-bang code with vctrl at vmid; half of what 0.5 uA delivers in a 125 ps vote window, below which the proportional step that the jitter rows rest on is lost | at least 0.03 fC | 0.0644662 | 0.0694001 | 0.0717666 | transistors (schematic) |
 <!-- end of results table -->
 
 <!-- other figures: written by benches/results_table.py -->
-Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which ended SIGNOFF OPEN.
+Figures of `signoff run signoff/rx.toml` in the CI run of commit b63c5bd, which ended SIGNOFF PASS.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -121,13 +125,13 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which 
 | lane eye height and width at the sampler input | 380 mV, 0.64 UI | 374 mV, 0.67 UI | 359 mV, 0.72 UI |
 | peak-distortion eye height and width (model) | 329 mV, 0.78 UI | 360 mV, 0.69 UI | 322 mV, 0.81 UI |
 | model's pattern eye against the lane's eye | 357 / 380 mV | 387 / 374 mV | 343 / 359 mV |
-| bang-bang dither, peak to peak (model) | 8.3 ps | 6.6 ps | 8.6 ps |
+| bang-bang dither, peak to peak (model) | 10.2 ps | 6.8 ps | 8.1 ps |
 | lane energy | 0.228 pJ/bit | 0.201 pJ/bit | 0.283 pJ/bit |
 | sampler raw offset, sampler and CTLE together | 19.1 mV sigma, 30 seeds | 19.0 mV sigma, 30 seeds | 19.6 mV sigma, 30 seeds |
 | sigdet threshold (clean, and lowest to highest seed) | 118 (64 to 160) mV | 148 (95 to 190) mV | 105 (50 to 147) mV |
-| lane's start frequency against the far end | -151 ppm | -66 ppm | +52 ppm |
-| CPU seconds of the block runs (model) | 416 | 444 | 340 |
-| CPU seconds a bit of the lane transient | 3.3 | 2.9 | 3.4 |
+| lane's start frequency against the far end | -232 ppm | -65 ppm | +56 ppm |
+| CPU seconds of the block runs (model) | 517 | 594 | 553 |
+| CPU seconds a bit of the lane transient | 4.4 | 4.0 | 4.4 |
 | logic bench cases, failures, listed misses (failing cases not counted as failures) | 31, 0, 1 |  |  |
 <!-- end of other figures -->
 
@@ -136,10 +140,10 @@ Figures of `signoff run signoff/rx.toml` in the CI run of commit ad637b9, which 
 The loop model, with every noise and jitter source measured at its corner in the block runs
 (doc/datasheet.rst, "Noise and jitter"), tolerates at least 0.4 UIpp of sinusoidal jitter from 9.6
 to 30 MHz at an estimated 1e-12 at every corner (the search stops there, at four times the mask)
-and 0.23 to 0.35 UIpp at 100 MHz, against 0.1 UIpp. Its jitter transfer peaks 0.36 to 0.47 dB
+and 0.22 to 0.35 UIpp at 100 MHz, against 0.1 UIpp. Its jitter transfer peaks 0.37 to 0.55 dB
 against 1 dB, since C2 is switched down to 0.27 pF in tracking. The random jitter at the sampler
-is 1.006 ps rms at tt, over the 1.0 ps row, and 0.84 ps at slow and at fast. Each plot names
-the run that made it.
+is 0.933 ps rms at tt, under the 1.0 ps row, and 0.84 and 0.79 ps at slow and fast. Each plot
+names the run that made it.
 
 ![jitter tolerance](doc/jitter_tolerance.png)
 
@@ -152,19 +156,19 @@ loads").
 
 ## What stands open
 
-Each item is in `signoff/pending`, which CI prints after the sign-off. None is a row of the
-specification. `sampler_rj` is a row of the project's own that `signoff` judges and reports open;
-the others have keys without a colon, so `signoff run --release` does not read them.
+Each item is in `signoff/pending`, which CI prints after the sign-off. None is a row that
+`signoff` judges: each has a key without a colon, so neither `signoff run` nor `signoff run
+--release` reads them.
 
 | item | reason |
 |---|---|
-| `sampler_rj` | random jitter at the sampler is 1.006 ps rms at tt against 1.0 (0.84 at slow and fast) in the model, in the CI run of commit ad637b9; R1's thermal noise and the ring's walk set it, and six attempts are in doc/notes.rst: R1 halved in tracking under twice the vote current, on a pump mended to hold that current, still gave 1.036 ps at tt |
-| `ci_time` | the clean-clone CI run of commit ad637b9 took 2048 s against the 30 minutes CI aims at (benches 1361 s, planted faults 654 s), after 2590 s at e08bd05 and 2152 s at 1cab4c3; both stages are bound by CPU time, and three recorded attempts and their analysis are in doc/notes.rst |
 | `trim_step` | the sampler's trim step exceeds the plan's 4 mV on 6 (slow), 8 (tt) and 18 (fast) of 30 seeds, up to 5.7 mV; the mean is 3.8 to 4.1 mV |
 | `ctle_offset` | the CTLE's stage-1 offset is 11.2 to 13.5 mV sigma at the samplers against the plan's 2 mV; the trim covers it |
 | `vmid_spread` | vmid holds 0.35 V +-8 mV at the locked and crossed corners, but it spans 0.331 to 0.381 V over the whole box of supply, temperature and RC and 0.28 to 0.42 V over the 30 seeds, where the core current spreads 2.3 to 25 uA. No sum of a supply share, a PTAT current and a diode's Vgs holds +-10 mV over the box (best +-17.5 mV) |
 | `vwin_hysteresis` | vhigh has no hysteresis (vlow has 10 mV): a switched 10 mV reference tap, the same tap switched from the second stage, and a switched 0.7 uA on the input side each left the lane's operating point unfound at one of tt, slow and fast; the logic filters vhigh over 16 samples |
 | `boost_adaptation` | the logic does not adapt the CTLE boost: the one statistic it can see (ones lost at a data sampler raised by its trim) ties every code, since every one lies above the trim reach of 119 to 129 mV |
+| `cp_cold_top` | at slow's process, supply and R/C but 0 C the pump reads 5.22 % at the bang-bang code on seed 1003 at vctrl 0.44 V (cold_mismatch_pct of the cp bench, 5.21 % before the drain switches became sram); the bias block's spread gives that die 1.8 times the clean current, and its up source runs out of headroom at the top of the range |
+| `ci_time` | the clean-clone CI run of commit b63c5bd took 2940 s against the 30 minutes CI aims at (benches 2020 s, planted faults 873 s), after 2048 s at ad637b9, before the pump's bang-bang code ran 300 seeds at slow (1985 CPU s of the pump bench at slow); both stages are bound by CPU time, and three recorded attempts and their analysis are in doc/notes.rst |
 
 ## Commands
 
@@ -213,13 +217,14 @@ stood open.
 CI (`.ci/run`) checks that the machine's tools are there, installs the Python packages of
 `requirements.txt`, runs `make test` and records the commit it ran beside the hash of the
 sign-off report in `build/ci/record.json`, from which `make docs` names the run. In the CI run of
-commit ad637b9 on 8 cores, `make test` took 2048 s of wall time: pytest 29 s (737 tests), the
-benches 1361 s and the six planted faults 654 s, against 1779 s (1088 s and 672 s) before the
-noise and jitter work and 2590 s at e08bd05. The model bench runs its block runs side by side, so
+commit b63c5bd on 8 cores, `make test` took 2940 s of wall time: pytest 42 s (742 tests), the
+benches 2020 s and the six planted faults 873 s, against 2048 s (1361 s and 654 s) at ad637b9,
+before the pump bench ran the bang-bang code's 300 seeds at slow (the pump bench read 1985 CPU s
+at slow in the run of b63c5bd), and 2590 s at e08bd05. The model bench runs its block runs side by side, so
 the planted fault aimed at it runs its three corners in 508 s, and the crossed-votes fault is
 caught by the `votes` bench alone in 146 s. Both stages are bound by CPU time: the benches stage
-keeps the eight cores busy (about 10,000 CPU s, the lane transients, the flow's detailed routing
-and the pump's and sampler's 30 seeds at three corners the largest parts), and this machine's
+keeps the eight cores busy (the lane transients, the flow's detailed routing, the pump's 300
+seeds at slow and the pump's and sampler's 30 seeds at three corners the largest parts), and this machine's
 cores give about half their speed each when all are busy (doc/notes.rst, "CI time").
 
 ## Layout of the repository
