@@ -193,39 +193,23 @@ def lost_operating_point(log):
     return any(sign in text for sign in LOST)
 
 
-def run_seeds(runner, cells, sigma, count, bias_ports, prefix="s", reversed_sweeps=None):
-    """Curves of each mode and seed, and the seeds whose die found no operating point."""
-    curves, lost = {}, []
-    for seed in range(FIRST_SEED, FIRST_SEED + count):
-        tag = f"{prefix}{seed}"
-        measured = run_die(runner, tag, with_mismatch(cells, sigma, seed, suffix=f"_{tag}"), bias_ports,
-                           reversed_sweeps)
-        if measured is None:
-            lost.append(seed)
-            continue
-        for mode, pair in measured.items():
-            curves[(mode, seed)] = pair
-    return curves, lost
+def run_seeds(runner, cells, sigma, seeds, bias_ports, prefix, reversed_sweeps, modes=("pfd", "bb")):
+    """Curves of each mode and seed, and the seeds whose die found no operating point. The dies go
+    side by side, and the runner's slots say how many of their decks run at once."""
+    swept = {seed: [] for seed in seeds}
+    dies = side_by_side([lambda seed=seed: run_die(runner, f"{prefix}{seed}",
+                                                   with_mismatch(cells, sigma, seed, suffix=f"_{prefix}{seed}"),
+                                                   bias_ports, swept[seed], modes)
+                         for seed in seeds])
+    reversed_sweeps.extend(name for seed in seeds for name in swept[seed])
+    curves = {(mode, seed): pair for seed, measured in zip(seeds, dies) if measured is not None
+              for mode, pair in measured.items()}
+    return curves, [seed for seed, measured in zip(seeds, dies) if measured is None]
 
 
 def tail_seeds(count):
     """Seeds of the bang-bang tail that the corner's own run did not cover."""
     return list(range(FIRST_SEED + count, FIRST_SEED + TAIL_SEEDS))
-
-
-def run_tail(runner, cells, sigma, seeds, bias_ports, reversed_sweeps):
-    """BB curves of the tail's seeds, the dies side by side on slots of their own, and the seeds
-    whose die found no operating point."""
-    tail = Runner(runner.corner, threading.BoundedSemaphore(TAIL_SLOTS))
-    swept = {seed: [] for seed in seeds}
-    dies = side_by_side([lambda seed=seed: run_die(tail, f"t{seed}",
-                                                   with_mismatch(cells, sigma, seed, suffix=f"_t{seed}"),
-                                                   bias_ports, swept[seed], modes=("bb",))
-                         for seed in seeds])
-    runner.add(tail)
-    reversed_sweeps.extend(name for seed in seeds for name in swept[seed])
-    curves = {("bb", seed): measured["bb"] for seed, measured in zip(seeds, dies) if measured is not None}
-    return curves, [seed for seed, measured in zip(seeds, dies) if measured is None]
 
 
 def run(corner, runner, count):
@@ -245,7 +229,8 @@ def run(corner, runner, count):
     index = int(round((MID_VCTRL - VCTRL[0]) / VCTRL[2]))
 
     # seeds at the corner
-    curves, lost = run_seeds(runner, cells, sigma, count, bias_ports, "s", reversed_sweeps)
+    seeds = list(range(FIRST_SEED, FIRST_SEED + count))
+    curves, lost = run_seeds(runner, cells, sigma, seeds, bias_ports, "s", reversed_sweeps)
     if lost:
         raise SpiceError(f"no operating point for seeds {', '.join(map(str, lost))}")
     worst = worst_case(curves)
@@ -255,12 +240,15 @@ def run(corner, runner, count):
         cold_curves, cold_lost = curves, lost
     else:
         cold = Runner(runner.corner.varied("cold", temp=COLD))
-        cold_curves, cold_lost = run_seeds(cold, cells, sigma, count, bias_ports, "cold", reversed_sweeps)
+        cold_curves, cold_lost = run_seeds(cold, cells, sigma, seeds, bias_ports, "cold", reversed_sweeps)
         runner.cpu += cold.cpu
     # the bang-bang code over the tail's seeds
     tail = None
     if corner.name in TAIL_CORNERS:
-        tail_curves, tail_lost = run_tail(runner, cells, sigma, tail_seeds(count), bias_ports, reversed_sweeps)
+        tail_runner = Runner(runner.corner, threading.BoundedSemaphore(TAIL_SLOTS))
+        tail_curves, tail_lost = run_seeds(tail_runner, cells, sigma, tail_seeds(count), bias_ports, "t",
+                                           reversed_sweeps, modes=("bb",))
+        runner.add(tail_runner)
         if tail_lost:
             raise SpiceError(f"no operating point for tail seeds {', '.join(map(str, tail_lost))}")
         tail_curves.update({key: pair for key, pair in curves.items()

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.cp import (CASES, FIRST_SEED, TAIL_SEEDS, MeasureError, bias_instance, case_current, deck,
-                        lost_operating_point, mismatch_pct, ports, run_die, sweep_points, tail_seeds, upward,
-                        worst_case)
+from benches.cp import (BIAS_PORTS, CASES, FIRST_SEED, TAIL_SEEDS, MeasureError, bias_instance, case_current,
+                        deck, lost_operating_point, mismatch_pct, ports, run_die, run_seeds, sweep_points,
+                        tail_seeds, upward, worst_case)
 from model.spice import SpiceError, subckt_text
 
 
@@ -216,3 +216,17 @@ def test_die_runs_only_the_modes_asked_for(tmp_path):
     everything = FakeRunner(tmp_path)
     assert set(run_die(everything, "s1001", "* copies\n")) == {"pfd", "bb"}
     assert len(everything.names) == 4
+
+
+def test_seeds_keep_their_order_and_modes(tmp_path):
+    cells = ".subckt cp a vdd vss\nNn1 a a vss vss nmos_lvt l=21n nfin=4\n.ends cp\n"
+    runner = FakeRunner(tmp_path)
+    swept = []
+    curves, lost = run_seeds(runner, cells, 0.03, [1031, 1032], BIAS_PORTS, "t", swept, modes=("bb",))
+    assert sorted(curves) == [("bb", 1031), ("bb", 1032)] and lost == [] and swept == []
+    assert sorted(runner.names) == ["cp_t1031_bb_dn", "cp_t1031_bb_up", "cp_t1032_bb_dn", "cp_t1032_bb_up"]
+    # each die draws its own offsets into its own copy
+    first = (tmp_path / "t1031_copies.sp").read_text()
+    second = (tmp_path / "t1032_copies.sp").read_text()
+    assert ".subckt cp_t1031 " in first and "delvtrand=" in first and first != second.replace("t1032", "t1031")
+
