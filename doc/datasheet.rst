@@ -1589,7 +1589,8 @@ tt against 1.0 ps (0.836 and 0.786 ps at slow and fast), after six attempts reco
 loop's figure scatters by about 5 % between runs whose inputs differ a little, and the 0.067 ps
 of margin at tt is about 1.4 times that, so a change elsewhere can lose the row again. The items
 below are in ``signoff/pending`` under keys without a colon, which signoff does not read. CI
-takes 2940 s against its 30 minutes (``ci_time``). The pump's bang-bang code reads 5.22 % on one
+took 2940 s in that run and 2798 s in the CI run of commit 8c9c449, against its 30 minutes
+(``ci_time``). The pump's bang-bang code reads 5.22 % on one
 of the 30 seeds at slow's process, supply and R/C but 0 C, where no row holds it
 (``cp_cold_top``). The logic does not adapt the CTLE boost, since the one statistic it can see
 ties every code. Against the

@@ -1235,7 +1235,10 @@ CI time
    about 790 s into the stage and was again among the last to end. The faults stage took 873 s
    against 654 s in the run of ad637b9, though the circuits changed only by the pump's four drain
    switches; the cause was not looked into. The tail's seeds could start from the clean die's
-   operating point, as above, but they stay on the bench's rule.
+   operating point, as above, but they stay on the bench's rule. The clean-clone CI run of
+   8c9c449, whose pump bench runs its corner, cold and tail seeds through one loop, took 2798 s
+   (benches 1906 s, faults 841 s) with every figure of the report the same as in the run of
+   b63c5bd.
 
 Ring runs from a neighbour's state
    With the band table in two chains, band 12's run from band 11's final node voltages found no

@@ -34,9 +34,10 @@ colon, listed below) are not read by signoff, so that verdict says nothing about
 of about 1.4 times the scatter of the loop's figures (doc/notes.rst, "Random jitter at the
 sampler"). `make test` took 2940 s of wall time, over the 30 minutes CI aims at (`ci_time` in
 `signoff/pending`; 2048 s at commit ad637b9, before the pump's bang-bang code ran 300 seeds at
-slow). Every table and plot in this file and in doc/ comes from the run of b63c5bd; the commit
-after it changes documents and the pump bench's time-out (30 to 45 minutes), and no CI run
-covers it.
+slow). Every table and plot in this file and in doc/ comes from the run of b63c5bd. The
+clean-clone CI run of commit 8c9c449, which adds those documents, the pump bench's 45-minute
+time-out and one seed loop in that bench in place of two, also ended SIGNOFF PASS with exit 0
+(2798 s), with every row's figure the same as in the run of b63c5bd.
 
 `signoff run signoff/rx.toml --release` on commit 12b9df2, before the demux's lane-select chain was
 reworked, ended SIGNOFF PASS (exit 0, 26 of 26 spec items and 5 of 5 faults; the flow ran on one
@@ -168,7 +169,7 @@ Each item is in `signoff/pending`, which CI prints after the sign-off. None is a
 | `vwin_hysteresis` | vhigh has no hysteresis (vlow has 10 mV): a switched 10 mV reference tap, the same tap switched from the second stage, and a switched 0.7 uA on the input side each left the lane's operating point unfound at one of tt, slow and fast; the logic filters vhigh over 16 samples |
 | `boost_adaptation` | the logic does not adapt the CTLE boost: the one statistic it can see (ones lost at a data sampler raised by its trim) ties every code, since every one lies above the trim reach of 119 to 129 mV |
 | `cp_cold_top` | at slow's process, supply and R/C but 0 C the pump reads 5.22 % at the bang-bang code on seed 1003 at vctrl 0.44 V (cold_mismatch_pct of the cp bench, 5.21 % before the drain switches became sram); the bias block's spread gives that die 1.8 times the clean current, and its up source runs out of headroom at the top of the range |
-| `ci_time` | the clean-clone CI run of commit b63c5bd took 2940 s against the 30 minutes CI aims at (benches 2020 s, planted faults 873 s), after 2048 s at ad637b9, before the pump's bang-bang code ran 300 seeds at slow (1985 CPU s of the pump bench at slow); both stages are bound by CPU time, and three recorded attempts and their analysis are in doc/notes.rst |
+| `ci_time` | the clean-clone CI run of commit 8c9c449 took 2798 s against the 30 minutes CI aims at (benches 1906 s, planted faults 841 s), and that of b63c5bd 2940 s, after 2048 s at ad637b9, before the pump's bang-bang code ran 300 seeds at slow (1985 CPU s of the pump bench at slow in the run of b63c5bd); both stages are bound by CPU time, and three recorded attempts and their analysis are in doc/notes.rst |
 
 ## Commands
 
